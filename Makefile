@@ -1,0 +1,56 @@
+# =============================================================================
+# Makefile    Tests, sign-off and design runs of the sampling-clock PLL
+# =============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TT      := tt_27c_1v80
+FIGURES := doc/figures
+
+.PHONY: test pytest signoff loop ring review pending clean
+
+# -----------------------------------------------------------------------------
+# What CI runs
+# -----------------------------------------------------------------------------
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Design runs at the typical corner
+# -----------------------------------------------------------------------------
+loop:
+	$(SIGNOFF) sim signoff/sspll.toml loop --corner $(TT) --samples 0
+	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/$(TT)/loop.txt \
+	  $(FIGURES)/lock_transient.png
+
+ring:
+	$(SIGNOFF) sim signoff/sspll.toml ring --corner $(TT) --samples 0
+	$(PYTHON) tools/plot_tuning.py build/signoff/sspll.sim.ring/spec/ring/$(TT)/tuning.txt \
+	  $(FIGURES)/tuning_curves.png
+
+# -----------------------------------------------------------------------------
+# Block and review benches, one after another
+# -----------------------------------------------------------------------------
+REVIEW  := divider divfast pfd deadzone bias vcmon clkbuf bankdrv bankgate
+CORNER  ?= $(TT)
+
+review:
+	@for bench in $(REVIEW); do \
+	  $(SIGNOFF) sim signoff/sspll.toml $$bench --corner $(CORNER) --samples 0 \
+	    --out build/review/$$bench-$(CORNER) || exit 1; \
+	done
+
+clean:
+	rm -rf build

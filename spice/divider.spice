@@ -1,0 +1,186 @@
+* =============================================================================
+* divider.spice    Programmable TSPC divider with retimed output
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Divide-by-2/3 cell, modulus output active high
+* -----------------------------------------------------------------------------
+
+* A+ = !(A | M&P) swallows one C cycle when M is set; M+ = A & !MB sets M
+* for one C cycle in each cycle of the chain.
+
+.subckt divider_cell_high VDD VSS C P MB A M
+
+* A flop, AOI21 latch
+XPA1   NA1   M      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ three in series, settle XA within the clock-low half
+XPA2   NA1   P      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ same as XPA1
+XPA3   NA2   A      NA1   VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ same as XPA1
+XPA4   XA    C      NA2   VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ same as XPA1; clock next to XA against charge sharing
+XNA1   XA    A      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one device, light load on A
+XNA2   XA    M      NA3   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, wider than XNA1
+XNA3   NA3   P      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with XNA2
+
+* A flop, precharged stage
+XPA5   YA    C      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ precharges YA within the clock-low half
+XNA4   YA    XA     NA4   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series, discharge YA before XA can fall
+XNA5   NA4   C      VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
+
+* A flop, output stage
+XPA6   A     YA     VDD   VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ drives the next cell's clock, about 12 um of gate
+XNA6   A     C      NA6   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series; clock next to A against charge sharing
+XNA7   NA6   YA     VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
+
+* M flop, NOR2 latch
+XPM1   NM1   AB     VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ three in series, wider than the A flop as MB arrives late
+XPM2   NM2   MB     NM1   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same as XPM1
+XPM3   XM    C      NM2   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same as XPM1; clock next to XM
+XNM1   XM    AB     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one device, light load on AB
+XNM2   XM    MB     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one device, light load on MB
+
+* M flop, precharged stage
+XPM5   YM    C      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ precharges YM within the clock-low half
+XNM4   YM    XM     NM4   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series, discharge YM before XM can fall
+XNM5   NM4   C      VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
+
+* M flop, output stage
+XPM6   M     YM     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives the AOI only
+XNM6   M     C      NM6   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, light load; clock next to M
+XNM7   NM6   YM     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with the one above
+
+* A inverted
+XPI1   AB    A      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ light load on A
+XNI1   AB    A      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ light load on A
+
+.ends divider_cell_high
+
+* -----------------------------------------------------------------------------
+* Divide-by-2/3 cell, modulus output active low
+* -----------------------------------------------------------------------------
+
+* MB+ = !(A & MI). MB falls straight from the clock edge, with no precharged
+* stage in the path, so the previous cell sees it early. While MB stays high
+* it dips at each clock edge until YM discharges; the wide stage-2 pull-down
+* keeps the dip above 1.1 V at the slow corner.
+
+.subckt divider_cell_low VDD VSS C P MI A MB M
+
+* A flop, AOI21 latch
+XPA1   NA1   M      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ three in series, narrow for a light clock load; two C cycles to settle
+XPA2   NA1   P      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as XPA1
+XPA3   NA2   A      NA1   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as XPA1
+XPA4   XA    C      NA2   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as XPA1; clock next to XA against charge sharing
+XNA1   XA    A      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, light load on A
+XNA2   XA    M      NA3   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, wider than XNA1
+XNA3   NA3   P      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with XNA2
+
+* A flop, precharged stage
+XPA5   YA    C      VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ narrow for a light clock load
+XNA4   YA    XA     NA4   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series, discharge YA before XA can fall
+XNA5   NA4   C      VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
+
+* A flop, output stage
+XPA6   A     YA     VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ drives the next cell's clock
+XNA6   A     C      NA6   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series; clock next to A against charge sharing
+XNA7   NA6   YA     VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
+
+* MB flop, NAND2 latch
+XPM1   NM1   A      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ parallel pair, light load on A and MI
+XPM2   NM1   MI     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as XPM1
+XPM3   XM    C      NM1   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the pair; clock next to XM
+XNM1   XM    MI     NM2   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series
+XNM2   NM2   A      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with XNM1
+
+* MB flop, precharged stage
+XPMB5  YM    C      VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ narrow for a light clock load
+XNMB4  YM    XM     NMB4  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ two in series, wide so that YM falls before MB dips far
+XNMB5  NMB4  C      VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ in series with the one above
+
+* MB flop, output stage
+XPMB6  MB    YM     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ holds MB high, light load
+XNMB6  MB    C      NMB6  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series, pull MB low within 40 ps of the clock
+XNMB7  NMB6  YM     VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
+
+* M for the AOI and the retiming flop
+XPI1   M     MB     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives the AOI and one flop input
+XNI1   M     MB     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ drives the AOI and one flop input
+
+.ends divider_cell_low
+
+* -----------------------------------------------------------------------------
+* Divide-by-2 stage with reset
+* -----------------------------------------------------------------------------
+
+.subckt divider_toggle VDD VSS C ENB Q
+
+* latch
+XP1    N1    Q      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series, settle X within the clock-low half
+XP2    X     C      N1    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as XP1; clock next to X
+XN1    X     Q      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one device, light load on Q
+
+* precharged stage
+XP3    Y     C      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ precharges Y within the clock-low half
+XN2    Y     X      N2    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series, discharge Y before X can fall
+XN3    N2    C      VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with XN2
+
+* output stage
+XP4    Q     Y      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives the next stage's clock
+XN4    Q     C      N3    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series; clock next to Q
+XN5    N3    Y      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with XN4
+
+* Q floats while the clock is low, so the reset holds it low once the
+* gated clock has stopped.
+XN6    Q     ENB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, only holds a stopped stage
+
+.ends divider_toggle
+
+* -----------------------------------------------------------------------------
+* Divider
+* -----------------------------------------------------------------------------
+
+.subckt divider VDD VSS RING P0 P1 P2 P3 CNT_EN DIV DIV8
+
+* input stage, replicated by refbuf and pulser
+XPI1   CKB   RING   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ fixed, replicated
+XNI1   CKB   RING   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ fixed, replicated
+XPI2   CK    CKB    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ fixed, replicated
+XNI2   CK    CKB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ fixed, replicated
+
+* modulus-extension chain, N = 16 + P
+* The cells alternate in modulus polarity, so that each MB reaches its
+* neighbour without an inverter.
+Xcell0 VDD VSS CK P0 MB1 A0 M0     divider_cell_high
+Xcell1 VDD VSS A0 P1 M2  A1 MB1 M1 divider_cell_low
+Xcell2 VDD VSS A1 P2 MB3 A2 M2     divider_cell_high
+Xcell3 VDD VSS A2 P3 VDD A3 MB3 M3 divider_cell_low
+
+* retiming flop, replicated by pulser
+* M1 is high for one A0 cycle, two or three CK cycles, once per chain cycle.
+Xretime CK M1 VDD VSS VSS VDD VDD DIV sky130_fd_sc_hd__dfrtp_1
+
+* counting tap clock gate
+XPG1   CKGB  CK     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ light load on CK
+XPG2   CKGB  CNT_EN VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ same as XPG1
+XNG1   CKGB  CK     NG1   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, light load on CK
+XNG2   NG1   CNT_EN VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with XNG1
+XPG3   CKG   CKGB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ clocks the first stage
+XNG3   CKG   CKGB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ clocks the first stage
+XPG4   ENB   CNT_EN VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, static
+XNG4   ENB   CNT_EN VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, static
+
+* counting tap, CK / 8
+Xtoggle1 VDD VSS CKG ENB Q1 divider_toggle
+Xtoggle2 VDD VSS Q1  ENB Q2 divider_toggle
+Xtoggle3 VDD VSS Q2  ENB Q3 divider_toggle
+
+* counting tap buffer
+XPB1   Q3B   Q3     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, light load on a dynamic node
+XNB1   Q3B   Q3     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, light load on a dynamic node
+XPB2   DIV8  Q3B    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives one logic input and its wire
+XNB2   DIV8  Q3B    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ drives one logic input and its wire
+
+* estimated wire loads
+CwCK   CK   VSS 2f   $ CK to the first cell, the retiming flop and the tap gate
+CwDIV  DIV  VSS 5f   $ DIV to the pfd
+CwDIV8 DIV8 VSS 5f   $ DIV8 to the logic
+
+.ends divider

@@ -1,0 +1,57 @@
+* =============================================================================
+* pfd.spice    Phase-frequency detector with replica-timed dead zone
+* =============================================================================
+
+.subckt pfd VDD VSS REFD DIV EN DZU_IN DZU_OUT DZD_IN DZD_OUT UPZ DNZ
+
+* -----------------------------------------------------------------------------
+* Flops and reset
+* -----------------------------------------------------------------------------
+Xup      REFD VDD RSTB VSS VSS VDD VDD UP      sky130_fd_sc_hd__dfrtp_1 $ kit flop, D tied high
+Xdn      DIV  VDD RSTB VSS VSS VDD VDD DN      sky130_fd_sc_hd__dfrtp_1 $ kit flop, D tied high
+
+* The reset is delayed so that both flops reach full swing before they clear,
+* which removes the detector's own dead zone.
+Xboth    UP DN VSS VSS VDD VDD BOTHB           sky130_fd_sc_hd__nand2_1 $ minimum size
+Xdelay   BOTHB VSS VSS VDD VDD BOTHBD          sky130_fd_sc_hd__clkdlybuf4s25_1 $ about 0.3 ns of reset delay
+Xrst     BOTHBD EN VSS VSS VDD VDD RSTB        sky130_fd_sc_hd__and2_1 $ minimum size
+
+* -----------------------------------------------------------------------------
+* Dead zone, up
+* -----------------------------------------------------------------------------
+* UPZ = UP_ONLY and UP_ONLY delayed by one replica stage. The three buffers
+* on the direct side match the squaring inverter and gate delays of the
+* delayed side, so that the zone stays close to the stage delay.
+Xuponly  DN UP VSS VSS VDD VDD UPONLY          sky130_fd_sc_hd__and2b_1 $ minimum size
+Xupdrv   UPONLY VSS VSS VDD VDD DZU_IN         sky130_fd_sc_hd__buf_4 $ x4 for the replica stage's 20 fF gate, a 60 ps edge
+Xupsq    DZU_OUT VSS VSS VDD VDD UPLATE        sky130_fd_sc_hd__inv_1 $ minimum size, squares the slow stage edge
+Xupnear1 DZU_IN VSS VSS VDD VDD UPNEAR1        sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xupnear2 UPNEAR1 VSS VSS VDD VDD UPNEAR2       sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xupnear3 UPNEAR2 VSS VSS VDD VDD UPEARLY       sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xupgate  UPEARLY UPLATE VSS VSS VDD VDD UPZB   sky130_fd_sc_hd__nand2_1 $ minimum size
+Xupout   UPZB VSS VSS VDD VDD UPZ              sky130_fd_sc_hd__inv_2 $ drives the pump gate and the logic's synchroniser
+
+* -----------------------------------------------------------------------------
+* Dead zone, down
+* -----------------------------------------------------------------------------
+Xdnonly  UP DN VSS VSS VDD VDD DNONLY          sky130_fd_sc_hd__and2b_1 $ minimum size
+Xdndrv   DNONLY VSS VSS VDD VDD DZD_IN         sky130_fd_sc_hd__buf_4 $ x4 for the replica stage's 20 fF gate, a 60 ps edge
+Xdnsq    DZD_OUT VSS VSS VDD VDD DNLATE        sky130_fd_sc_hd__inv_1 $ minimum size, squares the slow stage edge
+Xdnnear1 DZD_IN VSS VSS VDD VDD DNNEAR1        sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xdnnear2 DNNEAR1 VSS VSS VDD VDD DNNEAR2       sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xdnnear3 DNNEAR2 VSS VSS VDD VDD DNEARLY       sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xdngate  DNEARLY DNLATE VSS VSS VDD VDD DNZB   sky130_fd_sc_hd__nand2_1 $ minimum size
+Xdnout   DNZB VSS VSS VDD VDD DNZ              sky130_fd_sc_hd__inv_2 $ drives the pump gate and the logic's synchroniser
+
+* -----------------------------------------------------------------------------
+* Estimated wire loads
+* -----------------------------------------------------------------------------
+Cw1 UP     VSS 2f $ flop to gates
+Cw2 DN     VSS 2f $ flop to gates
+Cw3 RSTB   VSS 3f $ reset to both flops
+Cw4 DZU_IN VSS 4f $ to the ring's replica stage
+Cw5 DZD_IN VSS 4f $ to the ring's replica stage
+Cw6 UPZ    VSS 5f $ to the dzpump and the logic
+Cw7 DNZ    VSS 5f $ to the dzpump and the logic
+
+.ends pfd

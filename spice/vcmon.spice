@@ -1,0 +1,162 @@
+* =============================================================================
+* vcmon.spice    VCTRL window comparators and preset drivers
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Clocked comparator with SR latch, Q high when INP > INN
+* -----------------------------------------------------------------------------
+.subckt vcmon_compare INP INN CK Q VDD VSS
+
+* StrongARM core
+XT   TAIL CK   VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ tail, fast enough for a 10 ns half cycle
+XI1  DP   INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ LVT keeps gm at 0.3*VDD, small for low kick
+XI2  DN   INN  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ same as XI1
+XN1  ON   OP   DP   VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ latch, minimum-size speed
+XN2  OP   ON   DN   VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ latch, minimum-size speed
+XP1  ON   OP   VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ latch, minimum-size speed
+XP2  OP   ON   VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ latch, minimum-size speed
+XR1  ON   CK   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset, 10 ns available
+XR2  OP   CK   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset, 10 ns available
+XR3  DP   CK   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset, 10 ns available
+XR4  DN   CK   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset, 10 ns available
+
+* Output inverters, both in the same state at every decision
+XOP1 SN   ON   VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ equal, state-free load on ON and OP
+XON1 SN   ON   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal, state-free load on ON and OP
+XOP2 SP   OP   VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ equal, state-free load on ON and OP
+XON2 SP   OP   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal, state-free load on ON and OP
+
+* NOR latch, holds through reset
+XSP1 QA   SP   VDD  VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ series pair, twice the NMOS
+XSP2 Q    QB   QA   VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ series pair, twice the NMOS
+XSN1 Q    SP   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum-size gate
+XSN2 Q    QB   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum-size gate
+XSP3 QC   SN   VDD  VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ series pair, twice the NMOS
+XSP4 QB   Q    QC   VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ series pair, twice the NMOS
+XSN3 QB   SN   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum-size gate
+XSN4 QB   Q    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum-size gate
+
+.ends vcmon_compare
+
+* -----------------------------------------------------------------------------
+* Inverter for logic and buffers
+* -----------------------------------------------------------------------------
+.subckt vcmon_inv IN OUT VDD VSS wp=1 wn=0.5
+XP   OUT  IN   VDD  VDD sky130_fd_pr__pfet_01v8     w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by instance
+XN   OUT  IN   VSS  VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by instance
+.ends vcmon_inv
+
+* -----------------------------------------------------------------------------
+* Preset switch select: S = SEL and EN, SB its complement
+* -----------------------------------------------------------------------------
+.subckt vcmon_select SEL EN S SB VDD VSS
+XP1  SB   SEL  VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, static input
+XP2  SB   EN   VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, static input
+XN1  SB   SEL  NX   VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, static input
+XN2  NX   EN   VSS  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, static input
+XI   SB   S    VDD  VSS vcmon_inv wp=4 wn=2                                                     $ drives about 0.2 pF of switch gates
+.ends vcmon_select
+
+* -----------------------------------------------------------------------------
+* Transmission gate
+* -----------------------------------------------------------------------------
+.subckt vcmon_gate A B S SB VDD VSS wn=1 wp=1 fingers=1
+XN   A    S    B    VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} m={fingers} $ set by instance
+XP   A    SB   B    VDD sky130_fd_pr__pfet_01v8     w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} m={fingers} $ set by instance
+.ends vcmon_gate
+
+.subckt vcmon VDD VSS REFS VCTRL VC1 PRE_EN PRE_MID PRE_LO PRE_HI VHI VLO
+
+* -----------------------------------------------------------------------------
+* Clock buffer
+* -----------------------------------------------------------------------------
+* The comparators rest in reset while the presets drive, since the RC bypass
+* would carry their kick onto VCTRL.
+XCP1 CKB  REFS VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, light load on REFS
+XCP2 CKB  PENB VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, static input
+XCN1 CKB  REFS CKX  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, light load on REFS
+XCN2 CKX  PENB VSS  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, static input
+XCK2 CKB  CK   VDD VSS vcmon_inv wp=2 wn=1                                                     $ drives two comparators' clock gates
+
+* -----------------------------------------------------------------------------
+* Threshold ladder, ten units of about 18 kOhm
+* -----------------------------------------------------------------------------
+* Equal units set the taps at 0.3 and 0.7 of VDD at every corner; about
+* 10 uA flows. The MIM on each tap matches the isolation capacitor so that
+* both inputs of a comparator take the same kick.
+XT1  VSS  T1   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XT2  T1   T2   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XT3  T2   TLO  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XT4  TLO  T4   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XT5  T4   T5   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XT6  T5   T6   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XT7  T6   THI  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XT8  THI  T8   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XT9  T8   T9   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XT10 T9   VDD  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.4                                   $ ladder unit
+XCLO TLO  VSS  sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                           $ 2 pF, same as XCSL
+XCHI THI  VSS  sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                           $ 2 pF, same as XCSH
+
+* -----------------------------------------------------------------------------
+* Isolation RC, pole near 1 MHz, one for each comparator
+* -----------------------------------------------------------------------------
+* Each comparator has its own RC so that every comparator input carries one
+* input gate on 2 pF; a shared node took twice the tap's kick and moved the
+* high threshold by more than 25 mV. The bypass gates close the RC while the
+* presets drive, so that VCTRL does not sag as the RC charges.
+XRH  VCTRL VSH VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10.8                                  $ 80 kOhm, with XCSH a 1 MHz pole
+XCSH VSH  VSS  sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                           $ 2 pF, a few fC of kick move VSH by 1 mV
+XRL  VCTRL VSL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10.8                                  $ 80 kOhm, with XCSL a 1 MHz pole
+XCSL VSL  VSS  sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                           $ 2 pF, a few fC of kick move VSL by 1 mV
+XBYH VCTRL VSH PEN PENB VDD VSS vcmon_gate wn=4 wp=4                                           $ 1 kOhm, 2 ns with 2 pF
+XBYL VCTRL VSL PEN PENB VDD VSS vcmon_gate wn=4 wp=4                                           $ 1 kOhm, 2 ns with 2 pF
+
+* -----------------------------------------------------------------------------
+* Window comparators
+* -----------------------------------------------------------------------------
+XCH  VSH  THI  CK  QHI VDD VSS vcmon_compare
+XCL  TLO  VSL  CK  QLO VDD VSS vcmon_compare
+XBH1 QHI  HB   VDD VSS vcmon_inv wp=1 wn=0.5                                                   $ isolates the latch from the output wire
+XBH2 HB   VHI  VDD VSS vcmon_inv wp=2 wn=1                                                     $ drives the logic input
+XBL1 QLO  LB   VDD VSS vcmon_inv wp=1 wn=0.5                                                   $ isolates the latch from the output wire
+XBL2 LB   VLO  VDD VSS vcmon_inv wp=2 wn=1                                                     $ drives the logic input
+
+* -----------------------------------------------------------------------------
+* Preset ladder, ten units of 62 Ohm, powered while PRE_EN is high
+* -----------------------------------------------------------------------------
+* The bottom is tied to VSS so that an idle ladder rests at 0 V and draws
+* nothing. The top unit is shortened by the switch's resistance. A tap
+* impedance near 150 Ohm lets C1 settle within four reference cycles.
+XPE  PRE_EN PENB VDD VSS vcmon_inv wp=4 wn=2                                                   $ drives the ladder switch gate
+XPF  PENB PEN  VDD VSS vcmon_inv wp=1 wn=0.5                                                   $ drives two bypass gates
+XPT  PTOP PENB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 m=15 $ about 25 Ohm, the rest of the top unit
+XL1  VSS  L1   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL2  L1   L2   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL3  L2   PLO  VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL4  PLO  L4   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL5  L4   PMID VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL6  PMID L6   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL7  L6   PHI  VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL8  PHI  L8   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL9  L8   L9   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL10 L9   PTOP VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=5                                  $ 37 Ohm, with XPT one unit
+
+* -----------------------------------------------------------------------------
+* Preset switches onto VC1 and VCTRL
+* -----------------------------------------------------------------------------
+* VC1 carries C1 and needs the wide gates; VCTRL only has to follow it.
+XSLO PRE_LO  PRE_EN SLO  SLOB  VDD VSS vcmon_select
+XSMI PRE_MID PRE_EN SMID SMIDB VDD VSS vcmon_select
+XSHI PRE_HI  PRE_EN SHI  SHIB  VDD VSS vcmon_select
+XGL1 PLO  VC1   SLO  SLOB  VDD VSS vcmon_gate wn=5 wp=6 fingers=15                                 $ about 100 Ohm at mid-rail, slow corner
+XGM1 PMID VC1   SMID SMIDB VDD VSS vcmon_gate wn=5 wp=6 fingers=15                                 $ about 100 Ohm at mid-rail, slow corner
+XGH1 PHI  VC1   SHI  SHIB  VDD VSS vcmon_gate wn=5 wp=6 fingers=15                                 $ about 100 Ohm at mid-rail, slow corner
+XGL2 PLO  VCTRL SLO  SLOB  VDD VSS vcmon_gate wn=16 wp=16                                      $ 0.7 pF and the two 2 pF RCs in 3 ns
+XGM2 PMID VCTRL SMID SMIDB VDD VSS vcmon_gate wn=16 wp=16                                      $ 0.7 pF and the two 2 pF RCs in 3 ns
+XGH2 PHI  VCTRL SHI  SHIB  VDD VSS vcmon_gate wn=16 wp=16                                      $ 0.7 pF and the two 2 pF RCs in 3 ns
+
+* estimated wire loads
+Cw1 VHI VSS 5f $ to the logic
+Cw2 VLO VSS 5f $ to the logic
+
+.ends vcmon

@@ -1,0 +1,287 @@
+# =============================================================================
+# measure.py    Lock, skew and supply power figures from bench waveforms
+# =============================================================================
+
+import argparse
+import sys
+
+import numpy as np
+
+from sspll.waves import read_wrdata
+
+PICOSECONDS = 1e12
+MILLIWATTS  = 1e3
+PPM         = 1e6
+
+
+# =============================================================================
+# Crossings
+# =============================================================================
+
+def _samples(t, *signals):
+    arrays = [np.asarray(t, dtype=float)]
+    arrays += [np.asarray(signal, dtype=float) for signal in signals]
+    for array in arrays:
+        if array.ndim != 1:
+            raise ValueError("waveforms must be one-dimensional")
+        if array.size != arrays[0].size:
+            raise ValueError(
+                f"waveform lengths differ: {array.size} samples against "
+                f"{arrays[0].size} time points")
+        if not np.all(np.isfinite(array)):
+            raise ValueError("waveform holds NaN or infinite samples")
+    if arrays[0].size < 2:
+        raise ValueError("waveform has fewer than two samples")
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return arrays
+
+
+def _finite(value, name):
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not a finite number")
+    return value
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, linearly interpolated between samples.
+
+    A sample exactly at the level counts as above it.
+    """
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _samples(t, v)
+    level = _finite(level, "level")
+
+    above = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _nearest(edges, targets, period, what, bracket=False):
+    """Nearest crossing to each edge, within half a period; with bracket,
+    each edge must instead lie between two crossings at most 1.5 periods
+    apart, so that a stalled ring fails while a slow one near half a period
+    does not."""
+    if targets.size == 0:
+        raise ValueError(f"{what} has no rising crossing")
+    after = np.clip(np.searchsorted(targets, edges), 0, targets.size - 1)
+    before = np.clip(after - 1, 0, targets.size - 1)
+    early = targets[before] - edges
+    late = targets[after] - edges
+    offsets = np.where(np.abs(early) <= np.abs(late), early, late)
+
+    if bracket:
+        inside = (edges >= targets[0]) & (edges <= targets[-1])
+        gap = targets[after] - targets[before]
+        lost = np.flatnonzero(~inside | (gap > 1.5 * period))
+        window = f"on both sides of the edge at {{}} s within {1.5 * period * PICOSECONDS:.1f} ps"
+    else:
+        lost = np.flatnonzero(np.abs(offsets) > period / 2)
+        window = f"within {period / 2 * PICOSECONDS:.1f} ps of the edge at {{}} s"
+    if lost.size:
+        where = window.format(f"{edges[lost[0]]:.6e}")
+        raise ValueError(f"no {what} rising crossing {where}")
+    return offsets
+
+
+def _wrap(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def _count(last):
+    if int(last) != last or last < 1:
+        raise ValueError(f"last must be a whole number of at least 1, "
+                         f"not {last!r}")
+    return int(last)
+
+
+# =============================================================================
+# Lock figures
+# =============================================================================
+
+def lock_figures(t, ref, ring, *, ref_level, ring_level, n_div, f_ref,
+                 last=10):
+    """Phase and frequency figures of the ring against the reference.
+
+    offsets_ps holds, per reference rising edge, the nearest ring rising
+    crossing minus the edge. The last `last` offsets are unwrapped by the
+    measured ring period, so a lock near half a period reads as one
+    cluster rather than two.
+    """
+    t, ref, ring = _samples(t, ref, ring)
+    last = _count(last)
+    if int(n_div) != n_div or n_div < 1:
+        raise ValueError(f"n_div must be a positive whole number, "
+                         f"not {n_div!r}")
+    f_ref = _finite(f_ref, "f_ref")
+    if f_ref <= 0:
+        raise ValueError(f"f_ref must be positive, not {f_ref!r}")
+    period = 1.0 / (n_div * f_ref)
+
+    # edges
+    ref_edges = crossings(t, ref, ref_level, "rise")
+    if ref_edges.size < last + 2:
+        raise ValueError(
+            f"{ref_edges.size} reference rising edges, need at least "
+            f"{last + 2} for last = {last}")
+    ring_edges = crossings(t, ring, ring_level, "rise")
+    offsets = _nearest(ref_edges, ring_edges, period, "ring", bracket=True)
+
+    # frequency, from the ring's phase at the window's two reference edges;
+    # whole crossings alone would drop a part-period at each end, which the
+    # pump's kick within a cycle makes unequal to the mean period
+    start, stop = ref_edges[-1 - last], ref_edges[-1]
+    window = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
+    if window.size < 2:
+        raise ValueError("fewer than two ring rising crossings in the "
+                         "frequency window")
+    cycles = np.arange(ring_edges.size, dtype=float)
+    phase = np.interp([start, stop], ring_edges, cycles)
+    frequency = (phase[1] - phase[0]) / (stop - start)
+
+    # phase
+    settled = np.unwrap(offsets[-last:], period=1.0 / frequency)
+    start_error = abs(_wrap(offsets[0] - settled.mean(), period))
+
+    return {
+        "offsets_ps":     offsets * PICOSECONDS,
+        "start_error_ps": float(start_error * PICOSECONDS),
+        "lock_freq_ppm":  float(abs(frequency * period - 1) * PPM),
+        "lock_wander_ps": float((settled.max() - settled.min()) * PICOSECONDS),
+    }
+
+
+# =============================================================================
+# Edge skew
+# =============================================================================
+
+def edge_skew_ps(t, a, b, level, last=10):
+    """Mean of b's nearest rising crossing minus a's rising crossing over
+    a's last `last` rising edges, in ps.
+
+    A crossing of b counts only within half of a's median period.
+    """
+    t, a, b = _samples(t, a, b)
+    last = _count(last)
+
+    a_edges = crossings(t, a, level, "rise")
+    if a_edges.size < last + 2:
+        raise ValueError(
+            f"{a_edges.size} rising edges on the first signal, need at "
+            f"least {last + 2} for last = {last}")
+    period = float(np.median(np.diff(a_edges[-1 - last:])))
+    b_edges = crossings(t, b, level, "rise")
+    skews = _nearest(a_edges[-last:], b_edges, period, "second signal")
+
+    skew = _wrap(np.unwrap(skews, period=period).mean(), period)
+    return float(skew * PICOSECONDS)
+
+
+# =============================================================================
+# Supply power
+# =============================================================================
+
+def average_power_mw(t, i_supply, vdd, t_start, t_stop):
+    """vdd times the trapezoid mean of i_supply over [t_start, t_stop], in mW.
+
+    i_supply is positive for current drawn from the supply. ngspice's
+    i(VDD) flows from the source's positive node through the source, so it
+    is negative while the supply delivers power: pass -i(VDD).
+    """
+    t, current = _samples(t, i_supply)
+    vdd = _finite(vdd, "vdd")
+    t_start = _finite(t_start, "t_start")
+    t_stop = _finite(t_stop, "t_stop")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(
+            f"window {t_start:.6e} s to {t_stop:.6e} s is empty or outside "
+            f"the record {t[0]:.6e} s to {t[-1]:.6e} s")
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(times, t, current)
+    charge = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return float(vdd * charge / (t_stop - t_start) * MILLIWATTS)
+
+
+# =============================================================================
+# Command line
+# =============================================================================
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m sspll.measure",
+        description="Figures from an ngspice wrdata table "
+                    "(set wr_singlescale, set wr_vecnames).")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    lock = commands.add_parser("lock", help="lock figures of the ring")
+    lock.add_argument("file")
+    lock.add_argument("--ref", required=True, help="reference vector")
+    lock.add_argument("--ring", required=True, help="ring vector")
+    lock.add_argument("--ref-level", type=float, required=True,
+                      help="reference threshold in V")
+    lock.add_argument("--ring-level", type=float, required=True,
+                      help="ring threshold in V")
+    lock.add_argument("--n-div", type=int, required=True,
+                      help="feedback division ratio")
+    lock.add_argument("--f-ref", type=float, required=True,
+                      help="reference frequency in Hz")
+    lock.add_argument("--last", type=int, default=10,
+                      help="reference cycles taken as locked (default 10)")
+
+    power = commands.add_parser(
+        "power", help="average supply power",
+        description="The current vector is the supply source's branch "
+                    "current as ngspice writes it (negative while "
+                    "delivering); it is negated to get the drawn current.")
+    power.add_argument("file")
+    power.add_argument("--current", required=True,
+                       help="supply source current vector, e.g. i(vdd)")
+    power.add_argument("--vdd", type=float, required=True,
+                       help="supply voltage in V")
+    power.add_argument("--from", dest="t_start", type=float, required=True,
+                       help="window start in s")
+    power.add_argument("--to", dest="t_stop", type=float, required=True,
+                       help="window stop in s")
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        if arguments.command == "lock":
+            waves = read_wrdata(arguments.file,
+                                [arguments.ref, arguments.ring])
+            figures = lock_figures(
+                waves["time"], waves[arguments.ref], waves[arguments.ring],
+                ref_level=arguments.ref_level,
+                ring_level=arguments.ring_level,
+                n_div=arguments.n_div, f_ref=arguments.f_ref,
+                last=arguments.last)
+            names = ("start_error_ps", "lock_freq_ppm", "lock_wander_ps")
+            lines = [f"{name} = {figures[name]:.6g}" for name in names]
+        else:
+            waves = read_wrdata(arguments.file, [arguments.current])
+            power = average_power_mw(
+                waves["time"], -waves[arguments.current], arguments.vdd,
+                arguments.t_start, arguments.t_stop)
+            lines = [f"power_mw = {power:.6g}"]
+    except ValueError as error:
+        print(f"sspll.measure: error: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
