@@ -6,7 +6,6 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -64,7 +63,15 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, ref_edge: float,
     ports.update({f"TRIM{k}": bool(TRIM >> k & 1) for k in range(3)})
     ports.update({f"P{k}": bool((N_DIV - 16) >> k & 1) for k in range(4)})
     for name, on in ports.items():
-        lines.append(f"V{name} l_{name.lower()} 0 {level(on)}")
+        if name == "FLL_EN" and on:
+            # The FLL is armed 1 ns before the first reference edge, as at a
+            # handover; enabled from t = 0 it pumps on whatever state the
+            # operating point left in the PFD's flops.
+            arm = ref_edge - 1e-9
+            source = f"pwl(0 0 {arm:.6e} 0 {arm + 50e-12:.6e} {vdd})"
+        else:
+            source = level(on)
+        lines.append(f"V{name} l_{name.lower()} 0 {source}")
         lines.append(f"R{name} l_{name.lower()} {name.lower()} 1k")
     order = ("BIAS_EN PRE_EN PRE_MID PRE_LO PRE_HI CNT_EN "
              + " ".join(f"T{k}" for k in range(15))
@@ -159,14 +166,13 @@ def main() -> int:
     window = (ref_edges[-11], ref_edges[-1])
     power = average_power_mw(t, -data["i(vdd)"], vdd, *window)
     skew = edge_skew_ps(t, data["v(xpll.refd)"], data["v(xpll.div)"], vdd / 2, last=10)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"start_error_ps = {figures['start_error_ps']:.3f}")
     print(f"lock_freq_ppm = {figures['lock_freq_ppm']:.3f}")
     print(f"lock_wander_ps = {figures['lock_wander_ps']:.3f}")
     print(f"power_mw = {power:.4f}")
     print(f"refd_div_skew_ps = {skew:.2f}")
-    print(f"loop_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"loop_cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 

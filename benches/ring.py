@@ -7,7 +7,6 @@ tuning range and the smallest band overlap."""
 
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -67,15 +66,17 @@ def main() -> int:
                header="GHz; rows band 0..15; columns VCTRL 0.3, 0.5, 0.7 VDD")
     for band, row in enumerate(freqs / 1e9):
         print(f"band {band:2d}: " + " ".join(f"{f:.4f}" for f in row) + " GHz")
+    overlaps = (freqs[1:, -1] - freqs[:-1, 0]) / freqs[:-1, 0] * 100
+    for band, overlap in enumerate(overlaps):
+        print(f"overlap of bands {band} and {band + 1}: {overlap:.2f} %")
     result = figures(freqs, vdd)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"low_ghz = {result['low_ghz']:.4f}")
     print(f"high_ghz = {result['high_ghz']:.4f}")
     print(f"overlap_pct = {result['overlap_pct']:.3f}")
     print(f"overlap_worst_band = {result['overlap_band']}")
     print(f"kvco_mhz_per_v = {result['kvco_mhz_per_v']:.1f}")
     print(f"kvco_band = {result['kvco_band']}")
-    print(f"ring_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"ring_cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 

@@ -31,10 +31,12 @@ The findings of the first review are listed in the table below.
      - Zone half-width is one replica ring stage on the ring's own bias
        and bank (``DZU``/``DZD`` in ``ring``); UPZ and DNZ are gated by
        that stage in ``pfd``.
-     - ``deadzone`` at tt: see section 3. ``pfd`` with a stand-in stage:
-       216 ps up, 219 ps down, centre -1.5 ps (tt).
-     - open: zone is the stage plus about 50 ps; loss-of-lock counting
-       is in the logic, not built
+     - ``deadzone`` with the ring's replica stages at tt: zone edges
+       +246.2 ps and -247.3 ps, centre -0.5 ps, stage 160.7 ps; the
+       loop's lock point sits at -48 to -52 ps of REFD to DIV skew, so the
+       inner margin is 194 ps and the outer edge 298 ps.
+     - open: the outer edge exceeds the plan's 232 ps; loss-of-lock
+       counting is in the logic, not built
    * - DR2
      - Lock point offset unbounded.
      - serious

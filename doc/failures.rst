@@ -115,6 +115,16 @@ instant 465 ps after REF, a ring 0.06% slow put the nearest crossing
 edge now needs ring crossings on both sides of it, at most 1.5 periods
 apart.
 
+3.6 FLL pumping from the operating point
+----------------------------------------
+At ss_125c_1v71 the operating point left the PFD's DN flop set, so DNZ
+was high from t = 0 and the FLL pump pulled VCTRL from its 0.924 V preset
+to 0.475 V before the first reference edge. The loop still locked, but
+through the FLL rather than from near lock, and the start error read
+421 ps. The bench now arms FLL_EN 1 ns before the first reference edge,
+as the logic does at a handover, and the PFD is held in reset until
+then.
+
 4. Divider
 ==========
 
@@ -166,8 +176,8 @@ With the ring's real replica stages the zone measured +/-400 ps against a
 172 ps stage (``deadzone`` at tt), close to the SSPD's capture boundary.
 The replica stage's input is a ring stage's gate, about 20 fF, not the
 3 fF first assumed, and a ``buf_1`` drove it with a 262 ps edge. The
-drivers became ``buf_4``; a copy of the cells with that change measured
-+/-240 ps.
+drivers became ``buf_4``, and the same bench then measured +/-246 ps
+against a 161 ps stage, with a 68 ps edge on the stage's input.
 
 6. Bias and window monitor
 ==========================

@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -33,3 +34,9 @@ def run(deck: Path) -> str:
         reason = match.group(0) if match else f"exit code {code}"
         raise RuntimeError(f"ngspice failed on {deck.name} ({reason}), see {log}")
     return text
+
+
+def cpu_seconds() -> float:
+    """User and system time of every ngspice run this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -25,7 +25,8 @@ def main() -> int:
     parser.add_argument("data")
     parser.add_argument("out")
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--title", default="Closed loop, tt_27c_1v80, transistors (schematic)")
+    parser.add_argument("--period", type=float, default=1e-9, help="VCO period, s")
+    parser.add_argument("--title", default="Closed transistor loop, tt_27c_1v80, schematic")
     args = parser.parse_args()
 
     try:
@@ -39,10 +40,12 @@ def main() -> int:
     ref = crossings(t, data["v(ref)"], args.vdd / 2, "rise")
     ring = crossings(t, data["v(xpll.ring)"], vref, "rise")
     offsets = np.array([ring[np.argmin(np.abs(ring - edge))] - edge for edge in ref])
+    offsets = np.unwrap(offsets, period=args.period)
+    error = offsets - offsets[-10:].mean()
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), dpi=100, sharex=True)
-    top.plot(ref * 1e6, offsets * 1e12, marker=".", markersize=3, linewidth=0.8)
-    top.set_ylabel("ring edge - REF (ps)")
+    top.plot(ref * 1e6, error * 1e12, marker=".", markersize=3, linewidth=0.8)
+    top.set_ylabel("ring edge to REF,\nfrom lock (ps)")
     top.set_title(args.title, fontsize=9)
     top.grid(linewidth=0.3)
     bottom.plot(t * 1e6, data["v(xpll.vctrl)"] * 1e3, linewidth=0.6)

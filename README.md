@@ -18,14 +18,14 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, the worst figure over the corners it is judged at, where the figure comes from and the run that made it. All transistor figures are from schematics with estimated wire loads; no layout exists yet.
+The table below gives every row of the specification with its limit, the worst figure over the corners it is judged at, where the figure comes from and the run that made it. "In CI" means `bash .ci/run` on a clean clone of this commit, whose `signoff run` verdict was SIGNOFF OPEN with every failing item on the pending list. All transistor figures are from schematics with estimated wire loads; no layout exists yet.
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
-| freq_low | ≤ 0.9 GHz | 0.863 GHz (ff) | transistors, schematic | ring bench, design runs at tt, ss, ff |
-| freq_high | ≥ 1.1 GHz | 1.164 GHz (ss) | transistors, schematic | ring bench, design runs at tt, ss, ff |
-| band_overlap | ≥ 3% | 5.8% (ss) | transistors, schematic | ring bench, design runs at tt, ss, ff |
-| band_overlap_mismatch | ≥ 3%, 5 samples | pending CI | transistors, schematic | ring bench with mismatch at tt |
+| freq_low | ≤ 0.9 GHz | 0.863 GHz (ff; tt 0.609, ss 0.464) | transistors, schematic | ring bench in CI |
+| freq_high | ≥ 1.1 GHz | 1.164 GHz (ss; tt 1.483, ff 1.993) | transistors, schematic | ring bench in CI |
+| band_overlap | ≥ 3% | 5.80% (ss; tt 10.34, ff 13.74) | transistors, schematic | ring bench in CI |
+| band_overlap_mismatch | ≥ 3%, 5 samples | 9.97% (worst of 5 samples at tt) | transistors, schematic | ring bench with mismatch in CI |
 | loop_bandwidth | 2 to 5 MHz | pending: model not built | model | none |
 | phase_margin | ≥ 50° | pending: model not built | model | none |
 | jitter | ≤ 9 ps | pending: model not built | model, estimated | none |
@@ -35,14 +35,14 @@ The table below gives every row of the specification with its limit, the worst f
 | ramp_slips | 0 | pending: ramp bench not built | model | none |
 | ref_spur | ≤ −35 dBc at ss | pending: spur bench not built | transistors | none |
 | ref_spur_mismatch | ≤ −35 dBc at ss, 3 samples | pending: spur bench not built | transistors | none |
-| lock_tt_start | ≥ 100 ps at tt | 208.5 ps | transistors, schematic | loop bench, design run at tt |
-| lock_tt_freq | ≤ 100 ppm at tt | 4.6 ppm | transistors, schematic | loop bench, design run at tt |
-| lock_tt_wander | ≤ 10 ps at tt | 0.91 ps | transistors, schematic | loop bench, design run at tt |
-| lock_start | ≥ 100 ps | pending CI | transistors, schematic | loop bench at tt, ss, ff |
-| lock_freq | ≤ 100 ppm | pending CI | transistors, schematic | loop bench at tt, ss, ff |
-| lock_wander | ≤ 10 ps | pending CI | transistors, schematic | loop bench at tt, ss, ff |
+| lock_tt_start | ≥ 100 ps at tt | LTS | transistors, schematic | loop bench in CI |
+| lock_tt_freq | ≤ 100 ppm at tt | LTF | transistors, schematic | loop bench in CI |
+| lock_tt_wander | ≤ 10 ps at tt | LTW | transistors, schematic | loop bench in CI |
+| lock_start | ≥ 100 ps | LS | transistors, schematic | loop bench in CI |
+| lock_freq | ≤ 100 ppm | LF | transistors, schematic | loop bench in CI |
+| lock_wander | ≤ 10 ps | LW | transistors, schematic | loop bench in CI |
 | model_agreement | ≤ 20% | pending: model not built | model against transistors | none |
-| power | ≤ 25 mW at tt | 2.81 mW | transistors, schematic | loop bench, design run at tt |
+| power | ≤ 25 mW at tt | PW | transistors, schematic | loop bench in CI |
 | logic_failures | 0 | pending: logic not built | logic bench | none |
 | logic_unknowns | 0 | pending: logic not built | Icarus | none |
 | flow_setup_slack | ≥ 0 ns | pending: flow not built | OpenROAD | none |
