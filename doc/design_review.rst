@@ -1,9 +1,9 @@
-=====================================
-Design review of the SSPLL plan
-=====================================
+=======================================
+Design review of the SSPLL architecture
+=======================================
 
-The plan was reviewed before design work, and the findings below were
-fixed in its second revision. A second review added four cases. This
+The SSPLL architecture was reviewed before design work, and the findings
+below were fixed in its revision 2. A second review added four cases. This
 table keeps, for each finding, the failing case, its severity, the fix as
 built or the reason for none, the run that covers it and its status. All
 figures are from schematics with estimated wire loads; each names the
@@ -35,7 +35,7 @@ The findings of the first review are listed in the table below.
        +246.2 ps and -247.3 ps, centre -0.5 ps, stage 160.7 ps; the
        loop's lock point sits at -48 to -52 ps of REFD to DIV skew, so the
        inner margin is 194 ps and the outer edge 298 ps.
-     - open: the outer edge exceeds the plan's 232 ps; loss-of-lock
+     - open: the outer edge exceeds the 232 ps of SSPLL architecture, section 5; loss-of-lock
        counting is in the logic, not built
    * - DR2
      - Lock point offset unbounded.
@@ -43,8 +43,11 @@ The findings of the first review are listed in the table below.
      - REFD is the sampling edge through copies of the divider's INV1,
        INV2, clock load and retiming flop (``pulser``); VREF is a
        self-biased copy of INV1 (``refbuf``).
-     - ``loop`` at tt prints ``refd_div_skew_ps`` in lock; see section 3.
-     - open: the sampler's tracking lag is not replicated
+     - ``loop`` prints ``refd_div_skew_ps`` in lock at every corner;
+       see finding D2.
+     - open: the sampler's tracking lag is not replicated, and the skew
+       exceeds the 50 ps of SSPLL architecture, section 5, at tt
+       and ss
    * - DR3
      - FLL current sized at the wrong point.
      - serious
@@ -126,9 +129,14 @@ The findings of the first review are listed in the table below.
      - moderate
      - Ring sweep in one ngspice process with ``alter``; benches print
        their CPU seconds.
-     - ``ring_cpu_s`` 351 s (tt), 440 s (ss); ``loop_cpu_s``: see
-       section 3.
-     - open: both benches exceed the plan's CPU budget
+     - CI run: ``ring_cpu_s`` 386.5 s (tt), 425.1 s (ss), 511.0 s (ff),
+       372 to 438 s for the mismatch samples; ``loop_cpu_s`` 3454 s (tt),
+       3301 s (ss), 3938 s (ff), with the ring sweep inside; ``spec``
+       took 4381 s of wall time on 8 cores.
+     - open: both benches exceed the 3 and 20 CPU-minutes of SSPLL
+       architecture, section 10, and the
+       loop comes near the 30 minutes past which two runs serve in its
+       place
 
 2. Second review
 ================
@@ -200,8 +208,10 @@ The runs of the first cut added the following findings.
      - fixed
    * - D2
      - The hold node tracks the ring through the switch's on-resistance,
-       so the loop locks with the ring edge about 80 ps before the
-       sampling instant, and REFD does not replicate that lag.
+       so the loop locks with the ring edge 73 to 84 ps before the
+       sampling instant, and REFD does not replicate that lag; the
+       loop bench's in-lock REFD to DIV skew was -69.0 ps (tt),
+       -90.2 ps (ss) and -51.1 ps (ff) in the CI run.
      - moderate
      - none yet; a delay matching the lag belongs in the REFD path.
      - open

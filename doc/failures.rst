@@ -8,8 +8,8 @@ tt_27c_1v80 on schematics unless another corner is named.
 1. Ring
 =======
 
-1.1 Ring slower than the band plan and nearly deaf to VCTRL
------------------------------------------------------------
+1.1 Ring slower than its bands needed and nearly deaf to VCTRL
+--------------------------------------------------------------
 The first ring ran at 0.9 GHz in its fastest band and moved by 80 MHz/V.
 The kit's 1.8 V PMOS has a threshold of 0.92 V, so the PMOS starve
 device sat at V_SG = 1.37 V and the switch devices, not the starve
@@ -121,7 +121,8 @@ At ss_125c_1v71 the operating point left the PFD's DN flop set, so DNZ
 was high from t = 0 and the FLL pump pulled VCTRL from its 0.924 V preset
 to 0.475 V before the first reference edge. The loop still locked, but
 through the FLL rather than from near lock, and the start error read
-421 ps. The bench now arms FLL_EN 1 ns before the first reference edge,
+421 ps (first CI run). With the FLL armed late, the next CI run started
+at 201 ps from lock and locked from there. The bench now arms FLL_EN 1 ns before the first reference edge,
 as the logic does at a handover, and the PFD is held in reset until
 then.
 

@@ -1,6 +1,6 @@
 # asaro-sampler
 
-asaro-sampler is the sampling-clock PLL of a 1 GS/s 6-bit ADC on SKY130, at 1.8 V ±5% from −40 to 125 °C. A three-stage current-starved ring with a 16-band MIM bank is locked to a 50 MHz reference by a sub-sampling phase detector: the ring's own edge is sampled at each reference edge, so the divider is outside the locked path. A frequency-locked helper with a dead zone timed by replica ring stages pulls the ring into the detector's capture range and then stays silent. Every analog block is a hand-written SPICE subcircuit on the kit's devices. This first cut closes the whole loop on transistors at the typical corner; the control logic, the behavioural model and the sampler's layout are later work.
+asaro-sampler is the sampling-clock PLL of a 1 GS/s 6-bit ADC on SKY130, at 1.8 V ±5% from −40 to 125 °C. A three-stage current-starved ring with a 16-band MIM bank is locked to a 50 MHz reference by a sub-sampling phase detector: the ring's own edge is sampled at each reference edge, so the divider is outside the locked path. A frequency-locked helper with a dead zone timed by replica ring stages pulls the ring into the detector's capture range and then stays silent. Every analog block is a hand-written SPICE subcircuit on the kit's devices. This first cut closes the whole loop on transistors and locks it from a 180 to 200 ps start at the typical, slow and fast corners; the control logic, the behavioural model and the sampler's layout are later work.
 
 ## 1 Block diagram
 
@@ -18,7 +18,7 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, the worst figure over the corners it is judged at, where the figure comes from and the run that made it. "In CI" means `bash .ci/run` on a clean clone of this commit, whose `signoff run` verdict was SIGNOFF OPEN with every failing item on the pending list. All transistor figures are from schematics with estimated wire loads; no layout exists yet.
+The table below gives every row of the specification with its limit, the worst figure over the corners it is judged at, where the figure comes from and the run that made it. "In CI" means `bash .ci/run` on a clean clone of the repository with an empty HOME, run on 2026-12-20 before the last edits, which touched documents only. Its `signoff run` verdict was SIGNOFF OPEN, with every failing item on the pending list. All transistor figures are from schematics with estimated wire loads; no layout exists yet.
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
@@ -35,14 +35,14 @@ The table below gives every row of the specification with its limit, the worst f
 | ramp_slips | 0 | pending: ramp bench not built | model | none |
 | ref_spur | ≤ −35 dBc at ss | pending: spur bench not built | transistors | none |
 | ref_spur_mismatch | ≤ −35 dBc at ss, 3 samples | pending: spur bench not built | transistors | none |
-| lock_tt_start | ≥ 100 ps at tt | LTS | transistors, schematic | loop bench in CI |
-| lock_tt_freq | ≤ 100 ppm at tt | LTF | transistors, schematic | loop bench in CI |
-| lock_tt_wander | ≤ 10 ps at tt | LTW | transistors, schematic | loop bench in CI |
-| lock_start | ≥ 100 ps | LS | transistors, schematic | loop bench in CI |
-| lock_freq | ≤ 100 ppm | LF | transistors, schematic | loop bench in CI |
-| lock_wander | ≤ 10 ps | LW | transistors, schematic | loop bench in CI |
+| lock_tt_start | ≥ 100 ps at tt | 202.3 ps | transistors, schematic | loop bench in CI |
+| lock_tt_freq | ≤ 100 ppm at tt | 8.31 ppm | transistors, schematic | loop bench in CI |
+| lock_tt_wander | ≤ 10 ps at tt | 1.49 ps | transistors, schematic | loop bench in CI |
+| lock_start | ≥ 100 ps | 179.3 ps (ff; tt 202.3, ss 201.4, ff 179.3) | transistors, schematic | loop bench in CI |
+| lock_freq | ≤ 100 ppm | 8.31 ppm (tt; tt 8.31, ss 6.75, ff 2.54) | transistors, schematic | loop bench in CI |
+| lock_wander | ≤ 10 ps | 1.49 ps (tt; tt 1.49, ss 1.23, ff 0.50) | transistors, schematic | loop bench in CI |
 | model_agreement | ≤ 20% | pending: model not built | model against transistors | none |
-| power | ≤ 25 mW at tt | PW | transistors, schematic | loop bench in CI |
+| power | ≤ 25 mW at tt | 2.90 mW | transistors, schematic | loop bench in CI |
 | logic_failures | 0 | pending: logic not built | logic bench | none |
 | logic_unknowns | 0 | pending: logic not built | Icarus | none |
 | flow_setup_slack | ≥ 0 ns | pending: flow not built | OpenROAD | none |
@@ -51,7 +51,7 @@ The table below gives every row of the specification with its limit, the worst f
 
 ## 3 Set-up
 
-Two commands cover a fresh machine, from the repository's root with the shared lock folder beside it:
+Two commands cover a fresh machine, from the repository's root with the shared lock folder beside it, after `python3 -m pip install -r requirements.txt`:
 
 | command | what it does |
 |---|---|
@@ -62,7 +62,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## 4 Blocks and ports
 
-The leaf blocks follow section 3 of the plan, with the changes listed after the table.
+The leaf blocks follow SSPLL architecture, section 3, with the changes listed after the table.
 
 | Block | Ports | Design |
 |---|---|---|
@@ -80,7 +80,7 @@ The leaf blocks follow section 3 of the plan, with the changes listed after the 
 | vcmon | VDD VSS REFS VCTRL VC1 PRE_EN PRE_MID PRE_LO PRE_HI VHI VLO | two StrongARM comparators behind separate RC isolations, 620 Ω preset ladder |
 | clkbuf | VDD VSS RING CLK_OUT | four tapered inverters into 100 fF |
 
-The first cut changes the plan's table in three places:
+The first cut changes that section's table in three places:
 
 - `filter` and `vcmon` gain the port VC1, the node between R and C1. A preset through the 18.7 kΩ resistor alone would settle C1 with a 450 ns time constant, far beyond the search's four cycles.
 - The pump's trim adds output units, 3 + code of 20, so its eight steps are linear in units rather than steps of 2^(1/4).
@@ -90,13 +90,19 @@ The first cut changes the plan's table in three places:
 
 The benches are listed below. `ring` and `loop` are command benches that work only through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and write only in `$SIGNOFF_DIR`. The others are plain decks run by `make review`.
 
-| Bench | What it runs | Prints |
-|---|---|---|
-| ring | ring with sampler, pump, refbuf, divider and clkbuf on its nodes, 16 bands at 0.3, 0.5 and 0.7 VDD in one ngspice process with `alter` | low_ghz, high_ghz, overlap_pct, kvco_mhz_per_v, ring_cpu_s |
-| loop | ring sweep, band pick, a set-up run with the pumps off that phases REF, then the whole transistor loop for 1.5 µs with trap and a 20 ps step | start_error_ps, lock_freq_ppm, lock_wander_ps, power_mw, refd_div_skew_ps, loop_cpu_s |
-| divider, divfast | divider alone; divider driven by the ring at band 0 and 0.7 VDD | division ratios, fmax_ghz |
-| pfd, deadzone | pfd and dzpump with a stand-in stage; with the ring's real replica stages | zone edges, pump current |
-| bias, vcmon, clkbuf, bankdrv | each block with its loads | currents, settling, thresholds, edges, ramps |
-| bankgate | ring frequency against one bank gate | gate_lo_v, gate_hi_v, peak_slope_ratio |
+| Bench | What it runs | Prints | CPU a run |
+|---|---|---|---|
+| ring | ring with sampler, pump, refbuf, divider and clkbuf on its nodes, 16 bands at 0.3, 0.5 and 0.7 VDD in one ngspice process with `alter` | low_ghz, high_ghz, overlap_pct, every adjacent overlap, kvco_mhz_per_v, ring_cpu_s | 372 to 511 s (CI) |
+| loop | ring sweep, band pick, a 32 ns set-up run with the pumps off that phases REF, then the whole transistor loop for 1.5 µs with trap and a 20 ps step | start_error_ps, lock_freq_ppm, lock_wander_ps, power_mw, refd_div_skew_ps, loop_cpu_s | 3301 to 3938 s (CI) |
+| divider | divider alone, N = 18 to 22 and a frequency sweep | division ratios, fmax_ghz, power_mw | 98 to 145 s |
+| divfast | divider driven by the ring at band 0 and 0.7 VDD | ring_ghz, division ratios | 216 to 235 s |
+| pfd | pfd and dzpump with a stand-in replica stage | zone edges, pump current, leakage | 137 to 155 s |
+| deadzone | pfd and dzpump with the ring's own replica stages | zone edges, stage delay, charge | about 230 s |
+| bias | bias with diode loads | currents, start-up, gm times R | about 20 s |
+| vcmon | comparators and presets with the filter | settling, thresholds, kick, leakage | about 15 min |
+| clkbuf, bankdrv | each block with its loads | edges, duty, power; settling, slow ramp | under 3 min |
+| bankgate | ring frequency against one bank gate | gate_lo_v, gate_hi_v, peak_slope_ratio | 110 to 220 s |
+
+CI runs `ring` and `loop`, which the rows read, at the three corners and `ring` on five mismatch samples; `make review` runs the others at one corner. The CPU figures of the other benches are those of their design runs with `signoff sim`, named in `doc/design_review.rst`.
 
 The measurement code (`sspll/measure.py`, `sspll/waves.py`) has pytest tests with known answers, unequal values in both orders and garbled inputs. `tests/test_netlist.py` parses the top and every leaf and fails on any source or ideal element. The review findings and their runs are in `doc/design_review.rst`, the failures met on the way in `doc/failures.rst` and the order in which the loop was closed in `doc/closing.rst`.
