@@ -467,20 +467,20 @@ def test_cli_lock_fails_on_bad_file(case):
     assert done.stdout == ""
 
 
-def test_cli_lock_fails_on_missing_vector():
-    done = run("lock", CASES / "rc_wrdata.txt", *LOCK_OPTIONS)
+def test_cli_lock_fails_on_missing_vector(tables):
+    done = run("lock", tables / "rc_wrdata.txt", *LOCK_OPTIONS)
     assert done.returncode != 0
     assert "v(ref)" in done.stderr
 
 
-def test_cli_power_negates_source_current():
-    done = run("power", CASES / "rc_wrdata.txt", "--current", "i(vdd)",
+def test_cli_power_negates_source_current(tables):
+    done = run("power", tables / "rc_wrdata.txt", "--current", "i(vdd)",
                "--vdd", VDD, "--from", 2e-9, "--to", 8e-9)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[0].startswith("power_mw = ")
     assert float(done.stdout.split(" = ")[1]) == pytest.approx(1.8, abs=1e-6)
 
-    done = run("power", CASES / "rc_wrdata.txt", "--current", "i(vdd)",
+    done = run("power", tables / "rc_wrdata.txt", "--current", "i(vdd)",
                "--vdd", VDD, "--from", 2e-9, "--to", 20e-9)
     assert done.returncode != 0
     assert "window" in done.stderr

@@ -16,8 +16,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 # Table written by ngspice from cases/rc_wrdata.sp
 # =============================================================================
 
-def test_reads_ngspice_table():
-    waves = read_wrdata(CASES / "rc_wrdata.txt")
+def test_reads_ngspice_table(tables):
+    waves = read_wrdata(tables / "rc_wrdata.txt")
     assert list(waves) == ["time", "v(in)", "v(out)", "i(vdd)"]
     assert all(wave.shape == (75,) for wave in waves.values())
     assert waves["time"][0] == 0.0
@@ -34,11 +34,11 @@ def test_reads_ngspice_table():
     assert 0 < waves["v(out)"].max() < 1.8
 
 
-def test_selects_names():
-    waves = read_wrdata(str(CASES / "rc_wrdata.txt"), ["i(vdd)", "v(in)"])
+def test_selects_names(tables):
+    waves = read_wrdata(str(tables / "rc_wrdata.txt"), ["i(vdd)", "v(in)"])
     assert list(waves) == ["time", "i(vdd)", "v(in)"]
     assert np.allclose(waves["i(vdd)"], -1e-3)
-    assert list(read_wrdata(CASES / "rc_wrdata.txt", "v(out)")) == [
+    assert list(read_wrdata(tables / "rc_wrdata.txt", "v(out)")) == [
         "time", "v(out)"]
 
 
@@ -56,19 +56,23 @@ def test_selects_names():
     ("time_backwards.txt",        r"time_backwards\.txt:5: time 1e-12 s"),
     ("time_repeated.txt",         r"time_repeated\.txt:5: time 2e-12 s"),
     ("no_header.txt",             r"no_header\.txt:1: .*wr_vecnames"),
-    ("rc_wrdata_multiscale.txt",  r"multiscale\.txt:1: .*wr_singlescale"),
 ])
 def test_defective_file_raises(case, message):
     with pytest.raises(ValueError, match=message):
         read_wrdata(CASES / case)
 
 
-def test_missing_name_raises():
+def test_multiscale_table_raises(tables):
+    with pytest.raises(ValueError, match=r"multiscale\.txt:1: .*wr_singlescale"):
+        read_wrdata(tables / "rc_wrdata_multiscale.txt")
+
+
+def test_missing_name_raises(tables):
     with pytest.raises(ValueError, match=r"rc_wrdata\.txt:1: no vector "
                                          r"'v\(ring\)'"):
-        read_wrdata(CASES / "rc_wrdata.txt", ["v(in)", "v(ring)"])
+        read_wrdata(tables / "rc_wrdata.txt", ["v(in)", "v(ring)"])
     with pytest.raises(ValueError, match="no vector 'V\\(IN\\)'"):
-        read_wrdata(CASES / "rc_wrdata.txt", ["V(IN)"])
+        read_wrdata(tables / "rc_wrdata.txt", ["V(IN)"])
 
 
 def test_directory_raises():
