@@ -53,6 +53,7 @@ def figures(freqs: np.ndarray, vdd: float) -> dict:
     return {"low_ghz": low.min() / 1e9,
             "high_ghz": high.max() / 1e9,
             "overlap_pct": overlap.min(),
+            "overlaps_pct": overlap,
             "overlap_band": int(np.argmin(overlap)),
             "kvco_mhz_per_v": kvco[nearest] / 1e6,
             "kvco_band": nearest}
@@ -66,10 +67,9 @@ def main() -> int:
                header="GHz; rows band 0..15; columns VCTRL 0.3, 0.5, 0.7 VDD")
     for band, row in enumerate(freqs / 1e9):
         print(f"band {band:2d}: " + " ".join(f"{f:.4f}" for f in row) + " GHz")
-    overlaps = (freqs[1:, -1] - freqs[:-1, 0]) / freqs[:-1, 0] * 100
-    for band, overlap in enumerate(overlaps):
-        print(f"overlap of bands {band} and {band + 1}: {overlap:.2f} %")
     result = figures(freqs, vdd)
+    for band, overlap in enumerate(result["overlaps_pct"]):
+        print(f"overlap of bands {band} and {band + 1}: {overlap:.2f} %")
     print(f"low_ghz = {result['low_ghz']:.4f}")
     print(f"high_ghz = {result['high_ghz']:.4f}")
     print(f"overlap_pct = {result['overlap_pct']:.3f}")

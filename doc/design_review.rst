@@ -32,9 +32,9 @@ The findings of the first review are listed in the table below.
        and bank (``DZU``/``DZD`` in ``ring``); UPZ and DNZ are gated by
        that stage in ``pfd``.
      - ``deadzone`` with the ring's replica stages at tt: zone edges
-       +246.2 ps and -247.3 ps, centre -0.5 ps, stage 160.7 ps; the
-       loop's lock point sits at -48 to -52 ps of REFD to DIV skew, so the
-       inner margin is 194 ps and the outer edge 298 ps.
+       +246.2 ps and -247.3 ps, centre -0.5 ps, stage 160.7 ps. In the
+       CI run the loop locked at -69.0 ps of REFD to DIV skew at tt, so
+       the inner margin is 177 ps and the outer edge 315 ps.
      - open: the outer edge exceeds the 232 ps of SSPLL architecture, section 5; loss-of-lock
        counting is in the logic, not built
    * - DR2
@@ -73,9 +73,10 @@ The findings of the first review are listed in the table below.
      - Equal bank units give unequal band steps.
      - serious
      - Units graded by 6% in ``ring``.
-     - ``ring``: smallest adjacent overlap 10.4% (tt), 5.8% (ss), 13.8%
-       (ff); every overlap is printed by the bench.
-     - met at three corners; mismatch run by CI
+     - ``ring`` in the CI run: smallest adjacent overlap 10.3% (tt),
+       5.8% (ss), 13.7% (ff), and 9.97% or more in the five mismatch
+       samples at tt; every adjacent overlap is printed by the bench.
+     - met
    * - DR7
      - Temperature ramp row passes without testing anything.
      - serious
