@@ -18,7 +18,7 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, the worst figure over the corners it is judged at, where the figure comes from and the run that made it. "In CI" means `bash .ci/run` on a clean clone of the repository with an empty HOME, run on 2026-12-20 before the last edits, which touched documents and had the reader's tests write their ngspice tables at test time (pytest rerun afterwards: 86 passed). Its `signoff run` verdict was SIGNOFF OPEN, with every failing item on the pending list. All transistor figures are from schematics with estimated wire loads; no layout exists yet.
+The table below gives every row of the specification with its limit, the worst figure over the corners it is judged at, where the figure comes from and the run that made it. "In CI" means `bash .ci/run` on a clean clone of the repository with an empty HOME, run on 2026-12-20 before the last edits, which touched documents, had the reader's tests write their ngspice tables at test time and made the ring bench compute its overlaps once (pytest rerun afterwards: 86 passed). Its `signoff run` verdict was SIGNOFF OPEN, with every failing item on the pending list. All transistor figures are from schematics with estimated wire loads; no layout exists yet.
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
