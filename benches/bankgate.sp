@@ -44,9 +44,9 @@ VCT  vctrl 0 {0.5*vdd}
 XRING vdd 0 vctrl g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14
 +     ring dzu_in dzu_out dzd_in dzd_out tp_in tp_out            ring
 XSAMP vdd 0 ring zero one vref tail dp dn                        sampler
-XPUMP vdd 0 ibs tail dp dn zero one one one one zero vctrl       pump
+XPUMP vdd 0 ibs tail dp dn zero one one one one zero zero zero zero vctrl pump
 XREFB vdd 0 ref refs vref                                        refbuf
-XDIV  vdd 0 ring zero zero one zero zero div div8                divider
+XDIV  vdd 0 ring zero zero one zero zero one zero div div8       divider
 XBUF  vdd 0 ring clk_out                                         clkbuf
 RDZU  dzu_in 0 1k
 RDZD  dzd_in 0 1k

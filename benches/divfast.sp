@@ -28,9 +28,9 @@ RP1  drive1  p1   1k
 XRING vdd 0 vctrl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     ring dzu_in dzu_out dzd_in dzd_out tp_in tp_out            ring
 XSAMP vdd 0 ring zero one ref tail dp dn                         sampler
-XPUMP vdd 0 ibs tail dp dn zero one one one one zero vctrl       pump
+XPUMP vdd 0 ibs tail dp dn zero one one one one zero zero zero zero vctrl pump
 XREFB vdd 0 ref refs vref                                        refbuf
-XDIV  vdd 0 ring zero p1 one zero one div div8                   divider
+XDIV  vdd 0 ring zero p1 one zero one one zero div div8          divider
 XBUF  vdd 0 ring clk_out                                         clkbuf
 RDZU  dzu_in 0 1k
 RDZD  dzd_in 0 1k

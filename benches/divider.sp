@@ -36,7 +36,7 @@ Ren    driven en 1k
 * -----------------------------------------------------------------------------
 * Divider and its loads
 * -----------------------------------------------------------------------------
-Xdut   vdd 0 ring p0 p1 p2 p3 en div div8 divider
+Xdut   vdd 0 ring p0 p1 p2 p3 en vdd 0 div div8 divider
 Xpfd   div vload vload 0 0 vload vload pfd_q sky130_fd_sc_hd__dfrtp_1
 Xlogic div8 0 0 vload vload logic_x sky130_fd_sc_hd__buf_1
 

@@ -58,9 +58,9 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, ref_edge: float,
              "CL clk_out 0 100f"]
     ports = {"BIAS_EN": True, "PRE_EN": False, "PRE_MID": False, "PRE_LO": False,
              "PRE_HI": False, "CNT_EN": False, "SLOW": False,
-             "SSPD_EN": pumps, "FLL_EN": pumps}
+             "SSPD_EN": pumps, "FLL_EN": pumps, "DIV_RSTB": True}
     ports.update({f"T{k}": k < band for k in range(15)})
-    ports.update({f"TRIM{k}": bool(TRIM >> k & 1) for k in range(3)})
+    ports.update({f"TRIM{k}": bool(TRIM >> k & 1) for k in range(6)})
     ports.update({f"P{k}": bool((N_DIV - 16) >> k & 1) for k in range(4)})
     for name, on in ports.items():
         if name == "FLL_EN" and on:
@@ -75,7 +75,7 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, ref_edge: float,
         lines.append(f"R{name} l_{name.lower()} {name.lower()} 1k")
     order = ("BIAS_EN PRE_EN PRE_MID PRE_LO PRE_HI CNT_EN "
              + " ".join(f"T{k}" for k in range(15))
-             + " SLOW SSPD_EN FLL_EN TRIM0 TRIM1 TRIM2 P0 P1 P2 P3").split()
+             + " SLOW SSPD_EN FLL_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 P0 P1 P2 P3 DIV_RSTB").split()
     lines.append("XPLL vdd 0 ref clk_out " + " ".join(n.lower() for n in order)
                  + " div8 upz dnz vhi vlo sspll")
     lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f} "

@@ -137,7 +137,7 @@ XN6    Q     ENB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * Divider
 * -----------------------------------------------------------------------------
 
-.subckt divider VDD VSS RING P0 P1 P2 P3 CNT_EN DIV DIV8
+.subckt divider VDD VSS RING P0 P1 P2 P3 CNT_EN RSTB REFD DIV DIV8
 
 * input stage, replicated by refbuf and pulser
 XPI1   CKB   RING   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ fixed, replicated

@@ -2,7 +2,7 @@
 * pump.spice    Gated transconductor pump with gain trim
 * =============================================================================
 
-.subckt pump VDD VSS IB_SSPD TAIL DP DN PMP PMPB EN TRIM0 TRIM1 TRIM2 VCTRL
+.subckt pump VDD VSS IB_SSPD TAIL DP DN PMP PMPB EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VCTRL
 
 * -----------------------------------------------------------------------------
 * Tail bias

@@ -6,7 +6,7 @@
 .subckt sspll VDD VSS REF CLK_OUT
 + BIAS_EN PRE_EN PRE_MID PRE_LO PRE_HI CNT_EN
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 SLOW
-+ SSPD_EN FLL_EN TRIM0 TRIM1 TRIM2 P0 P1 P2 P3
++ SSPD_EN FLL_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 P0 P1 P2 P3 DIV_RSTB
 + DIV8 UPZ DNZ VHI VLO
 
 * -----------------------------------------------------------------------------
@@ -31,13 +31,13 @@ Xbankdrv VDD VSS IB_BANK
 * -----------------------------------------------------------------------------
 Xsampler VDD VSS RING SMP SMPB VREF TAIL DP DN                  sampler
 Xpump    VDD VSS IB_SSPD TAIL DP DN PMP PMPB SSPD_EN
-+        TRIM0 TRIM1 TRIM2 VCTRL                                pump
++        TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VCTRL              pump
 Xfilter  VCTRL VC1 VSS                                          filter
 
 * -----------------------------------------------------------------------------
 * Frequency-locked helper
 * -----------------------------------------------------------------------------
-Xdivider VDD VSS RING P0 P1 P2 P3 CNT_EN DIV DIV8               divider
+Xdivider VDD VSS RING P0 P1 P2 P3 CNT_EN DIV_RSTB REFD DIV DIV8 divider
 Xpfd     VDD VSS REFD DIV FLL_EN DZU_IN DZU_OUT DZD_IN DZD_OUT
 +        UPZ DNZ                                                pfd
 Xdzpump  VDD VSS IB_FLL UPZ DNZ FLL_EN VCTRL                    dzpump

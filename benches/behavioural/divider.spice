@@ -3,7 +3,7 @@
 * =============================================================================
 * Levels follow the corner's {vdd}, and VSS is taken as ground.
 
-.subckt divider VDD VSS RING P0 P1 P2 P3 CNT_EN DIV DIV8
+.subckt divider VDD VSS RING P0 P1 P2 P3 CNT_EN RSTB REFD DIV DIV8
 
 .param w      = 0.02
 .param lag    = 100p

@@ -4,7 +4,7 @@
 * DP carries the held ring level and DN the VREF copy as voltages, as the
 * behavioural sampler drives them. TAIL is unused.
 
-.subckt pump VDD VSS IB_SSPD TAIL DP DN PMP PMPB EN TRIM0 TRIM1 TRIM2 VCTRL
+.subckt pump VDD VSS IB_SSPD TAIL DP DN PMP PMPB EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VCTRL
 
 .param w      = 0.02
 .param gm     = 20u

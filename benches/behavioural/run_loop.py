@@ -173,14 +173,15 @@ def default_ref_delay(arguments, vdd, vctrl):
 def bench(arguments, vdd, vctrl, ref_delay, waves):
     n_div = 16 + arguments.p
     levels = {"BIAS_EN": 1, "PRE_EN": 0, "PRE_MID": 0, "PRE_LO": 0,
-              "PRE_HI": 0, "CNT_EN": 0, "SLOW": 0, "SSPD_EN": 1, "FLL_EN": 1}
+              "PRE_HI": 0, "CNT_EN": 0, "SLOW": 0, "SSPD_EN": 1, "FLL_EN": 1,
+              "DIV_RSTB": 1}
     levels.update({f"T{k}": int(k < arguments.band) for k in range(15)})
-    levels.update({f"TRIM{k}": (arguments.trim >> k) & 1 for k in range(3)})
+    levels.update({f"TRIM{k}": (arguments.trim >> k) & 1 for k in range(6)})
     levels.update({f"P{k}": (arguments.p >> k) & 1 for k in range(4)})
 
     ports = ("VDD 0 REF CLK_OUT BIAS_EN PRE_EN PRE_MID PRE_LO PRE_HI CNT_EN "
              + " ".join(f"T{k}" for k in range(15))
-             + " SLOW SSPD_EN FLL_EN TRIM0 TRIM1 TRIM2 P0 P1 P2 P3"
+             + " SLOW SSPD_EN FLL_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 P0 P1 P2 P3 DIV_RSTB"
              + " DIV8 UPZ DNZ VHI VLO")
     lines = [
         "* -----------------------------------------------------------------------------",
