@@ -213,6 +213,43 @@ def average_power_mw(t, i_supply, vdd, t_start, t_stop):
 
 
 # =============================================================================
+# Model against transistors
+# =============================================================================
+
+def step_error_pct(model_ps, transistor_ps, last=10):
+    """Largest cycle-by-cycle difference of the model's phase error from the
+    transistors', from the first reference edge up to the start of the last
+    `last` cycles, as a share of the transistors' first error, in percent.
+
+    Both records hold one phase error a reference edge from the same first
+    edge. The model's may be longer; neither may be too short to hold the
+    compared cycles and the last `last` after them.
+    """
+    last = _count(last)
+    model = np.asarray(model_ps, dtype=float)
+    transistor = np.asarray(transistor_ps, dtype=float)
+    for name, record in (("model", model), ("transistor", transistor)):
+        if record.ndim != 1:
+            raise ValueError(f"{name} record must be one-dimensional")
+        if not np.all(np.isfinite(record)):
+            raise ValueError(f"{name} record holds NaN or infinite errors")
+    compared = transistor.size - last
+    if compared < 2:
+        raise ValueError(
+            f"transistor record of {transistor.size} cycles leaves fewer than "
+            f"two cycles before the last {last}")
+    if model.size < transistor.size:
+        raise ValueError(
+            f"model record of {model.size} cycles is shorter than the "
+            f"transistor record of {transistor.size}")
+    initial = abs(transistor[0])
+    if initial == 0:
+        raise ValueError("transistor record starts with no phase error")
+    difference = np.abs(model[:compared] - transistor[:compared])
+    return float(difference.max() / initial * 100)
+
+
+# =============================================================================
 # Command line
 # =============================================================================
 

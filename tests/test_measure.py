@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sspll.measure import (average_power_mw, crossings, edge_skew_ps,
+from sspll.measure import (step_error_pct, average_power_mw, crossings, edge_skew_ps,
                            lock_figures)
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -484,3 +484,50 @@ def test_cli_power_negates_source_current(tables):
                "--vdd", VDD, "--from", 2e-9, "--to", 20e-9)
     assert done.returncode != 0
     assert "window" in done.stderr
+
+
+# =============================================================================
+# Model against transistors
+# =============================================================================
+
+def test_step_error_known_answer():
+    transistor = 130.0 * 0.8 ** np.arange(30)
+    model = transistor.copy()
+    model[7] += 13.0
+    assert step_error_pct(model, transistor) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_step_error_sign_and_last_window(sign):
+    transistor = sign * 100.0 * 0.7 ** np.arange(25)
+    model = transistor * 1.2
+    # the largest difference is at the first edge, 20% of the start
+    assert step_error_pct(model, transistor) == pytest.approx(20.0)
+    # a difference inside the last 10 cycles is not compared
+    model = transistor.copy()
+    model[-5] += 500.0
+    assert step_error_pct(model, transistor) == pytest.approx(0.0)
+    model[-11] += 50.0
+    assert step_error_pct(model, transistor) == pytest.approx(50.0)
+
+
+def test_step_error_worst_in_either_order():
+    transistor = np.full(20, 100.0)
+    model = transistor.copy()
+    model[[2, 5]] = [130.0, 85.0]
+    assert step_error_pct(model, transistor) == pytest.approx(30.0)
+    model[[2, 5]] = [85.0, 130.0]
+    assert step_error_pct(model, transistor) == pytest.approx(30.0)
+
+
+def test_step_error_short_records_fail():
+    # a 75-cycle record cannot serve a comparison that needs more cycles
+    transistor = np.full(75, 100.0)
+    with pytest.raises(ValueError, match="shorter"):
+        step_error_pct(np.full(74, 100.0), transistor)
+    with pytest.raises(ValueError, match="fewer than two"):
+        step_error_pct(np.full(75, 100.0), transistor, last=74)
+    with pytest.raises(ValueError, match="NaN"):
+        step_error_pct(np.array([100.0, np.nan] + [0.0] * 20), np.full(22, 100.0))
+    with pytest.raises(ValueError, match="no phase error"):
+        step_error_pct(np.zeros(22), np.zeros(22))

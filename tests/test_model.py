@@ -1,0 +1,187 @@
+# =============================================================================
+# test_model.py    Loop gain and the edge-by-edge loop model
+# =============================================================================
+import json
+import math
+
+import numpy as np
+import pytest
+
+from sspll.loopgain import LoopGain
+from sspll.model import (Controls, Detector, Loop, Tuning, check_params, load_params,
+                         loop_gain, nominal_params, save_params)
+
+NOMINAL = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12)
+
+
+# -----------------------------------------------------------------------------
+# Loop gain
+# -----------------------------------------------------------------------------
+def test_nominal_loop_matches_the_plan():
+    # SSPLL architecture, section 4: 2.05 MHz crossover, 3.35 MHz, 63 degrees
+    assert NOMINAL.crossover_hz() == pytest.approx(2.05e6, rel=0.01)
+    assert NOMINAL.bandwidth_hz() == pytest.approx(3.35e6, rel=0.01)
+    assert NOMINAL.phase_margin_deg() == pytest.approx(63.5, abs=0.5)
+    assert NOMINAL.peaking_db() == pytest.approx(1.2, abs=0.1)
+
+
+@pytest.mark.parametrize("gain, bandwidth", [(0.64, 2.02e6), (1.39, 5.06e6)])
+def test_gain_spread_moves_bandwidth(gain, bandwidth):
+    loop = LoopGain(0.45e-6 * gain, 250e6, 18.7e3, 24e-12, 0.7e-12)
+    assert loop.bandwidth_hz() == pytest.approx(bandwidth, rel=0.01)
+
+
+def test_sampling_lag_costs_margin():
+    # e^(-sT/2) at 2.05 MHz is 7.4 degrees
+    slow = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12, f_ref_hz=5e9)
+    assert slow.phase_margin_deg() - NOMINAL.phase_margin_deg() == pytest.approx(7.4, abs=0.2)
+
+
+def test_gain_too_low_has_no_crossover():
+    with pytest.raises(ValueError, match="does not fall"):
+        LoopGain(1e-15, 250e6, 18.7e3, 24e-12, 0.7e-12).crossover_hz()
+
+
+# -----------------------------------------------------------------------------
+# Tuning and detector tables
+# -----------------------------------------------------------------------------
+def test_tuning_fit_and_slope():
+    params = nominal_params()
+    tuning = Tuning(params["ring"])
+    assert tuning.freq(8, 0.9) == pytest.approx(1.0e9, rel=1e-9)
+    assert tuning.freq(7, 0.9) == pytest.approx(1.06e9, rel=1e-9)
+    assert tuning.kvco(8, 0.9) == pytest.approx(250e6, rel=1e-6)
+    # beyond the table the end slope continues
+    assert tuning.freq(8, 2.0) - tuning.freq(8, 1.62) == pytest.approx(0.38 * 250e6, rel=1e-6)
+    # half a band is the geometric mean
+    assert tuning.freq(7.5, 0.9) == pytest.approx(1e9 * math.sqrt(1.06), rel=1e-9)
+    assert tuning.vctrl_for(8, 1.05e9) == pytest.approx(1.1, abs=1e-6)
+    assert tuning.vctrl_for(8, 2e9) is None
+
+
+def test_detector_lock_offset_and_slope():
+    params = nominal_params()
+    shift = 0.1
+    det = dict(params["detector"])
+    offsets = np.asarray(det["offset_s"])
+    period = det["period_s"]
+    det["charge_c"] = list(1e-15 * np.sin(2 * np.pi * (offsets / period - shift)))
+    detector = Detector(det)
+    assert detector.lock_offset() == pytest.approx(shift, abs=2e-3)
+    # slope of 1 fC sin(2 pi x) is 2 pi fC a period
+    assert detector.slope(period, det["trim_units"]) == pytest.approx(
+        2 * np.pi * 1e-15 / period, rel=0.01)
+    # twice the units give twice the charge, a longer period a longer pulse
+    assert detector.charge_at(0.35e-9, period, 48) == pytest.approx(
+        2 * detector.charge_at(0.35e-9, period, 24))
+    assert detector.charge_at(0.35e-9 * 1.1, period * 1.1, 24) == pytest.approx(
+        1.1 * detector.charge_at(0.35e-9, period, 24))
+
+
+def test_detector_without_rising_crossing_fails():
+    det = dict(nominal_params()["detector"])
+    det["charge_c"] = [1e-15] * len(det["offset_s"])
+    with pytest.raises(ValueError, match="zero crossing"):
+        Detector(det).lock_offset()
+
+
+def test_nominal_params_give_the_plan_gain():
+    gain = loop_gain(nominal_params(), band=8, vctrl=0.9, n_div=20, units=24)
+    assert gain.kd_a_per_rad == pytest.approx(0.45e-6, rel=0.01)
+    assert gain.bandwidth_hz() == pytest.approx(3.35e6, rel=0.02)
+
+
+# -----------------------------------------------------------------------------
+# Parameter files
+# -----------------------------------------------------------------------------
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "p.json"
+    save_params(nominal_params(), path)
+    assert load_params(path)["filter"]["r_ohm"] == 18.7e3
+
+
+@pytest.mark.parametrize("damage", ["missing_group", "missing_key", "short_ring", "bad_offsets"])
+def test_garbled_params_fail(damage, tmp_path):
+    params = nominal_params()
+    if damage == "missing_group":
+        del params["filter"]
+    elif damage == "missing_key":
+        del params["helper"]["zone_up_s"]
+    elif damage == "short_ring":
+        params["ring"]["freq_hz"] = params["ring"]["freq_hz"][:15]
+    else:
+        params["detector"]["offset_s"] = params["detector"]["offset_s"][::-1]
+    with pytest.raises(ValueError):
+        check_params(params)
+    path = tmp_path / "bad.json"
+    path.write_text("{ not json")
+    with pytest.raises(ValueError, match="not JSON"):
+        load_params(path)
+    with pytest.raises(ValueError, match="no such file"):
+        load_params(tmp_path / "absent.json")
+
+
+# -----------------------------------------------------------------------------
+# Edge-by-edge loop
+# -----------------------------------------------------------------------------
+LOCKED = Controls(sspd_en=True, fll_en=True, trim=24)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_phase_step_settles_with_the_right_sign(sign):
+    loop = Loop(nominal_params(), vctrl=0.9, phase_error_s=sign * 120e-12)
+    first = loop.step(LOCKED)
+    assert first.phase_error_s == pytest.approx(sign * 120e-12, abs=1e-13)
+    # a late edge gives charge that raises VCTRL, which speeds the ring
+    assert math.copysign(1, first.charge_c) == sign
+    assert math.copysign(1, first.vctrl_v - 0.9) == sign
+    errors = [loop.step(LOCKED).phase_error_s for _ in range(60)]
+    assert abs(errors[5]) < 0.5 * 120e-12
+    assert abs(errors[-1]) < 3e-12
+    assert not any(c for c in (loop.step(LOCKED).upz, loop.step(LOCKED).dnz))
+
+
+@pytest.mark.parametrize("vctrl, helper", [(0.75, "upz"), (1.05, "dnz")])
+def test_helper_pulls_frequency_error(vctrl, helper):
+    # 6% off in frequency: the dead zone lets the helper through
+    loop = Loop(nominal_params(), vctrl=vctrl, phase_error_s=0.0)
+    ctl = Controls(sspd_en=False, fll_en=True, trim=24)
+    cycles = [loop.step(ctl) for _ in range(8)]
+    assert any(getattr(c, helper) for c in cycles)
+    other = "dnz" if helper == "upz" else "upz"
+    assert not any(getattr(c, other) for c in cycles[:3])
+    before = abs(cycles[0].freq_hz - 1e9)
+    after = abs(loop.step(ctl).freq_hz - 1e9)
+    assert after < before
+
+
+def test_divider_release_lands_on_next_refd():
+    loop = Loop(nominal_params(), vctrl=0.9, divider_running=False)
+    held = loop.step(Controls(div_rstb=False))
+    assert held.div_s == []
+    released = loop.step(Controls(div_rstb=True))
+    following = loop.step(Controls(div_rstb=True))
+    assert released.div_s == []
+    assert len(following.div_s) == 1
+    skew = following.div_s[0] - following.refd_s
+    assert abs(skew) < 0.5e-9
+
+
+def test_preset_and_monitor():
+    params = nominal_params()
+    params["monitor"]["lo_v"] = 0.6
+    loop = Loop(params, vctrl=0.9)
+    ctl = Controls(pre_en=True, pre_lo=True)
+    for _ in range(4):
+        cycle = loop.step(ctl)
+    assert cycle.vctrl_v == pytest.approx(0.54, abs=1e-3)
+    ctl = Controls(pre_en=False)
+    cycle = loop.step(ctl)
+    assert cycle.vlo and not cycle.vhi
+
+
+def test_counting_tap_counts_eighths():
+    loop = Loop(nominal_params(), vctrl=0.9)
+    counts = [len(loop.step(Controls(cnt_en=True)).div8_s) for _ in range(40)]
+    # 1 GHz over 20 ns is 20 cycles, 2.5 DIV8 edges a cycle
+    assert sum(counts[1:]) == pytest.approx(39 * 2.5, abs=1)
