@@ -213,6 +213,64 @@ def average_power_mw(t, i_supply, vdd, t_start, t_stop):
 
 
 # =============================================================================
+# Helper pulses, division ratio and start values
+# =============================================================================
+
+def pulse_count(t, v, level, t_start, t_stop):
+    """Rising crossings of level inside [t_start, t_stop), each a pulse.
+
+    A pulse already high at t_start is counted too, because a helper pump
+    that stays on across the window is the worst case.
+    """
+    t, v = _samples(t, v)
+    t_start = _finite(t_start, "t_start")
+    t_stop = _finite(t_stop, "t_stop")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(
+            f"window {t_start:.6e} s to {t_stop:.6e} s is empty or outside "
+            f"the record {t[0]:.6e} s to {t[-1]:.6e} s")
+    rises = crossings(t, v, level, "rise")
+    count = int(np.count_nonzero((rises >= t_start) & (rises < t_stop)))
+    if np.interp(t_start, t, v) >= level:
+        count += 1
+    return count
+
+
+def division_ratio(t, ring, div, *, ring_level, div_level, last=10):
+    """Ring rising crossings in each of the last `last` DIV periods.
+
+    Returns the counts; the loop divides exactly when every one is N.
+    """
+    t, ring, div = _samples(t, ring, div)
+    last = _count(last)
+    div_edges = crossings(t, div, div_level, "rise")
+    if div_edges.size < last + 1:
+        raise ValueError(f"{div_edges.size} DIV rising edges, need {last + 1}")
+    ring_edges = crossings(t, ring, ring_level, "rise")
+    bounds = div_edges[-1 - last:]
+    counts = [int(np.count_nonzero((ring_edges >= a) & (ring_edges < b)))
+              for a, b in zip(bounds[:-1], bounds[1:])]
+    return np.array(counts)
+
+
+def first_sampling_error_ps(t, ring, smp, *, ring_level, smp_level, t_after=0.0):
+    """Ring rising crossing nearest the first sampling instant after t_after,
+    minus that instant, in ps. The sampling instant is SMP's falling edge,
+    where the switch opens."""
+    t, ring, smp = _samples(t, ring, smp)
+    instants = crossings(t, smp, smp_level, "fall")
+    instants = instants[instants > t_after]
+    if instants.size == 0:
+        raise ValueError("no sampling instant in the record")
+    edges = crossings(t, ring, ring_level, "rise")
+    if edges.size < 2:
+        raise ValueError("fewer than two ring rising crossings")
+    period = float(np.median(np.diff(edges)))
+    offset = _nearest(instants[:1], edges, period, "ring", bracket=True)[0]
+    return float(offset * PICOSECONDS)
+
+
+# =============================================================================
 # Model against transistors
 # =============================================================================
 

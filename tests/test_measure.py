@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sspll.measure import (step_error_pct, average_power_mw, crossings, edge_skew_ps,
+from sspll.measure import (division_ratio, first_sampling_error_ps, pulse_count, step_error_pct,
+                           average_power_mw, crossings, edge_skew_ps,
                            lock_figures)
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -531,3 +532,66 @@ def test_step_error_short_records_fail():
         step_error_pct(np.array([100.0, np.nan] + [0.0] * 20), np.full(22, 100.0))
     with pytest.raises(ValueError, match="no phase error"):
         step_error_pct(np.zeros(22), np.zeros(22))
+
+
+# =============================================================================
+# Helper pulses, division ratio and start values
+# =============================================================================
+
+def test_pulse_count_window_and_level():
+    rises = np.array([5, 25, 45, 65]) * NS
+    t, (v,) = sample(pulses(rises, rises + 0.2 * NS, 20 * PS), stop=80 * NS)
+    assert pulse_count(t, v, LEVEL, 0.0, 80 * NS) == 4
+    assert pulse_count(t, v, LEVEL, 20 * NS, 60 * NS) == 2
+    # a runt that stays under the level is no pulse
+    assert pulse_count(t, v * 0.4, LEVEL, 0.0, 80 * NS) == 0
+    # a pulse high at the window's start counts
+    assert pulse_count(t, v, LEVEL, 5.1 * NS, 20 * NS) == 1
+
+
+def test_pulse_count_window_outside_fails():
+    t = np.linspace(0, 10 * NS, 11)
+    with pytest.raises(ValueError, match="outside"):
+        pulse_count(t, np.zeros(11), LEVEL, 0.0, 20 * NS)
+
+
+@pytest.mark.parametrize("n_div", [18, 20, 22])
+def test_division_ratio_counts_ring_edges(n_div):
+    ring_rises = 1 * NS + np.arange(12 * n_div + 5) * T_VCO
+    div_rises = ring_rises[3::n_div] + 0.3 * NS
+    stop = ring_rises[-1] + 2 * NS
+    t, (ring, div) = sample(ring_pulses(ring_rises, 100 * PS),
+                            pulses(div_rises, div_rises + 5 * NS, 100 * PS), stop=stop)
+    counts = division_ratio(t, ring, div, ring_level=LEVEL, div_level=LEVEL)
+    assert counts.size == 10
+    assert np.all(counts == n_div)
+
+
+def test_division_ratio_sees_a_miscount():
+    ring_rises = 1 * NS + np.arange(260) * T_VCO
+    picks = np.cumsum([3] + [20] * 6 + [12, 21] + [20] * 4)
+    div_rises = ring_rises[picks] + 0.3 * NS
+    t, (ring, div) = sample(ring_pulses(ring_rises, 100 * PS),
+                            pulses(div_rises, div_rises + 5 * NS, 100 * PS),
+                            stop=ring_rises[-1] + 2 * NS)
+    counts = division_ratio(t, ring, div, ring_level=LEVEL, div_level=LEVEL)
+    assert sorted(set(counts)) == [12, 20, 21]
+    with pytest.raises(ValueError, match="need 31"):
+        division_ratio(t, ring, div, ring_level=LEVEL, div_level=LEVEL, last=30)
+
+
+@pytest.mark.parametrize("offset", [+130 * PS, -130 * PS])
+def test_first_sampling_error_sign(offset):
+    instant = 10 * NS
+    ring_rises = instant + offset + (np.arange(60) - 20) * T_VCO
+    smp_fall = np.array([instant, instant + 20 * NS])
+    t, (ring, smp) = sample(ring_pulses(ring_rises, 100 * PS),
+                            pulses(smp_fall - 0.25 * NS, smp_fall, 30 * PS), stop=45 * NS)
+    error = first_sampling_error_ps(t, ring, smp, ring_level=LEVEL, smp_level=LEVEL)
+    assert error == pytest.approx(offset / PS, abs=0.5)
+    later = first_sampling_error_ps(t, ring, smp, ring_level=LEVEL, smp_level=LEVEL,
+                                    t_after=15 * NS)
+    assert later == pytest.approx(offset / PS, abs=0.5)
+    with pytest.raises(ValueError, match="no sampling instant"):
+        first_sampling_error_ps(t, ring, smp, ring_level=LEVEL, smp_level=LEVEL,
+                                t_after=40 * NS)
