@@ -145,30 +145,37 @@ class Tuning:
         self.vctrl = np.asarray(ring["vctrl_v"], dtype=float)
         freq = np.asarray(ring["freq_hz"], dtype=float)
         degree = min(3, self.vctrl.size - 1)
-        self.centre = self.vctrl.mean()
-        self.fits = [np.polyfit(self.vctrl - self.centre, row, degree) for row in freq]
-        self.slopes = [np.polyder(fit) for fit in self.fits]
-        self.low, self.high = self.vctrl[0], self.vctrl[-1]
+        self.centre = float(self.vctrl.mean())
+        self.low, self.high = float(self.vctrl[0]), float(self.vctrl[-1])
+        # plain floats, because the loop evaluates these a hundred times a cycle
+        self.fits = [tuple(float(c) for c in np.polyfit(self.vctrl - self.centre, row, degree))
+                     for row in freq]
+        self.ends = []
+        for fit in self.fits:
+            ends = []
+            for edge in (self.low, self.high):
+                x = edge - self.centre
+                ends.append((_horner(fit, x), _horner(_derivative(fit), x)))
+            self.ends.append(ends)
 
     def _band(self, band, v):
-        fit, slope = self.fits[band], self.slopes[band]
         if v < self.low:
-            x = self.low - self.centre
-            return np.polyval(fit, x) + np.polyval(slope, x) * (v - self.low)
+            value, slope = self.ends[band][0]
+            return value + slope * (v - self.low)
         if v > self.high:
-            x = self.high - self.centre
-            return np.polyval(fit, x) + np.polyval(slope, x) * (v - self.high)
-        return np.polyval(fit, v - self.centre)
+            value, slope = self.ends[band][1]
+            return value + slope * (v - self.high)
+        return _horner(self.fits[band], v - self.centre)
 
     def freq(self, band, v):
         band = min(max(band, 0.0), BANDS - 1.0)
-        lower = int(math.floor(band))
+        lower = int(band)
         share = band - lower
         f = max(self._band(lower, v), 1e6)
         if share > 1e-12:
             upper = max(self._band(lower + 1, v), 1e6)
             f = f ** (1 - share) * upper ** share
-        return float(f)
+        return f
 
     def kvco(self, band, v, step=1e-3):
         return (self.freq(band, v + step) - self.freq(band, v - step)) / (2 * step)
@@ -236,6 +243,18 @@ class Detector:
         q = [self.charge_at((x0 + sign * width) * period_s, period_s, units)
              for sign in (-1, 1)]
         return (q[1] - q[0]) / (2 * width * period_s)
+
+
+def _horner(coefficients, x):
+    value = 0.0
+    for c in coefficients:
+        value = value * x + c
+    return value
+
+
+def _derivative(coefficients):
+    order = len(coefficients) - 1
+    return tuple(c * (order - k) for k, c in enumerate(coefficients[:-1]))
 
 
 def _centred(x):
@@ -327,6 +346,7 @@ class Loop:
         self.monitor = vctrl
         self.n_div = n_div
         self.scale = 1.0               # the ring's drift, which a bench may set
+        self.div8_phase = 3            # ring edges from the tap's gate to DIV8, 0 to 7
 
         # ring phase in cycles, integer at a rising VREF crossing
         f = self.tuning.freq(self.band, vctrl)
@@ -394,7 +414,7 @@ class Loop:
         elif not self.div_running:
             self.release_armed = True
         if ctl.cnt_en and self.div8_next is None:
-            self.div8_next = math.floor(self.theta) + 4
+            self.div8_next = math.ceil(self.theta) + self.div8_phase
         if not ctl.cnt_en:
             self.div8_next = None
 
@@ -491,6 +511,10 @@ class Loop:
         self.difference = (self.difference * decay
                            + current * self.tau / self.c2 * (1 - decay))
         self.charge += current * h
+        # the pumps' outputs run out of headroom at the rails
+        v2, v1 = self._voltages()
+        if not (0.0 <= v2 <= self.vdd and 0.0 <= v1 <= self.vdd):
+            self._set_voltages(min(max(v2, 0.0), self.vdd), min(max(v1, 0.0), self.vdd))
 
     def _slew_band(self, target, h):
         rate = 1 / float(self.params["bank"]["slow_band_s"])

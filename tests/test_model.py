@@ -185,3 +185,23 @@ def test_counting_tap_counts_eighths():
     counts = [len(loop.step(Controls(cnt_en=True)).div8_s) for _ in range(40)]
     # 1 GHz over 20 ns is 20 cycles, 2.5 DIV8 edges a cycle
     assert sum(counts[1:]) == pytest.approx(39 * 2.5, abs=1)
+
+
+def test_vctrl_stays_within_the_rails():
+    # band 15 cannot reach 1 GHz, so the helper pumps VCTRL to the top
+    loop = Loop(nominal_params(), n_div=20, band=15, vctrl=0.9)
+    ctl = Controls(band=15, fll_en=True)
+    for _ in range(300):
+        cycle = loop.step(ctl)
+    assert cycle.vctrl_v == pytest.approx(1.8, abs=1e-9)
+    assert cycle.freq_hz < 0.9e9
+
+
+@pytest.mark.parametrize("phase", [0, 5])
+def test_counting_tap_phase(phase):
+    loop = Loop(nominal_params(), vctrl=0.9)
+    loop.div8_phase = phase
+    start = loop.theta
+    first = loop.step(Controls(cnt_en=True)).div8_s[0]
+    # the first DIV8 edge comes `phase` ring edges after the first one
+    assert first == pytest.approx((math.ceil(start) + phase - start) / 1e9, abs=2e-12)
