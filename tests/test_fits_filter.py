@@ -23,8 +23,8 @@ def printed(r, c1, c2, r_b=None):
 def test_values_known_answer():
     values = filter_fit.parse(printed(18.7e3, 24e-12, 0.7e-12))
     assert values["r_ohm"] == pytest.approx(18.7e3, rel=1e-6)
-    assert values["c1_f"] == pytest.approx(24e-12, rel=1e-6)
-    assert values["c2_f"] == pytest.approx(0.7e-12, rel=1e-6)
+    assert values["c1_f"] == pytest.approx(24e-12, rel=1e-6, abs=0)
+    assert values["c2_f"] == pytest.approx(0.7e-12, rel=1e-6, abs=0)
 
 
 def test_capacitors_not_swapped():

@@ -70,12 +70,12 @@ def test_detector_lock_offset_and_slope():
     assert detector.lock_offset() == pytest.approx(shift, abs=2e-3)
     # slope of 1 fC sin(2 pi x) is 2 pi fC a period
     assert detector.slope(period, det["trim_units"]) == pytest.approx(
-        2 * np.pi * 1e-15 / period, rel=0.01)
+        2 * np.pi * 1e-15 / period, rel=0.01, abs=0)
     # twice the units give twice the charge, a longer period a longer pulse
     assert detector.charge_at(0.35e-9, period, 48) == pytest.approx(
-        2 * detector.charge_at(0.35e-9, period, 24))
+        2 * detector.charge_at(0.35e-9, period, 24), rel=1e-9, abs=0)
     assert detector.charge_at(0.35e-9 * 1.1, period * 1.1, 24) == pytest.approx(
-        1.1 * detector.charge_at(0.35e-9, period, 24))
+        1.1 * detector.charge_at(0.35e-9, period, 24), rel=1e-9, abs=0)
 
 
 def test_detector_without_rising_crossing_fails():
@@ -87,7 +87,7 @@ def test_detector_without_rising_crossing_fails():
 
 def test_nominal_params_give_the_plan_gain():
     gain = loop_gain(nominal_params(), band=8, vctrl=0.9, n_div=20, units=24)
-    assert gain.kd_a_per_rad == pytest.approx(0.45e-6, rel=0.01)
+    assert gain.kd_a_per_rad == pytest.approx(0.45e-6, rel=0.01, abs=0)
     assert gain.bandwidth_hz() == pytest.approx(3.35e6, rel=0.02)
 
 

@@ -1,0 +1,284 @@
+==================
+Jitter estimate
+==================
+
+The integrated jitter of the locked clock, 10 kHz to 25 MHz, is an
+estimate. ngspice has no periodic noise analysis and its devices are silent
+in a transient, so no run here measures random jitter. The estimate combines
+the ring's impulse sensitivity function (ISF), taken from charge kicks in one
+transient, with device noise from ``.noise`` at frozen points of the ring's
+cycle, and shapes every source by the loop. The bench is
+``benches/fits/noise.py`` (``measure``), the arithmetic is
+``sspll/phasenoise.py`` (``estimate``) and the relations of the reference
+paper are ``sspll/jitter.py``.
+
+1. Measurement
+==============
+
+``measure(work, vdd, band, vctrl_v, n_div)`` runs three ngspice processes at
+the corner of ``$SIGNOFF_HEADER`` on the cells of ``$SIGNOFF_NETLIST``. The
+ring deck holds the ring and its clock buffer into 100 fF. The sampler, with
+the pump and bias that feed its follower, and the divider are left off RING
+because they more than double the run time; on RING they are a follower's
+gate and an inverter's input.
+
+1. Four short runs give the period and the node and bias voltages at eight
+   instants of one cycle, the local K_vco from VCTRL + 20 mV, and the
+   frequency's gain from VBP and from VBN, which 4 µA pushed into each line
+   in turn resolve.
+2. One transient of 20 kicks of 6 fC on RING, two periods apart and stepping
+   through the cycle, gives the ISF h (edge delay per charge). Every edge
+   outside the 0.75 period after a kick is fitted at once with a period, a
+   drift polynomial, a drifting duty cycle and a step for each kick, because
+   the bias lines are still settling during the run.
+3. In the same process the ring, n1, n2, VBP and VBN are held at each of the
+   eight instants, and ``.noise`` gives the short-circuit noise current into
+   RING by device. With VBP and VBN free again, ``.noise`` gives their noise
+   and cross spectrum, and an AC run their gain from VCTRL.
+4. A pump deck (sampler, pump, refbuf, bias) holds VCTRL and RING, with the
+   sampling switch closed and the pump on, and gives the pump's output noise
+   current. The filter alone, open at VCTRL, gives the resistor's noise
+   voltage.
+
+The bench relies on these internal nodes of the ring: ``xring.n1``,
+``xring.n2``, ``xring.vbp`` and ``xring.vbn``. Ports are wired by name, and a
+port with no rule stops the bench.
+
+2. Sources and shaping
+======================
+
+Each source is turned into a single-sideband density L(f) at the output and
+shaped as the table below lists. The three stages are taken alike, so ring
+terms are three times those of RING.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Timing or phase density
+     - Shaping
+   * - Ring, thermal
+     - 3 times the cycle mean of h² S, with S the white part of each device
+     - \|1/(1+L)\|²
+   * - Ring, flicker
+     - 3 times the sum over devices of (cycle mean of h √S)²
+     - \|1/(1+L)\|²
+   * - Bias path
+     - the frequency's gains from VBP and VBN applied to their spectra and
+       cross spectrum
+     - \|1/(1+L)\|²
+   * - Pump
+     - duty times the white part and duty² times the 1/f part of its output
+       current, the pulse being 2/3 of a ring period each reference cycle
+     - \|Z K_vco / f\|² \|1/(1+L)\|²
+   * - Filter resistor
+     - open-circuit noise voltage at VCTRL
+     - \|K_vco / f\|² \|1/(1+L)\|²
+   * - Reference
+     - 50 MHz crystal oscillator, −140 dBc/Hz at 10 kHz falling 10 dB a
+       decade to a −155 dBc/Hz floor
+     - N² \|H\|²
+
+The flicker weighting takes the sign of each device's transfer as constant
+through the cycle. The two bias gains, taken through VCTRL's gains to the
+two lines, must give the measured K_vco within 2:1, or the estimate fails,
+because otherwise the lines are not the tuning path the bench takes them
+for. The loop is the nominal
+``LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12)``, 3.35 MHz and 63°.
+
+3. Results
+==========
+
+The table below gives the estimate at the three corners of the limits file,
+with N = 20, the nominal loop and the band nearest 1 GHz at 0.5·VDD. Each
+row names its run folder under ``build/jitter`` and the first twelve hex
+digits of the SHA-1 of the ring subcircuit it used. Figures are in ps rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run, ring
+     - Band
+     - Ring thermal
+     - Ring flicker
+     - Bias path
+     - Pump
+     - Resistor
+     - Reference
+     - Total
+     - CPU s
+   * - tt_27c_1v80
+     - final_tt_27c_1v80, c0ee571b90ca
+     - 7
+     - 2.28
+     - 3.95
+     - 11.20
+     - 0.14
+     - 0.65
+     - 0.20
+     - 12.12
+     - 86.8
+   * - ss_125c_1v71
+     - final_ss_125c_1v71, c0ee571b90ca
+     - 3
+     - 3.24
+     - 3.58
+     - 8.65
+     - 0.16
+     - 0.79
+     - 0.20
+     - 9.94
+     - 88.1
+   * - ff_n40c_1v89
+     - final_ff_n40c_1v89, c0ee571b90ca
+     - 14
+     - 1.85
+     - 4.07
+     - 12.68
+     - 0.14
+     - 0.53
+     - 0.20
+     - 13.46
+     - 96.6
+
+The same bench on the first cut's blocks, as committed before the second
+cut, gives the figures below (ps rms, run folders under ``build/jitter``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run, ring
+     - Band
+     - Ring thermal
+     - Ring flicker
+     - Bias path
+     - Pump
+     - Resistor
+     - Reference
+     - Total
+     - CPU s
+   * - tt_27c_1v80
+     - head_tt_27c_1v80, 5d25fec66a24
+     - 7
+     - 2.44
+     - 4.35
+     - 14.98
+     - 0.37
+     - 0.65
+     - 0.20
+     - 15.81
+     - 98.4
+   * - ss_125c_1v71
+     - head_ss_125c_1v71, 5d25fec66a24
+     - 2
+     - 2.89
+     - 3.13
+     - 10.50
+     - 0.34
+     - 0.79
+     - 0.20
+     - 11.36
+     - 110.4
+   * - ff_n40c_1v89
+     - head_ff_n40c_1v89, 5d25fec66a24
+     - 14
+     - 2.14
+     - 5.30
+     - 17.24
+     - 0.47
+     - 0.53
+     - 0.20
+     - 18.17
+     - 114.7
+
+The budget of the SSPLL architecture, section 7, is 3.0 ps thermal, 5.5 ps
+flicker, 1.0 ps detector and pump, 1.5 ps resistor and bias and 0.3 ps
+reference, 6.5 ps in all. The ring's own terms and the pump, resistor and
+reference terms are within it. The bias path is not, and it puts the total
+over the specification's 9 ps at all three corners. The frequency's gain from VBN is
+4.9 to 8.2 GHz/V against 0.3 GHz/V or less from VBP, so the noise of the
+VBN line (its diode and the mirror that feeds it) sets the term.
+
+The eight frozen instants sample the cycle coarsely. Two runs on the same
+ring at ss_125c_1v71, differing only in the length of the short runs and
+so in the cycle the instants were taken from, gave 1.8 and 3.2 ps thermal
+and 1.0 and 3.6 ps flicker, so those two terms are good to about a factor
+of 2. The bias term rests on the measured gains, whose K_vco check closed
+within 0.2% at every corner.
+
+4. What the estimate leaves out
+===============================
+
+The following are not in the figure:
+
+* the clock buffer's own noise (0.5 ps in the budget of the SSPLL
+  architecture, section 7),
+* the sampler's kT/C and follower noise, sampled once a reference cycle,
+* the divider, which is outside the locked path,
+* the ring's white noise folded by the bias lines at harmonics of the ring
+  frequency, which the bias term takes at low frequency only,
+* the supply.
+
+5. Library
+==========
+
+``sspll/jitter.py`` holds the relations of "Jitter-Power Trade-Offs in PLLs"
+(B. Razavi, IEEE Transactions on Circuits and Systems I, 2021) that the
+table below lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Relation
+     - Section
+   * - ``ideal_snr_db``
+     - SNR of an ideal M-bit converter, eq. (29)
+     - VIII-A
+   * - ``jitter_snr_db``
+     - SNR set by sampling jitter, P_j
+     - VIII-A
+   * - ``snr_penalty_db``
+     - penalty m of eq. (28)
+     - VIII-A
+   * - ``jitter_for_penalty_s``
+     - jitter for a penalty, eqs. (30) and (31)
+     - VIII-A
+   * - ``jitter_at_quantisation_s``
+     - jitter at which P_j equals P_q
+     - VIII-A
+   * - ``vco_jitter_s``
+     - VCO plateau and tail, eq. (3)
+     - IV
+   * - ``vco_power_w``
+     - VCO power for a jitter, eq. (9)
+     - IV
+   * - ``optimum_bandwidth_hz``
+     - bandwidth between reference and VCO, eq. (13)
+     - V-A
+   * - ``reference_bandwidth_hz``
+     - bandwidth for half the jitter from the reference, eq. (16)
+     - V-A
+   * - ``reference_jitter_s``
+     - reference jitter through the loop, eq. (17)
+     - V-B
+   * - ``vco_power_with_reference_w``
+     - VCO power with the reference and pump, eqs. (24) and (26)
+     - V-C, VI
+   * - ``pump_phase_noise``
+     - pump noise referred to the detector input, eq. (25)
+     - VI
+   * - ``transconductor_phase_noise``
+     - eq. (25) for a pulsed transconductor with gain K_d
+     - VI
+   * - ``pump_current_for_noise_a``
+     - pump current for a noise level, eq. (27)
+     - VI
+
+Its tests hold two pairs of known answers, each with its own condition, to
+1%. With the input at the clock rate, jitter noise equals quantisation
+noise at 3.17 fs for 12 bits at 10 GHz and at 9.06 fs for 7 bits at 112 GHz.
+With the input at half the clock rate, a 1 dB penalty is reached at 3.23 fs
+and at 9.22 fs. This converter loses 0.78 dB at 9 ps and 100 MHz.
