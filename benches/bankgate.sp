@@ -12,8 +12,11 @@ VDD  vdd  0 {vdd}
 VHI  hi   0 {vdd}
 RHI  hi   one  1k
 RLO  0    zero 1k
-VREF ref  0 0
-IB   ibs  0 10u
+RREF 0    ref  1k
+RIB  ib   0    80k
+RTL  tail 0    10k
+RDP  vdd  dp   10k
+RDN  vdd  dn   10k
 CL   clk_out 0 100f
 
 * -----------------------------------------------------------------------------
@@ -39,15 +42,18 @@ VCT  vctrl 0 {0.5*vdd}
 * -----------------------------------------------------------------------------
 * Ring and the blocks on its nodes
 * -----------------------------------------------------------------------------
-* The sampler is held open, the divider runs at N = 20 and the buffer drives
-* the ADC's clock load. Replica outputs carry their dummy loads inside ring.
+* As in the ring bench: the sampler's switch is held open, and RING drives a
+* copy of the divider's INV1 into INV2 in place of the whole divider.
 XRING vdd 0 vctrl g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14
-+     ring dzu_in dzu_out dzd_in dzd_out tp_in tp_out            ring
-XSAMP vdd 0 ring zero one vref tail dp dn                        sampler
-XPUMP vdd 0 ibs tail dp dn zero one one one one zero zero zero zero vctrl pump
-XREFB vdd 0 ref refs vref                                        refbuf
-XDIV  vdd 0 ring zero zero one zero zero one zero div div8       divider
-XBUF  vdd 0 ring clk_out                                         clkbuf
++     ring dzu_in dzu_out dzd_in dzd_out tp_in tp_out               ring
+XSAMP vdd 0 ring zero one vref tail dp dn ib                        sampler
+XREFB vdd 0 ref refs vref                                           refbuf
+XBUF  vdd 0 ring clk_out                                            clkbuf
+XPI1  ckb ring vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNI1  ckb ring 0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPI2  ck  ckb  vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNI2  ck  ckb  0   0   sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+CCK   ck  0 5f
 RDZU  dzu_in 0 1k
 RDZD  dzd_in 0 1k
 RTP   tp_in  0 1k
@@ -57,8 +63,8 @@ RTP   tp_in  0 1k
 * Gate sweep
 * -----------------------------------------------------------------------------
 * Steps of 0.1 V run up to the last one below VDD, and VDD itself ends the
-* sweep. Each run lasts one settling nanosecond and a little over two periods
-* of band 8's slowest-corner estimate, as in the ring bench.
+* sweep. Each run lasts 5 ns for the ring to settle and a little over two
+* periods of band 7's slowest estimate (0.55 GHz at ss, -40 C, 1.71 V).
 .control
 set num_threads=1
 let r_mid   = 0.5*vsupply
@@ -67,16 +73,16 @@ let r_gate  = vector(r_n)*0.1
 let r_last  = r_n - 1
 let r_gate[r_last] = vsupply
 let r_freq  = vector(r_n)*0
-let r_stop  = 1.0e-9 + 2.3/(0.4e9*1.065^7)
+let r_stop  = 5.0e-9 + 2.3/0.55e9
 let r_k     = 0
 let r_v     = 0
 
 while r_k < r_n
   let const.r_v = r_gate[r_k]
   alter vg7 dc=$&r_v
-  tran 10p $&r_stop
-  meas tran r_ta when v(ring)=$&r_mid rise=2
-  meas tran r_tb when v(ring)=$&r_mid rise=3
+  tran 10p $&r_stop 0 10p
+  meas tran r_ta when v(ring)=$&r_mid rise=1 td=5n
+  meas tran r_tb when v(ring)=$&r_mid rise=2 td=5n
   let const.r_freq[r_k] = 1/(r_tb - r_ta)/1e9
   let r_f = r_freq[r_k]
   echo "gate $&r_v f_ghz $&r_f"

@@ -13,7 +13,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-SHARES = np.array([0.3, 0.5, 0.7])
 
 
 def main() -> int:
@@ -24,12 +23,16 @@ def main() -> int:
     parser.add_argument("--title", default="Ring tuning curves, tt_27c_1v80, schematic")
     args = parser.parse_args()
 
-    freqs = np.loadtxt(args.tuning)
-    if freqs.shape != (16, 3):
-        print(f"plot_tuning: {args.tuning} holds {freqs.shape}, not 16 bands by 3 points",
-              file=sys.stderr)
+    try:
+        freqs = np.loadtxt(args.tuning, ndmin=2)
+    except (OSError, ValueError) as error:
+        print(f"plot_tuning: {args.tuning}: {error}", file=sys.stderr)
         return 1
-    vctrl = SHARES * args.vdd
+    if freqs.shape[0] != 16 or freqs.shape[1] < 2 or not np.all(np.isfinite(freqs)):
+        print(f"plot_tuning: {args.tuning} holds {freqs.shape}, not 16 bands of points "
+              f"from 0.3 to 0.7 VDD", file=sys.stderr)
+        return 1
+    vctrl = np.linspace(0.3, 0.7, freqs.shape[1]) * args.vdd
     figure, axes = plt.subplots(figsize=(5.5, 4), dpi=100)
     for band, row in enumerate(freqs):
         axes.plot(vctrl, row, marker="o", markersize=3, linewidth=1,

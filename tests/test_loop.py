@@ -1,0 +1,143 @@
+# =============================================================================
+# test_loop.py    Phase set-up, settling and figures of the loop bench
+# =============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+from sspll.model import nominal_params  # noqa: E402
+
+VDD = 1.8
+T_VCO = 1e-9
+
+
+def square(t, rises, width, edge=50e-12):
+    """Square wave 0..VDD with linear edges, high for width after each rise."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        up = np.clip((t - rise) / edge, 0, 1)
+        down = np.clip((t - rise - width) / edge, 0, 1)
+        v = np.maximum(v, (up - down) * VDD)
+    return v
+
+
+# -----------------------------------------------------------------------------
+# Phase set-up
+# -----------------------------------------------------------------------------
+def setup_record(ring_phase):
+    t = np.arange(0, loop.PRE_STOP, 5e-12)
+    ring_rises = ring_phase + np.arange(0, 32) * T_VCO
+    ref = loop.PRE_REF_EDGE
+    sample = ref + 465e-12
+    data = {"time": t,
+            "v(ref)": square(t, [ref], 10e-9),
+            "v(xpll.ring)": square(t, ring_rises, 0.5e-9),
+            "v(xpll.vref)": np.full_like(t, VDD / 2),
+            "v(xpll.smp)": square(t, [ref + 200e-12], sample - ref - 200e-12)}
+    return data, ring_rises, sample
+
+
+@pytest.mark.parametrize("ring_phase, target", [(0.1e-9, 130e-12), (0.7e-9, 130e-12),
+                                                (0.3e-9, -60e-12)])
+def test_phase_setup_puts_the_edge_past_the_sampling_instant(ring_phase, target):
+    data, ring_rises, sample = setup_record(ring_phase)
+    shift = loop.phase_setup(data, VDD, target)
+    # mid-levels of the 50 ps edges: the ring's rise and SMP's fall
+    moved = sample + 25e-12 + shift
+    edges = ring_rises + 25e-12
+    assert np.min(np.abs(edges - (moved + target))) == pytest.approx(0.0, abs=1e-12)
+    assert -2 * T_VCO < shift < 0
+
+
+def test_phase_setup_without_sampling_fails():
+    data, _, _ = setup_record(0.1e-9)
+    data["v(xpll.smp)"] = np.zeros_like(data["time"])
+    with pytest.raises(RuntimeError, match="no sampling instant"):
+        loop.phase_setup(data, VDD, 130e-12)
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+def test_settled_after_finds_the_first_quiet_window():
+    errors = np.concatenate((130e-12 * 0.5 ** np.arange(8), np.zeros(12)))
+    start = loop.settled_after(errors, tolerance=5e-12)
+    # 130 ps halved: 4.06 ps at cycle 5, 2.03 at 6, so the window from 5 holds
+    assert start == 5
+    assert loop.settled_after(errors, tolerance=1e-12) == 8
+
+
+def test_settled_after_refuses_a_ringing_record():
+    errors = 50e-12 * (-1.0) ** np.arange(30)
+    with pytest.raises(RuntimeError, match="does not settle"):
+        loop.settled_after(errors)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_model_run_starts_where_asked_and_settles(sign):
+    errors = loop.model_run(nominal_params(), band=8, vctrl=0.9, units=24,
+                            error=sign * 130e-12, cycles=40)
+    assert errors[0] == pytest.approx(sign * 130e-12, abs=1e-13)
+    assert loop.settled_after(errors) < 30
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+def locked_record(preset=0.9, start=0.9):
+    ref_edges = 5e-9 + np.arange(14) * 20e-9
+    t = np.arange(0, ref_edges[-1] + 5e-9, 5e-12)
+    ring_rises = ref_edges[0] + 0.47e-9 - 3 * T_VCO + np.arange(14 * 20 + 10) * T_VCO
+    smp_fall = ref_edges + 0.47e-9
+    div = ring_rises[3::20] + 0.3e-9
+    refd = ref_edges + 0.8e-9
+    vctrl = np.full_like(t, preset)
+    vctrl[0] = start
+    data = {"time": t,
+            "v(ref)": square(t, ref_edges, 10e-9),
+            "v(xpll.ring)": square(t, ring_rises, 0.5e-9),
+            "v(xpll.vref)": np.full_like(t, VDD / 2),
+            "v(xpll.smp)": square(t, smp_fall - 0.25e-9, 0.25e-9),
+            "v(xpll.refd)": square(t, refd, 5e-9),
+            "v(xpll.div)": square(t, div, 2e-9),
+            "v(xpll.vctrl)": vctrl,
+            "v(upz)": np.zeros_like(t),
+            "v(dnz)": square(t, [ref_edges[-5] + 1e-9], 0.2e-9),
+            "i(vdd)": np.full_like(t, -1e-3)}
+    return data
+
+
+def test_figures_of_a_locked_record():
+    result = loop.figures(locked_record(), VDD, 0.9)
+    assert result["lock_freq_ppm"] == pytest.approx(0.0, abs=0.5)
+    assert np.all(result["division_counts"] == 20)
+    assert result["fll_pulses"] == 1
+    assert result["sampling_error_ps"] == pytest.approx(0.0, abs=1.0)
+    assert result["power_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert np.allclose(result["errors_ps"], 0.0, atol=1.0)
+
+
+def test_figures_fail_when_the_initial_condition_did_not_hold():
+    with pytest.raises(RuntimeError, match=".ic did not hold"):
+        loop.figures(locked_record(start=0.75), VDD, 0.9)
+
+
+def test_errors_unwrapped_across_half_a_period():
+    # the ring edge moves from 498 ps to 503 ps after REF, across half a period
+    data = locked_record()
+    t = data["time"]
+    ref_edges = 5e-9 + np.arange(14) * 20e-9
+    rises = []
+    for k, edge in enumerate(ref_edges):
+        offset = 0.498e-9 if k < 4 else 0.503e-9
+        rises += list(edge + offset + np.arange(-3, 17) * T_VCO)
+    data["v(xpll.ring)"] = square(t, np.array(rises), 0.4e-9)
+    data["v(xpll.smp)"] = square(t, ref_edges + 0.5e-9 - 0.25e-9, 0.25e-9)
+    errors = loop.figures(data, VDD, 0.9)["errors_ps"]
+    assert np.allclose(errors[:4], -5.0, atol=0.5)
+    assert np.allclose(errors[5:], 0.0, atol=0.5)
