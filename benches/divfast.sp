@@ -19,6 +19,15 @@ VCT  vctrl   0 {0.7*vdd}
 VP1  drive1  0 0
 RP1  drive1  p1   1k
 
+* RSTB rises at 0.5 ns and REFD's flop, cleared by RSTB, at 1 ns, which
+* starts the divider
+VRST rsrc    0 pulse(0 {vdd} 0.5n 100p 100p 1u 2u)
+RRST rsrc    rstb 1k
+VRD  dsrc    0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
+RRD  dsrc    dclk 500
+XRD  dclk vdd rstb 0 0 vdd vdd refd sky130_fd_sc_hd__dfrtp_1
+CwRD refd    0 5f
+
 * -----------------------------------------------------------------------------
 * Ring, divider and the other blocks on the ring
 * -----------------------------------------------------------------------------
@@ -30,7 +39,7 @@ XRING vdd 0 vctrl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 XSAMP vdd 0 ring zero one ref tail dp dn                         sampler
 XPUMP vdd 0 ibs tail dp dn zero one one one one zero zero zero zero vctrl pump
 XREFB vdd 0 ref refs vref                                        refbuf
-XDIV  vdd 0 ring zero p1 one zero one one zero div div8          divider
+XDIV  vdd 0 ring zero p1 one zero one rstb refd div div8        divider
 XBUF  vdd 0 ring clk_out                                         clkbuf
 RDZU  dzu_in 0 1k
 RDZD  dzd_in 0 1k
@@ -52,7 +61,8 @@ set settle = 10e-9
 * Runs, N = 20 then N = 22
 * -----------------------------------------------------------------------------
 * The first run lasts four chain cycles at 1 GHz, below the band's frequency
-* at every corner; the second is sized from the first run's ring period.
+* at every corner; the second is sized from the first run's ring period. The
+* 8 ps step gives 50 steps a cycle up to 2.5 GHz.
 set ring_period = 1e-9
 set div8_worst = 0
 foreach n 20 22
@@ -61,7 +71,7 @@ foreach n 20 22
   end
   let stop = $settle + (4 * $n + 3) * $ring_period
   save v(ring) v(div) v(div8)
-  tran 10p $&stop
+  tran 8p $&stop
 
 * rising samples after the start-up
 * A crossing counts only where both its samples lie after the start-up, so

@@ -7,9 +7,11 @@
 * -----------------------------------------------------------------------------
 
 * A+ = !(A | M&P) swallows one C cycle when M is set; M+ = A & !MB sets M
-* for one C cycle in each cycle of the chain.
+* for one C cycle in each cycle of the chain. While HOLD is high the M flop
+* sees A as high, so that a held cell 0 keeps M set. XA is a port so that
+* the divider's hold can stop cell 0.
 
-.subckt divider_cell_high VDD VSS C P MB A M
+.subckt divider_cell_high VDD VSS C P MB A M XA HOLD
 
 * A flop, AOI21 latch
 XPA1   NA1   M      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ three in series, settle XA within the clock-low half
@@ -17,8 +19,8 @@ XPA2   NA1   P      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  a
 XPA3   NA2   A      NA1   VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ same as XPA1
 XPA4   XA    C      NA2   VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ same as XPA1; clock next to XA against charge sharing
 XNA1   XA    A      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one device, light load on A
-XNA2   XA    M      NA3   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, wider than XNA1
-XNA3   NA3   P      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with XNA2
+XNA3   XA    P      NA3   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, wider than XNA1; static P next to XA
+XNA2   NA3   M      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with XNA3
 
 * A flop, precharged stage
 XPA5   YA    C      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ precharges YA within the clock-low half
@@ -47,9 +49,11 @@ XPM6   M     YM     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   a
 XNM6   M     C      NM6   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, light load; clock next to M
 XNM7   NM6   YM     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with the one above
 
-* A inverted
-XPI1   AB    A      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ light load on A
+* A inverted, forced low while held
+XPI1   NI1   A      VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ two in series, as fast as the first cut's 1 um inverter
+XPI2   AB    HOLD   NI1   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ in series with XPI1
 XNI1   AB    A      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ light load on A
+XNI2   AB    HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, static
 
 .ends divider_cell_high
 
@@ -70,8 +74,8 @@ XPA2   NA1   P      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   a
 XPA3   NA2   A      NA1   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as XPA1
 XPA4   XA    C      NA2   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as XPA1; clock next to XA against charge sharing
 XNA1   XA    A      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, light load on A
-XNA2   XA    M      NA3   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, wider than XNA1
-XNA3   NA3   P      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with XNA2
+XNA3   XA    P      NA3   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, wider than XNA1; static P next to XA
+XNA2   NA3   M      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with XNA3
 
 * A flop, precharged stage
 XPA5   YA    C      VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ narrow for a light clock load
@@ -148,14 +152,43 @@ XNI2   CK    CKB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   a
 * modulus-extension chain, N = 16 + P
 * The cells alternate in modulus polarity, so that each MB reaches its
 * neighbour without an inverter.
-Xcell0 VDD VSS CK P0 MB1 A0 M0     divider_cell_high
-Xcell1 VDD VSS A0 P1 M2  A1 MB1 M1 divider_cell_low
-Xcell2 VDD VSS A1 P2 MB3 A2 M2     divider_cell_high
-Xcell3 VDD VSS A2 P3 VDD A3 MB3 M3 divider_cell_low
+Xcell0 VDD VSS CK P0 MB1 A0 M0 XA0 HOLD  divider_cell_high
+Xcell1 VDD VSS A0 P1 M2  A1 MB1 M1      divider_cell_low
+Xcell2 VDD VSS A1 P2 MB3 A2 M2 XA2 HOLD divider_cell_high
+Xcell3 VDD VSS A2 P3 VDD A3 MB3 M3      divider_cell_low
 
 * retiming flop, replicated by pulser
 * M1 is high for one A0 cycle, two or three CK cycles, once per chain cycle.
-Xretime CK M1 VDD VSS VSS VDD VDD DIV sky130_fd_sc_hd__dfrtp_1
+Xretime CK M1 DIVEN VSS VSS VDD VDD DIV sky130_fd_sc_hd__dfrtp_1
+
+* reset release, retimed by REFD then by CK
+* GO rises on the first CK edge after the first REFD edge after RSTB rises.
+* It rises in the CK-high half, while cell 0's latch is opaque, so XA0 is
+* released for a whole CK-low half and the first A0 edge is a full one.
+Xarm   REFD VDD RSTB VSS VSS VDD VDD RUN sky130_fd_sc_hd__dfrtp_1
+Xgo    CK   RUN RSTB VSS VSS VDD VDD GO  sky130_fd_sc_hd__dfrtp_1
+XPH    HOLD  GO     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives about 5 um of hold gates
+XNH    HOLD  GO     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ drives about 5 um of hold gates
+
+* DIV enable
+* The chain is held in its end-of-cycle state, in which M1 is high. DIV stays
+* cleared until that M1 pulse has ended, so the first DIV edge closes the
+* first whole chain cycle.
+Xdiven M1   GO  RSTB VSS VSS VDD VDD DIVEN sky130_fd_sc_hd__dfrtn_1
+
+* chain hold, end-of-cycle state
+* Every A is low and every modulus signal active, so the first cycle after
+* the release carries every swallow. Cell 0 keeps its clock and is stopped
+* through XA0; its M flop keeps M0 set. The later cells' clocks stop low,
+* their precharged nodes stay high and their output stages float, so small
+* devices set the outputs with no contention.
+XNR0   XA0   HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ overcomes cell 0's three-high PMOS stack when P0 is low, XA0 near 0.1 V
+XNR1   A1    HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, output stage off while held
+XNR2   A2    HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, output stage off while held
+XNR3   A3    HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, output stage off while held
+XNR4   MB1   HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, output stage off while held
+XNR5   MB3   HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, output stage off while held
+XPR2   M2    GO     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, output stage off while held
 
 * counting tap clock gate
 XPG1   CKGB  CK     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ light load on CK
@@ -182,5 +215,7 @@ XNB2   DIV8  Q3B    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  a
 CwCK   CK   VSS 2f   $ CK to the first cell, the retiming flop and the tap gate
 CwDIV  DIV  VSS 5f   $ DIV to the pfd
 CwDIV8 DIV8 VSS 5f   $ DIV8 to the logic
+CwHOLD HOLD VSS 3f   $ HOLD across the chain
+CwREFD REFD VSS 2f   $ REFD to the arming flop
 
 .ends divider
