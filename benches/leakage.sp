@@ -74,6 +74,6 @@ foreach tag 30 50 70
   destroy $curplot
 end
 echo "leak_vctrl_worst_na = $&r_worst"
-rusage totcputime
+
 .endc
 .end

@@ -7,46 +7,47 @@
 * -----------------------------------------------------------------------------
 * Switch drive
 * -----------------------------------------------------------------------------
-Xupand  UPZ EN VSS VSS VDD VDD UPA     sky130_fd_sc_hd__and2_2  $ x2 so that 30 ps pulses pass
-Xupinv  UPA VSS VSS VDD VDD UPB        sky130_fd_sc_hd__clkinv_8 $ 0.2 pF of up switch gates
-Xdnand  DNZ EN VSS VSS VDD VDD DNA     sky130_fd_sc_hd__and2_2  $ x2 so that 30 ps pulses pass
-Xdnbuf  DNA VSS VSS VDD VDD DNG        sky130_fd_sc_hd__buf_4   $ 60 fF of down switch gates
+Xupnand UPZ EN VSS VSS VDD VDD UPX     sky130_fd_sc_hd__nand2_2   $ one small stage on UPZ, so that a 40 ps pulse passes
+Xupinv1 UPX VSS VSS VDD VDD UPA        sky130_fd_sc_hd__clkinv_4  $ taper
+Xupinv2 UPA VSS VSS VDD VDD UPB        sky130_fd_sc_hd__clkinv_16 $ 0.2 pF of up switch gates in 50 ps
+Xdnnand DNZ EN VSS VSS VDD VDD DNX     sky130_fd_sc_hd__nand2_2   $ one small stage on DNZ, so that a 40 ps pulse passes
+Xdninv  DNX VSS VSS VDD VDD DNG        sky130_fd_sc_hd__clkinv_8  $ 80 fF of down switch gates
 
 * -----------------------------------------------------------------------------
 * Reference branches
 * -----------------------------------------------------------------------------
 * Each reference device sits behind an always-on copy of one output switch
 * unit, so that the mirrors see the same source drop as the outputs.
-XPrefsw PS     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one up switch unit
+XPrefsw PS     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.07 l=0.35 ad=0.31 as=0.31 pd=2.76 ps=2.76 $ 1/56 of the up switch
 XPdiode IB_FLL IB_FLL PS  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 10 uA unit, Vsd,sat near 0.2 V for 1.2 V output
-XPcpysw PC     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one up switch unit
+XPcpysw PC     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.07 l=0.35 ad=0.31 as=0.31 pd=2.76 ps=2.76 $ 1/56 of the up switch
 XPcopy  NB     IB_FLL PC  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one unit, 10 uA into the NMOS diode
 XNdiode NB     NB     NS  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 10 uA unit, Vds,sat well under 0.5 V
 XNrefsw NS     VDD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one down switch unit
 
 * bias decoupling
-* The output gates carry about 0.3 pF each, and the source nodes swing by
+* The output gates carry about 0.4 pF each, and the source nodes swing by
 * 0.6 V at every pulse; 2.4 pF keeps the kick on the bias gates near 10%.
 XCpbias IB_FLL VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gate kick
 XCnbias NB     VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gate kick
 
 * -----------------------------------------------------------------------------
-* Output branches, 40 units
+* Output branches, 56 units
 * -----------------------------------------------------------------------------
 * The switches sit at the mirror sources, so their gate charge never reaches
 * VCTRL. The up switch is 0.35 um long because a 0.15 um PMOS leaks about
 * 40 nA/um at 125 C with its gate at VDD, and an idle switch's leakage flows
 * on into VCTRL.
-XPsw    XP     UPB    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 m=40 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 40 units, 60 mV at 400 uA, 4 pA/um off at 125 C
-XPout   VCTRL  IB_FLL XP  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  m=40 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 40 units for 400 uA
-XNout   VCTRL  NB     XN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  m=40 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 40 units for 400 uA
-XNsw    XN     DNG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=40 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 40 units, 50 mV at 400 uA, 0.1 nA/um off at 125 C
+XPsw    XP     UPB    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 m=40 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 60 um, 80 mV at 560 uA, 3 pA/um off at 125 C
+XPout   VCTRL  IB_FLL XP  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  m=56 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 56 units, 350 uA from the 7.3 uA of IB_FLL at ss, -40 C
+XNout   VCTRL  NB     XN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  m=56 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 56 units, 350 uA from the 7.3 uA of IB_FLL at ss, -40 C
+XNsw    XN     DNG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=56 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 56 units, 50 mV at 560 uA, 0.1 nA/um off at 125 C
 
 * estimated wire loads
 Cw1 UPB   VSS 10f $ gate to 40 switch units
-Cw2 DNG   VSS 6f  $ gate to 40 switch units
+Cw2 DNG   VSS 6f  $ gate to 56 switch units
 Cw3 VCTRL VSS 3f  $ output to the filter
-Cw4 XP    VSS 8f  $ source rail of 40 units
-Cw5 XN    VSS 6f  $ source rail of 40 units
+Cw4 XP    VSS 8f  $ source rail of 56 units
+Cw5 XN    VSS 6f  $ source rail of 56 units
 
 .ends dzpump

@@ -54,17 +54,31 @@ XP1  SX   SEL  VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.2
 XP2  SX   EN   VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, static input
 XN1  SX   SEL  NX   VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, static input
 XN2  NX   EN   VSS  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ NAND, static input
-XI1  SX   S    VDD  VSS vcmon_inv wp=4 wn=2                                                     $ drives about 0.2 pF of NMOS switch gates
-XI2  S    SB   VDD  VSS vcmon_inv wp=8 wn=4                                                     $ drives up to 0.7 pF of PMOS switch gates
+XI1  SX   S    VDD  VSS vcmon_inv wp=8 wn=4                                                     $ drives up to 0.9 pF of NMOS switch gates
+XI2  S    SB   VDD  VSS vcmon_inv wp=8 wn=4                                                     $ drives up to 0.6 pF of PMOS switch gates
 .ends vcmon_select
 
 * -----------------------------------------------------------------------------
 * Transmission gate
 * -----------------------------------------------------------------------------
-.subckt vcmon_gate A B S SB VDD VSS wn=1 wp=1 lp=0.35 fingers=1
+.subckt vcmon_gate A B S SB VDD VSS wn=1 wp=1 fingers=1
 XN   A    S    B    VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} m={fingers} $ set by instance
-XP   A    SB   B    VDD sky130_fd_pr__pfet_01v8     w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} m={fingers} $ set by instance
+XP   A    SB   B    VDD sky130_fd_pr__pfet_01v8     w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} m={fingers} $ set by instance
 .ends vcmon_gate
+
+* -----------------------------------------------------------------------------
+* Preset gate with a clamped NMOS pair
+* -----------------------------------------------------------------------------
+* The idle ladder rests at 0 V, which reverse-biases the PMOS. The NMOS is a
+* series pair whose middle is pulled to VDD while idle, so that the device
+* on the filter side sees a negative gate-source voltage of the whole of VC1
+* or VCTRL. A single NMOS at zero gate drive leaked 90 pA/um at 125 C.
+.subckt vcmon_preset A B S SB VDD VSS wn=1 wp=1 fingers=1
+XNA  A    S    M    VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} m={fingers} $ set by instance, twice a single gate's width
+XNB  M    S    B    VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} m={fingers} $ set by instance, twice a single gate's width
+XNC  M    S    VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle clamp, small
+XP   A    SB   B    VDD sky130_fd_pr__pfet_01v8     w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} m={fingers} $ set by instance
+.ends vcmon_preset
 
 .subckt vcmon VDD VSS REFS VCTRL VC1 PRE_EN PRE_MID PRE_LO PRE_HI VHI VLO
 
@@ -109,8 +123,8 @@ XRH  VCTRL VSH VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10.8                     
 XCSH VSH  VSS  sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                           $ 2 pF, a few fC of kick move VSH by 1 mV
 XRL  VCTRL VSL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10.8                                  $ 80 kOhm, with XCSL a 1 MHz pole
 XCSL VSL  VSS  sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                           $ 2 pF, a few fC of kick move VSL by 1 mV
-XBYH VCTRL VSH PEN PENB VDD VSS vcmon_gate wn=4 wp=8                                          $ 1 kOhm, 2 ns with 2 pF
-XBYL VCTRL VSL PEN PENB VDD VSS vcmon_gate wn=4 wp=8                                          $ 1 kOhm, 2 ns with 2 pF
+XBYH VCTRL VSH PEN PENB VDD VSS vcmon_gate wn=4 wp=4                                          $ 1 kOhm, 2 ns with 2 pF
+XBYL VCTRL VSL PEN PENB VDD VSS vcmon_gate wn=4 wp=4                                          $ 1 kOhm, 2 ns with 2 pF
 
 * -----------------------------------------------------------------------------
 * Window comparators
@@ -125,17 +139,13 @@ XBL2 LB   VLO  VDD VSS vcmon_inv wp=2 wn=1                                      
 * -----------------------------------------------------------------------------
 * Preset ladder, ten units of 62 Ohm, powered while PRE_EN is high
 * -----------------------------------------------------------------------------
-* The top is tied to VDD and the switch is at the bottom, so that an idle
-* ladder rests at VDD. Every idle preset switch then has its NMOS reverse
-* biased by the whole of VC1 or VCTRL and its PMOS at zero gate drive, and
-* only the 0.35 um PMOS leaks, about 3 pA/um at 125 C. With the ladder
-* resting at 0 V the NMOS leaked about 90 pA/um. The bottom unit is shortened
-* by the switch's resistance. A tap impedance near 150 Ohm lets C1 settle
-* within four reference cycles.
-XPE  PRE_EN PENB VDD VSS vcmon_inv wp=2 wn=1                                                   $ drives the bypass PMOS and clock gates
-XPF  PENB PEN  VDD VSS vcmon_inv wp=8 wn=4                                                     $ drives the ladder switch and two bypass gates
-XNB  VSS  PEN  PBOT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 $ about 25 Ohm, the rest of the bottom unit
-XL1  PBOT L1   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=5                                  $ 37 Ohm, with XNB one unit
+* The bottom is tied to VSS so that an idle ladder rests at 0 V and draws
+* nothing. The top unit is shortened by the switch's resistance. A tap
+* impedance near 150 Ohm lets C1 settle within four reference cycles.
+XPE  PRE_EN PENB VDD VSS vcmon_inv wp=4 wn=2                                                   $ drives the ladder switch gate
+XPF  PENB PEN  VDD VSS vcmon_inv wp=1 wn=0.5                                                   $ drives two bypass gates
+XPT  PTOP PENB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 m=15 $ about 25 Ohm, the rest of the top unit
+XL1  VSS  L1   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
 XL2  L1   L2   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
 XL3  L2   PLO  VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
 XL4  PLO  L4   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
@@ -144,23 +154,23 @@ XL6  PMID L6   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                     
 XL7  L6   PHI  VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
 XL8  PHI  L8   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
 XL9  L8   L9   VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
-XL10 L9   VDD  VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=3                                  $ ladder unit
+XL10 L9   PTOP VSS sky130_fd_pr__res_high_po w=5.73 l=2 m=5                                  $ 37 Ohm, with XPT one unit
 
 * -----------------------------------------------------------------------------
 * Preset switches onto VC1 and VCTRL
 * -----------------------------------------------------------------------------
 * VC1 carries C1 and needs the wide gates; VCTRL only has to follow it. The
-* NMOS carries the low tap and the PMOS the high one, so each gate is wide
-* only on the side that conducts at its tap.
+* PMOS at the high tap is four times the first cut's width, because at ss,
+* -40 C and 1.71 V neither device is far above threshold there.
 XSLO PRE_LO  PRE_EN SLO  SLOB  VDD VSS vcmon_select
 XSMI PRE_MID PRE_EN SMID SMIDB VDD VSS vcmon_select
 XSHI PRE_HI  PRE_EN SHI  SHIB  VDD VSS vcmon_select
-XGL1 PLO  VC1   SLO  SLOB  VDD VSS vcmon_gate wn=5 wp=2  fingers=15                          $ NMOS about 100 Ohm at 0.3 VDD, slow corner
-XGM1 PMID VC1   SMID SMIDB VDD VSS vcmon_gate wn=5 wp=10 fingers=15                          $ about 100 Ohm at mid-rail, slow corner
-XGH1 PHI  VC1   SHI  SHIB  VDD VSS vcmon_gate wn=2 wp=14 fingers=15                          $ PMOS about 100 Ohm at 0.7 VDD, slow corner
-XGL2 PLO  VCTRL SLO  SLOB  VDD VSS vcmon_gate wn=16 wp=8                                     $ 0.7 pF and the two 2 pF RCs in 3 ns
-XGM2 PMID VCTRL SMID SMIDB VDD VSS vcmon_gate wn=16 wp=24                                    $ 0.7 pF and the two 2 pF RCs in 3 ns
-XGH2 PHI  VCTRL SHI  SHIB  VDD VSS vcmon_gate wn=8  wp=36                                    $ 0.7 pF and the two 2 pF RCs in 3 ns
+XGL1 PLO  VC1   SLO  SLOB  VDD VSS vcmon_preset wn=10 wp=6  fingers=15                        $ about 100 Ohm at 0.3 VDD, slow corner
+XGM1 PMID VC1   SMID SMIDB VDD VSS vcmon_preset wn=16 wp=24 fingers=15                        $ about 100 Ohm at mid-rail, slow corner
+XGH1 PHI  VC1   SHI  SHIB  VDD VSS vcmon_preset wn=6  wp=24 fingers=15                        $ about 100 Ohm at 0.7 VDD, slow corner
+XGL2 PLO  VCTRL SLO  SLOB  VDD VSS vcmon_preset wn=32 wp=16                                   $ 0.7 pF and the two 2 pF RCs in 3 ns
+XGM2 PMID VCTRL SMID SMIDB VDD VSS vcmon_preset wn=48 wp=48                                   $ 0.7 pF and the two 2 pF RCs in 3 ns
+XGH2 PHI  VCTRL SHI  SHIB  VDD VSS vcmon_preset wn=16 wp=64                                   $ 0.7 pF and the two 2 pF RCs in 3 ns
 
 * estimated wire loads
 Cw1 VHI VSS 5f $ to the logic

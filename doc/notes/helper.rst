@@ -1,0 +1,789 @@
+==================================================
+Helper loop, bank drivers and control-voltage side
+==================================================
+
+1. Design
+=========
+
+This note covers the second cut of the frequency-locked helper (``pfd``,
+``dzpump``), the band switch drivers (``bankdrv``) and the window monitor
+with its presets (``vcmon``). The port lists are those of SSPLL
+architecture, section 3, with ``vcmon``'s VC1 port as in the first cut.
+
+The helper loop compares REFD with DIV in two kit flip-flops. UP_ONLY and
+DN_ONLY open a pulse to the pump only when the lead exceeds one replica ring
+stage, which the loop holds at T_vco/6. The replica stage is driven by the
+flip-flop output (UP or DN), which stays high until the reset, so that the
+stage's output always makes a full swing. Its squared output is ANDed with
+UP_ONLY delayed by three ``buf_1``, which stand for the replica's driver and
+squaring inverter. The pump has 56 output units of 10 uA from IB_FLL, with
+the switches at the mirror sources. The up switch is 0.35 um long, because a
+0.15 um PMOS with its gate at VDD leaks about 40 nA/um at 125 C and that
+leakage flows on into VCTRL.
+
+Each bank driver slews its gate through 12.5 nA mirror legs into 0.8 pF in
+slow mode. Two level detectors on the gate, both built on NMOS thresholds
+like the bank switch's own, engage the fast devices once the gate has passed
+one threshold above the switch's (rising) or just below it (falling). A gate
+at rest is therefore always held by the fast devices, and the legs act only
+while a unit moves. Every PMOS that is off while a leg slews is 0.5 um long.
+
+The preset ladder of ``vcmon`` rests at 0 V while idle, which
+reverse-biases every preset PMOS by the whole of VDD less VC1 or VCTRL. Each
+preset NMOS is a series pair whose middle node is pulled to VDD while idle,
+so that the device on the filter side sees a negative gate-source voltage of
+the whole of VC1 or VCTRL. The comparators and their RC isolation are
+unchanged from the first cut.
+
+2. Benches
+==========
+
+The benches below were run with ``signoff sim CONFIG BENCH --corner NAME
+--samples 0`` on 2026-12-20, with CONFIG a configuration that includes
+``signoff/sspll.toml`` and adds the bench entries of section 6 and two
+corners of passives against transistors (``ss_125c_1v71_rlo``: ss, 1.71 V,
+125 C, res and cap low; ``ff_125c_1v71_rhi``: ff, 1.71 V, 125 C, res and cap
+high). The crossings are ``ss_125c_1v71 --at temp=-40`` and
+``ff_n40c_1v89 --at temp=125 --at vdd=1.71``, and ff at 125 C and 1.89 V is
+``ff_n40c_1v89 --at temp=125``. Every block is a schematic with estimated
+wire loads. The ring, sampler, pump and bias were being changed at the same
+time by their own work, so figures that depend on the ring (zone, stage)
+belong to the ring netlist of the run's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Bench
+     - What it runs
+     - Prints
+   * - ``leakage``
+     - bias, the armed idle dzpump and an idle vcmon with VCTRL and VC1
+       held at 0.3, 0.5 and 0.7 VDD, one ``op`` each
+     - ``leak_vctrl_na`` (net, signed, positive into the filter) at each
+       level, and each part
+   * - ``pfd``
+     - bias and dzpump with its inputs held, output swept over 0.3 to 0.7
+       VDD
+     - ``i_up_ua``, ``i_dn_ua``, mismatch, ``i_fll_ua`` (weaker direction
+       at its worst point) and ``fll_rule_ratio``
+   * - ``deadzone``
+     - ``benches/fits/deadzone.py``: ring, bias, pfd, dzpump, filter, the
+       band nearest 1.0 GHz at 0.5 VDD, REFD-to-DIV skews through kit
+       buffers
+     - zone edges, T_vco/6, replica delay, pump charge line, leakage
+   * - ``bankdrv``
+     - bias and bankdrv into the ring's own bank gates, ring held stopped,
+       400 us with fast and slow moves
+     - ``fast_settle_ns``, slow ramp and slew, rest error, idle neighbours
+   * - ``vcmon``
+     - presets, threshold ramps at 50 mV/us and the kick, with the filter
+     - settling, trip points, kick
+   * - ``settle``
+     - ``benches/settle.sp``, the presets of ``vcmon.sp`` alone, 1 us, 5 CPU-s
+     - settling of VC1 and VCTRL to 1 mV, preset levels
+
+3. Results
+==========
+
+3.1 Leakage onto VCTRL
+----------------------
+
+The table below gives the idle leakage in nA, positive into the filter,
+from the ``leakage`` bench. The limit of SSPLL architecture, section 3, is
+30 nA at 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Net, 0.3 VDD
+     - Net, 0.5 VDD
+     - Net, 0.7 VDD
+     - dzpump, 0.3 / 0.7 VDD
+     - vcmon on VCTRL, 0.3 / 0.7 VDD
+     - vcmon on VC1, 0.3 / 0.7 VDD
+     - CPU s
+   * - tt_27c_1v80
+     - 0.09
+     - 0.01
+     - -0.09
+     - 0.05 / -0.05
+     - 0.01 / -0.01
+     - 0.03 / -0.03
+     - 3.3
+   * - ss_125c_1v71
+     - 1.60
+     - 1.50
+     - 1.40
+     - 0.75 / 0.62
+     - -0.11 / -0.12
+     - 0.96 / 0.90
+     - 3.3
+   * - ff_n40c_1v89
+     - 0.09
+     - 0.01
+     - -0.08
+     - 0.05 / -0.04
+     - 0.01 / -0.01
+     - 0.03 / -0.03
+     - 7.5
+   * - ff_n40c_1v89 at 125 C
+     - 0.63
+     - 0.46
+     - -0.04
+     - -0.22 / -0.43
+     - -0.11 / -0.17
+     - 0.97 / 0.56
+     - 3.6
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - 0.71
+     - 0.47
+     - -0.58
+     - -0.14 / -0.42
+     - -0.11 / -0.25
+     - 0.96 / 0.08
+     - 3.6
+   * - ss_125c_1v71 at -40 C
+     - 0.08
+     - 0.01
+     - -0.07
+     - 0.05 / -0.04
+     - 0.00 / -0.00
+     - 0.03 / -0.03
+     - 3.4
+   * - ss_125c_1v71_rlo
+     - 1.60
+     - 1.49
+     - 1.38
+     - 0.75 / 0.61
+     - -0.11 / -0.12
+     - 0.96 / 0.90
+     - 3.5
+   * - ff_125c_1v71_rhi
+     - 0.71
+     - 0.54
+     - -0.50
+     - -0.14 / -0.34
+     - -0.11 / -0.25
+     - 0.96 / 0.09
+     - 3.2
+
+3.2 Preset settling
+-------------------
+
+The table below gives the time from the preset edge until both VC1 and
+VCTRL stay within 1 mV of their final value, from the ``settle`` bench. Four
+reference cycles are 80 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.3 to 0.7 VDD, ns
+     - 0.7 to 0.3 VDD, ns
+     - to 0.5 VDD, ns
+     - Levels, share of VDD
+   * - tt_27c_1v80
+     - 37.4
+     - 32.6
+     - 37.6
+     - 0.301, 0.502, 0.703
+   * - ss_125c_1v71
+     - 47.6
+     - 44.4
+     - 51.6
+     - 0.301, 0.502, 0.703
+   * - ff_n40c_1v89
+     - 27.6
+     - 22.6
+     - 24.6
+     - 0.301, 0.502, 0.703
+   * - ff_n40c_1v89 at 125 C
+     - 25.6
+     - 25.6
+     - 26.6
+     - 0.301, 0.502, 0.703
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - 27.6
+     - 26.6
+     - 27.6
+     - 0.300, 0.500, 0.700
+   * - ss_125c_1v71 at -40 C
+     - 90.1
+     - 43.6
+     - 106.6
+     - 0.301, 0.501, 0.702
+   * - ss_125c_1v71_rlo
+     - 33.4
+     - 28.6
+     - 33.6
+     - 0.298, 0.496, 0.694
+   * - ff_125c_1v71_rhi
+     - 41.6
+     - 41.3
+     - 43.6
+     - 0.303, 0.505, 0.707
+
+3.3 Helper pump current
+-----------------------
+
+The table below gives the pump's DC currents from the ``pfd`` bench. The
+rule of SSPLL architecture, section 5, needs I_FLL of at least
+3 x 1 uA x 20 ns / (409 - 232) ps = 339 uA with the estimate of 1 uA for
+the SSPD pump's largest average current. The bench takes that estimate as
+``.param sspd_max_ua``, so the ratio can be redone with the measured value.
+IB_FLL comes from the bias block and spans 7.3 to 15.3 uA over these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IB_FLL, uA
+     - Up, uA
+     - Down, uA
+     - Mismatch, %
+     - Window, %
+     - I_FLL, uA
+     - Rule ratio
+     - CPU s
+   * - tt_27c_1v80
+     - 10.32
+     - 549
+     - 560
+     - -2.03
+     - 5.8
+     - 527
+     - 1.56
+     - 1.3
+   * - ss_125c_1v71
+     - 10.34
+     - 559
+     - 560
+     - -0.26
+     - 4.8
+     - 533
+     - 1.57
+     - 1.0
+   * - ff_n40c_1v89
+     - 10.80
+     - 565
+     - 588
+     - -3.98
+     - 6.9
+     - 540
+     - 1.59
+     - 1.1
+   * - ff_n40c_1v89 at 125 C
+     - 15.12
+     - 819
+     - 846
+     - -3.23
+     - 5.0
+     - 789
+     - 2.33
+     - 1.2
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - 14.71
+     - 786
+     - 800
+     - -1.68
+     - 4.9
+     - 760
+     - 2.24
+     - 1.3
+   * - ss_125c_1v71 at -40 C
+     - 7.32
+     - 379
+     - 380
+     - -0.13
+     - 6.7
+     - 354
+     - 1.05
+     - 1.3
+   * - ss_125c_1v71_rlo
+     - 15.34
+     - 821
+     - 813
+     - 0.91
+     - 4.4
+     - 777
+     - 2.29
+     - 1.3
+   * - ff_125c_1v71_rhi
+     - 9.96
+     - 537
+     - 553
+     - -2.94
+     - 5.3
+     - 517
+     - 1.53
+     - 1.2
+
+3.4 Dead zone
+-------------
+
+The table below gives the zone edges in REFD-to-DIV skew, at which UPZ or
+DNZ first carries a pulse wider than 20 ps (area over VDD), against one
+stage of the running ring (T_vco/6) and the replica's own delay, from the
+``deadzone`` bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Ring, GHz
+     - T/6, ps
+     - Replica, ps
+     - Up edge, ps
+     - Down edge, ps
+     - Ratios
+     - CPU s
+   * - tt_27c_1v80
+     - 8
+     - 0.964
+     - 172.9
+     - 218.4
+     - 190.9
+     - 210.6
+     - 1.10, 1.22
+     - 120.1
+   * - ss_125c_1v71
+     - 4
+     - 0.928
+     - 179.6
+     - 241.1
+     - 182.0
+     - 182.4
+     - 1.01, 1.02
+     - 120.8
+   * - ff_n40c_1v89
+     - 14
+     - 1.000
+     - 166.7
+     - 199.4
+     - 213.5
+     - 217.1
+     - 1.28, 1.30
+     - 157.6
+   * - ff_n40c_1v89 at 125 C
+     - 13
+     - 1.073
+     - 155.4
+     - 224.1
+     - 206.2
+     - 213.9
+     - 1.33, 1.38
+     - 81.7
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - 13
+     - 1.013
+     - 164.6
+     - 220.4
+     - 192.7
+     - 201.4
+     - 1.17, 1.22
+     - 79.8
+   * - ss_125c_1v71 at -40 C
+     - 1
+     - 1.003
+     - 166.1
+     - 179.6
+     - 207.0
+     - 210.5
+     - 1.25, 1.27
+     - 91.9
+   * - ss_125c_1v71_rlo
+     - 9
+     - 1.020
+     - 163.5
+     - 199.5
+     - 117.6
+     - 123.8
+     - 0.72, 0.76
+     - 78.9
+   * - ff_125c_1v71_rhi
+     - 8
+     - 0.849
+     - 196.4
+     - 269.6
+     - 258.9
+     - 259.9
+     - 1.32, 1.32
+     - 87.0
+
+The same runs give the helper pump's charge per cycle as a line against the
+UPZ or DNZ width (current and fixed charge a pulse) and the leakage at
+0.5 VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Up, uA
+     - Up fixed, fC
+     - Down, uA
+     - Down fixed, fC
+     - Leakage, nA
+   * - tt_27c_1v80
+     - 590
+     - 48.5
+     - 605
+     - -19.9
+     - 0.01
+   * - ss_125c_1v71
+     - 696
+     - -5.0
+     - 682
+     - 13.1
+     - 1.50
+   * - ff_n40c_1v89
+     - 515
+     - 73.9
+     - 556
+     - -47.8
+     - 0.01
+   * - ff_n40c_1v89 at 125 C
+     - 862
+     - 42.9
+     - 854
+     - -36.1
+     - 0.47
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - 734
+     - 46.4
+     - 753
+     - -35.1
+     - 0.47
+   * - ss_125c_1v71 at -40 C
+     - 434
+     - 27.6
+     - 411
+     - -21.5
+     - 0.01
+   * - ss_125c_1v71_rlo
+     - 845
+     - 1.5
+     - 827
+     - -14.6
+     - 1.49
+   * - ff_125c_1v71_rhi
+     - 1173
+     - -126.7
+     - 1004
+     - 111.4
+     - 0.54
+
+3.5 Bank drivers
+----------------
+
+The table below gives the bank drivers' figures from the ``bankdrv``
+bench. Fast settling is from the T edge to 95% of the swing with the pumps
+off. The slow ramps are the shortest and longest 10-90% times of the 15
+gates, and the slew is 0.8 VDD over the longest. The rest error is the
+largest distance of a gate at rest from its rail in slow mode, and the idle
+figure the largest excursion of a neighbour while one unit moves. At ff and
+125 C the rising detector trips near 1.04 V, so the rising ramp turns fast
+at about 55% of the swing there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast, ns
+     - Slow 10-90%, us
+     - Slew, mV/us
+     - Rest error, mV
+     - Idle, mV
+     - Static, uA
+     - CPU s
+   * - tt_27c_1v80
+     - 7.1
+     - 68.4 / 71.2
+     - 20.2
+     - 0.003
+     - 0.003
+     - 32.3
+     - 214
+   * - ss_125c_1v71
+     - 10.7
+     - 66.9 / 77.2
+     - 17.7
+     - 0.001
+     - 0.000
+     - 25.4
+     - 246
+   * - ff_n40c_1v89
+     - 5.3
+     - 60.3 / 64.2
+     - 23.5
+     - 0.001
+     - 0.001
+     - 45.4
+     - 277
+   * - ff_n40c_1v89 at 125 C
+     - 6.6
+     - 31.8 / 49.9
+     - 30.3
+     - 0.001
+     - 0.001
+     - 49.7
+     - 262
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - 7.4
+     - 32.7 / 46.1
+     - 29.7
+     - 0.001
+     - 0.001
+     - 39.3
+     - 233
+   * - ss_125c_1v71 at -40 C
+     - 10.5
+     - 91.5 / 141.5
+     - 9.7
+     - 0.009
+     - 0.001
+     - 23.1
+     - 245
+   * - ss_125c_1v71_rlo
+     - 8.6
+     - 36.5 / 41.7
+     - 32.8
+     - 0.001
+     - 0.001
+     - 30.8
+     - 192
+   * - ff_125c_1v71_rhi
+     - 9.5
+     - 59.9 / 84.9
+     - 16.1
+     - 0.002
+     - 0.001
+     - 34.1
+     - 187
+
+3.6 Window comparators
+----------------------
+
+The table below gives the trip points (mean of the rising and falling ramp
+crossings), their error against 0.7 and 0.3 VDD, and the kick onto a held
+VCTRL, from the ``vcmon`` bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VHI trip, V
+     - Error, mV
+     - VLO trip, V
+     - Error, mV
+     - Kick swing, fC
+     - Mean kick, fC
+     - 0.3 to 0.7 VDD, ns
+     - CPU s
+   * - tt_27c_1v80
+     - 1.2608
+     - 0.81
+     - 0.5377
+     - -2.26
+     - 0.249
+     - 0.0005
+     - 37.5
+     - 309
+   * - ss_125c_1v71
+     - 1.1982
+     - 1.17
+     - 0.5169
+     - 3.89
+     - 0.185
+     - 0.0164
+     - 48.5
+     - 300
+   * - ff_n40c_1v89
+     - 1.3239
+     - 0.89
+     - 0.5663
+     - -0.70
+     - 0.355
+     - 0.0001
+     - 27.5
+     - 435
+
+The first cut's vcmon in the same bench at tt_27c_1v80 gave errors of
++0.87 mV (VHI) and -1.61 mV (VLO) and a kick swing of 0.249 fC. The VLO
+difference of 0.65 mV is below the ramp's step of 1 mV a decision.
+
+4. Fit for the loop model
+=========================
+
+``benches/fits/deadzone.py`` provides the functions listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Function
+     - Returns
+   * - ``measure(work, band, share, vdd, target_ghz=1.0)``
+     - ``Zone``: band, up and down zone edges (ps), T_vco/6 and replica
+       delay (ps), ring frequency, up and down pump current (uA) and fixed
+       charge a pulse (fC), largest wrong-side pulse, and the leakage parts
+       (nA); band None picks the band nearest ``target_ghz``
+   * - ``measure_leakage(work, share)``
+     - leakage of dzpump and of vcmon onto VCTRL and VC1 at one level
+   * - ``zone_edge``, ``charge_line``, ``cycle_figures``, ``crossings``
+     - the edge and line fits on a run's waves, tested in
+       ``tests/test_fits_deadzone.py``
+
+``measure`` runs two ngspice processes: one deck with a ring period run,
+then REFD-to-DIV cycles with the ring stopped (nine skews each way in 2.5 ns
+cycles, and two skews each way in 20 ns cycles, each repeated so that the
+measured cycle carries the tails of the one before), and the small leakage
+deck. At a given band it took 60.4 CPU-seconds at tt_27c_1v80 (band 8, user
+and system time of the Python process and its ngspice children, on
+2026-12-20, after the period run's step was raised to 40 ps). The bench's
+own band search adds two period runs, which the ``deadzone_cpu_s`` figures
+of section 3.4 include (79 to 158 s, with a 20 ps period step).
+
+5. Changes and failures
+=======================
+
+5.1 Helper pump leaked about 95 nA when hot
+-------------------------------------------
+
+The first cut's dzpump leaked 92 to 95 nA into VCTRL and its vcmon -16 to
+-47 nA (``leakage`` bench with the first-cut netlists, ff at 125 C and
+1.89 V). A device run at the same corner gave 41 nA/um for a 0.15 um PMOS
+at zero gate drive, 2.6 pA/um at 0.35 um and 89 pA/um for a 0.15 um NMOS.
+The up switch became 0.35 um long. With the first cut's idle ladder at 0 V,
+every preset NMOS sat at zero gate drive.
+
+5.2 Pump current below the rule at ss, -40 C
+--------------------------------------------
+
+With 40 units (400 uA nominal) the ``pfd`` bench gave 253 uA at ss, -40 C,
+because IB_FLL falls to 7.3 uA there. The pump has 56 units.
+
+5.3 Short up pulses swallowed by the pump
+-----------------------------------------
+
+With ``and2_2`` and ``clkinv_8`` driving 0.3 pF of up switch gates, a
+170 ps UPZ pulse gave no charge (``deadzone`` at tt). The switch gate only
+reached 0.56 V. The drive became ``nand2_2``, ``clkinv_4`` and
+``clkinv_16``, and the up switch 60 um wide.
+
+5.4 Dead zone 1.3 to 1.5 stages
+-------------------------------
+
+With the ring's second-cut replica stage the first cut's pfd measured
+223 ps against a 152 ps stage at tt (1.47). Three attempts followed, each
+run with ``deadzone`` at tt.
+
+#. A squaring inverter that trips near 2/3 VDD and one buffer on the direct
+   side: 1.28 (up) and 1.36 (down); with a latch holding the trip, 1.25 and
+   1.36; with a stronger skew, 1.36. The replica's output did not reach the
+   squaring inverter's threshold for pulses near the edge, because UP_ONLY
+   ended before the stage had switched.
+#. The replica driven by UP instead of UP_ONLY: with one buffer on the
+   direct side the zone read 2.2 stages, with four 0.72 and with three 0.98
+   at tt (band 10, 0.97 GHz).
+#. Three buffers at ss_125c_1v71 and ff_n40c_1v89, with the ring of the
+   same hour: 0.78 to 0.87 and 1.29 to 1.31 of T_vco/6. The direct side's
+   gate delays do not follow the replica's slow edge at the slow bands of
+   ff at -40 C.
+
+The zone edges of section 3.4 are those of the last design, on the ring
+netlist as it stood for those runs. In those runs the replica stage's own
+delay (DZU_IN to DZU_OUT at mid-swing, driven by the pfd's ``buf_4``) was
+1.08 to 1.44 times T_vco/6 of the running ring, and the zone lay within
+0.59 to 1.17 of that delay. Much of the error against T_vco/6 is
+therefore the replica's, which belongs to the ring. The inner margin (at least 70 ps)
+and the outer edge (at most 232 ps) are left to the loop model.
+
+5.5 Slow ramp snapped at half swing
+-----------------------------------
+
+The first level detectors were ratioed inverters, and at ss_125c_1v71 the
+ramp jumped from 50% to 75% of the swing at once (``bankdrv``). An inverter
+cannot trip above VDD less a PMOS threshold. The detectors became NMOS
+pairs, which trip one threshold above the bank switch's own (1.04 to 1.46 V
+over the corners and crossings, with the switch at 0.8 to 2.6 kOhm per um
+there).
+
+5.6 Preset settling slow when cold
+----------------------------------
+
+The first ladder rested at VDD with 0.35 um PMOS switches. At
+ss_125c_1v71 and -40 C the 0.3 to 0.7 VDD preset took 238 ns, because a
+0.35 um PMOS is barely above threshold at 0.7 VDD there. The first cut
+itself took 130 ns there (``settle`` with the first-cut netlist), a case
+that its three corners did not cover. The ladder again rests at 0 V, the PMOS switches
+are 0.15 um long and four times wider at the high tap, and the NMOS became
+the clamped pair of section 1. The same preset then took 90 ns and the
+mid-rail preset 107 ns at ss, -40 C.
+
+5.7 Fit too slow
+----------------
+
+The first version of the fit took 248 CPU-seconds at tt, with 25 skews each
+way in 3 ns cycles, charge cycles of 20 ns at a 50 ps step limit and the
+leakage instances in the transient deck. The ring is now stopped through
+RSTOP for the skew runs, the leakage runs in its own small deck, the sweep
+has nine skews each way and the time step is limited to 1 ns.
+
+6. Proposed bench entries
+=========================
+
+The entries below run the benches of this note. None is in
+``signoff/sspll.toml``.
+
+.. code-block:: toml
+
+   [[bench]]
+   name    = "leakage"
+   command = "python3 benches/deck.py leakage"
+   cell    = ["bias", "dzpump", "vcmon"]
+
+   [[bench]]
+   name    = "pfd"
+   command = "python3 benches/deck.py pfd"
+   cell    = ["bias", "dzpump"]
+
+   [[bench]]
+   name    = "deadzone"
+   command = "python3 benches/fits/deadzone.py"
+   cell    = ["bias", "ring", "pfd", "dzpump", "filter", "vcmon"]
+
+   [[bench]]
+   name    = "bankdrv"
+   command = "python3 benches/deck.py bankdrv"
+   cell    = ["bias", "bankdrv", "ring"]
+
+   [[bench]]
+   name    = "vcmon"
+   command = "python3 benches/deck.py vcmon"
+   cell    = ["vcmon", "filter"]
+
+   [[bench]]
+   name    = "settle"
+   command = "python3 benches/deck.py settle"
+   cell    = ["vcmon", "filter"]
+
+7. Open items
+=============
+
+The items below are not met or not run.
+
+- The dead zone's half-width is outside +/-20% of T_vco/6 at the slow and
+  fast corners (section 3.4).
+- The 0.3 to 0.7 VDD and mid-rail presets take 90 and 107 ns at ss,
+  -40 C, 1.71 V, beyond four reference cycles.
+- The slow-mode slew rule of the second review's case 2.1 is later work.
+  The slow slew is printed but not set from the ring's peak df/dV_gate.
+- The ``vcmon`` bench was run at the three corners only; its presets were
+  run at every corner and crossing through ``settle``.
+- The fit takes 60.4 CPU-seconds at a given band at tt, at the limit of 60,
+  and the bench with its band search 79 to 158 s.
+- The bench's band search assumes a 6% band step and ended at 0.85 GHz at
+  ``ff_125c_1v71_rhi``; the zone there is judged against that band's stage.
