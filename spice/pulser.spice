@@ -7,8 +7,8 @@
 * -----------------------------------------------------------------------------
 * Aperture, REFS and not REFS delayed
 * -----------------------------------------------------------------------------
-* Seven inverters give about 250 ps of tracking at tt, which the 40 ps switch
-* time constant settles in with margin at every corner.
+* Seven inverters give about 250 ps of tracking at tt, about seven of the
+* hold's time constants at the slow corner.
 XD1 REFS VSS VSS VDD VDD D1 sky130_fd_sc_hd__inv_1 $ aperture delay, minimum drive
 XD2 D1   VSS VSS VDD VDD D2 sky130_fd_sc_hd__inv_1 $ aperture delay
 XD3 D2   VSS VSS VDD VDD D3 sky130_fd_sc_hd__inv_1 $ aperture delay
@@ -21,7 +21,7 @@ XA1 REFS D7 VSS VSS VDD VDD APB sky130_fd_sc_hd__nand2_1 $ low during the apertu
 * -----------------------------------------------------------------------------
 * Switch drive
 * -----------------------------------------------------------------------------
-XS1 APB  VSS VSS VDD VDD SMP   sky130_fd_sc_hd__inv_4 $ sampling gate, about 10 fF of switch and wire
+XS1 APB  VSS VSS VDD VDD SMP   sky130_fd_sc_hd__inv_4 $ both sampling gates and the wire, a sharp turn-off
 XS2 APB  VSS VSS VDD VDD APB2  sky130_fd_sc_hd__inv_1 $ second phase
 XS3 APB2 VSS VSS VDD VDD SMPB  sky130_fd_sc_hd__inv_4 $ complementary gate, one stage behind
 Cw1 SMP  VSS 4f                                                        $ estimated wire load, SMP to the sampler
@@ -37,7 +37,7 @@ Cw2 SMPB VSS 4f                                                        $ estimat
 XH1 SMP  VSS VSS VDD VDD HLD   sky130_fd_sc_hd__inv_2 $ hold phase
 XH2 D6 HLD VSS VSS VDD VDD TIMB sky130_fd_sc_hd__nand2_1 $ held and REFS high
 XT1 TIMB VSS VSS VDD VDD TIM   sky130_fd_sc_hd__inv_2 $ drives the pulse gate and the replica's buffer
-XT0 TIM  VSS VSS VDD VDD TP_IN sky130_fd_sc_hd__buf_4 $ drives a ring stage gate, about 30 fF
+XT0 TIM  VSS VSS VDD VDD TP_IN sky130_fd_sc_hd__buf_4 $ drives the replica chain's input resistor and first cell
 XT2 TP_OUT VSS VSS VDD VDD TPN sky130_fd_sc_hd__inv_1 $ squares the replica's slow edge
 XT3 TIM TPN VSS VSS VDD VDD PMPB sky130_fd_sc_hd__nand2_1 $ pulse while holding and not yet timed out
 XT4 PMPB VSS VSS VDD VDD PMP   sky130_fd_sc_hd__inv_2 $ pump gate
@@ -49,10 +49,11 @@ Cw5 PMPB VSS 3f                                                         $ estima
 * REFD, sampling edge through the divider's retiming path
 * -----------------------------------------------------------------------------
 * INV1, INV2 and the flop are copies of the divider's, so REFD sees the same
-* delay from the sampling instant as DIV sees from the ring's edge.
-XR0 SMP VSS VSS VDD VDD HLDR sky130_fd_sc_hd__inv_1 $ separate hold phase for the replica
-XP1 CKBR HLDR VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of divider INV1
-XN1 CKBR HLDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of divider INV1
+* delay from the sampling instant as DIV sees from the ring's edge. The copy
+* of INV1 takes the aperture from APB, one gate ahead of SMP, because in lock
+* the ring crosses VREF about the hold's tracking lag before SMP falls.
+XP1 CKBR APB  VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of divider INV1
+XN1 CKBR APB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of divider INV1
 XP2 CKR  CKBR VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of divider INV2
 XN2 CKR  CKBR VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of divider INV2
 XPL CKL  CKR  VDD VDD sky130_fd_pr__pfet_01v8 w=6.34 l=0.15 ad=1.84 as=1.84 pd=13.3 ps=13.3 $ copy of the divider's clock gates, cell 0 and the tap gate

@@ -29,7 +29,7 @@ Xbankdrv VDD VSS IB_BANK
 * -----------------------------------------------------------------------------
 * Sub-sampling detector, pump and filter
 * -----------------------------------------------------------------------------
-Xsampler VDD VSS RING SMP SMPB VREF TAIL DP DN                  sampler
+Xsampler VDD VSS RING SMP SMPB VREF TAIL DP DN IB_SSPD          sampler
 Xpump    VDD VSS IB_SSPD TAIL DP DN PMP PMPB SSPD_EN
 +        TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VCTRL              pump
 Xfilter  VCTRL VC1 VSS                                          filter

@@ -4,7 +4,7 @@
 * The outputs are voltages (DP the held ring level, DN a copy of VREF), so
 * this stand-in works only with the behavioural pump. TAIL is unused.
 
-.subckt sampler VDD VSS RING SMP SMPB VREF TAIL DP DN
+.subckt sampler VDD VSS RING SMP SMPB VREF TAIL DP DN IB_SSPD
 
 .param r_on   = 400
 .param c_hold = 50f
