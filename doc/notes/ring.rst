@@ -30,8 +30,9 @@ The block's parts are listed below.
    * - Fixed load
      - 15.7 fF of MIM a cell
    * - Fixed current
-     - VSUM/R0 on 4.8 kOhm of xhigh_po, whose resistance moves by under
-       0.1% from -40 to 125 C (the high_po of the first cut moves by 9%)
+     - VSUM/R0 on 4.8 kOhm of xhigh_po, whose simulated resistance moves
+       by under 0.1% from -40 to 125 C (the high_po of the first cut moves
+       by 9%); section 5.4 shows that this flatness belongs to the model
    * - V-to-I
      - native NMOS (nfet_03v3_nvt 5/0.9) follower with 2.3 kOhm of xhigh_po;
        at 0.3 VDD its V_GS - Vth is 0.19 to 0.40 V and its gm/Id under 7/V
@@ -263,7 +264,7 @@ The duty cycle, replica match and CPU time of the same runs are listed below.
    * - ss, 125 C, 1.71 V, low R and C
      - 48.2 to 48.4
      - 10.12
-     - 5.10ULSE
+     - 8.52
      - 140.3
 
 The range 0.9 to 1.1 GHz is covered at every point, with at least 6%
@@ -401,3 +402,307 @@ The ring leaves its starved regime above about 2.3 GHz when hot. Keeping it
 there needs less spread of frequency between ss -40 C and ff 125 C, which
 is 2.5:1 in band 0, set by the resistor and MIM corners moving together and
 by the ring running 12 to 19% faster hot at a fixed current.
+
+5. Bias-path noise, third revision
+==================================
+
+The jitter estimate of this ring is over the specification's 9 ps, and
+its bias term is far over the 1.5 ps that the SSPLL architecture, section
+7, gives the filter resistor and the bias together. Three changes were
+tried. None of them both meets the bias budget and keeps the ring's range,
+so the second cut stays the ring of record and every figure of sections 1
+to 3 still holds.
+
+Runs named "direct" here are ngspice runs of a candidate ring with clkbuf
+into 100 fF, 2026-12-20, by
+``python3 build/ringnoise/tools/explore.py CANDIDATE CORNER TAG``. Each
+VCTRL level and band is a 11 ns transient from the operating point, and the
+frequency is taken over rising edges 3 to 6, so these runs read the second
+cut about 1% fast against the ring bench. The noise rows call
+``measure`` of the noise bench on the same netlist, with the nominal loop,
+N = 20 and VCTRL at 0.5 VDD (``--noise BAND``). The candidate netlists are
+kept in ``build/ringnoise/cand``.
+
+5.1 Where the bias noise comes from
+-----------------------------------
+The jitter estimates of the jitter notes were taken on an earlier state of
+this ring (a 3/0.9 µm native and 2.0 kOhm of degeneration). The noise
+bench was therefore run again on the ring of section 1, by
+``signoff sim build/ringnoise/dev.toml rnoise --corner CORNER --samples 0``
+on 2026-12-20, with the band nearest 1 GHz at 0.5 VDD picked by the
+bench. Its results are listed below (ps rms, run folders under
+``build/ringnoise``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 8 10 10 10 8 10 10 9
+
+   * - Corner (run)
+     - Band, GHz
+     - Ring thermal
+     - Ring flicker
+     - Bias path
+     - Pump
+     - Resistor
+     - Reference
+     - Total
+     - CPU s
+   * - tt_27c_1v80 (noise_tt)
+     - 8, 0.990
+     - 2.24
+     - 3.81
+     - 10.71
+     - 0.12
+     - 0.65
+     - 0.20
+     - 11.61
+     - 211
+   * - ss_125c_1v71 (noise_ssh)
+     - 3, 1.023
+     - 3.00
+     - 3.21
+     - 8.14
+     - 0.14
+     - 0.79
+     - 0.20
+     - 9.29
+     - 204
+   * - ff_n40c_1v89 (noise_ffc)
+     - 14, 1.030
+     - 1.79
+     - 4.04
+     - 12.08
+     - 0.12
+     - 0.53
+     - 0.20
+     - 12.88
+     - 225
+
+The frequency's gains from the two bias lines in the same runs are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Corner
+     - K_vco (MHz/V)
+     - from VBN (GHz/V)
+     - from VBP (GHz/V)
+   * - tt_27c_1v80
+     - 254.0
+     - 6.47
+     - -0.18
+   * - ss_125c_1v71
+     - 207.7
+     - 4.79
+     - -0.31
+   * - ff_n40c_1v89
+     - 282.1
+     - 8.09
+     - 0.21
+
+VBN carries 8.0 nV/√Hz at 3.2 MHz at tt, and 7.2 nV/√Hz of it is the
+flicker of the diode XND. The mirrors XM1 and XM2 add 1.8 nV/√Hz each,
+mostly thermal. VCTRL moves VBN by 0.038 V/V, so the path referred to
+VCTRL is about 210 nV/√Hz, against 18 nV/√Hz of the loop filter's
+resistor. XND sets the whole ring current at a gm/Id of 10.6 /V, so its
+flicker reaches every stage at once, and no sizing that keeps it at the
+starve devices' length lowers it by the factor of 7 that the budget needs
+without several times its current.
+
+5.2 Attempt 1: fixed part on a filtered line
+--------------------------------------------
+Each starve device was to be split into a fixed part on a line filtered by
+R and C and a control part carrying only the V-to-I's share, which is 32%
+of the summing current at 0.5 VDD at tt. The filter's own resistor, worked
+through the loop with 65% of the earlier ring's VBN gain (4.6 of
+7.05 GHz/V at tt), gives the terms below, together with the diode noise
+that the filter still passes (``build/ringnoise/tools/rcscan.py`` on the
+VBN spectrum of the jitter notes' run final_tt_27c_1v80).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 18 18
+
+   * - R
+     - C
+     - tau
+     - diode (ps)
+     - resistor (ps)
+   * - 20 kOhm
+     - 100 pF
+     - 2 µs
+     - 1.06
+     - 0.97
+   * - 100 kOhm
+     - 50 pF
+     - 5 µs
+     - 0.50
+     - 0.93
+   * - 300 kOhm
+     - 30 pF
+     - 9 µs
+     - 0.30
+     - 0.91
+   * - 1 MOhm
+     - 50 pF
+     - 50 µs
+     - 0.06
+     - 0.31
+
+A fixed part quiet enough to leave room for the control part needs 50 pF
+and a time constant near 50 µs. The start-up sequence gives the bias 32
+reference cycles (640 ns) before the band search counts, and the cold start
+must lock within 20 µs, so the fixed current would still be settling
+through the search and calibration. The attempt was dropped before any
+netlist was drawn, because it trades the bias term for a start-up that the
+architecture does not allow without a bypass port on the ring.
+
+5.3 Attempt 2: fixed part as resistors
+--------------------------------------
+The fixed part of each starve device became a resistor in parallel with it,
+from XP to VDD and from XN to VSS, so that no bias line carries the fixed
+current and its share adds only the resistor's own thermal noise. The
+bias lost R0 and now carries only the V-to-I current (174 µA at 0.5 VDD
+at tt instead of 471 µA), and the NMOS diode and control devices moved to
+L = 1 µm at a V_GS - Vth near 0.3 V. With xhigh_po resistors of 1.1 and
+1.3 kOhm a cell and control devices of 10/1 and 26.5/0.3 µm (candidate
+``c1``), the noise bench at tt gave 1.60 ps bias, 0.60 ps ring thermal and
+0.42 ps ring flicker, 1.89 ps in all (direct, band 7 at 1.075 GHz, K_vco
+215 MHz/V, VBN gain 0.58 GHz/V). These figures are not valid, for the
+reason in 5.4.
+
+Resistors near 6 kOhm a cell (candidate ``a1``) left the ring at 1.05 GHz
+in band 0 at 0.5 VDD and with K_vco over frequency of 0.65 /V, because a
+resistor's current falls with the node it discharges. The resistors were
+brought down to near 1.1 kOhm.
+
+5.4 xhigh_po in ngspice
+-----------------------
+The kit's xhigh_po model writes its body as a resistor whose value is an
+expression of its own voltage. ngspice gives such a resistor no noise and
+does not apply the temperature coefficients of its model card
+(tc1 = -1.47e-3 /K, tc2 = 2.7e-6 /K²). The table below lists a 10 kOhm
+xhigh_po against a 4.7 kOhm high_po (direct,
+``build/ringnoise/exp/xhigh_temp.sp`` and ``xhigh_noise.sp``, tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - xhigh_po, w 1.41 l 6.8 µm
+     - high_po, w 1.41 l 19.06 µm
+   * - R at -40, 27 and 125 C
+     - 10069, 10073 and 10049 Ohm
+     - 4541, 4668 and 4941 Ohm
+   * - noise at 100 kHz
+     - 1.50 nV/√Hz (4kTR gives 12.9)
+     - 8.80 nV/√Hz (4kTR gives 8.79)
+
+Only the two heads of an xhigh_po are noisy in ``.noise``. Every xhigh_po
+of this ring (R0, XRD, XRB, XRC and XRS) is therefore missing from the bias
+term, although for the second cut they are small beside XND. The flat
+fixed current of section 1 is the model's. With the card's coefficients
+applied, R0 would fall by about 12% from 27 to 125 C and rise by about 11%
+at -40 C, which widens the spread between the two extremes that the bank
+must cover.
+
+5.5 Attempt 3: fixed resistors of high_po
+-----------------------------------------
+Every resistor of the bias and of the ring cells moved to high_po, whose noise and
+temperature coefficient ngspice does model, with the fixed resistors at
+1.1 kOhm (w 2.85 l 8.6 µm) and 1.3 kOhm (l 10.5 µm) a cell, the control
+devices at 12/1 and 32/0.3 µm, a 4/0.9 µm native and XRD at 2.3 kOhm
+(candidate ``d1``). The noise bench at tt gave the terms below (direct,
+band 7 at 1.124 GHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Source
+     - ps rms
+   * - Ring, thermal
+     - 0.82
+   * - Ring, flicker
+     - 0.44
+   * - Bias path
+     - 1.84
+   * - Pump
+     - 0.12
+   * - Filter resistor
+     - 0.65
+   * - Reference
+     - 0.20
+   * - Total
+     - 2.18
+
+The frequency's gain from VBN fell from 6.47 to 0.70 GHz/V and that from
+VBP became -1.05 GHz/V, with K_vco 239 MHz/V through the two lines against
+239 MHz/V measured. XND's flicker still sets most of VBN (8.6 nV/√Hz at
+3.2 MHz), then XM1 and XM2 at 5.0 nV/√Hz each. Note that the poly
+resistors carry no 1/f noise in the kit's models, so the ring flicker term
+of this candidate holds only the switches and control devices.
+
+The same candidate fails the range. The direct runs below give band 0, 7
+and 15 at 0.3, 0.5 and 0.7 VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 22 22 10
+
+   * - Point
+     - band 0 (GHz)
+     - band 7 (GHz)
+     - band 15 (GHz)
+     - spread (%)
+   * - tt, 27 C, 1.80 V
+     - 1.630, 1.761, 1.875
+     - 1.038, 1.127, 1.208
+     - 0.617, 0.671, 0.722
+     - 8.7
+   * - ss, 125 C, 1.71 V
+     - 1.199, 1.278, 1.347
+     - 0.726, 0.779, 0.827
+     - too slow for the run
+     - 10.0
+   * - ss, -40 C, 1.71 V
+     - 1.029, 1.142, 1.246
+     - 0.621, 0.693, 0.760
+     - too slow for the run
+     - 5.5
+   * - ff, 125 C, 1.89 V
+     - 2.466, 2.600, 2.706
+     - 1.665, 1.766, 1.853
+     - 1.016, 1.079, 1.137
+     - 9.1
+
+The spread column is that of band 7, or band 15 at ff, 125 C, from the
+parabola through the three levels. Band 15 at 0.3 VDD runs at 1.016 GHz
+at ff, 125 C, above the 0.9 GHz that the range needs, and ss, -40 C leaves
+band 0 only 13% above 1.1 GHz. Band 0 over band 15 at 0.5 VDD is 2.63 at
+tt against 2.96 for the second cut in a direct run, because the
+resistor's current falls as its node falls and the frequency then follows
+the bank's capacitance less closely. With a 3/0.9 µm native and about 14%
+more resistance (candidate ``e1``), band 15 at 0.3 VDD was still
+0.949 GHz at ff, 125 C, and the window-end slopes of band 7 there were
+still concave (spread 11.1%). Shifting every band down to meet ff, 125 C
+would take band 0 at ss, -40 C below 1.1 GHz, so the bank would need about
+8% more span, or the ring less spread.
+
+5.6 What remains
+----------------
+The following are not met by the second cut, which stays in place:
+
+- the bias term of 8.1 to 12.1 ps against 1.5 ps, and with it the total of
+  9.3 to 12.9 ps against 9 ps (section 5.1);
+- a bias term that holds every resistor, since ngspice leaves the body of
+  an xhigh_po silent (5.4).
+
+Attempt 3 removes most of the bias noise, at 1.84 ps bias and 2.18 ps in
+all at tt, but it misses the range at ff, 125 C and has only been run at
+tt for noise. Carrying it on needs a wider bank span or a smaller share of
+resistor current, a longer control diode (its flicker still leads), and a
+check that the VBN line's pole stays above 30 MHz.
