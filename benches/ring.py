@@ -33,6 +33,7 @@ EDGE           = 50e-12
 FIRST_SETTLE   = 5e-9
 BAND_SETTLE    = 0.5
 REPLICA_SETTLE = 15e-9
+REPLICA_PRIME  = (5e-9, 6e-9)
 LEVEL_SETTLE   = 4e-9
 PROBE_PERIODS  = (1.2e-9, 3.6e-9)
 PROBE_BANDS    = (0, 5, 10, 15)
@@ -139,8 +140,12 @@ def stimulus(windows: list, vdd: float, replicas: bool) -> dict:
         sources[f"VG{unit}"] = _steps(windows, lambda w, u=unit: vdd if u < w.band else 0.0)
 
     # replica inputs: high from 0.1 to 1.1 periods into each measured span
+    # The replicas are pulsed once inside the settle. Until their first edge the
+    # floating plates of their off bank units sit at the operating point's level,
+    # and that first edge ran 15 to 25% slow.
     if replicas:
-        pairs = [(0.0, 0.0)]
+        on, off = REPLICA_PRIME
+        pairs = [(0.0, 0.0), (on, 0.0), (on + EDGE, vdd), (off, vdd), (off + EDGE, 0.0)]
         for window in windows:
             rise = window.measure + 0.1 * window.period
             fall = rise + window.period
@@ -153,9 +158,9 @@ def stimulus(windows: list, vdd: float, replicas: bool) -> dict:
 def step_for(windows: list, vdd: float) -> float:
     """Time step for a transient: 55 steps in the shortest period that its
     windows can hold. Estimates carry 10% margin over the 0.3 VDD probe, and
-    the ring gains at most 40% of its frequency a volt of VCTRL above it;
+    the ring gains at most 45% of its frequency a volt of VCTRL above it;
     the measured periods are checked afterwards."""
-    return min(window.period / (1.1 * (1 + 0.4 * max(window.vctrl - 0.3 * vdd, 0)))
+    return min(window.period / (1.1 * (1 + 0.45 * max(window.vctrl - 0.3 * vdd, 0)))
                for window in windows) / (STEPS_CYCLE + 5)
 
 

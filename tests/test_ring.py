@@ -211,6 +211,18 @@ def test_gate_steps_follow_the_band():
     assert "VSDZU" not in sources
 
 
+def test_replicas_pulse_once_inside_the_settle():
+    periods = np.full(16, 1e-9)
+    windows = ring.plan([(4, 0.9), (5, 0.9)], periods, span=2.2,
+                        first_settle=ring.REPLICA_SETTLE)
+    pairs = ring.stimulus(windows, VDD, replicas=True)["VSDZU"]
+    highs = [time for (time, level), (_, before) in zip(pairs[1:], pairs) if level > before]
+    assert len(highs) == 1 + len(windows)
+    assert highs[0] < windows[0].measure
+    for window, rise in zip(windows, highs[1:]):
+        assert window.measure < rise < window.stop
+
+
 def test_sampler_line_follows_the_port_list():
     netlist = ".subckt sampler VDD VSS RING SMP SMPB VREF TAIL DP DN IB_SSPD\n.ends\n"
     assert ring.sampler_line(netlist) == "XSAMP vdd 0 ring zero one vref tail dp dn ib sampler"

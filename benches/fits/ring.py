@@ -17,8 +17,9 @@ import ring as bench  # noqa: E402
 
 # ss, -40 C, 1.71 V at 0.3 VDD and ff, 125 C, 1.89 V at 0.7 VDD, each with
 # 15% margin (ring bench, schematic)
-SLOW_PERIODS = (1.22e-9, 3.72e-9)
-FAST_PERIODS = (0.317e-9, 0.90e-9)
+SLOW_PERIODS = (1.25e-9, 3.73e-9)
+FAST_PERIODS = (0.373e-9, 0.928e-9)
+FIRST_SETTLE = 3e-9
 
 
 def order(points: list, vdd: float) -> list:
@@ -45,7 +46,7 @@ def windows_for(points: list, vdd: float) -> tuple:
     for index in sequence:
         band, vctrl = int(points[index][0]), float(points[index][1])
         levels.setdefault(vctrl, []).append((band, vctrl))
-    runs = [bench.plan(level, slow) for level in levels.values()]
+    runs = [bench.plan(level, slow, first_settle=FIRST_SETTLE) for level in levels.values()]
     step = min(fast[band] for band, _ in (points[index] for index in sequence))
     return runs, sequence, step / (bench.STEPS_CYCLE + 5)
 

@@ -1,5 +1,5 @@
 =====================================
-Ring oscillator, second cut
+Ring oscillator, third cut
 =====================================
 
 1. Design
@@ -9,9 +9,17 @@ The ring is three current-starved inverters, each node carrying six cells
 of the stage, six copies of the band bank and six copies of a fixed MIM load.
 A replica stage is one such cell, so the dead-zone and pump-pulse replicas
 are the ring node divided by six in the same model bins and at every cap
-corner. The starve current is the sum of a fixed part and a V-to-I part,
-both drawn from the summing node VSUM of a flipped voltage follower (XM1 held
-by XCG), which mirrors the sum 1:3.6 into the starve devices.
+corner.
+
+Each starve device has a high_po resistor beside it, which carries the fixed
+part of the stage current. The starve devices carry only the control part,
+mirrored from the summing node VSUM of a flipped voltage follower (XM1 held
+by XCG), where a native follower turns VCTRL into current. No bias line
+carries the fixed current, so the diode XND and the mirrors set only the
+control share, and the resistors add only their own thermal noise.
+Extrapolated to no V-to-I current, band 7 at tt would run at 0.82 GHz
+against 0.99 GHz at 0.5 VDD, so the resistors set about four fifths of the
+frequency.
 
 The block's parts are listed below.
 
@@ -22,34 +30,85 @@ The block's parts are listed below.
    * - Part
      - Design
    * - Stage cell
-     - starve PMOS 72/0.3 and NMOS 24/0.3, switches PMOS 8/0.15 and LVT
-       NMOS 2.7/0.15 (about 19 fF of gate), 2 fF of wire
+     - starve PMOS 36/0.3 with 1.43 kOhm of high_po beside it, starve NMOS
+       10.8/0.8 with 1.20 kOhm beside it, switches PMOS 10/0.15 and LVT
+       NMOS 3.4/0.15, 2 fF of wire
    * - Bank
-     - 15 thermometer MIM units a cell, 2.75 fF growing by 6.4% a unit, NMOS
-       switches to VSS
+     - 15 thermometer MIM units a cell, 3.2 fF growing by 7.5% a unit
+       (83 fF in all), NMOS switches to VSS
    * - Fixed load
      - 15.7 fF of MIM a cell
-   * - Fixed current
-     - VSUM/R0 on 4.8 kOhm of xhigh_po, whose simulated resistance moves
-       by under 0.1% from -40 to 125 C (the high_po of the first cut moves
-       by 9%); section 5.4 shows that this flatness belongs to the model
    * - V-to-I
-     - native NMOS (nfet_03v3_nvt 5/0.9) follower with 2.3 kOhm of xhigh_po;
-       at 0.3 VDD its V_GS - Vth is 0.19 to 0.40 V and its gm/Id under 7/V
-       over the corners, so it stays in strong inversion
+     - native NMOS (nfet_03v3_nvt 1.7/0.9) follower with 0.6 kOhm of high_po
    * - Bias mirrors
-     - XM1, XM2 120/0.3 and XND 40/0.3, ten times the first cut's gate area,
-       at the starve devices' length and current density
+     - XM1 and XM2 44/0.3, 4.9:1 to the starve PMOS of a node, and XND
+       12.8/0.8, 5.1:1 to the starve NMOS of a node
    * - Replica bias
-     - VBPR and VBNR through 10 kOhm and 3.4 pF from VBP and VBN
+     - VBPR and VBNR through 10 kOhm of high_po and 0.3 pF from VBP and VBN
    * - Replica inputs
-     - 2.7 kOhm of xhigh_po in series with each replica input (DZU_IN,
-       DZD_IN, TP_IN)
+     - 1.6 kOhm of high_po in series with DZU_IN and DZD_IN, 1.1 kOhm with
+       TP_IN
+   * - Tap dummies on N1 and N2
+     - copies of the divider's INV1, the clkbuf input stage and the
+       sampler's native follower (2/0.5, five fingers) with a 10 kOhm
+       high_po sink
 
-The summing node sits 0.3 to 0.5 V below VDD. A plain PMOS diode would put it
-near 0.5 V, below the native's source at the top of the window, and a PMOS
-diode's V_SG at ss and -40 C (about 1.4 V) leaves no room for a 0.4 VDD window
-at 1.71 V in any diode-fed V-to-I.
+Every resistor of the ring is high_po, whose body ngspice models with its
+noise and with the temperature coefficients of its card (tc1 0.514e-3 /K,
+tc2 1.22e-6 /K²). Its body resistance rises by about 9% from -40 to 125 C,
+so the fixed current falls when hot, which offsets part of the ring's own
+speed-up at a fixed current. The fixed current also follows the kit's res
+corners (325 Ohm/sq, +14% and -15%).
+
+The native's operating point over the window is listed below (direct
+operating points of the ring, ``build/ring3/tools/vi.sh``, 2026-12-20).
+Its narrow width makes 1/gm comparable with the degeneration, so the
+V-to-I is convex. That offsets the ring's concave f(I), which is strongest
+in the fastest lockable bands at ss and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - I at 0.3 VDD (µA)
+     - I at 0.7 VDD (µA)
+     - V_GS - Vth at 0.3 VDD (V)
+     - gm/Id at 0.3 VDD (/V)
+   * - tt, 27 C, 1.80 V
+     - 58.0
+     - 180.7
+     - 0.46
+     - 3.0
+   * - ss, 125 C, 1.71 V
+     - 44.2
+     - 128.2
+     - 0.50
+     - 2.8
+   * - ss, -40 C, 1.71 V
+     - 48.1
+     - 177.4
+     - 0.34
+     - 3.9
+   * - ff, -40 C, 1.89 V
+     - 77.4
+     - 244.0
+     - 0.45
+     - 3.0
+   * - ff, 125 C, 1.89 V
+     - 65.8
+     - 174.1
+     - 0.61
+     - 2.2
+
+The summing node sits 0.28 to 0.50 V below VDD over the window at these
+points, and XM1 keeps at least 0.12 V above its saturation voltage at
+0.7 VDD, the least at ss, -40 C (operating points of
+``build/ring3/tools/xm1.sp``). The bias lines' responses to VCTRL, from an AC run at 0.5 VDD with the ring at
+its operating point (``build/ring3/tools/ac.sh``), fall by 3 dB at 46 MHz
+or above on VBN and 92 MHz or above on VBP, the lowest at ss and 125 C.
+These are estimates, because the switching ring loads the lines with a
+cycle-averaged capacitance that the operating point does not hold.
 
 2. Ring bench
 =============
@@ -81,7 +140,13 @@ Three ngspice processes are run, all on the corner's header and netlist.
    * - replica
      - the lockable bands at 0.5 VDD, with the replica inputs pulsed from
        buf_4 cells and their outputs loaded by inv_1 cells, as in pfd and
-       pulser
+       pulser, after one priming pulse at 5 ns
+
+The priming pulse is needed because the off units of a replica's bank hold
+their floating plates at the operating point's level (0 V) until the first
+edge, which pushes them to about -0.6 V and ran 15 to 25% slow. In the loop
+the replicas switch every reference cycle, so the plates sit at their
+running level.
 
 Every window must hold a whole period between two rising or two falling
 edges at VDD/2, and at least 50 time steps in it, or the bench fails. A slow
@@ -128,162 +193,287 @@ The printed figures are listed below.
 ``benches/fits/ring.py`` gives the loop model ``tuning(work, vdd, points)``.
 It writes the same deck through the bench's own functions in one ngspice
 process, with one transient for each VCTRL level asked and the bands stepped
-inside it, sizes each window for the slowest
-ring of the design (ss, -40 C, 1.71 V, with 15% margin) and the time step for
-the fastest (ff, 125 C, 1.89 V), and returns the frequencies in the order
-asked. Six points on three levels at tt took 8.3 CPU-seconds a point and
-agreed with the ring bench within 0.2% (2026-12-20). Most of that is the
-5 ns start of each level, so points sharing a level cost less.
+inside it, sizes each window for the slowest ring of the design (ss, -40 C,
+1.71 V, with 15% margin) and the time step for the fastest (ff, 125 C,
+1.89 V), and returns the frequencies in the order asked. Each level starts
+with 3 ns for the ring and its bias to settle. Six points on three levels
+(``build/ring3/fitcheck.py``, runs ``f_fit3`` and ``f_fit3_ssh`` under
+``build/ring3``, 2026-12-20) took 4.4 CPU-seconds a point at tt and 4.7 at
+ss, 125 C on a loaded machine, and agreed with the ring bench within 0.16%
+and 0.25%.
 
 3. Results
 ==========
 
 All figures below are from schematics with estimated wire loads, printed by
-the ring bench through ``signoff sim`` with one configuration that includes
-the project's own, on 2026-12-20, with ``--samples 0`` unless a row says
-otherwise. The crossing rows use two extra corners of that configuration:
-ff transistors at 1.89 V and -40 C with high resistors and capacitors, and
-ss transistors at 1.71 V and 125 C with low ones.
+the ring bench through ``signoff sim`` with ``build/ring3/dev.toml``, which
+includes the project's configuration, on 2026-12-20, with ``--samples 0``
+unless a row says otherwise. The extremes of temperature are the limits
+file's corners with ``--at temp=-40`` or ``--at temp=125``, and the ff,
+125 C, 1.71 V row adds ``--at vdd=1.71``. The crossing rows use the two
+extra corners of ``build/ring3/cross.toml``: ff transistors at 1.89 V and
+-40 C with high resistors and capacitors, and ss transistors at 1.71 V and
+125 C with low ones. Each row names its run folder under ``build/ring3``.
 
 The range, overlap and gain at each point are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 9 9 10 11 10 10
+   :widths: 26 10 8 8 9 11 8 10 9
 
    * - Point
+     - Run
      - low_ghz
      - high_ghz
      - overlap_pct
-     - kvco_mhz_per_v
+     - kvco_mhz_per_v (band)
      - kvco_spread_pct
      - ring_power_mw
+     - ring_cpu_s
    * - tt, 27 C, 1.80 V
-     - 0.526
-     - 1.834
-     - 6.11
-     - 250.5
-     - 3.48
-     - 5.56
+     - f_tt
+     - 0.515
+     - 1.687
+     - 11.60
+     - 246.1 (7)
+     - 1.51
+     - 5.06
+     - 78
    * - tt, 5 samples
-     - 0.517 to 0.523
-     - 1.806 to 1.830
-     - 5.62 to 6.43
-     - 245 to 255
-     - 3.26 to 4.15
-     - 5.47 to 5.56
+     - f_tt_mc
+     - 0.511 to 0.520
+     - 1.674 to 1.703
+     - 11.48 to 11.63
+     - 243.4 to 249.3 (7)
+     - 1.39 to 2.79
+     - 5.01 to 5.10
+     - 64 to 100
    * - ss, 125 C, 1.71 V
-     - 0.355
-     - 1.352
-     - 3.56
-     - 205.2
-     - 5.24
-     - 4.27
+     - f_ssh
+     - 0.354
+     - 1.219
+     - 7.48
+     - 211.0 (2)
+     - 4.52
+     - 3.77
+     - 75
    * - ff, -40 C, 1.89 V
-     - 0.848
-     - 2.671
-     - 5.26
-     - 277.7
-     - 3.58
-     - 7.58
+     - f_ffc
+     - 0.797
+     - 2.433
+     - 13.57
+     - 261.0 (13)
+     - 1.88
+     - 7.08
+     - 79
    * - ss, -40 C, 1.71 V
-     - 0.318
-     - 1.204
-     - 13.79
-     - 310.2
-     - 2.52
-     - 4.01
+     - f_ssc
+     - 0.308
+     - 1.170
+     - 17.88
+     - 338.4 (1)
+     - 2.43
+     - 3.48
+     - 71
    * - ff, 125 C, 1.89 V
-     - 0.839
-     - 2.770
-     - -4.03
-     - 253.7
-     - 9.15
-     - 8.11
+     - f_ffh
+     - 0.827
+     - 2.333
+     - 5.81
+     - 165.8 (13)
+     - 1.41
+     - 7.57
+     - 72
+   * - ff, 125 C, 1.71 V
+     - f_ffh171
+     - 0.758
+     - 2.102
+     - 5.65
+     - 177.0 (12)
+     - 2.13
+     - 5.60
+     - 63
    * - ff, -40 C, 1.89 V, high R and C
-     - 0.437
-     - 2.020
-     - -1.00
-     - 274.0
-     - 8.39
-     - 6.25
+     - f_ffrc
+     - 0.471
+     - 1.921
+     - 15.92
+     - 311.5 (7)
+     - 1.83
+     - 6.20
+     - 75
    * - ss, 125 C, 1.71 V, low R and C
-     - 0.655
-     - 1.756
-     - 4.48
-     - 189.3
-     - 7.60
-     - 5.10
+     - f_ssrc
+     - 0.587
+     - 1.532
+     - 5.40
+     - 172.5 (7)
+     - 4.18
+     - 4.30
+     - 60
 
-The duty cycle, replica match and CPU time of the same runs are listed below.
+The duty cycle and replica match of the same runs are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 16 16 12
+   :widths: 34 22 22 22
 
    * - Point
      - duty (%)
      - replica_stage_err_pct
      - replica_pulse_err_pct
-     - ring_cpu_s
    * - tt, 27 C, 1.80 V
-     - 48.7 to 49.0
-     - 7.28
-     - 10.13
-     - 131.1
+     - 48.3 to 48.5
+     - 5.63
+     - 2.75
    * - tt, 5 samples
-     - 47.3 to 50.1
-     - 7.34 to 8.40
-     - 10.01 to 12.38
-     - 103.4 to 158.2
+     - 47.5 to 50.7
+     - 4.97 to 6.67
+     - 2.77 to 3.46
    * - ss, 125 C, 1.71 V
-     - 48.0 to 48.3
-     - 15.87
-     - 20.79
-     - 101.6
+     - 47.8 to 48.1
+     - 11.18
+     - 5.80
    * - ff, -40 C, 1.89 V
-     - 49.3 to 49.5
-     - 4.75
-     - 3.74
-     - 142.4
+     - 48.7 to 48.9
+     - 7.28
+     - 1.66
    * - ss, -40 C, 1.71 V
-     - 48.2 to 48.6
-     - 12.28
-     - 16.51
-     - 119.2
+     - 48.0 to 48.3
+     - 6.44
+     - 1.89
    * - ff, 125 C, 1.89 V
-     - 49.4 to 49.7
-     - 6.59
-     - 10.49
-     - 124.3
+     - 48.9 to 49.2
+     - 5.53
+     - 6.61
+   * - ff, 125 C, 1.71 V
+     - 48.3 to 48.5
+     - 4.97
+     - 5.82
    * - ff, -40 C, 1.89 V, high R and C
-     - 48.4 to 49.4
-     - 17.72
-     - 20.35
-     - 151.0
+     - 48.6 to 48.9
+     - 7.65
+     - 4.46
    * - ss, 125 C, 1.71 V, low R and C
-     - 48.2 to 48.4
-     - 10.12
-     - 8.52
-     - 140.3
+     - 47.9 to 48.1
+     - 6.77
+     - 3.21
 
-The range 0.9 to 1.1 GHz is covered at every point, with at least 6%
-margin at ss, -40 C (1.204 GHz) and ff, 125 C (0.839 GHz). The replica
-errors are largest in the first lockable band of each replica run, the
-fastest band, where the fixed input resistor adds most, and after the
-replica's 15 ns of idle at the start of the run.
+The range 0.9 to 1.1 GHz is covered at every point, with the least margin
+at ss, -40 C (band 0 at 1.170 GHz) and ff, 125 C, 1.89 V (band 15 at
+0.827 GHz). The smallest overlap lies in the first or the last pairs of
+bands. At ff, 125 C the fast bands now keep their positive slope up to
+2.3 GHz, and the overlap there is 5.8%, against -4.0% for the second cut.
+The local K_vco stays within 5% of its window's mean in every lockable band
+at every point. A replica stage runs slow in the fastest lockable bands and
+fast in the slowest (1.11 of T/6 at ss, 125 C and 0.94 at tt), because its
+input edge through the fixed resistor does not scale with the period.
 
-The following are not met:
+The bank gate bench (``benches/bankgate.sp``, ``signoff sim
+build/ring3/dev.toml bankgate3 --corner tt_27c_1v80``, run ``f_bankgate``)
+steps unit 7 at 0.5 VDD from 0.98885 to 0.92368 GHz. Its 10% and 90%
+points lie at 0.832 and 1.087 V of gate, and its peak df/dV_gate is 7.96
+times the mean over the gate's swing (288 MHz/V), against 9.49 for the
+second cut.
 
-- overlap_pct at ff, 125 C, 1.89 V (-4.03%) and at ff, -40 C, 1.89 V with
-  high R and C (-1.00%), in bands 0 to 4 above 1.9 GHz (section 4.11);
-- the pump-pulse chain's match against 2T/3 within the loop budget's 15% at
-  ss, 125 C (20.8%), ss, -40 C (16.5%) and ff with high R and C (20.4%);
-- ring_cpu_s under 180 s holds in every run, but the same bench's CPU time
-  moved by up to 37% with the machine's load (section 4.10).
+3.1 Jitter estimate
+-------------------
+The noise bench (``benches/fits/noise.py``, nominal loop, N = 20, the band
+nearest 1 GHz at 0.5 VDD) was run on the final ring by
+``signoff sim build/ring3/dev.toml rnoise3 --corner CORNER --samples 0`` on
+2026-12-20. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so these are estimates from the simulated ISF,
+frequency gains and ``.noise`` spectra. Its results are listed below
+(ps rms, ring subcircuit 9d22680a0114, run folders ``n_CORNER``). The same
+runs on a quieter machine an hour earlier took 95 to 120 CPU-seconds
+(``prev_n``).
 
-4. Changes and failures
-=======================
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 8 8 8 8 8 8 8 8
+
+   * - Corner
+     - Band, GHz
+     - Ring thermal
+     - Ring flicker
+     - Bias path
+     - Pump
+     - Resistor
+     - Reference
+     - Total
+     - CPU s
+   * - tt_27c_1v80
+     - 7, 1.000
+     - 0.73
+     - 0.54
+     - 2.53
+     - 0.12
+     - 0.65
+     - 0.20
+     - 2.77
+     - 180
+   * - ss_125c_1v71
+     - 2, 1.003
+     - 1.12
+     - 0.55
+     - 2.49
+     - 0.14
+     - 0.79
+     - 0.20
+     - 2.91
+     - 162
+   * - ff_n40c_1v89
+     - 13, 1.022
+     - 0.57
+     - 0.51
+     - 2.44
+     - 0.12
+     - 0.53
+     - 0.20
+     - 2.63
+     - 202
+
+The frequency's gains from the two bias lines in the same runs are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Corner
+     - K_vco (MHz/V)
+     - from VBN (GHz/V)
+     - from VBP (GHz/V)
+   * - tt_27c_1v80
+     - 252.4
+     - 0.78
+     - -1.01
+   * - ss_125c_1v71
+     - 216.8
+     - 0.65
+     - -0.91
+   * - ff_n40c_1v89
+     - 267.2
+     - 0.91
+     - -1.08
+
+The estimate is 2.6 to 2.9 ps at the three corners, against the
+specification's 9 ps and its 7 ps stretch at tt. The gain from VBN fell
+from 6.5 to 0.78 GHz/V at tt against the second cut, and the bias term from
+10.7 to 2.5 ps. The bias term still exceeds the 1.5 ps that the SSPLL
+architecture, section 7, gives the filter resistor and the bias together,
+although the total stays well inside the 6.5 ps of that budget. The thermal
+and flicker terms rest on eight frozen instants of the cycle and are good to
+about a factor of 2 ("Jitter estimate", section 3).
+
+4. Second cut, changes and failures
+===================================
+
+This section and section 5 record the second cut, which the third cut
+replaces. Its fixed resistor R0 and its bias resistors were xhigh_po, whose
+simulated resistance ignores the temperature coefficients of its model card
+and whose body is silent in ``.noise`` (section 5.4). Its range at the
+temperature extremes and its bias term were therefore optimistic.
 
 Each entry gives what failed, its cause, the fix and the run that showed it.
 Runs named "direct" are ngspice runs of the ring with its loads outside
@@ -403,15 +593,14 @@ there needs less spread of frequency between ss -40 C and ff 125 C, which
 is 2.5:1 in band 0, set by the resistor and MIM corners moving together and
 by the ring running 12 to 19% faster hot at a fixed current.
 
-5. Bias-path noise, third revision
-==================================
+5. Bias-path noise on the second cut
+====================================
 
-The jitter estimate of this ring is over the specification's 9 ps, and
-its bias term is far over the 1.5 ps that the SSPLL architecture, section
+The jitter estimate of the second cut was over the specification's 9 ps,
+and its bias term far over the 1.5 ps that the SSPLL architecture, section
 7, gives the filter resistor and the bias together. Three changes were
-tried. None of them both meets the bias budget and keeps the ring's range,
-so the second cut stays the ring of record and every figure of sections 1
-to 3 still holds.
+tried on it. None of them both met the bias budget and kept the ring's
+range, and attempt 3 was carried into the third cut (section 6).
 
 Runs named "direct" here are ngspice runs of a candidate ring with clkbuf
 into 100 fF, 2026-12-20, by
@@ -427,7 +616,7 @@ kept in ``build/ringnoise/cand``.
 -----------------------------------
 The jitter estimates of the jitter notes were taken on an earlier state of
 this ring (a 3/0.9 µm native and 2.0 kOhm of degeneration). The noise
-bench was therefore run again on the ring of section 1, by
+bench was therefore run again on the second cut, by
 ``signoff sim build/ringnoise/dev.toml rnoise --corner CORNER --samples 0``
 on 2026-12-20, with the band nearest 1 GHz at 0.5 VDD picked by the
 bench. Its results are listed below (ps rms, run folders under
@@ -602,9 +791,9 @@ xhigh_po against a 4.7 kOhm high_po (direct,
      - 8.80 nV/√Hz (4kTR gives 8.79)
 
 Only the two heads of an xhigh_po are noisy in ``.noise``. Every xhigh_po
-of this ring (R0, XRD, XRB, XRC and XRS) is therefore missing from the bias
-term, although for the second cut they are small beside XND. The flat
-fixed current of section 1 is the model's. With the card's coefficients
+of the second cut (R0, XRD, XRB, XRC and XRS) is therefore missing from its
+bias term, although they are small beside XND. The flat fixed current of
+the second cut is the model's. With the card's coefficients
 applied, R0 would fall by about 12% from 27 to 125 C and rise by about 11%
 at -40 C, which widens the spread between the two extremes that the bank
 must cover.
@@ -692,17 +881,196 @@ still concave (spread 11.1%). Shifting every band down to meet ff, 125 C
 would take band 0 at ss, -40 C below 1.1 GHz, so the bank would need about
 8% more span, or the ring less spread.
 
-5.6 What remains
+5.6 Outcome
+-----------
+The second cut missed the specification's jitter, with a bias term of 8.1
+to 12.1 ps and a total of 9.3 to 12.9 ps (section 5.1), and its bias term
+left out the body of every xhigh_po (5.4). Attempt 3 removed most of the
+bias noise, at 1.84 ps bias and 2.18 ps in all at tt, but missed the range
+at ff, 125 C. It needed a wider bank span and a check that the VBN line's
+pole stays above 30 MHz, which section 6 gives.
+
+6. Third cut, changes and failures
+==================================
+
+The third cut carries attempt 3 of section 5.5 into a ring that meets the
+ring figures again. Each entry gives what failed, its cause, the fix and the
+run that showed it. Runs named "direct" are ngspice runs of a candidate ring
+with clkbuf into 100 fF, by
+``python3 build/ring3/tools/ex3.py CANDIDATE CORNER TAG``, with 11 ns
+transients from the operating point and the frequency over rising edges 3
+to 6, so they read about 1 to 4% fast against the ring bench, which has the
+sampler and the divider's input on RING. Their corners are tt, ss 125 C
+1.71 V, ss -40 C 1.71 V, ff -40 C 1.89 V and ff 125 C 1.89 V with the res
+and cap corners of the limits file. The candidates are
+``build/ring3/cand/gN.spice``, written by ``build/ring3/tools/gen3.py``,
+and the run folders are ``build/ring3/exp/TAG``. Runs named ``bN_POINT`` or
+``f_POINT`` are the ring bench through ``signoff sim`` with
+``build/ring3/dev.toml``. All runs are of 2026-12-20.
+
+6.1 Bank span
+-------------
+With the bank of the second cut, candidate d1 ran band 0 over band 15 at
+2.63 (section 5.5), short of the spread between ss, -40 C and ff, 125 C.
+The units were raised to 3.04 fF graded by 7.48% (candidate ``g1``), which
+gave a ratio of 2.89 at tt, band 15 at 0.884 GHz at 0.3 VDD at ff, 125 C
+and band 0 at 1.207 GHz at 0.7 VDD at ss, -40 C (direct ``g1_tt``,
+``g1_ffh``, ``g1_ssc``). The resistor's own share of the current makes the
+frequency follow the capacitance less closely than a current source would,
+so the bank needs a wider span than the frequency ratio it must cover.
+
+6.2 Concave slopes at ss, 125 C
+-------------------------------
+With the native of d1 (4/0.9) the window-end slopes at ss, 125 C were
+concave, with a spread of 14.5% in band 0 and 11.9% in band 3 (direct
+``g1_ssh``), because the ring's delay there holds the largest share of
+switch delay that does not follow the current. The V-to-I was made convex
+through the native's 1/gm and the switch delay was cut. The steps are listed
+below (direct, ss, 125 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 52 16 16
+
+   * - Candidate
+     - Change
+     - Spread, band 1 or 0 (%)
+     - Spread, band 3 (%)
+   * - g1
+     - native 4/0.9, 2.3 kOhm
+     - 14.5 (band 0)
+     - 11.9
+   * - g3
+     - native 2.5/0.9, 1.6 kOhm
+     - 11.4 (band 0)
+     - 8.7
+   * - g4
+     - native 2/0.9, 1.3 kOhm
+     - 8.3
+     - 6.5
+   * - g6
+     - g4 with starve devices 36/0.3 and 13.5/1 for more K_vco, resistors
+       2% longer
+     - 10.6
+     - 8.5
+   * - g7
+     - g6 with native 1.5/0.9, 0.6 kOhm
+     - 7.7
+     - 5.6
+   * - g8
+     - g6 with switches 10/0.15 and 3.4/0.15
+     - 8.1
+     - 6.1
+   * - g9
+     - both
+     - 5.3
+     - 3.2
+
+The kit's native has no model bin above L = 0.9 µm (candidate g5 at
+4/1.8 µm stopped with "could not find a valid modelname"), so its width is
+the only way to raise 1/gm. The wider switches cost about 4% of the bank's
+span, which 6.3 took back.
+
+6.3 Range margin
 ----------------
-The following are not met by the second cut, which stays in place:
+Candidate g9 ran band 15 at 0.874 GHz at 0.3 VDD at ff, 125 C (direct
+``g9_ffh``), 3% inside the range. The fixed resistors were lengthened by
+3.5% and the units raised to 3.2 fF (g10), which gave 0.829 GHz there and
+1.175 GHz for band 0 at 0.7 VDD at ss, -40 C (direct ``g10_ffh``,
+``g10_ssc``). The ring bench then read ss, -40 C at 1.122 GHz, 2% inside
+(``b2_ssc``), because the sampler's follower and the divider's input on RING
+slow it by about 4%. The resistors were shortened again by 5% (g13), for
+1.139 GHz there (``b3_ssc``).
 
-- the bias term of 8.1 to 12.1 ps against 1.5 ps, and with it the total of
-  9.3 to 12.9 ps against 9 ps (section 5.1);
-- a bias term that holds every resistor, since ngspice leaves the body of
-  an xhigh_po silent (5.4).
+6.4 VBN pole
+------------
+With XND at 16/1 µm, the starve NMOS at 13.5/1 µm and the replica bias
+through 7.2 kOhm, the VBN line fell by 3 dB at 30.7 MHz at ss, 125 C (g10,
+``build/ring3/tools/ac.sh``),
+against the 30 MHz that the path from VCTRL needs above the loop's
+crossover. Both moved to L = 0.8 µm at the same W/L (g11), for 37.9 MHz. The
+shorter devices put the jitter estimate at tt from 2.77 to 2.95 ps (direct
+``g10n_tt`` and ``g11n_tt``, bias term 2.49 and 2.63 ps).
 
-Attempt 3 removes most of the bias noise, at 1.84 ps bias and 2.18 ps in
-all at tt, but it misses the range at ff, 125 C and has only been run at
-tt for noise. Carrying it on needs a wider bank span or a smaller share of
-resistor current, a longer control diode (its flicker still leads), and a
-check that the VBN line's pole stays above 30 MHz.
+6.5 Replica inputs
+------------------
+The xhigh_po input resistor of the pump-pulse replica (XRT) stopped the
+detector benches' operating point at ff, 125 C, 1.71 V and at ss with low
+res and cap, with "out of range for ^" in the voltage term of its body
+("Sub-sampling detector, second cut", section 5.10). Every resistor of the ring, the replica
+inputs and the replica bias included, is now high_po, whose body is a plain
+resistor. The ring bench ran at ff, 125 C, 1.71 V and at both crossings with
+the replica run complete (``f_ffh171``, ``f_ffrc`` and ``f_ssrc``).
+
+6.6 Replica match
+-----------------
+With the wider switches and the input resistors of the second cut (2.0 and
+1.4 kOhm), the replica errors were 15.4% and 14.6% at tt and 28.8% and
+23.8% at ss, 125 C (``b1_tt_27c_1v80``, ``b1_ss_125c_1v71``). The resistors were lowered to 1.6
+and 1.1 kOhm (``b2_tt``: 9.3% and 13.4%). The first lockable band of every
+replica run was still the worst by far, at 1.29 of T/6 at ss, 125 C against
+1.14 in the next band (``b1_ss_125c_1v71``).
+
+A direct run of the replica deck with the band held (``build/ring3/exp/rep``)
+showed that only the first edge after the start is slow: one stage took
+208 ps there, and 168 ps on an edge after 16 ns of idle, close to a
+reference cycle. The plates between each off unit's MIM and its switch
+float, and they sit at 0 V at the operating point. The first falling edge
+of the replica's output pushes them to -0.6 V, where the switch's junction
+conducts and the unit loads the stage. After that edge they settle to
+about 1.04 V with the output high. The bench now gives the replicas one
+pulse inside the settle (section 2), after which the errors of the final
+ring are 5.6% and 2.8% at tt and 11.2% and 5.8% at ss, 125 C (``f_tt``,
+``f_ssh``).
+
+6.7 Replica bias capacitor
+--------------------------
+Every replica edge kicks VBNR by about 30 mV through 0.3 pF at ss, 125 C
+(direct run in ``build/ring3/exp/rep``), while the drains of the replica
+stages' starve NMOS swing by up to 0.46 V. A 1 pF capacitor through 5 kOhm was
+tried (g13 to g15). It moved the replica errors by about 1% either way and loaded
+VBN enough to put its pole at 26 MHz at ss, 125 C (g15, ``ac.sh``), so the
+replica bias went back to 10 kOhm and 0.3 pF (g16, 46 MHz).
+
+6.8 K_vco
+---------
+With the native at 1.5/0.9 the ring bench gave 224.7 MHz/V at tt
+(``b3_tt``). At 1.8/0.9 it gave 255.9 MHz/V at tt and 351.3 MHz/V at ss,
+-40 C (``b4_tt``, ``b4_ssc``), the latter over the 350 MHz/V that the loop
+budget allows at any corner. The final 1.7/0.9 gives 246.1 and 338.4 MHz/V
+(``f_tt``, ``f_ssc``).
+
+6.9 Tap dummies
+---------------
+The sampler's RING input is now a native follower (2/0.5 µm, five fingers)
+on a sink of about 200 µA, in place of the first cut's switch. The tap dummies on N1
+and N2 copy it with a 10 kOhm high_po sink, because ``ring_tapload`` has
+no bias port. Without a sink the dummy's source would charge to the peak
+of the node and leave the gate nearly unloaded. Every candidate from g1 on
+carries these dummies.
+
+6.10 Bench and fit
+------------------
+The ring gains up to 41% of its frequency a volt of VCTRL (band 15 at ss,
+-40 C, 0.308 to 0.395 GHz in ``f_ssc``), over the 40% that the bench's time
+step allowed for. The bound is now 45%. The fit's period bounds were taken
+again from band 0 and band 15 of the final ring at ss, -40 C and at
+ff, 125 C (``f_ssc``, ``f_ffh``), giving 1.25 and 3.73 ns for the slowest
+windows and 0.373 and 0.928 ns for the fastest steps, margins included.
+With the larger step, and a ring that costs less a step (the ring bench
+took 60 to 100 CPU-seconds against 101 to 158 for the second cut), the fit
+fell from 8.3 to 3.4 CPU-seconds a point at tt (``prev/f_fit``). The same
+fit took 5.3 CPU-seconds a point when the machine was busier (``f_fit``),
+so the start of each level was cut from 5 to 3 ns, which gave 4.4 at the
+same load (``f_fit3``) and moved no point by more than 0.06% against the
+5 ns start.
+
+6.11 What remains
+-----------------
+The bias term of the jitter estimate, 2.4 to 2.5 ps, is over the 1.5 ps that
+the SSPLL architecture, section 7, gives the filter resistor and the bias
+together, although the total of 2.6 to 2.9 ps meets the specification and
+its stretch at every corner run. The fixed current follows the high_po
+resistor's corner and temperature, so it is not the low-TC source that the
+architecture's block rules name. The bank's span covers the resulting
+spread with at least 6% margin at both extremes.
