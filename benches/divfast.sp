@@ -1,174 +1,131 @@
 * =============================================================================
-* divfast.sp    Divider counting the fastest ring band
+* divfast.sp    First DIV edge after the release, at lock
 * =============================================================================
 .option num_threads=1
-.options method=trap klu
-.csparam vsupply={vdd}
+.options method=trap
 
 * -----------------------------------------------------------------------------
-* Supply and static levels
+* Supplies
 * -----------------------------------------------------------------------------
-VDD  vdd     0 {vdd}
-VHI  hi      0 {vdd}
-RHI  hi      one  1k
-RLO  0       zero 1k
-VREF ref     0 0
-IB   ibs     0 10u
-CL   clk_out 0 100f
-VCT  vctrl   0 {0.7*vdd}
-VP1  drive1  0 0
-RP1  drive1  p1   1k
-
-* RSTB rises at 0.5 ns and REFD's flop, cleared by RSTB, at 1 ns, which
-* starts the divider
-VRST rsrc    0 pulse(0 {vdd} 0.5n 100p 100p 1u 2u)
-RRST rsrc    rstb 1k
-VRD  dsrc    0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
-RRD  dsrc    dclk 500
-XRD  dclk vdd rstb 0 0 vdd vdd refd sky130_fd_sc_hd__dfrtp_1
-CwRD refd    0 5f
+Vdd    vdd    0  {vdd}
+Vload  vload  0  {vdd}
 
 * -----------------------------------------------------------------------------
-* Ring, divider and the other blocks on the ring
+* Ring stand-in, N x 50 MHz
 * -----------------------------------------------------------------------------
-* Band code 0: every bank gate is held at ground. The sampler is held open and
-* the buffer drives the ADC's clock load. The divider counts with N = 20 (P2)
-* and its tap enabled; P1 is stepped for N = 22.
-XRING vdd 0 vctrl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+     ring dzu_in dzu_out dzd_in dzd_out tp_in tp_out            ring
-XSAMP vdd 0 ring zero one ref tail dp dn                         sampler
-XPUMP vdd 0 ibs tail dp dn zero one one one one zero zero zero zero vctrl pump
-XREFB vdd 0 ref refs vref                                        refbuf
-XDIV  vdd 0 ring zero p1 one zero one rstb refd div div8        divider
-XBUF  vdd 0 ring clk_out                                         clkbuf
-RDZU  dzu_in 0 1k
-RDZD  dzd_in 0 1k
-RTP   tp_in  0 1k
-.ic v(xring.n1)=0 v(xring.n2)={vdd} v(ring)=0
+Vring  source 0  pulse(0 {vdd} 1n 300p 300p 200p 1n)
+Rring  source ring 200
+Cwring ring   0  5f
 
-* outputs' loads
-Xpfd   div  vdd vdd 0 0 vdd vdd pfd_q   sky130_fd_sc_hd__dfrtp_1
-Xlogic div8 0   0 vdd vdd logic_x       sky130_fd_sc_hd__buf_1
+* -----------------------------------------------------------------------------
+* REFD through a copy of the divider's retiming path
+* -----------------------------------------------------------------------------
+* The copy is the pulser's, clocked from the ring itself, so REFD rises one
+* CK-to-DIV delay after a ring edge, where lock puts it. ARM clears the copy
+* until half a cycle before the ring edge chosen.
+XPr    ckbr   ring vload vload sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNr    ckbr   ring 0     0     sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP2r   ckr    ckbr vload vload sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XN2r   ckr    ckbr 0     0     sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XPLr   ckl    ckr  vload vload sky130_fd_pr__pfet_01v8 w=6.34 l=0.15 ad=1.84  as=1.84  pd=13.3 ps=13.3
+XNLr   ckl    ckr  0     0     sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.36  as=1.36  pd=9.94 ps=9.94
+Cwckr  ckr    0    2f
+Xgor   ckr 0 vload 0 0 vload vload gor sky130_fd_sc_hd__dfrtp_1
+Xrefd  ckr vload arm 0 0 vload vload refd sky130_fd_sc_hd__dfrtp_1
+Cwrefd refd   0    5f
+Varm   asrc   0    pulse(0 {vdd} 3n 100p 100p 1u 2u)
+Rarm   asrc   arm  1k
+
+* -----------------------------------------------------------------------------
+* Logic levels through 1 kOhm
+* -----------------------------------------------------------------------------
+Vrst   rsrc   0  pulse(0 {vdd} 1.5n 100p 100p 1u 2u)
+Rrst   rsrc   rstb 1k
+Vp0    drive0 0  0
+Vp1    drive1 0  0
+Vp2    drive2 0  0
+Vp3    drive3 0  0
+Rp0    drive0 p0 1k
+Rp1    drive1 p1 1k
+Rp2    drive2 p2 1k
+Rp3    drive3 p3 1k
+Rlo    0      en 1k
+
+* -----------------------------------------------------------------------------
+* Divider and its loads
+* -----------------------------------------------------------------------------
+Xdut   vdd 0 ring p0 p1 p2 p3 en rstb refd div div8 divider
+Xpfdd  div  vload vload 0 0 vload vload pfd_d sky130_fd_sc_hd__dfrtp_1
+Xpfdr  refd vload vload 0 0 vload vload pfd_r sky130_fd_sc_hd__dfrtp_1
+Xlogic div8 0 0 vload vload logic_x sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-let level = 0.5 * vsupply
-set vsup   = "$&vsupply"
-set mid    = "$&level"
-set settle = 10e-9
+op
+let vsup = v(vdd)
+let mid = vsup / 2
+set vsup = "$&vsup"
+set mid = "$&mid"
 
 * -----------------------------------------------------------------------------
-* Runs, N = 20 then N = 22
+* Release at each N
 * -----------------------------------------------------------------------------
-* The first run lasts four chain cycles at 1 GHz, below the band's frequency
-* at every corner; the second is sized from the first run's ring period. The
-* 8 ps step gives 50 steps a cycle up to 2.5 GHz.
-set ring_period = 1e-9
-set div8_worst = 0
-foreach n 20 22
-  if $n eq 22
-    alter vp1 dc = $vsup
-  end
-  let stop = $settle + (4 * $n + 3) * $ring_period
-  save v(ring) v(div) v(div8)
-  tran 8p $&stop
+* RSTB rises after 1.5 cycles and ARM half a cycle after the third ring edge,
+* so REFD follows the fourth. The next REFD would come N cycles later, which
+* is where the first DIV edge must land; the two periods after it must be N.
+foreach n 18 19 20 21 22
+  let per = 1e-9 / ($n * 0.05)
+  let edge = 300e-12
+  let width = per / 2 - edge
+  let code = $n - 16
+  let bit0 = $vsup * (code - 2 * floor(code / 2))
+  let bit1 = $vsup * (floor(code / 2) - 2 * floor(code / 4))
+  let bit2 = $vsup * (floor(code / 4) - 2 * floor(code / 8))
+  let bit3 = $vsup * floor(code / 8)
+  let release = 1.5 * per
+  let armed = 3.5 * per + edge / 2
+  let stop = (3 * $n + 6) * per
+  let step = per / 50
+  alter @vring[pulse] = [ 0 $vsup $&per $&edge $&edge $&width $&per ]
+  alter @vrst[pulse] = [ 0 $vsup $&release 100p 100p 1u 2u ]
+  alter @varm[pulse] = [ 0 $vsup $&armed 100p 100p 1u 2u ]
+  alter vp0 dc = $&bit0
+  alter vp1 dc = $&bit1
+  alter vp2 dc = $&bit2
+  alter vp3 dc = $&bit3
+  set per = "$&per"
+  save v(ring) v(refd) v(div) v(xdut.ck) v(xdut.run) v(xdut.go)
+  tran $&step $&stop 0 $&step
 
-* rising samples after the start-up
-* A crossing counts only where both its samples lie after the start-up, so
-* that meas, which counts from the same instant, finds at least as many.
-  let last   = length(time) - 1
-  let before = last - 1
-  let tnext  = time[1,$&last]
-  let late   = time[0,$&before] ge $settle
-  let high   = v(ring) gt $mid
-  let ring_rise  = high[1,$&last] * (1 - high[0,$&before])
-  let ring_rises = floor(mean(ring_rise * late) * last + 0.5)
-  let high   = v(div) gt $mid
-  let div_rises  = floor(mean(high[1,$&last] * (1 - high[0,$&before]) * late) * last + 0.5)
-  let high   = v(div8) gt $mid
-  let div8_rises = floor(mean(high[1,$&last] * (1 - high[0,$&before]) * late) * last + 0.5)
+* edges
+  meas tran t_refd when v(refd)=$mid rise=1
+  meas tran t_first when v(div)=$mid rise=1
+  meas tran t_second when v(div)=$mid rise=2
+  meas tran t_third when v(div)=$mid rise=3
+  meas tran t_run when v(xdut.run)=$mid rise=1
+  meas tran t_take when v(xdut.ck)=$mid rise=1 td=$&t_run
+  meas tran t_go when v(xdut.go)=$mid rise=1
 
-* ring frequency over every whole cycle after the start-up
-  let ring_ghz = 0
-  if ring_rises ge 3
-    let cycles = ring_rises - 1
-    meas tran ring_start when v(ring)=$mid rise=1 td=$settle
-    meas tran ring_end   when v(ring)=$mid rise=$&ring_rises td=$settle
-    let period   = (ring_end - ring_start) / cycles
-    let ring_ghz = 1e-9 / period
-    let next     = 1.02 * period
-    set ring_period = "$&next"
+* skew to the next REFD, periods and the synchroniser's margin
+* The margin is the time from RUN to the CK edge that should pass it on;
+* GO rising more than a cycle after that edge means the edge was missed.
+  let skew = t_first - t_refd - $n * $per
+  let skew_ps = skew * 1e12
+  let skew_cycles = skew / $per
+  let ratio = (t_second - t_first) / $per
+  let other = (t_third - t_second) / $per
+  if abs(other - $n) gt abs(ratio - $n)
+    let ratio = other
   end
-
-* Each output period is read in ring cycles: the ring rises inside it over
-* the span from the first ring rise after its start to the first after its
-* end. The ring's period still drifts after the start-up, by 0.07% over the
-* typical run, which puts a period read against one mean period up to 0.008
-* cycles off. The worst period, the one furthest from its target, is kept,
-* and zero where fewer than three output rises are found.
-  foreach index 1 2
-    set output = div
-    let target = $n
-    let used   = div_rises
-    if $index eq 2
-      set output = div8
-      let target = 8
-      let used   = div8_rises
-    end
-    if used gt 10
-      let used = 10
-    end
-    let worst = 0
-    if (used ge 3) and (ring_ghz gt 0)
-      let worst = target
-      meas tran t_prev when v($output)=$mid rise=1 td=$settle
-      meas tran r_prev when v(ring)=$mid rise=1 td=$&t_prev
-      let k = 2
-      while k le used
-        meas tran t_this when v($output)=$mid rise=$&k td=$settle
-        let after = floor(mean(ring_rise * (tnext gt t_this)) * last + 0.5)
-        if after ge 1
-          meas tran r_this when v(ring)=$mid rise=1 td=$&t_this
-          let inside = (tnext gt t_prev) * (tnext le t_this)
-          let count  = floor(mean(ring_rise * inside) * last + 0.5)
-          let ratio  = (t_this - t_prev) / (r_this - r_prev) * count
-          echo $output period $&k: $&ratio ring cycles over $&count ring rises
-          if abs(ratio - target) gt abs(worst - target)
-            let worst = ratio
-          end
-          let t_prev = t_this
-          let r_prev = r_this
-        end
-        let k = k + 1
-      end
-    end
-    if $index eq 1
-      set div_worst = "$&worst"
-    else
-      if (abs(worst - 8) gt abs($div8_worst - 8)) or ($n eq 20)
-        set div8_worst = "$&worst"
-      end
-    end
+  let margin_ps = (t_take - t_run) * 1e12
+  if t_go - t_take gt $per
+    let margin_ps = 0
   end
-
-  echo run N $n: ring $&ring_ghz GHz from $&ring_rises rises - DIV rises $&div_rises ratio $div_worst - DIV8 rises $&div8_rises ratio $div8_worst
-  if $n eq 20
-    set ring_first = "$&ring_ghz"
-    set div_n20 = "$div_worst"
-  else
-    set div_n22 = "$div_worst"
-  end
+  echo release_skew_ps_n$n = $&skew_ps
+  echo release_skew_cycles_n$n = $&skew_cycles
+  echo release_ratio_n$n = $&ratio
+  echo release_margin_ps_n$n = $&margin_ps
   destroy all
 end
-
-* -----------------------------------------------------------------------------
-* Figures
-* -----------------------------------------------------------------------------
-let ok = (abs($div_n20 - 20) le 0.01) and (abs($div_n22 - 22) le 0.01) and (abs($div8_worst - 8) le 0.01)
-echo ring_ghz = $ring_first
-echo div_ratio_n20 = $div_n20
-echo div_ratio_n22 = $div_n22
-echo div8_ratio = $div8_worst
-echo div_ok = $&ok
 .endc
 .end

@@ -142,7 +142,7 @@ while $more eq 1
   alter vp3 dc = $&bit3
   alter ven dc = $&enlevel
 
-* The first DIV edge comes N + 1 to N + 4 cycles after REFD, more at the
+* The first DIV edge comes N - 1 to N + 2 cycles after REFD, more at the
 * top of the sweep where the REFD and release flops take longer in cycles,
 * and counting runs from then over three chain cycles.
   let start = per + edge / 2 + 4.5 * per
@@ -153,7 +153,7 @@ while $more eq 1
   set start = "$&start"
   set per = "$&per"
   set fnow = "$&f"
-  save v(ring) v(div) v(div8) v(refd) v(dsrc) i(vdd)
+  save v(ring) v(div) v(div8) v(refd) i(vdd)
   tran $&step $&stop 0 $&step
 
 * rising crossings between samples
@@ -290,22 +290,6 @@ while $more eq 1
     let duration = mean((tnext - tprev) * span)
     let power = -charge / duration * $vsup * 1e3
     set power_mw = "$&power"
-
-* clock to REFD of the REFD flop, for placing REFD in the release runs
-    let tcq = 0
-    foreach sig dsrc refd
-      let wave = v($sig)
-      let high = wave gt $vsup / 2
-      let rise = high[1,$&last] * (1 - high[0,$&before])
-      let t_hit = vecmin(tnext + (1 - rise))
-      let pick = tnext eq t_hit
-      let w_after = mean(wave[1,$&last] * pick) * length(pick)
-      let w_before = mean(wave[0,$&before] * pick) * length(pick)
-      let t_before = mean(tprev * pick) * length(pick)
-      let t_this = t_before + ($vsup / 2 - w_before) / (w_after - w_before) * (t_hit - t_before)
-      let tcq = t_this - tcq
-    end
-    set refd_tcq = "$&tcq"
   end
 
 * sweep: the top frequency first, then up or down
@@ -346,91 +330,6 @@ while $more eq 1
   end
   let nextrun = $run + 1
   set run = "$&nextrun"
-  destroy all
-end
-
-* -----------------------------------------------------------------------------
-* Release runs
-* -----------------------------------------------------------------------------
-* The input runs at N x 50 MHz, as in lock, with the tap off. REFD is placed
-* where lock puts it, one ring-to-DIV delay after the INV1 threshold crossing
-* of the input's third rising edge. The first DIV edge is compared with the
-* next REFD, 20 ns after this one, and the next two periods must be N.
-foreach nrel 18 19 20 21 22
-  let f = $nrel * 0.05
-  let per = 1e-9 / f
-  let edge = 300e-12
-  let width = per / 2 - edge
-  let code = $nrel - 16
-  let bit0 = $vsup * (code - 2 * floor(code / 2))
-  let bit1 = $vsup * (floor(code / 2) - 2 * floor(code / 4))
-  let bit2 = $vsup * (floor(code / 4) - 2 * floor(code / 8))
-  let bit3 = $vsup * floor(code / 8)
-  let cross = 3 * per + edge * $vthr / $vsup
-  let refd_edge = cross + $ck_to_div_ps * 1e-12 - $refd_tcq - 50p
-  let release = 1.5 * per
-  let stop = refd_edge + (3 * $nrel + 4) * per
-  let step = per / 50
-  alter @vring[pulse] = [ 0 $vsup $&per $&edge $&edge $&width $&per ]
-  alter @vrst[pulse] = [ 0 $vsup $&release 100p 100p 1u 2u ]
-  alter @vrefd[pulse] = [ 0 $vsup $&refd_edge 100p 100p 10n 20n ]
-  alter vp0 dc = $&bit0
-  alter vp1 dc = $&bit1
-  alter vp2 dc = $&bit2
-  alter vp3 dc = $&bit3
-  alter ven dc = 0
-  save v(ring) v(div) v(refd)
-  tran $&step $&stop 0 $&step
-
-* REFD's first rise, then DIV's first three
-  let last = length(time) - 1
-  let before = length(time) - 2
-  let tnext = time[1,$&last]
-  let tprev = time[0,$&before]
-  let t_after = 0
-  foreach index 0 1 2 3
-    set sig = div
-    if $index eq 0
-      set sig = refd
-    end
-    let wave = v($sig)
-    let high = wave gt $vsup / 2
-    let rise = high[1,$&last] * (1 - high[0,$&before]) * (tnext gt t_after)
-    let t_hit = vecmin(tnext + (1 - rise))
-    let pick = tnext eq t_hit
-    let w_after = mean(wave[1,$&last] * pick) * length(pick)
-    let w_before = mean(wave[0,$&before] * pick) * length(pick)
-    let t_before = mean(tprev * pick) * length(pick)
-    let t_this = t_before + ($vsup / 2 - w_before) / (w_after - w_before) * (t_hit - t_before)
-    if $index eq 0
-      let t_refd = t_this
-    end
-    if $index eq 1
-      let t_first = t_this
-    end
-    if $index eq 2
-      let t_second = t_this
-    end
-    if $index eq 3
-      let t_third = t_this
-    end
-    if $index gt 0
-      let t_after = t_hit
-    end
-  end
-  let skew = t_first - t_refd - 20e-9
-  let skew_ps = skew * 1e12
-  let skew_cycles = skew / per
-  let ratio = (t_second - t_first) / per
-  let other = (t_third - t_second) / per
-  if abs(other - $nrel) gt abs(ratio - $nrel)
-    let ratio = other
-  end
-  let align = (t_refd - cross) * 1e12 - $ck_to_div_ps
-  echo release at N $nrel: REFD $&align ps from the lock position
-  echo release_skew_ps_n$nrel = $&skew_ps
-  echo release_skew_cycles_n$nrel = $&skew_cycles
-  echo release_ratio_n$nrel = $&ratio
   destroy all
 end
 

@@ -28,7 +28,7 @@ XNA4   YA    XA     NA4   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   a
 XNA5   NA4   C      VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
 
 * A flop, output stage
-XPA6   A     YA     VDD   VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ drives the next cell's clock, about 12 um of gate
+XPA6   A     YA     VDD   VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ drives the next cell's clock, about 14 um of gate
 XNA6   A     C      NA6   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series; clock next to A against charge sharing
 XNA7   NA6   YA     VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
 
@@ -45,7 +45,7 @@ XNM4   YM    XM     NM4   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   a
 XNM5   NM4   C      VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
 
 * M flop, output stage
-XPM6   M     YM     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives the AOI only
+XPM6   M     YM     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ light load, at most the AOI, the cell below and one gate
 XNM6   M     C      NM6   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, light load; clock next to M
 XNM7   NM6   YM     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ in series with the one above
 
@@ -104,9 +104,9 @@ XPMB6  MB    YM     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   a
 XNMB6  MB    C      NMB6  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series, pull MB low within 40 ps of the clock
 XNMB7  NMB6  YM     VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with the one above
 
-* M for the AOI and the retiming flop
-XPI1   M     MB     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives the AOI and one flop input
-XNI1   M     MB     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ drives the AOI and one flop input
+* M for the AOI
+XPI1   M     MB     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives the AOI's two gates
+XNI1   M     MB     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ drives the AOI's two gates
 
 .ends divider_cell_low
 
@@ -158,8 +158,12 @@ Xcell2 VDD VSS A1 P2 MB3 A2 M2 XA2 HOLD divider_cell_high
 Xcell3 VDD VSS A2 P3 VDD A3 MB3 M3      divider_cell_low
 
 * retiming flop, replicated by pulser
-* M1 is high for one A0 cycle, two or three CK cycles, once per chain cycle.
-Xretime CK M1 DIVEN VSS VSS VDD VDD DIV sky130_fd_sc_hd__dfrtp_1
+* EARLY is high for the CK cycle before M1 rises, so DIV rises on the edge
+* that starts a chain cycle. After the release that edge is N ring cycles
+* after the CK edge that REFD was retimed from, as in lock. The gate's three
+* stages hold EARLY through the flop's hold time after A0 moves.
+Xearly  A0 A1 M2 VSS VSS VDD VDD EARLY sky130_fd_sc_hd__and3b_1
+Xretime CK EARLY GO VSS VSS VDD VDD DIV sky130_fd_sc_hd__dfrtp_1
 
 * reset release, retimed by REFD then by CK
 * GO rises on the first CK edge after the first REFD edge after RSTB rises.
@@ -170,18 +174,12 @@ Xgo    CK   RUN RSTB VSS VSS VDD VDD GO  sky130_fd_sc_hd__dfrtp_1
 XPH    HOLD  GO     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives about 5 um of hold gates
 XNH    HOLD  GO     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ drives about 5 um of hold gates
 
-* DIV enable
-* The chain is held in its end-of-cycle state, in which M1 is high. DIV stays
-* cleared until that M1 pulse has ended, so the first DIV edge closes the
-* first whole chain cycle.
-Xdiven M1   GO  RSTB VSS VSS VDD VDD DIVEN sky130_fd_sc_hd__dfrtn_1
-
 * chain hold, end-of-cycle state
 * Every A is low and every modulus signal active, so the first cycle after
 * the release carries every swallow. Cell 0 keeps its clock and is stopped
 * through XA0; its M flop keeps M0 set. The later cells' clocks stop low,
 * their precharged nodes stay high and their output stages float, so small
-* devices set the outputs with no contention.
+* devices set the outputs with no contention. A1 low keeps EARLY low.
 XNR0   XA0   HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ overcomes cell 0's three-high PMOS stack when P0 is low, XA0 near 0.1 V
 XNR1   A1    HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, output stage off while held
 XNR2   A2    HOLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, output stage off while held
