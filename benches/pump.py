@@ -25,8 +25,10 @@ SMALL = 0.02
 LARGE = 0.6
 # Input offsets from VREF, one per reference cycle. Each offset is held for
 # two cycles and the second is measured, because the pump's mirror nodes take
-# longer than one pulse to settle after the held value moves.
-STEPS = {NOMINAL_TRIM: [0.0, -SMALL, -SMALL, SMALL, SMALL, -LARGE, -LARGE, LARGE, LARGE],
+# longer than one pulse to settle after the held value moves. The first cycle
+# after each step gives the memory share, for steps both ways.
+STEPS = {NOMINAL_TRIM: [0.0, -SMALL, -SMALL, SMALL, SMALL, -SMALL, -SMALL,
+                        -LARGE, -LARGE, LARGE, LARGE, -LARGE, -LARGE],
          63: [0.0, -LARGE, -LARGE, LARGE, LARGE]}
 TRIMS = [NOMINAL_TRIM, 63]
 MAX_STEP = 20e-12
@@ -50,8 +52,10 @@ def pulse_deck(vdd: float, band: int, trim: int) -> str:
     stop = FIRST_EDGE + len(steps) * T_REF
     gates = band_levels(band)
     bank = " ".join(f"G{unit}" for unit in range(15))
+    # Source stepping finds the operating point; dynamic gmin stepping
+    # overflows the ring's replica input resistor (XRT) at ss and -40 C.
     lines = [
-        ".options method=trap klu",
+        ".options method=trap klu gminsteps=0",
         f".param vdd={vdd}",
         "Vdd    VDD    0 {vdd}",
         f"Vrsrc  REFSRC 0 PULSE(0 {vdd} {FIRST_EDGE - 0.4e-9:.4g} 100p 100p "
@@ -81,6 +85,8 @@ def pulse_deck(vdd: float, band: int, trim: int) -> str:
         "Rpark    PARK   0 100",
         "Rdzu     DZU_IN 0 1k",
         "Rdzd     DZD_IN 0 1k",
+        f".nodeset v(tp_in)=0 v(xring.tp_g)=0 v(xring.ta)={vdd} v(xring.tb)=0 "
+        f"v(xring.tc)={vdd} v(tp_out)=0",
         "",
         ".control",
         "set num_threads=1",
@@ -166,6 +172,26 @@ def settled(charges, steps: list) -> dict:
     return found
 
 
+def step_shares(charges, steps: list) -> dict:
+    """Memory share a of Q_k = (1 - a) Q(e_k) + a Q(e_(k-1)) at each step
+    that leaves one settled offset for another, keyed by the two offsets."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.shape != (len(steps) - 1,):
+        raise ValueError(f"need {len(steps) - 1} charges, got {charges.shape}")
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("charges must be finite")
+    shares = {}
+    # charges[i] belongs to the cycle held at steps[i + 1]
+    for index in range(2, len(steps) - 1):
+        held = steps[index - 1] == steps[index - 2]
+        if held and steps[index] != steps[index - 1] and steps[index + 1] == steps[index]:
+            before, first, after = charges[index - 2], charges[index - 1], charges[index]
+            if after == before:
+                raise ValueError(f"no charge change for the step to {steps[index]:+.2f} V")
+            shares[(steps[index - 1], steps[index])] = float((after - first) / (after - before))
+    return shares
+
+
 def gain_figures(found: dict, pulse_s: float, units: int) -> dict:
     """G_m from the two small offsets and the saturated charge from the two
     large ones; a ring level above VREF pulls VCTRL down."""
@@ -211,6 +237,15 @@ def main() -> int:
         result = gain_figures(settled(charges, STEPS[trim]), pulse, trim)
         print(f"trim {trim}: charges " + " ".join(f"{q * 1e15:.3f}" for q in charges) + " fC")
         if trim == NOMINAL_TRIM:
+            shares = step_shares(charges, STEPS[trim])
+            for (before, after), share in shares.items():
+                print(f"step {before:+.2f} to {after:+.2f} V memory_share {share:.3f}")
+            small = [share for (before, after), share in shares.items()
+                     if max(abs(before), abs(after)) == SMALL]
+            large = [share for (before, after), share in shares.items()
+                     if max(abs(before), abs(after)) == LARGE]
+            print(f"memory_share_small = {max(small):.3f}")
+            print(f"memory_share_large = {max(large):.3f}")
             print(f"gm_uas = {result['gm'] * 1e6:.3f}")
             print(f"gm_unit_uas = {result['gm_unit'] * 1e6:.4f}")
             print(f"charge_unit_fc = {result['charge_unit'] * 1e15:.4f}")

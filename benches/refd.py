@@ -31,6 +31,7 @@ def main() -> int:
     print(f"slope_fc_per_ps = {curve['slope_c_per_s'] * 1e3:.5f}")
     print(f"pulse_ps = {curve['pulse_s'] * 1e12:.1f}")
     print(f"ring_charge_fc = {np.max(curve['kicks']) * 1e15:.3f}")
+    print(f"memory_share = {curve['memory_share']:.3f}")
     result = refd_skew(work, vdd, curve, band=band)
     for skew in result["skews"]:
         print(f"edge skew_ps {skew * 1e12:.2f}")

@@ -8,7 +8,7 @@
 * Tail and bias copies
 * -----------------------------------------------------------------------------
 XPB    IB_SSPD  IB_SSPD  VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for the 10 uA from bias, also mirrored by the sampler
-XPT    PT       IB_SSPD  VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
+XPT    PT       TB       VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail, twice the core current
 XPE    TAIL     ENB      PT       VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable, 10 mV drop
 XIP    ENB      EN       VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIN    ENB      EN       VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -21,12 +21,41 @@ XCB1   IB_SSPD  VDD      sky130_fd_pr__cap_mim_m3_1 w=15 l=15                   
 XCB2   NBO      VSS      sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                      $ 0.45 pF
 
 * -----------------------------------------------------------------------------
+* Tail from a PMOS constant-gm core
+* -----------------------------------------------------------------------------
+* The core's unit device is a copy of a pair device with its well on its
+* source, and the tail is twice the core current, so at balance each pair
+* device runs at the unit's density and its gm follows 1/R of the filter's
+* poly.
+XQ1    G1       G1       VDD      VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, copy of a pair device
+XQ2    D2       G1       S2       S2   sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4 units, own well
+XRQ1   VDD      RQ1      VSS       sky130_fd_pr__res_high_po w=1.41 l=19.06 $ filter segment
+XRQ2   RQ1      RQ2      VSS       sky130_fd_pr__res_high_po w=1.41 l=19.06 $ filter segment
+XRQ3   RQ2      RQ3      VSS       sky130_fd_pr__res_high_po w=1.41 l=19.06 $ filter segment
+XRQ4   RQ3      RQ4      VSS       sky130_fd_pr__res_high_po w=1.41 l=19.06 $ filter segment
+XRQ5   RQ4      RQ5      VSS       sky130_fd_pr__res_high_po w=1.41 l=19.06 $ filter segment
+XRQ6   RQ5      RQ6      VSS       sky130_fd_pr__res_high_po w=1.41 l=19.06 $ filter segment
+XRQ7   RQ6      S2       VSS       sky130_fd_pr__res_high_po w=1.41 l=19.06 $ filter segment, 32.7 kOhm in all
+XQ3    D2       D2       VSS      VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ forces equal branch currents
+XQ4    G1       D2       VSS      VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XQ3
+XQ5    TB       D2       VSS      VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the core current
+XQ6    TB       TB       VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail diode
+XCB6   TB       VDD      sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                      $ 0.45 pF, keeps the tail steady through a sample
+XCB7   G1       VDD      sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                        $ 50 fF, holds the core's gate-source voltage through VDD steps
+
+* start-up
+* SU stays high while D2 is below an NMOS threshold and pulls G1 down.
+XQS1   SU       VSS      VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
+XQS2   SU       D2       VSS      VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ senses the running core
+XQS3   G1       SU       VSS      VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick into the core
+
+* -----------------------------------------------------------------------------
 * Folding
 * -----------------------------------------------------------------------------
-* Each pair drain sits on a 20 uA sink and an LVT cascode near 0.35 V,
-* low enough for the PMOS pair to stay saturated with its gates near
-* 0.2 V. The sinks carry more than the tail, so neither folded branch
-* ever runs dry and its mirror node stays fast.
+* Each pair drain sits on a 20 uA sink and an LVT cascode near 0.2 V,
+* far below the pair's gates near 0.8 V. The sinks carry more than the
+* tail, so neither folded branch ever runs dry and its mirror node stays
+* fast.
 XKP    DP       NBO      VSS      VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
 XKN    DN       NBO      VSS      VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
 XCGP   VCG      IB_SSPD  VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA

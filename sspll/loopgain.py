@@ -3,11 +3,14 @@
 # =============================================================================
 """Type II, third-order loop in VCO phase.
 
-    L(s) = K_d Z(s) 2 pi K_vco / s  e^(-s T_ref / 2)
+    L(s) = K_d D(s) Z(s) 2 pi K_vco / s  e^(-s T_ref / 2)
     Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+    D(s) = 1 - a + a e^(-s T_ref)
 
 K_d is the sub-sampling detector's mean pump current per radian of VCO
-phase. The half-period delay stands for the detector's sampling. The
+phase. The half-period delay stands for the detector's sampling, and D for
+the pump's memory: a share a of each cycle's charge follows the previous
+cycle's error, because the pump's mirrors start each pulse from it. The
 reference-to-output transfer in VCO phase is H = L / (1 + L), and the
 bandwidth figure is the -3 dB frequency of |H|.
 """
@@ -27,6 +30,7 @@ class LoopGain:
     c1_f: float
     c2_f: float
     f_ref_hz: float = 50e6
+    memory: float = 0.0
 
     # -------------------------------------------------------------------------
     # Transfers
@@ -40,7 +44,9 @@ class LoopGain:
     def open_loop(self, f_hz):
         s = 1j * TWO_PI * np.asarray(f_hz, dtype=float)
         lag = np.exp(-s / (2 * self.f_ref_hz))
-        return self.kd_a_per_rad * self.impedance(f_hz) * TWO_PI * self.kvco_hz_per_v / s * lag
+        memory = 1 - self.memory + self.memory * np.exp(-s / self.f_ref_hz)
+        return (self.kd_a_per_rad * memory * self.impedance(f_hz) * TWO_PI
+                * self.kvco_hz_per_v / s * lag)
 
     def closed_loop(self, f_hz):
         gain = self.open_loop(f_hz)

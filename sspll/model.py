@@ -56,7 +56,7 @@ def nominal_params(vdd=1.8):
         "detector": {"offset_s": offsets.tolist(), "charge_c": charges.tolist(),
                      "trim_units": 24, "period_s": period,
                      "sample_delay_s": 0.45e-9, "pulse_delay_s": 0.02e-9,
-                     "pulse_s": 2 * period / 3},
+                     "pulse_s": 2 * period / 3, "memory": 0.0},
         "helper": {"zone_up_s": period / 6, "zone_down_s": period / 6,
                    "current_a": 70e-6, "period_s": period, "min_pulse_s": 30e-12,
                    "refd_delay_s": 0.75e-9, "div_delay_s": 0.30e-9,
@@ -212,6 +212,9 @@ class Detector:
         self.sample_delay = float(detector["sample_delay_s"])
         self.pulse_delay = float(detector["pulse_delay_s"])
         self.pulse = float(detector["pulse_s"])
+        self.memory = float(detector["memory"])
+        if not 0.0 <= self.memory < 1.0:
+            raise ValueError(f"detector memory {self.memory} is outside 0 to 1")
 
     def charge_at(self, error_s, period_s, units):
         """The charge scales with the trim units and, because the pump pulse
@@ -275,7 +278,7 @@ def loop_gain(params, band, vctrl, n_div, units):
     kd = slope * f_ref / (2 * math.pi * f_vco)
     filt = params["filter"]
     return LoopGain(kd, tuning.kvco(band, vctrl), filt["r_ohm"], filt["c1_f"],
-                    filt["c2_f"], f_ref)
+                    filt["c2_f"], f_ref, detector.memory)
 
 
 # =============================================================================
@@ -365,6 +368,7 @@ class Loop:
             self.next_div = math.ceil(self.theta + self.detector.sample_delay * f - 0.5)
         self.div8_next = None
         self.pending = []              # (time, kind) of edges already decided
+        self.settled_charge = 0.0      # last cycle's charge, held in the pump's mirrors
 
     # -------------------------------------------------------------------------
     # State
@@ -470,7 +474,9 @@ class Loop:
                 error = -_centred(self.theta) / f_after
                 cycle.phase_error_s = error
                 cycle.freq_hz = f_after
-                charge = detector.charge_at(error, 1 / f_after, ctl.trim)
+                settled = detector.charge_at(error, 1 / f_after, ctl.trim)
+                charge = (1 - detector.memory) * settled + detector.memory * self.settled_charge
+                self.settled_charge = settled
                 if pumps and ctl.sspd_en:
                     cycle.charge_c = charge
                     sspd_current = charge / pulse_width

@@ -229,3 +229,84 @@ def test_pump_gain_refuses_a_wrong_sign():
         pump.gain_figures(found, 1e-9, 26)
     with pytest.raises(ValueError):
         pump.gain_figures({-pump.LARGE: -5e-15, pump.LARGE: 5e-15}, 1e-9, 26)
+
+
+# -----------------------------------------------------------------------------
+# Pump memory
+# -----------------------------------------------------------------------------
+def remembered(settled, share):
+    """Charges a pump with the given memory share delivers, cycle by cycle."""
+    charges = [settled[0]]
+    for before, after in zip(settled, settled[1:]):
+        charges.append((1 - share) * after + share * before)
+    return np.asarray(charges)
+
+
+def test_memory_offsets_hold_then_jump():
+    offsets = detector.memory_offsets(PERIOD, 16)
+    step = PERIOD / 16
+    assert offsets == pytest.approx([15 * step, 7 * step, 7 * step, 11 * step, 11 * step])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_memory_shares_known_answer_both_ways(sign):
+    settled = sign * np.array([3e-15, 3e-15, -4e-15, -4e-15, 1e-15, 1e-15])
+    charges = remembered(settled, 0.35)
+    shares = detector.memory_shares(charges[1:])
+    assert shares == pytest.approx([0.35, 0.35])
+
+
+def test_memory_shares_skip_a_small_jump():
+    settled = np.array([2e-15, 2e-15, 2.1e-15, 2.1e-15, -3e-15, -3e-15])
+    shares = detector.memory_shares(remembered(settled, 0.2)[1:])
+    assert np.isnan(shares[0])
+    assert shares[1] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "flat"])
+def test_memory_shares_refuse_garbled_input(damage):
+    charges = np.array([1e-15, -2e-15, -3e-15, 0.0, 1e-15])
+    if damage == "nan":
+        charges[2] = np.nan
+    elif damage == "short":
+        charges = charges[:4]
+    else:
+        charges = np.full(5, 1e-15)
+    with pytest.raises(ValueError):
+        detector.memory_shares(charges)
+
+
+def test_settled_charges_undo_the_memory():
+    settled = np.array([1e-15, 2e-15, -1e-15, 4e-15, 0.5e-15])
+    charges = remembered(settled, 0.4)
+    assert detector.settled_charges(charges, 0.4) == pytest.approx(settled)
+    with pytest.raises(ValueError):
+        detector.settled_charges(charges, 1.0)
+
+
+def step_charges(steps, values, share):
+    """Charges of the cycles after the first for a pump with the given share."""
+    return [(1 - share) * values[steps[index]] + share * values[steps[index - 1]]
+            for index in range(1, len(steps))]
+
+
+@pytest.mark.parametrize("share", [0.0, 0.3, 0.6])
+def test_pump_step_shares_known_answer(share):
+    steps = pump.STEPS[pump.NOMINAL_TRIM]
+    values = {0.0: 0.3e-15, -pump.SMALL: 0.8e-15, pump.SMALL: -0.2e-15,
+              -pump.LARGE: 5e-15, pump.LARGE: -6e-15}
+    shares = pump.step_shares(step_charges(steps, values, share), steps)
+    # both ways for the small and the large steps
+    assert (-pump.SMALL, pump.SMALL) in shares and (pump.SMALL, -pump.SMALL) in shares
+    assert (-pump.LARGE, pump.LARGE) in shares and (pump.LARGE, -pump.LARGE) in shares
+    assert list(shares.values()) == pytest.approx([share] * len(shares))
+
+
+def test_pump_step_shares_refuse_garbled_input():
+    steps = pump.STEPS[pump.NOMINAL_TRIM]
+    charges = np.ones(len(steps) - 1) * 1e-15
+    with pytest.raises(ValueError):
+        pump.step_shares(charges[:-1], steps)
+    charges[3] = np.inf
+    with pytest.raises(ValueError):
+        pump.step_shares(charges, steps)

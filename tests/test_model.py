@@ -205,3 +205,24 @@ def test_counting_tap_phase(phase):
     first = loop.step(Controls(cnt_en=True)).div8_s[0]
     # the first DIV8 edge comes `phase` ring edges after the first one
     assert first == pytest.approx((math.ceil(start) + phase - start) / 1e9, abs=2e-12)
+
+
+def test_pump_memory_costs_margin_not_gain():
+    # a = 0.5 at 2 MHz: half the charge a cycle late, about 0.5 * 0.25 rad of lag
+    lagging = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12, memory=0.5)
+    assert abs(lagging.open_loop(1e3)) == pytest.approx(abs(NOMINAL.open_loop(1e3)), rel=1e-3)
+    loss = NOMINAL.phase_margin_deg() - lagging.phase_margin_deg()
+    assert loss == pytest.approx(7.0, abs=1.0)
+
+
+def test_model_memory_delivers_a_share_late():
+    params = nominal_params()
+    params["detector"]["memory"] = 0.4
+    loop = Loop(params, vctrl=0.9, phase_error_s=100e-12)
+    first = loop.step(LOCKED)
+    fresh = Loop(nominal_params(), vctrl=0.9, phase_error_s=100e-12).step(LOCKED)
+    # no earlier charge: the first cycle gives 60% of the settled charge
+    assert first.charge_c == pytest.approx(0.6 * fresh.charge_c, rel=1e-9, abs=0)
+    params["detector"]["memory"] = 1.2
+    with pytest.raises(ValueError, match="memory"):
+        Loop(params, vctrl=0.9)

@@ -18,7 +18,7 @@ from sspll.waves import read_wrdata  # noqa: E402
 
 T_REF = 20e-9
 FIRST_EDGE = 6e-9
-EDGES_BEFORE = 3
+EDGES_BEFORE = 2
 EDGES_AFTER = 1
 BANK_UNITS = 15
 NOMINAL_TRIM = 26
@@ -29,6 +29,12 @@ RING_BIAS = ("xring.vbp", "xring.vbn")
 RING_SCALE = 6
 SKEW_CYCLES = 3
 MAX_STEP = 1e-9
+
+# After the sweep the last offset is held one more cycle, then the edge jumps
+# by half a period and by a quarter, each held for two cycles, for the pump's
+# memory.
+MEMORY_JUMPS = (-8, 4)
+MIN_JUMP_CHARGE = 0.5e-15
 
 
 # -----------------------------------------------------------------------------
@@ -70,8 +76,10 @@ def detector_lines(vdd: float, trim_units: int, band: int, vctrl: float,
     trim = trim_levels(trim_units)
     gates = band_levels(band)
     rise = 100e-12
+    # Source stepping finds the operating point; dynamic gmin stepping
+    # overflows the ring's replica input resistor (XRT) at ss and -40 C.
     lines = [
-        ".options method=trap klu",
+        ".options method=trap klu gminsteps=0",
         f".param vdd={vdd}",
         "",
         "* supply, reference and static levels",
@@ -138,6 +146,7 @@ def control_lines(stop: float, saved: list) -> list:
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
+        f"save {' '.join(saved)} v({vbp}) v({vbn})",
         f"tran 0.1n {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:.0f}p",
         f"wrdata curve.txt {' '.join(saved)}",
         f"let bias_p = mean(v({vbp}))",
@@ -163,11 +172,24 @@ def requested_offsets(period_s: float, points: int) -> list:
     return [index * period_s / points for index in range(points)]
 
 
+def memory_offsets(period_s: float, points: int) -> list:
+    """Offsets of the cycles after the sweep: the last point again, then
+    each jump held for two cycles."""
+    sweep = requested_offsets(period_s, points)
+    index = points - 1
+    offsets = [sweep[index]]
+    for jump in MEMORY_JUMPS:
+        index = (index + jump * points // 16) % points
+        offsets += [sweep[index], sweep[index]]
+    return offsets
+
+
 def curve_deck(vdd: float, period_s: float, trim_units: int, points: int,
                band: int, vctrl: float) -> str:
     if points < 16:
         raise ValueError(f"{points} offsets are too few for a whole period, need 16")
-    offsets = [0.0] + requested_offsets(period_s, points)
+    offsets = ([0.0] + requested_offsets(period_s, points)
+               + memory_offsets(period_s, points))
     stop = FIRST_EDGE + len(offsets) * T_REF
     lines = detector_lines(vdd, trim_units, band, vctrl, driver_pwl(vdd, period_s, offsets))
     lines += CURVE_TAPS
@@ -244,6 +266,7 @@ def cycle_figures(data: dict, vdd: float, period_s: float, cycles: int) -> dict:
         kicks.append(float(np.max(np.abs(here - later))))
     order = np.argsort(offsets)
     return {"cycle_offsets": np.asarray(offsets),
+            "cycle_charges": np.asarray(charges),
             "offsets": np.asarray(offsets)[order],
             "charges": np.asarray(charges)[order],
             "kicks": np.asarray(kicks)[order],
@@ -276,6 +299,43 @@ def lock_point(offsets, charges, period_s):
     return float(wrap(offset, period_s)), float(slope)
 
 
+def memory_shares(charges) -> list:
+    """Share a of Q_k = (1 - a) Q(e_k) + a Q(e_(k-1)) at each jump, from
+    the charges of the cycles after the sweep in cycle order: the settled
+    charge before the jump, then the first and second cycle after each jump.
+    A jump whose settled charges differ by less than MIN_JUMP_CHARGE gives
+    nan."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.shape != (1 + 2 * len(MEMORY_JUMPS),):
+        raise ValueError(f"need {1 + 2 * len(MEMORY_JUMPS)} charges after the sweep, "
+                         f"got {charges.shape}")
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("charges after the sweep must be finite")
+    shares = []
+    before = charges[0]
+    for first, after in zip(charges[1::2], charges[2::2]):
+        change = after - before
+        shares.append(float((after - first) / change)
+                      if abs(change) >= MIN_JUMP_CHARGE else float("nan"))
+        before = after
+    if all(np.isnan(shares)):
+        raise ValueError("no jump moved the settled charge enough to read the memory")
+    return shares
+
+
+def settled_charges(charges, share: float):
+    """Charges in cycle order with the previous cycle's share taken out,
+    the first cycle taken as settled."""
+    charges = np.asarray(charges, dtype=float)
+    if not 0 <= share < 1:
+        raise ValueError(f"memory share {share} is outside 0 to 1")
+    settled = np.empty_like(charges)
+    settled[0] = charges[0]
+    for index in range(1, charges.size):
+        settled[index] = (charges[index] - share * settled[index - 1]) / (1 - share)
+    return settled
+
+
 # -----------------------------------------------------------------------------
 # Measurement
 # -----------------------------------------------------------------------------
@@ -289,10 +349,14 @@ def charge_curve(work: Path, vdd: float, period_s: float, trim_units: int,
     log = ngspice.run(deck)
     check_bias(log, vdd)
     data = read_wrdata(work / "curve.txt", VECTORS)
+    cycles = points + 1 + len(memory_offsets(period_s, points))
+    every = cycle_figures(data, vdd, period_s, cycles)
     result = cycle_figures(data, vdd, period_s, points + 1)
     offset, slope = lock_point(result["offsets"], result["charges"], period_s)
+    shares = memory_shares(every["cycle_charges"][points:])
     result.update(period_s=period_s, lock_offset_s=offset, slope_c_per_s=slope,
-                  trim_units=trim_units, band=band, vctrl=vctrl)
+                  trim_units=trim_units, band=band, vctrl=vctrl, kicks=every["kicks"],
+                  memory_shares=shares, memory_share=float(np.nanmax(shares)))
     return result
 
 
@@ -425,6 +489,9 @@ def main() -> int:
     print(f"slope_fc_per_ps = {result['slope_c_per_s'] * 1e3:.5f}")
     print(f"pulse_ps = {result['pulse_s'] * 1e12:.1f}")
     print(f"ring_charge_fc = {np.max(result['kicks']) * 1e15:.3f}")
+    for jump, share in zip(MEMORY_JUMPS, result["memory_shares"]):
+        print(f"jump {jump:+d} memory_share {share:.3f}")
+    print(f"memory_share = {result['memory_share']:.3f}")
     print(f"detector_cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
