@@ -7,14 +7,30 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT      := tt_27c_1v80
 FIGURES := doc/figures
 
-.PHONY: test pytest signoff loop ring review pending clean
+.PHONY: test pytest signoff loop noise ring review pending clean
+
+# -----------------------------------------------------------------------------
+# Set-up on first run
+# -----------------------------------------------------------------------------
+SETUP := build/setup.stamp
+
+TOOLS := $(SIGNOFF) ngspice iverilog vvp yosys
+
+$(SETUP): requirements.txt
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
 
 # -----------------------------------------------------------------------------
 # What CI runs
 # -----------------------------------------------------------------------------
-test: pytest signoff pending
+test: $(SETUP)
+	$(MAKE) pytest
+	@status=0; $(MAKE) signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q
 
 signoff:
@@ -30,12 +46,17 @@ pending:
 # -----------------------------------------------------------------------------
 # Design runs at the typical corner
 # -----------------------------------------------------------------------------
-loop:
+loop: $(SETUP)
 	$(SIGNOFF) sim signoff/sspll.toml loop --corner $(TT) --samples 0
-	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/$(TT)/loop.txt \
+	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/$(TT)/loop/loop.txt \
 	  $(FIGURES)/lock_transient.png
 
-ring:
+noise: $(SETUP)
+	$(SIGNOFF) sim signoff/sspll.toml model --corner $(TT) --samples 0
+	$(PYTHON) tools/plot_phase_noise.py build/signoff/sspll.sim.model/spec/model/$(TT) \
+	  $(FIGURES)/phase_noise.png
+
+ring: $(SETUP)
 	$(SIGNOFF) sim signoff/sspll.toml ring --corner $(TT) --samples 0
 	$(PYTHON) tools/plot_tuning.py build/signoff/sspll.sim.ring/spec/ring/$(TT)/tuning.txt \
 	  $(FIGURES)/tuning_curves.png

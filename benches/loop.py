@@ -15,8 +15,8 @@ import numpy as np
 from sspll import ngspice
 from sspll.measure import (average_power_mw, crossings, division_ratio, edge_skew_ps,
                            first_sampling_error_ps, lock_figures, pulse_count,
-                           step_error_pct)
-from sspll.model import Controls, Loop
+                           ring_frequency_hz, step_error_pct)
+from sspll.model import Controls, Loop, Tuning
 from sspll.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,9 @@ N_DIV = 20
 START_ERROR = 130e-12       # ring edge late against the lock point
 PRE_REF_EDGE = 25e-9        # first reference edge of the set-up run
 PRE_STOP = 32e-9
+PRE_SETTLE = 8e-9           # ring frequency read after this in the set-up run
+PRESET_PPM = 100.0          # set-up ring within this of N f_ref
+PRESETS = 3
 LAST = 10
 SETTLE_PP = 5e-12           # model's wander over 10 cycles taken as settled
 MAX_CYCLES = 40
@@ -173,12 +176,31 @@ def figures(data: dict, vdd: float, vctrl: float) -> dict:
 def run(work: Path, params: dict, vdd: float, band: int, vctrl: float, units: int,
         lock_offset: float) -> dict:
     """Set-up run, model prediction, transistor loop and comparison."""
-    setup_data = work / "setup.txt"
-    deck = work / "setup.sp"
-    deck.write_text(loop_deck("loop set-up, pumps off", vdd, band, vctrl, units,
-                              PRE_REF_EDGE, False, PRE_STOP, setup_data))
-    ngspice.run(deck)
-    shift = phase_setup(read_wrdata(setup_data), vdd, lock_offset + START_ERROR)
+    # The whole loop's ring runs a few tenths of a percent away from the
+    # ring bench's fit, so the preset VCTRL is corrected on the set-up run
+    # itself until the free-running ring is within PRESET_PPM of N f_ref.
+    target = N_DIV * F_REF
+    kvco = Tuning(params["ring"]).kvco(band, vctrl)
+    preset = vctrl
+    setups = []
+    for attempt in range(PRESETS):
+        setup_data = work / f"setup{attempt}.txt"
+        deck = work / f"setup{attempt}.sp"
+        deck.write_text(loop_deck("loop set-up, pumps off", vdd, band, preset, units,
+                                  PRE_REF_EDGE, False, PRE_STOP, setup_data))
+        ngspice.run(deck)
+        data = read_wrdata(setup_data)
+        freq = ring_frequency_hz(data["time"], data["v(xpll.ring)"],
+                                 ring_level=float(np.median(data["v(xpll.vref)"])),
+                                 t_start=PRE_SETTLE)
+        setups.append((preset, (freq / target - 1) * 1e6))
+        if abs(setups[-1][1]) <= PRESET_PPM:
+            break
+        preset -= (freq - target) / kvco
+    else:
+        raise RuntimeError(f"the set-up ring stayed {setups[-1][1]:.0f} ppm from N f_ref "
+                           f"after {PRESETS} presets")
+    shift = phase_setup(data, vdd, lock_offset + START_ERROR)
     first_edge = PRE_REF_EDGE + shift
     if first_edge < RELEASE_LEAD + 1e-9:
         raise RuntimeError(f"the first reference edge at {first_edge:.3e} s leaves no time "
@@ -190,15 +212,16 @@ def run(work: Path, params: dict, vdd: float, band: int, vctrl: float, units: in
 
     loop_data = work / "loop.txt"
     deck = work / "loop.sp"
-    deck.write_text(loop_deck("closed loop", vdd, band, vctrl, units, first_edge, True,
+    deck.write_text(loop_deck("closed loop", vdd, band, preset, units, first_edge, True,
                               stop, loop_data))
     ngspice.run(deck)
-    result = figures(read_wrdata(loop_data), vdd, vctrl)
+    result = figures(read_wrdata(loop_data), vdd, preset)
 
     # the model from the transistors' own first error past their lock point
     start = result["errors_ps"][0] * 1e-12
     model = model_run(params, band, vctrl, units, lock_offset + start, cycles + 1)
     model_ps = (np.asarray(model) - np.mean(model[-LAST:])) * 1e12
     result.update(first_edge_s=first_edge, cycles=cycles, model_errors_ps=model_ps,
+                  presets=setups,
                   step_error_pct=step_error_pct(model_ps, result["errors_ps"], last=LAST))
     return result

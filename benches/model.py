@@ -27,6 +27,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
+import loop as loop_bench  # noqa: E402
 from fits import deadzone as deadzone_fit  # noqa: E402
 from fits import detector as detector_fit  # noqa: E402
 from fits import filter as filter_fit  # noqa: E402
@@ -39,7 +40,7 @@ from sspll.model import BANDS, Tuning, loop_gain, nominal_params, save_params  #
 F_REF = 50e6
 DIVIDERS = (18, 20, 22)
 WINDOW = (0.3, 0.7)
-NOMINAL_UNITS = 24
+NOMINAL_UNITS = 26
 
 
 # =============================================================================
@@ -69,11 +70,62 @@ def ring_table(work: Path, vdd: float) -> dict:
             "freq_hz": table.tolist(), "measured_bands": near}
 
 
+def lock_state(table: dict, n_div: int) -> tuple:
+    """Band nearest N*f_ref at mid-window, and the VCTRL that locks it there."""
+    tuning = Tuning(table)
+    target = n_div * F_REF
+    middle = np.array([tuning.freq(band, table["vctrl_v"][1]) for band in range(BANDS)])
+    band = int(np.argmin(np.abs(middle - target)))
+    vctrl = tuning.vctrl_for(band, target)
+    if vctrl is None:
+        raise RuntimeError(f"band {band} cannot reach {target / 1e9:.3f} GHz in the window")
+    return band, vctrl
+
+
 def fit(work: Path, vdd: float) -> dict:
+    """The model's parameters from the block benches at this corner."""
     params = nominal_params(vdd)
     params["name"] = os.environ.get("SIGNOFF_CORNER", "corner")
     params["filter"] = filter_fit.measure(work)
     params["ring"] = ring_table(work, vdd)
+    print(f"CPU after the ring: {cpu_seconds():.1f} s")
+    band, vctrl = lock_state(params["ring"], 20)
+    period = 1 / (20 * F_REF)
+
+    curve = detector_fit.charge_curve(work, vdd, period, NOMINAL_UNITS, band=band, vctrl=vctrl)
+    # the sweep steps the offset a sixteenth of a period a cycle, so each
+    # cycle's charge still holds the pump's memory of the one before
+    memory = curve["memory_share"]
+    sweep = len(curve["offsets"])
+    offsets = np.asarray(curve["cycle_offsets"][:sweep])
+    settled = detector_fit.settled_charges(curve["cycle_charges"][:sweep], memory)
+    order = np.argsort(offsets)
+    params["detector"].update(
+        offset_s=offsets[order].tolist(), charge_c=settled[order].tolist(),
+        trim_units=NOMINAL_UNITS, period_s=curve["period_s"],
+        pulse_s=float(curve["pulse_s"]), memory=memory)
+    lock_offset, slope = detector_fit.lock_point(offsets[order], settled[order], period)
+
+    print(f"CPU after the detector: {cpu_seconds():.1f} s")
+    zone = deadzone_fit.measure(work, band, vctrl / vdd, vdd)
+    zone_period = 1 / (zone.ring_ghz * 1e9)
+    threshold = deadzone_fit.THRESHOLD_PS * 1e-12
+    helper = params["helper"]
+    helper.update(zone_up_s=zone.up_edge_ps * 1e-12 - threshold,
+                  zone_down_s=zone.down_edge_ps * 1e-12 - threshold,
+                  min_pulse_s=threshold,
+                  current_a=(zone.up_current_ua + zone.down_current_ua) / 2 * 1e-6,
+                  period_s=zone_period)
+    # REFD is placed so that the in-lock skew to DIV is zero; the refd bench
+    # measures the residual of the transistors' replica separately
+    helper["refd_delay_s"] = (params["detector"]["sample_delay_s"] + helper["div_delay_s"]
+                              + lock_offset)
+    params["leak_a"] = zone.leak_net_na * 1e-9
+    params["lock"] = {"band": band, "vctrl_v": vctrl, "lock_offset_s": lock_offset,
+                      "slope_c_per_s": slope, "memory_shares": curve["memory_shares"],
+                      "zone_period_s": zone_period,
+                      "zone_up_edge_s": zone.up_edge_ps * 1e-12,
+                      "zone_down_edge_s": zone.down_edge_ps * 1e-12}
     return params
 
 
@@ -117,6 +169,7 @@ def main() -> int:
 
     params = fit(work, vdd)
     save_params(params, work / "params.json")
+    print(f"CPU after the block fits: {cpu_seconds():.1f} s")
 
     starts = {}
     for n_div in DIVIDERS:
@@ -128,6 +181,7 @@ def main() -> int:
               f"{result['trim_units']} units, lock at {result['lock_us']:.2f} us")
         print(f"cold_lock_us = {result['lock_us']:.3f}")
 
+    print(f"CPU after the cold starts: {cpu_seconds():.1f} s")
     found = states(params, starts)
     for state in found:
         print(f"state N = {state['n_div']}, band {state['band']}, "
@@ -139,10 +193,18 @@ def main() -> int:
         print(f"phase_margin_deg = {state['phase_margin_deg']:.3f}")
         print(f"crossover_mhz = {state['crossover_hz'] / 1e6:.4f}")
 
+    if args.loop:
+        # the loop bench needs the fits, the cold start's band and trim and the
+        # states; the jitter estimate is the model bench's alone
+        transistor_loop(work, params, starts[20])
+        return 0
     lowest = min(found, key=lambda state: state["bandwidth_hz"])
     measured = noise_fit.measure(work / "noise", vdd, lowest["band"], lowest["share"] * vdd,
                                  lowest["n_div"], lowest["units"])
     estimate = phasenoise.estimate(measured, lowest["gain"], lowest["n_div"], F_REF)
+    np.save(work / "noise" / "noise_measured.npy", measured, allow_pickle=True)
+    state = {key: lowest[key] for key in ("n_div", "band", "share", "units")}
+    (work / "noise" / "state.json").write_text(json.dumps(state, indent=1) + "\n")
     print(f"jitter estimate at N = {lowest['n_div']}, band {lowest['band']}, "
           f"VCTRL {lowest['share']:.1f} VDD, reference {estimate['reference_profile']}")
     for name, value in estimate["by_source"].items():
@@ -152,6 +214,44 @@ def main() -> int:
     print(f"snr_penalty_db = {penalty:.4f}")
     print(f"model_cpu_s = {cpu_seconds():.1f}")
     return 0
+
+
+def transistor_loop(work: Path, params: dict, start: dict):
+    """The whole transistor loop at N = 20 from the cold start's band and trim,
+    with VCTRL preset to lock that band at 1 GHz."""
+    vdd = params["vdd"]
+    band = start["band"]
+    vctrl = Tuning(params["ring"]).vctrl_for(band, 20 * F_REF)
+    if vctrl is None:
+        raise RuntimeError(f"band {band} cannot reach 1 GHz in the window")
+    folder = work / "loop"
+    folder.mkdir(exist_ok=True)
+    result = loop_bench.run(folder, params, vdd, band, vctrl, start["trim_units"],
+                            params["lock"]["lock_offset_s"])
+    for preset, ppm in result["presets"]:
+        print(f"set-up run at VCTRL {preset:.4f} V: ring {ppm:+.0f} ppm from N f_ref")
+    preset = result["presets"][-1][0]
+    print(f"loop from band {band}, {start['trim_units']} units, VCTRL {preset:.4f} V "
+          f"(the model's {vctrl:.4f} V), first reference edge at "
+          f"{result['first_edge_s'] * 1e9:.3f} ns, {result['cycles']} cycles")
+    for cycle, (transistor, model) in enumerate(zip(result["errors_ps"],
+                                                    result["model_errors_ps"])):
+        print(f"cycle {cycle:2d}: transistors {transistor:8.2f} ps, model {model:8.2f} ps")
+    counts = " ".join(str(count) for count in result["division_counts"])
+    print(f"division counts over the last DIV periods: {counts}")
+    print(f"division_ratio_min = {min(result['division_counts'])}")
+    print(f"division_ratio_max = {max(result['division_counts'])}")
+    print(f"vctrl_start_v = {result['vctrl_start_v']:.4f}")
+    print(f"vctrl_first_edge_v = {result['vctrl_first_edge_v']:.4f}")
+    print(f"sampling_error_ps = {result['sampling_error_ps']:.2f}")
+    print(f"start_error_ps = {result['start_error_ps']:.3f}")
+    print(f"lock_freq_ppm = {result['lock_freq_ppm']:.3f}")
+    print(f"lock_wander_ps = {result['lock_wander_ps']:.3f}")
+    print(f"fll_pulses = {result['fll_pulses']}")
+    print(f"power_mw = {result['power_mw']:.4f}")
+    print(f"refd_div_skew_ps = {result['refd_div_skew_ps']:.2f}")
+    print(f"step_error_pct = {result['step_error_pct']:.2f}")
+    print(f"loop_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -2,11 +2,14 @@
 Closing order of the loop
 =========================
 
-The loop was first closed with a behavioural stand-in for every block,
-kept in ``benches/behavioural/``, one file a block with the leaf's ports.
-The runner ``benches/behavioural/run_loop.py`` builds the loop deck from
-the real top ``spice/sspll.spice`` and takes any block from ``spice/``
-instead of its stand-in (``--real ring,pump``).
+The first cut's loop was first closed with a behavioural stand-in for
+every block, one file a block with the leaf's ports, and a runner that
+built the loop deck from the real top ``spice/sspll.spice`` and took any
+block from ``spice/`` instead of its stand-in (``--real ring,pump``). The
+stand-ins were removed with the second cut, whose ports and timing they no
+longer matched. The second cut's loop is closed by the edge-by-edge model
+(``sspll/model.py``) fitted from the block benches, and this record is kept
+for the first cut only.
 
 1. Behavioural loop
 ===================

@@ -1,22 +1,287 @@
-=======================================
-Design review of the SSPLL architecture
-=======================================
+===========================
+Design review of the SSPLL
+===========================
 
-The SSPLL architecture was reviewed before design work, and the findings
-below were fixed in its revision 2. A second review added four cases. This
-table keeps, for each finding, the failing case, its severity, the fix as
-built or the reason for none, the run that covers it and its status. All
-figures are from schematics with estimated wire loads; each names the
-bench and corner that printed it.
+The SSPLL locks a three-stage current-starved ring to a 50 MHz reference
+through a sub-sampling phase detector, and a frequency-locked helper with a
+dead zone timed by replica ring stages pulls the ring into the detector's
+capture range and then stays silent. Its plan was reviewed before design
+(findings DR1 to DR14, fixed in revision 2 of the SSPLL architecture), a
+second review added four cases (R2.1 to R2.4), the first cut was reviewed
+block by block (R1 to R13), and revision 3 was reviewed for faults between
+its parts (P1 to P5). The runs of the first cut added the project's own
+findings D1 and D2. The failing cases are those of "Design review of the
+SSPLL plan", sections 1, 3 and 4. For each finding the tables give the fix as
+built in the second cut of the core, the run or test that covers it with its
+figure, and its status.
 
-1. First review
-===============
+1. Design and runs
+==================
 
-The findings of the first review are listed in the table below.
+The second cut of the core holds the ring of "Ring oscillator, third cut",
+the sampler, pump, pulser and REFD path of "Sub-sampling detector, third
+cut", the divider with its reset of "Feedback divider", the helper loop,
+bank drivers and window monitor of "Helper loop, bank drivers and
+control-voltage side", and the control logic of "sspll_ctrl control logic"
+with the trim constant TRIM_GAIN = 42. The filter, bias, refbuf and clkbuf
+are those of the first cut. Every transistor figure below is from
+schematics with estimated wire loads, and no layout exists. No CI run of the
+second cut is recorded, so no figure below is a CI figure unless it is
+named as the first cut's. The whole transistor loop of the second cut did
+not lock in its runs (section 1.2).
+
+1.1 Runs
+--------
+
+The runs that the tables cite are listed below. All are design runs of
+2026-12-20 through ``signoff sim`` with ``--samples 0`` unless the entry
+says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 24 8 26 26 10
+   :widths: 16 50 34
+
+   * - Run
+     - What was run
+     - Points and record
+   * - model runs
+     - ``signoff sim signoff/sspll.toml model --corner C`` on the working
+       tree after the detector's third cut, with TRIM_GAIN = 42
+     - tt_27c_1v80, ss_125c_1v71 and ff_n40c_1v89, section 1.2. The zone
+       edges there are those that the model bench fitted and wrote into its
+       parameters at each corner.
+   * - loop runs
+     - ``signoff sim signoff/sspll.toml loop --corner C`` on the same tree
+     - the same three corners, section 1.2
+   * - logic run
+     - logic bench on the same tree (reset test, Yosys synthesis, cocotb
+       cases around the model)
+     - no transistor corner, section 1.2
+   * - ring fault run
+     - ring bench at tt on a copy of the tree with
+       ``tests/faults/ring_equal_bank_units.patch`` applied, also at −40 and
+       125 °C
+     - tt_27c_1v80
+   * - ring runs
+     - ring bench and bank gate bench on the ring's third cut, with five
+       mismatch samples at tt, and direct ngspice operating points of its
+       V-to-I
+     - the three corners, ss at −40 °C and 1.71 V, ff at 125 °C and 1.89 V
+       and 1.71 V, and the two crossings of passives against transistors,
+       "Ring oscillator, third cut", sections 1 and 3
+   * - detector runs
+     - sampler, detector, pump and refd benches on the detector's third cut,
+       between 18:40 and 19:50 UTC
+     - the three corners, ss at −40 °C, ff at 125 °C and 1.71 V, and the two
+       crossings, "Sub-sampling detector, third cut", section 3
+   * - helper runs
+     - leakage, pfd, deadzone, bankdrv, vcmon and settle benches, with the
+       ring netlist of their time, before the ring's third cut
+     - the three corners, ff at 125 °C and 1.89 V and 1.71 V, ss at −40 °C
+       and the two crossings (vcmon at the three corners only), "Helper
+       loop, bank drivers and control-voltage side", section 3
+   * - divider runs
+     - divider, divfast and divcount benches, with the ring of their time
+     - the three corners, ss at −40 °C and ff at 125 °C and 1.71 V, and
+       divcount also at tt at −40 °C and at 125 °C and 1.71 V, "Feedback
+       divider", section 5
+
+No pytest result of the second cut is recorded. The last recorded result is
+the first cut's (86 passed). Rows that rest on a test name it and say that it
+has no recorded run.
+
+1.2 Loop and logic results
+--------------------------
+
+The model runs gave the figures below. Each corner's bandwidth and margin
+are taken at six states, the band and trim that each cold start chose at
+N = 18, 20 and 22 with VCTRL at 0.3·VDD and at 0.7·VDD, and ``signoff``
+judged every printed value against its row. Every row (loop_bandwidth,
+phase_margin, jitter, jitter_stretch, snr_penalty, cold_lock) was met on the
+schematic at every corner run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_27c_1v80
+     - ss_125c_1v71
+     - ff_n40c_1v89
+   * - Bands at N = 18, 20, 22
+     - 8, 7, 5
+     - 3, 2, 1
+     - 15, 13, 12
+   * - Trim units at N = 18, 20, 22
+     - 19, 20, 19
+     - 24, 24, 25
+     - 18, 18, 18
+   * - ``cold_lock_us``
+     - 11.6 to 12.0
+     - 11.8 to 12.8
+     - 11.5 to 11.6
+   * - ``bandwidth_mhz``, six states
+     - 2.88 to 3.19
+     - 3.44 to 3.93
+     - 2.66 to 2.87
+   * - ``phase_margin_deg``, six states
+     - 59.0 to 59.6
+     - 55.7 to 57.5
+     - 58.9
+   * - ``crossover_mhz``, six states
+     - 1.67 to 1.80
+     - 1.83 to 2.03
+     - 1.62 to 1.73
+   * - Zone edges, up and down, ps
+     - 158, 157
+     - 137, 142
+     - 115, 158
+   * - Zone edges over T_vco/6
+     - 0.964, 0.959
+     - 0.844, 0.873
+     - 0.698, 0.961
+   * - State of the jitter estimate
+     - N = 22, band 5, 0.7·VDD
+     - N = 22, band 1, 0.7·VDD
+     - N = 18, band 15, 0.7·VDD
+   * - Ring thermal, ps
+     - 0.959
+     - 1.43
+     - 0.670
+   * - Ring flicker, ps
+     - 0.671
+     - 0.574
+     - 0.607
+   * - Bias path, ps
+     - 2.83
+     - 2.59
+     - 2.74
+   * - Pump, ps
+     - 0.432
+     - 0.497
+     - 0.421
+   * - Filter resistor, ps
+     - 0.734
+     - 0.709
+     - 0.609
+   * - Reference, ps
+     - 0.194
+     - 0.202
+     - 0.194
+   * - ``jitter_ps``
+     - 3.19
+     - 3.14
+     - 2.98
+   * - ``snr_penalty_db``
+     - 0.106
+     - 0.103
+     - 0.0926
+   * - ``model_cpu_s``
+     - 370
+     - 338
+     - 429
+
+The loop runs start the whole transistor loop at N = 20 from the band and
+trim of the cold start at N = 20 and a preset VCTRL, with the divider held
+in reset until the first REFD. They gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt_27c_1v80
+     - ss_125c_1v71
+   * - Start band and trim units
+     - band 7, 20 units
+     - band 2, 24 units
+   * - Division counts, last nine DIV periods
+     - all 20
+     - all 20
+   * - ``vctrl_start_v``
+     - 0.944, the preset
+     - 0.904, the preset
+   * - ``sampling_error_ps``
+     - 58.1
+     - 10.9
+   * - ``start_error_ps``
+     - 162
+     - 203
+   * - ``lock_freq_ppm``
+     - 408
+     - 456
+   * - ``lock_wander_ps``
+     - 237
+     - 214
+   * - ``fll_pulses``
+     - 3
+     - 5
+   * - ``refd_div_skew_ps``
+     - −65.9
+     - −135
+   * - ``step_error_pct``
+     - 140
+     - 77.4
+   * - ``power_mw``
+     - 7.25
+     - 5.72
+   * - ``loop_cpu_s``
+     - 2040
+     - 1810
+
+Neither run locked. The printed phase error falls by 20 to 85 ps a cycle
+and jumps back by 80 to 200 ps every five to ten cycles, and the helper
+still fires in the last 10 cycles. The ring thus appears to be held near
+the reference by the helper loop rather than locked by the detector. The
+rows lock_freq, lock_wander, model_agreement and fll_silent were missed at
+both corners, and lock_start and power were met. The cause has not been
+found. Because the model's agreement with the transistors is missed, the
+model rows above stand on a model that the transistor loop does not
+confirm. The run at ff_n40c_1v89 gave no figure. Its ngspice process ended
+with exit code −15, a termination by signal, about 26 minutes into the
+transient. Before that its log shows only that dynamic gmin stepping
+failed and true gmin stepping then found the operating point.
+
+The logic run printed ``failures = 0``, ``unknown_outputs = 0``,
+1788 cells with 241 flip-flops and no latch, and ``logic_cpu_s = 38.3``. Its
+nine cold starts on the typical, slow and fast plants locked in 10.7 to
+13.2 µs with a trim residual of −3.37% to +5.53% against the rule on exact
+counts. The cases that the review rows cite are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Figure
+   * - ``calibration_repeat``
+     - two calibrations, the second one band faster, lock at 18.8 µs,
+       trim residual +0.27%
+   * - ``cal_fail_unreachable``
+     - ``cal_fail`` at cycle 2484 (49.7 µs) after two band searches
+   * - ``cal_fail_repeated_handover``
+     - ``cal_fail`` at cycle 2484 (49.7 µs) with 21 handovers
+   * - ``loss_of_lock``
+     - ``lock_lost`` 7 cycles after a 2% frequency step, lock again after
+       2.62 µs
+   * - ``drift_band_move``
+     - one band slower in slow mode 884 cycles after the drift began, no
+       dead-zone pulse during the move, phase error at most 79.4 ps, trim
+       one step up at the move
+   * - ``short_pulses``
+     - three 30 ps pulses within 64 cycles leave the pump on, and the fourth
+       drops it and sets ``lock_lost``
+
+2. First review, of the plan
+============================
+
+The findings of the review of the plan are listed below, with the figures
+of the second cut. DR8 is unchanged since the first cut and keeps the first
+cut's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 24 28 14
 
    * - Finding
      - Failing case
@@ -25,171 +290,508 @@ The findings of the first review are listed in the table below.
      - Run and figure
      - Status
    * - DR1
-     - Dead zone, lock point and capture range inconsistent, so the FLL
-       fires in lock.
+     - Dead zone, lock point and capture range were inconsistent, so the
+       FLL fired in lock.
      - serious
-     - Zone half-width is one replica ring stage on the ring's own bias
-       and bank (``DZU``/``DZD`` in ``ring``); UPZ and DNZ are gated by
-       that stage in ``pfd``.
-     - ``deadzone`` with the ring's replica stages at tt: zone edges
-       +246.2 ps and -247.3 ps, centre -0.5 ps, stage 160.7 ps. In the
-       CI run the loop locked at -69.0 ps of REFD to DIV skew at tt, so
-       the inner margin is 177 ps and the outer edge 315 ps.
-     - open: the outer edge exceeds the 232 ps of SSPLL architecture, section 5; loss-of-lock
-       counting is in the logic, not built
+     - The zone's half-width is one replica ring stage on the ring's own
+       bias and bank, driven by the PFD flip-flop's UP or DN output, squared
+       and ANDed with UP_ONLY or DN_ONLY delayed by three ``buf_1``. The
+       logic drops the SSPD pump after four dead-zone pulses within
+       64 cycles.
+     - The deadzone bench of the helper runs puts the zone edges at 1.01
+       to 1.30 of T_vco/6 at the three corners, and at 0.72 (ss, 125 °C, low
+       res and cap) to 1.38 (ff, 125 °C, 1.89 V) over all its points. The
+       model runs on the ring's third cut give 0.698 to 0.964
+       (section 1.2). In the logic run ``drift_band_move``,
+       ``loss_of_lock`` and ``short_pulses`` pass. The loop runs print
+       ``fll_pulses`` (section 1.2).
+     - Open. The zone is outside ±20% of T_vco/6 (SSPLL architecture,
+       section 5) at every helper point but ss, 125 °C, and at ff in the
+       model runs. No bench prints the inner margin or the outer edge. The
+       helper fires in the loop runs, which do not lock.
    * - DR2
-     - Lock point offset unbounded.
+     - The lock point offset was unbounded.
      - serious
-     - REFD is the sampling edge through copies of the divider's INV1,
-       INV2, clock load and retiming flop (``pulser``); VREF is a
-       self-biased copy of INV1 (``refbuf``).
-     - ``loop`` prints ``refd_div_skew_ps`` in lock at every corner;
-       see finding D2.
-     - open: the sampler's tracking lag is not replicated, and the skew
-       exceeds the 50 ps of SSPLL architecture, section 5, at tt
-       and ss
+     - REFD is taken from APB, one gate ahead of SMP, through copies of
+       the divider's INV1, INV2, clock gates, retiming flop and release
+       flop's clock input (pulser). VREF is a self-biased copy of INV1 (refbuf).
+     - The refd bench of the detector runs gives an in-lock REFD to DIV
+       skew of −21.9 ps (tt), −41.7 ps (ss) and −31.0 ps (ff), −10.1 ps at
+       ss, −40 °C, −57.3 ps at ff, 125 °C, 1.71 V, and −36.3 ps at ss with
+       low res and cap. The loop runs read ``refd_div_skew_ps`` out of
+       lock (section 1.2).
+     - Open. The skew at ff, 125 °C, 1.71 V is outside ±50 ps. At ff,
+       −40 °C, 1.89 V with high res and cap the skew deck found no
+       operating point within the bench's 30 minutes, so the skew there is
+       not read. The model places REFD at zero skew rather than taking the
+       measured skew as an input.
    * - DR3
-     - FLL current sized at the wrong point.
+     - The FLL current was sized at the wrong point.
      - serious
-     - ``dzpump`` gives 68 to 70 uA (at least 60 uA).
-     - ``pfd`` bench: ``i_fll_ua`` 68.2 (tt), 68.6 (ss), 68.2 (ff).
-     - built; the model case is not built
+     - dzpump has 56 output units of 10 µA from IB_FLL. The rule of SSPLL
+       architecture, section 5, with the SSPD pump's largest average
+       current taken as 1 µA, needs 339 µA.
+     - The pfd bench of the helper runs gives I_FLL of 527 µA (tt), 533 µA
+       (ss) and 540 µA (ff), and 354 µA (ss, −40 °C) to 789 µA (ff, 125 °C)
+       over all its points, a rule ratio of 1.05 to 2.33. The pump bench of
+       the detector runs gives a largest average SSPD pump current of 0.49
+       to 0.60 µA at 63 units.
+     - Partly met. The rule holds at every point. The model case at
+       N = 22, zone +20%, offset −50 ps and duty 45%, started on the
+       neighbouring edge, is not built.
    * - DR4
-     - Band search ends one band off and hangs.
+     - The band search could end one band off and then hang.
      - serious
-     - Gated divide-by-8 tap in ``divider``; the search rules belong to
-       the logic.
-     - ``divfast``: ``div8_ratio`` 8.0009 (tt), 8.0006 (ss), 8.0009 (ff).
-     - open: logic not built
+     - Gated divide-by-8 tap in the divider. The logic makes five 32-cycle
+       counts from code 8, keeps the nearer bracketing code by count,
+       checks the target between the two 96-cycle calibration counts with
+       one band step and one repeat at most, tracks bands from the FLL step
+       on, and sets ``cal_fail`` after two failed attempts.
+     - In the divider runs the counting bench finds every DIV8 ratio exact
+       at band 15 and band 0 at every point. In the logic run the nine cold
+       starts pass, and so does ``calibration_repeat``, whose plant puts the
+       target 4 MHz outside the nearest band's window (section 1.2). The
+       model runs print ``cold_lock_us`` (section 1.2).
+     - Partly met. The model fixes the DIV8 phase at the start of a count,
+       so the sweep of 20 counter phases was not run.
    * - DR5
-     - Loop gain spread breaks bandwidth and margin.
+     - The loop gain spread broke the bandwidth and margin rows.
      - serious
-     - Constant-gm ``bias`` with the filter's resistor type; trim of
-       3 + code output units in ``pump``.
-     - ``bias`` bench: ``gm_r`` 0.890 (tt), 0.897 (ss), 0.893 (ff).
-     - open: the model is not built; the trim steps are linear in units,
-       not 2^(1/4)
+     - Pair tail from a PMOS constant-gm core on the filter's resistor type
+       (R3). The pump has 63 equal output units, and the logic takes the
+       trim from a table of 29 steps of 2^(1/12) by
+       units = TRIM_GAIN·N/(C_hi − C_lo), with 96-cycle counts of the
+       divide-by-8 tap.
+     - The model runs give bandwidth and margin at six states a corner
+       (section 1.2). ``tests/test_logic.py`` checks the rule at spans one
+       apart across a table step, and the RTL against the rule for N = 16
+       to 31.
+     - Partly met. Every state meets its rows in the model, which the loop
+       runs do not confirm (section 1.2). The model has not been run at the
+       two crossings of passives against transistors or over counter start
+       phases. G_m spreads beyond its budget (R3). The unit tests have
+       no recorded run.
    * - DR6
-     - Equal bank units give unequal band steps.
+     - Equal bank units gave unequal band steps.
      - serious
-     - Units graded by 6% in ``ring``.
-     - ``ring`` in the CI run: smallest adjacent overlap 10.3% (tt),
-       5.8% (ss), 13.7% (ff), and 9.97% or more in the five mismatch
-       samples at tt; every adjacent overlap is printed by the bench.
-     - met
+     - Bank units of 3.2 fF growing by 7.5% a unit.
+     - The ring runs give a smallest adjacent overlap of 11.6% (tt), 7.48%
+       (ss) and 13.6% (ff), 5.40% to 17.9% at the extremes and crossings,
+       and 11.5% or more in the five mismatch samples at tt. With equal
+       units the ring fault run gives 2.51% at tt, so ``band_overlap`` is
+       missed as it must be.
+     - Met.
    * - DR7
-     - Temperature ramp row passes without testing anything.
+     - The temperature ramp row would have passed without testing anything.
      - serious
-     - Ramp bench with three temperatures.
-     - none
-     - open: ramp bench and model not built
+     - Ramp bench at three temperatures, not built.
+     - None.
+     - Open. The ramp bench is not built.
    * - DR8
      - Two inputs had no source.
      - moderate
-     - VREF from ``refbuf``, IB_BANK from ``bias``; the top holds only the
-       13 leaf blocks.
-     - ``tests/test_netlist.py``: parses the top and every leaf, fails on
-       any source, ideal switch, delay, controlled source, plain R, L, D
-       or non-wire C.
-     - met
+     - VREF from refbuf and IB_BANK from bias, unchanged. The top holds
+       only the 13 leaf blocks.
+     - ``tests/test_netlist.py`` parses the top and every leaf and fails on
+       any source or ideal element. Its figure is the first cut's, a pass
+       within the recorded pytest result (section 1.1).
+     - Met on the first cut. The test has no recorded run on the second
+       cut's netlists.
    * - DR9
-     - Comparators kick VCTRL; spur bench left them out.
+     - The window comparators kicked VCTRL and the spur bench left them
+       out.
      - moderate
-     - One RC isolation per comparator in ``vcmon``.
-     - ``vcmon`` bench: ``kick_swing_fc`` 0.25 (tt), 0.19 (ss), 0.35 (ff).
-     - open: spur bench not built
+     - One RC isolation per comparator in vcmon, unchanged from the first
+       cut.
+     - The vcmon bench of the helper runs gives a kick swing of 0.249 fC
+       (tt), 0.185 fC (ss) and 0.355 fC (ff).
+     - Open. The spur bench is not built.
    * - DR10
-     - Preset settling too slow for the search.
+     - Preset settling was too slow for the search.
      - serious
-     - Preset ladder of 620 Ohm taps driving VCTRL and, through the
-       added filter port VC1, C1 directly.
-     - ``vcmon`` bench: 0.3 to 0.7 VDD settles to 1 mV in 48.6 ns (tt),
-       61.5 ns (ss), 35.9 ns (ff).
-     - met
+     - The preset ladder rests at 0 V while idle, its PMOS switches are
+       0.15 µm long and four times wider at the high tap, and each preset
+       NMOS is a clamped series pair. The presets drive VCTRL and VC1.
+     - In the settle bench of the helper runs the preset from 0.3 to
+       0.7·VDD settles to 1 mV in 37.4 ns (tt), 47.6 ns (ss) and 27.6 ns
+       (ff). Every preset settles within 51.6 ns at every point but ss,
+       −40 °C, 1.71 V, where the same preset takes 90.1 ns and the mid-rail
+       preset 107 ns.
+     - Open at ss, −40 °C, 1.71 V, where both presets take longer than the
+       four reference cycles (80 ns) of a search step.
    * - DR11
-     - Divider must count the fastest band.
+     - The divider must count the fastest band.
      - serious
-     - TSPC cells with the clock device next to the output node.
-     - ``divfast`` with the ring at band 0 and VCTRL at 0.7 VDD: ring
-       1.480/1.161/1.988 GHz, ratios exact (``div_ok = 1``) at tt, ss, ff.
-     - met
+     - TSPC cells with the reordered AOI latch of R13.
+     - In the divider runs the divider bench divides exactly up to
+       3.12 GHz (tt), 2.3 GHz (ss) and 4.21 GHz (ff), 2.3 GHz at ss,
+       −40 °C, and 3.2 GHz at ff, 125 °C, 1.71 V. That is 48% to 94% above
+       band 0 of the counting bench at the same point.
+     - Met for the divider and its tap. The logic counter's 250 MHz is a
+       constraint of the flow, which is not built.
    * - DR12
-     - Comparison window longer than the run.
+     - The comparison window was longer than the run.
      - serious
-     - ``sspll.measure`` refuses a record shorter than its window.
-     - ``tests/test_measure.py``.
-     - met for the lock figures; the comparison itself is not built
+     - ``sspll.measure`` refuses a record shorter than its window, and the
+       comparison runs from the first reference edge to the start of the
+       last 10 cycles.
+     - The loop runs print ``step_error_pct`` (section 1.2).
+       ``tests/test_measure.py`` fails on short records and has no recorded
+       run.
+     - Met. The loop runs' records hold the compared cycles, and the
+       comparison itself misses its row (section 1.2).
    * - DR13
-     - Jitter library's known answers misread.
+     - The jitter library's known answers were misread in the plan.
      - moderate
-     - none yet
-     - none
-     - open: library not built
+     - ``sspll/jitter.py`` holds the relations of "Jitter-Power Trade-Offs
+       in PLLs" (B. Razavi). Its tests hold both pairs of known answers to
+       1%, each with its own condition. They are 3.17 fs and 9.06 fs with
+       the input at the clock rate, and 3.23 fs and 9.22 fs at half the
+       clock rate.
+     - The tests are ``tests/test_jitter.py``. The model runs print
+       ``snr_penalty_db`` from the library (section 1.2).
+     - Built. The tests have no recorded run.
    * - DR14
-     - CI's CPU time exceeds the aim.
+     - CI's CPU time exceeded the aim.
      - moderate
-     - Ring sweep in one ngspice process with ``alter``; benches print
-       their CPU seconds.
-     - CI run: ``ring_cpu_s`` 386.5 s (tt), 425.1 s (ss), 511.0 s (ff),
-       372 to 438 s for the mismatch samples; ``loop_cpu_s`` 3454 s (tt),
-       3301 s (ss), 3938 s (ff), with the ring sweep inside; ``spec``
-       took 4381 s of wall time on 8 cores.
-     - open: both benches exceed the 3 and 20 CPU-minutes of SSPLL
-       architecture, section 10, and the
-       loop comes near the 30 minutes past which two runs serve in its
-       place
+     - Ring sweeps in one ngspice process, every command bench prints its
+       CPU seconds, and each bench has a CPU budget (R11).
+     - See R11.
+     - Open, as R11.
 
-2. Second review
+3. Second review
 ================
 
-The cases of the second review were entered as follows.
+The cases of the second review are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 26 20 10
+   :widths: 6 22 8 26 24 14
 
    * - Case
      - Failing case
      - Severity
      - Fix or rule
-     - Run
+     - Run and figure
      - Status
    * - R2.1
      - A linear gate ramp is not a linear frequency ramp, so a slow band
        move can break lock.
      - serious
-     - Rule for the ramp bench and the logic: the slow-mode gate slew is
-       set from the peak df/dVg of the ring at three temperatures, and the
-       hold-off ends only after the gate has finished.
-     - ``bankgate``: see section 3.
-     - open: ramp bench and logic not built
+     - Rule of SSPLL architecture, section 2. The slow-mode gate slew is
+       set from the ring's peak df/dV_gate through bankdrv at −40, 42 and
+       125 °C, and the hold-off ends only after the gate has settled.
+     - The bank gate bench of the ring runs, at tt only, gives a peak
+       df/dV_gate of 7.96 times the mean over the gate's swing
+       (288 MHz/V). The slow slew that bankdrv prints is in R8.
+     - Open. The ramp bench is not built, and the slow slew is not yet set
+       from the peak df/dV_gate.
    * - R2.2
-     - Gain trim frozen after start-up; bandwidth judged only then.
+     - The gain trim was frozen after start-up and the bandwidth judged
+       only then.
      - serious
-     - Rule for the model: bandwidth and margin printed at the worst of
-       the ramp's states and both window ends with the trim held.
-     - none
-     - open: model not built
+     - The model bench prints bandwidth and margin at every state it can
+       reach with the trim held, and each value is judged.
+     - The model runs judge six states a corner, at N = 18, 20 and 22 and
+       both window ends (section 1.2).
+     - Met in the model for the states of a cold start. The states of a
+       165 °C ramp wait for the ramp bench (DR7).
    * - R2.3
      - Lock rows pass with a schematic sampler.
      - serious
-     - Rule: the sampler gets a configuration of kind analog, and the
-       loop bench uses its extracted netlist and fails without it.
-     - none
-     - open: layout not built
+     - Rule. The sampler gets a configuration of kind analog, and the loop
+       bench uses its extracted netlist and fails without it.
+     - None.
+     - Open. The sampler's layout and extraction are later work.
    * - R2.4
-     - Out-of-reach target never sets cal_fail.
+     - An out-of-reach target never set ``cal_fail``.
      - serious
-     - Rule for the logic: each attempt is timed from the end of its band
-       search, a repeated handover does not restart the timer, one
-       calibration repeat, cal_fail after two failed attempts.
-     - none
-     - open: logic not built
+     - Each attempt is timed for 1024 cycles from the end of its band
+       search, a repeated handover does not restart the timer, and after
+       one repeat of the whole sequence ``cal_fail`` is set.
+     - In the logic run ``cal_fail_unreachable`` and
+       ``cal_fail_repeated_handover`` pass (section 1.2), within the
+       2,900 cycles of SSPLL architecture, section 2. The planted fault
+       ``tests/faults/logic_handover_restarts_attempt.patch`` makes the
+       bench print ``failures = 2`` in a run at TRIM_GAIN = 52
+       ("sspll_ctrl control logic", section 7.5).
+     - Met.
 
-3. Findings of this design
+4. Review of the first cut
 ==========================
 
-The runs of the first cut added the following findings.
+The findings of the review of the first cut are listed below. Each fix was a
+requirement on the second cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 24 28 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Run and figure
+     - Status
+   * - R1
+     - At ss, −40 °C, 1.71 V the fastest band reached only 0.912 GHz,
+       because most of the starve current fell with V_SG when cold.
+     - serious
+     - A high_po resistor beside each starve device carries the fixed
+       current, the V-to-I is a native follower into the summing node of a
+       flipped voltage follower, and the bank is re-centred (DR6). Every ring
+       resistor is high_po, because ngspice's xhigh_po model gives its body
+       no noise and ignores the temperature coefficients of its card. Both
+       extremes are rows of the project's configuration, and the ring bench
+       lengthens its windows for a slow ring.
+     - The ring runs give 0.308 to 1.17 GHz at ss, −40 °C, 1.71 V, and
+       0.827 to 2.33 GHz at ff, 125 °C, 1.89 V.
+     - Partly met. The range holds at both extremes. The fixed current
+       follows the high_po resistor, whose body resistance rises by about
+       9% from −40 to 125 °C, and is not the low-TC source of SSPLL
+       architecture, section 3.
+   * - R2
+     - The V-to-I carried 0.35 µA at 0.3·VDD, so the loop gain at the
+       bottom of the window was a fraction of the calibrated one.
+     - serious
+     - The native follower stays in strong inversion over the window. The
+       ring bench prints the local K_vco at 0.3, 0.5 and 0.7·VDD as
+       ``kvco_spread_pct``, a row of at most 10%, and the model judges both
+       window ends with the trim held.
+     - In the ring runs the V-to-I carries 44.2 to 77.4 µA at 0.3·VDD with
+       V_GS − Vth of 0.34 to 0.61 V, and ``kvco_spread_pct`` is 1.41% to
+       4.52% at every point. The model runs are in section 1.2.
+     - Met.
+   * - R3
+     - The pump's tail sat in triode, so G_m followed VREF and the LVT
+       threshold at 2 to 3 times the budget.
+     - serious
+     - The tail comes from a PMOS LVT constant-gm core whose unit copies a
+       pair device, with the pair's wells on TAIL. G_m is measured by the
+       pump bench. The filter keeps its plan values, and the trim constant
+       and the model's nominal 26 units were set after the detector's third
+       cut.
+     - In the pump bench of the detector runs the tail keeps 155 to 218 mV
+       of margin at the corners and 104 mV or more at the crossings. G_m at
+       26 units is 13.6 µA/V (ss) to 21.8 µA/V (ff), ±23% about 17.7 µA/V,
+       with G_m·R of 0.303 to 0.351.
+     - Partly met. The tail keeps 100 mV to spare. G_m spreads ±23% against
+       ±15% and G_m·R ±7% against ±5% (SSPLL architecture, section 4). The
+       loss lies between the pair and the delivered charge and has not been
+       found. The model's rows are met with this spread.
+   * - R4
+     - About 39 fF was switched onto RING each reference cycle, which
+       kicked the ring and lagged it by 60 to 72 ps.
+     - serious
+     - RING drives only the gate of a native follower (10/0.5 at 200 µA),
+       sampled by a 4/0.15 LVT switch onto a hold of the pair gate and
+       wiring. VREF passes a matched follower, switch and hold.
+     - The detector runs give a load on RING of 4.8 to 4.9 fF, a hold of
+       10.3 to 11.2 fF, a ring charge of 0.85 to 1.75 fC and ``tau_ps`` of
+       22.9 to 38.3 over the corners and crossings.
+     - Partly met. The hold, tracking and charge meet 15 fF, 40 ps and
+       5 fC everywhere. The spur bench that judges the kick is not built,
+       and REFD's residual lag is in DR2.
+   * - R5
+     - The ring drew about 1.6 mW, not the 5 mW that the jitter budget
+       assumed, and the bias mirrors' flicker was left out.
+     - serious
+     - The ring draws 5.06 mW at tt (ring runs). The fixed current runs
+       through resistors, so the bias carries only the control share, and
+       the bias path is in the noise runs of the jitter estimate.
+     - The model runs give 2.98 to 3.19 ps in all, of which the bias path
+       is 2.59 to 2.83 ps (section 1.2).
+     - Partly met. The total meets 9 ps and the 7 ps stretch. The bias path
+       exceeds the 1.5 ps that SSPLL architecture, section 7, gives the
+       filter resistor and bias together. The ring's thermal and flicker
+       terms are good to about a factor of 2 ("Jitter estimate",
+       section 3).
+   * - R6
+     - The lock figures could not tell a sub-sampling lock from a
+       helper-loop limit cycle, nor see a dropped ``.ic``.
+     - serious
+     - The loop bench prints the dead-zone pulses of the last 10 cycles
+       (row ``fll_silent``), the counted division ratios, the first
+       sampling error and VCTRL's start value, and stops when VCTRL starts
+       more than 5 mV from its preset.
+     - The loop runs are in section 1.2. ``tests/test_loop.py`` and
+       ``tests/test_measure.py`` hold the readers' tests, with no recorded
+       run.
+     - Met at tt and ss, where the printed figures show that the loop
+       is not locked (section 1.2). The ff loop run gave no figure.
+   * - R7
+     - Without a divider reset a handover started from an arbitrary DIV
+       phase, and the one such run never locked.
+     - serious
+     - RSTB holds the chain in its end-of-cycle state, and its release is
+       retimed by REFD and then by CK. The retiming flop takes EARLY. The
+       logic raises ``div_rstb`` one cycle before ``fll_en``.
+     - In the divider runs the first DIV edge comes 33 to 55 ps ahead of
+       the next REFD at N = 18 to 22 at every point, with RUN 209 ps or more
+       ahead of its CK edge, and ``release_cycles`` is −0.35 to 0.21 from an
+       arbitrary REFD phase. In the logic run every cold start checks that
+       the helper starts a cycle after the release. The loop runs start
+       from the release (section 1.2). ``tests/test_model.py`` holds the
+       model case, with no recorded run.
+     - Partly met. The divider's release and count hold in the loop
+       runs, but neither loop run locked (section 1.2).
+   * - R8
+     - PMOS leakage at 125 °C matched the 12.5 nA slow legs, so slow mode
+       slewed wrongly and off units could creep on.
+     - moderate
+     - Gates at rest are held by the fast devices, level detectors on NMOS
+       thresholds hand over to them, the slow legs act only while a unit
+       moves, and every PMOS that is off during a slew is 0.5 µm long.
+     - The bankdrv bench of the helper runs gives a rest error of at most
+       0.009 mV and a neighbour excursion of at most 0.003 mV at every
+       point, and a slow slew of 9.7 mV/µs (ss, −40 °C) to 32.8 mV/µs (ss,
+       125 °C, low res and cap).
+     - Met for the gates at rest. The slew is not yet set by the rule of
+       R2.1, and the bank gate bench has not been run at 125 °C.
+   * - R9
+     - Idle preset switches and the helper pump could leak enough onto
+       VCTRL when hot to offset the lock or lose it.
+     - moderate
+     - The dzpump up switch is 0.35 µm long, the preset ladder rests at
+       0 V, and each preset NMOS is a clamped series pair.
+     - The leakage bench of the helper runs gives a net leakage of at most
+       1.60 nA (ss, 125 °C, 0.3·VDD) at every point, and the detector runs
+       give 0.005 nA or less from the SSPD pump.
+     - Met (30 nA at 125 °C).
+   * - R10
+     - Block benches used ideal bias currents, plain capacitors and ideal
+       gate sources as loads and drivers.
+     - moderate
+     - The pfd and deadzone benches run bias, dzpump, the filter and the
+       ring's own replica stages, bankdrv drives the ring's own bank gates,
+       and the ring bench carries the sampler, refbuf, clkbuf into 100 fF
+       and copies of the divider's INV1 and INV2.
+     - No figure, since the fix lies in the benches themselves ("Ring
+       oscillator, third cut", section 2, and "Helper loop, bank drivers
+       and control-voltage side", section 2).
+     - Partly met. The ring and bank gate benches still drive the bank
+       gates as PWL levels.
+   * - R11
+     - The loop bench took 48 to 57 minutes a corner and CI 73 minutes on
+       8 cores.
+     - moderate
+     - The budgets of SSPLL architecture, section 10, with 200 CPU-minutes
+       in all and 3, 6, 25 and 2 CPU-minutes for a ring, model, loop and
+       logic run.
+     - A ring run takes 60 to 100 CPU-s, a model run 338 to 429 CPU-s and
+       the logic run 38.3 CPU-s, and the loop runs print ``loop_cpu_s``
+       (section 1.2). The counting bench of the divider runs takes 162 to
+       216 CPU-s, and the detector curve 147 to 214 CPU-s at the corners,
+       against the 90 s planned for it.
+     - Open. The model runs exceed their budget at tt and ff, the loop
+       runs exceed theirs at both corners run, the detector curve exceeds
+       its plan, and no CI run measures the total.
+   * - R12
+     - Documents claimed lock at a slow corner that was not run and quoted
+       figures of an earlier commit.
+     - moderate
+     - Every figure names its run, here in section 1.1 and in the block
+       notes.
+     - None.
+     - Met in this document, where every figure names its run and every
+       case not run is stated. The README's results table must name the
+       same runs.
+   * - R13
+     - At ff, 125 °C, 1.71 V the divider miscounted and the whole loop never
+       locked.
+     - serious
+     - In both TSPC cell types the static P device sits next to the latch
+       node XA and the M device next to VSS.
+     - In the divider runs the divider bench counts every N at ff, 125 °C,
+       1.71 V (DR11), and the counting bench gives ``count_errors = 0`` at
+       both crossings, which are the rows ``divider_count_slow_cold`` and
+       ``divider_count_fast_hot``.
+     - Partly met. The divider counts. No finished loop run at ff,
+       125 °C, 1.71 V is recorded.
+
+5. Review of revision 3
+=======================
+
+The findings of the review of revision 3 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 24 28 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Run and figure
+     - Status
+   * - P1
+     - Trim residual, window-end slope, band moves and N together could take
+       the bandwidth from 1.87 to 5.49 MHz.
+     - serious
+     - The trim table's steps of 2^(1/12) and 96-cycle counts hold the
+       residual, ``kvco_spread_pct`` is a row, the trim target scales with
+       N, and the logic steps the trim one table step with each band move.
+     - In the logic run the trim residual stays within ±8% in every cold
+       start, and the trim steps at the band move of ``drift_band_move``
+       (section 1.2). The ring runs' ``kvco_spread_pct`` is in R2, and the
+       model runs keep every state within its rows (section 1.2).
+     - Met in the model for the states of a cold start. The states of a
+       165 °C ramp wait for the ramp bench (DR7).
+   * - P2
+     - The failing states were printed but not judged, and the ramp's
+       bandwidth had no row.
+     - serious
+     - The model bench prints ``bandwidth_mhz`` and ``phase_margin_deg`` at
+       each state and the jitter at the lowest-bandwidth state, and
+       ``signoff`` judges each printed value.
+     - The model runs judge six values for each row at each corner
+       (section 1.2).
+     - Partly met. The ramp's bandwidth and margin rows wait for the ramp
+       bench.
+   * - P3
+     - The planned benches summed to about 220 CPU-minutes with faults,
+       over the budget.
+     - serious
+     - Planned in SSPLL architecture, section 10, and not built. The spur
+       bench is to be the sampler and pump bench with the ring's measured
+       gain, the ramp is to fit only the bands near lock, and the budget is
+       measured with the four faults.
+     - See R11.
+     - Open. The spur and ramp benches are not built, and no CI run
+       measures the total.
+   * - P4
+     - A second-cut sampler could change the detector gain after the filter
+       and trim were derived.
+     - serious
+     - The native follower does not invert and has a gain of about 0.8, so
+       the sampled slope follows the ring's own and the lock stays on the
+       rising edge. The trim constant was derived from the model bench's fits
+       at the three corners after the detector's third cut ("sspll_ctrl
+       control logic", section 5), and the model fits the detector curve at
+       each corner.
+     - The detector runs give K_d at 26 units of 0.42 µA/rad (tt),
+       0.34 µA/rad (ss) and 0.51 µA/rad (ff), and 0.24 µA/rad at ss,
+       −40 °C. The model runs keep every state within its rows
+       (section 1.2).
+     - Met in the model at the three corners. The model has not been run
+       at the crossings, where K_d is lowest at ss, −40 °C, and the loop
+       runs do not confirm the model (section 1.2).
+   * - P5
+     - Three faults were planned where the specification asks for four.
+     - serious
+     - The project's configuration holds the logic fault, the ring-bench
+       fault ``tests/faults/ring_equal_bank_units.patch`` and the model-row
+       fault ``tests/faults/filter_segments_in_parallel.patch``, which
+       wires two filter segments side by side so that ``loop_bandwidth``
+       must fail.
+     - The ring fault run is in DR6 and the logic fault in R2.4.
+     - Partly met. The model-row fault has not been run yet. The layout
+       fault waits for the sampler's layout.
+
+6. Findings of this design
+==========================
+
+The project's own findings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -205,14 +807,16 @@ The runs of the first cut added the following findings.
        with a 450 ns time constant and cannot settle within the search's
        four cycles.
      - serious
-     - Filter port VC1 added; vcmon drives both nodes.
-     - fixed
+     - Filter port VC1 added, and vcmon drives both nodes.
+     - Fixed. The settling is in DR10.
    * - D2
-     - The hold node tracks the ring through the switch's on-resistance,
-       so the loop locks with the ring edge 73 to 84 ps before the
-       sampling instant, and REFD does not replicate that lag; the
-       loop bench's in-lock REFD to DIV skew was -69.0 ps (tt),
-       -90.2 ps (ss) and -51.1 ps (ff) in the CI run.
+     - The first cut's hold node tracked the ring through the switch, so
+       the loop locked with the ring edge 73 to 84 ps before the sampling
+       instant, and REFD did not replicate that lag.
      - moderate
-     - none yet; a delay matching the lag belongs in the REFD path.
-     - open
+     - REFD starts one gate ahead of SMP (DR2), which takes up part of the
+       lag. A copy of XA1 carrying part of APB's load should centre the skew
+       and has not been tried.
+     - Open. In the detector runs the ring edge locks 57.5 to 89.2 ps
+       before the sampling instant at the corners. The residual skew is in
+       DR2.

@@ -253,6 +253,18 @@ def division_ratio(t, ring, div, *, ring_level, div_level, last=10):
     return np.array(counts)
 
 
+def ring_frequency_hz(t, ring, *, ring_level, t_start, min_edges=8):
+    """Mean frequency from the first to the last rising crossing after
+    t_start."""
+    t, ring = _samples(t, ring)
+    edges = crossings(t, ring, ring_level, "rise")
+    edges = edges[edges >= t_start]
+    if edges.size < min_edges:
+        raise ValueError(f"{edges.size} ring rising crossings after {t_start:.3e} s, "
+                         f"need {min_edges}")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
 def first_sampling_error_ps(t, ring, smp, *, ring_level, smp_level, t_after=0.0):
     """Ring rising crossing nearest the first sampling instant after t_after,
     minus that instant, in ps. The sampling instant is SMP's falling edge,

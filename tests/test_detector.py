@@ -276,12 +276,37 @@ def test_memory_shares_refuse_garbled_input(damage):
         detector.memory_shares(charges)
 
 
-def test_settled_charges_undo_the_memory():
-    settled = np.array([1e-15, 2e-15, -1e-15, 4e-15, 0.5e-15])
-    charges = remembered(settled, 0.4)
-    assert detector.settled_charges(charges, 0.4) == pytest.approx(settled)
+@pytest.mark.parametrize("share", [0.2, 0.6])
+def test_settled_charges_undo_the_memory(share):
+    # a slow sine swept a sixteenth of a period a cycle: the estimate comes
+    # within a quarter of the raw charges' distance from the settled curve
+    settled = 5e-15 * np.sin(np.linspace(0, 2 * np.pi, 17)[:-1])
+    charges = remembered(settled, share)
+    estimate = detector.settled_charges(charges, share)
+    raw = np.max(np.abs(charges - settled))
+    assert raw > 0.3e-15
+    assert np.max(np.abs(estimate - settled)) < raw / 4
+    # undoing the memory in the wrong cycle order lands farther off than raw
+    assert np.max(np.abs(detector.settled_charges(charges[::-1], share)[::-1]
+                         - settled)) > raw
+
+
+def test_settled_charges_refuse_garbled_input():
+    charges = remembered(np.array([1e-15, 2e-15, -1e-15, 4e-15]), 0.4)
     with pytest.raises(ValueError):
         detector.settled_charges(charges, 1.0)
+    with pytest.raises(ValueError):
+        detector.settled_charges(charges[:2], 0.4)
+    with pytest.raises(ValueError):
+        detector.settled_charges(np.append(charges, np.nan), 0.4)
+
+
+def test_small_signal_share_is_the_mean_of_finite_shares():
+    assert detector.small_signal_share([0.6, 0.2]) == pytest.approx(0.4)
+    assert detector.small_signal_share([0.2, 0.6]) == pytest.approx(0.4)
+    assert detector.small_signal_share([float("nan"), 0.3]) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        detector.small_signal_share([float("nan")])
 
 
 def step_charges(steps, values, share):

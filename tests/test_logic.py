@@ -38,20 +38,23 @@ def test_trim_table_refuses_outside(index):
 
 
 def test_trim_nominal_counts_give_24_units():
-    # 1.0 GHz band at 250 MHz/V and 1.8 V: counts 218 and 262 in 96 cycles
-    assert trim_units(trim_index(218, 262, 20)) == 24
+    # 1.0 GHz band at 250 MHz/V and 1.8 V: counts 218 and 262 in 96 cycles;
+    # 52 * 20 / 44 = 23.6 units at a gain of 52, 42 * 20 / 44 = 19.1 at 42
+    assert trim_units(trim_index(218, 262, 20, gain=52)) == 24
+    assert trim_units(trim_index(218, 262, 20, gain=42)) == 19
 
 
 def test_trim_counts_one_apart_across_a_step():
     # 16 * 52 * 20 = 16640; the bound of step 12 is 374, so a span of 44
     # (quotient 378) is step 12 and a span of 45 (quotient 369) is step 11
-    assert trim_index(200, 244, 20) == 12
-    assert trim_index(200, 245, 20) == 11
-    assert trim_index(200, 243, 20) == 12
+    assert trim_index(200, 244, 20, gain=52) == 12
+    assert trim_index(200, 245, 20, gain=52) == 11
+    assert trim_index(200, 243, 20, gain=52) == 12
 
 
 def test_trim_scales_with_n():
-    assert trim_units(trim_index(218, 262, 18)) < 24 < trim_units(trim_index(218, 262, 22))
+    assert (trim_units(trim_index(218, 262, 18, gain=52)) < 24
+            < trim_units(trim_index(218, 262, 22, gain=52)))
 
 
 def test_trim_span_not_positive_gives_top_step():
@@ -92,7 +95,7 @@ def test_rtl_trim_matches_rule(tmp_path):
 
 def test_ideal_units_nominal():
     # 180 MHz over the window, 43.2 counts, 52 * 20 / 43.2 = 24.07
-    assert ideal_units(nominal_params(), 8, 20) == pytest.approx(24.07, abs=0.01)
+    assert ideal_units(nominal_params(), 8, 20, gain=52) == pytest.approx(24.07, abs=0.01)
 
 
 def test_residual_sign():

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sspll.measure import (division_ratio, first_sampling_error_ps, pulse_count, step_error_pct,
+from sspll.measure import (division_ratio, first_sampling_error_ps, pulse_count,
+                           ring_frequency_hz, step_error_pct,
                            average_power_mw, crossings, edge_skew_ps,
                            lock_figures)
 
@@ -595,3 +596,23 @@ def test_first_sampling_error_sign(offset):
     with pytest.raises(ValueError, match="no sampling instant"):
         first_sampling_error_ps(t, ring, smp, ring_level=LEVEL, smp_level=LEVEL,
                                 t_after=40 * NS)
+
+
+@pytest.mark.parametrize("f_hz", [0.997e9, 1.0034e9])
+def test_ring_frequency_known_answer(f_hz):
+    period = 1 / f_hz
+    ring_rises = 0.3 * NS + np.arange(30) * period
+    t, (ring,) = sample(ring_pulses(ring_rises, 100 * PS), stop=ring_rises[-1] + 1 * NS)
+    found = ring_frequency_hz(t, ring, ring_level=LEVEL, t_start=8 * NS)
+    assert found == pytest.approx(f_hz, rel=20e-6)
+    # half the period read as the period would double it
+    assert abs(found / 1e9 - 1) < 0.01
+
+
+def test_ring_frequency_refuses_a_short_record():
+    ring_rises = 0.3 * NS + np.arange(30) * NS
+    t, (ring,) = sample(ring_pulses(ring_rises, 100 * PS), stop=ring_rises[-1] + 1 * NS)
+    with pytest.raises(ValueError, match="need 8"):
+        ring_frequency_hz(t, ring, ring_level=LEVEL, t_start=25 * NS)
+    with pytest.raises(ValueError):
+        ring_frequency_hz(t, ring[:-3], ring_level=LEVEL, t_start=8 * NS)

@@ -4,6 +4,7 @@
 # =============================================================================
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sspll.loopgain import LoopGain  # noqa: E402
+from sspll.model import check_params, loop_gain  # noqa: E402
 from sspll.phasenoise import SOURCES, estimate  # noqa: E402
 
 LABELS = {"ring_thermal": "ring, thermal", "ring_flicker": "ring, flicker",
@@ -22,18 +23,23 @@ LABELS = {"ring_thermal": "ring, thermal", "ring_flicker": "ring, flicker",
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("measured", type=Path, help="noise_measured.npy of a noise run")
+    parser.add_argument("run", type=Path,
+                        help="the model bench's folder at one corner, with params.json "
+                             "and noise/noise_measured.npy and noise/state.json")
     parser.add_argument("png", type=Path)
-    parser.add_argument("--n-div", type=int, default=20)
     args = parser.parse_args(argv)
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    measured = np.load(args.measured, allow_pickle=True).item()
-    loop = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12)
-    result = estimate(measured, loop, args.n_div)
+    params = json.loads((args.run / "params.json").read_text())
+    check_params(params, str(args.run / "params.json"))
+    state = json.loads((args.run / "noise" / "state.json").read_text())
+    measured = np.load(args.run / "noise" / "noise_measured.npy", allow_pickle=True).item()
+    loop = loop_gain(params, state["band"], state["share"] * params["vdd"], state["n_div"],
+                     state["units"])
+    result = estimate(measured, loop, state["n_div"], params["f_ref_hz"])
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=110)
     for name in SOURCES:
@@ -41,7 +47,8 @@ def main(argv=None) -> int:
                       label=f"{LABELS[name]} ({result['by_source'][name]:.2f} ps)")
     axes.semilogx(result["f_hz"], result["total_dbc_hz"], "k", linewidth=2,
                   label=f"total ({result['jitter_ps']:.2f} ps rms)")
-    axes.set_xlabel("offset from 1 GHz carrier (Hz)")
+    carrier = state["n_div"] * params["f_ref_hz"] / 1e9
+    axes.set_xlabel(f"offset from the {carrier:.2f} GHz carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-160, -70)
     axes.grid(True, which="both", alpha=0.3)

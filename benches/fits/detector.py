@@ -35,6 +35,7 @@ MAX_STEP = 1e-9
 # memory.
 MEMORY_JUMPS = (-8, 4)
 MIN_JUMP_CHARGE = 0.5e-15
+SMOOTHING = 0.01          # weight of the settled curve's second difference
 
 
 # -----------------------------------------------------------------------------
@@ -323,17 +324,34 @@ def memory_shares(charges) -> list:
     return shares
 
 
-def settled_charges(charges, share: float):
-    """Charges in cycle order with the previous cycle's share taken out,
-    the first cycle taken as settled."""
+def settled_charges(charges, share: float, smoothing: float = SMOOTHING):
+    """Settled charges S_k of a sweep in cycle order from the measured
+    Q_k = (1 - a) S_k + a S_(k-1), the first cycle taken as settled.
+    The exact inverse grows as (a / (1 - a))^k above a = 0.5, so S is the
+    least-squares solution with a small penalty on its second difference
+    (weight `smoothing`), which the curve's smooth shape bears."""
     charges = np.asarray(charges, dtype=float)
     if not 0 <= share < 1:
         raise ValueError(f"memory share {share} is outside 0 to 1")
-    settled = np.empty_like(charges)
-    settled[0] = charges[0]
-    for index in range(1, charges.size):
-        settled[index] = (charges[index] - share * settled[index - 1]) / (1 - share)
-    return settled
+    if charges.ndim != 1 or charges.size < 3 or not np.all(np.isfinite(charges)):
+        raise ValueError("need three or more finite charges in cycle order")
+    count = charges.size
+    memory = (1 - share) * np.eye(count) + share * np.eye(count, k=-1)
+    memory[0, 0] = 1.0
+    curvature = np.sqrt(smoothing) * np.diff(np.eye(count), 2, axis=0)
+    system = np.vstack([memory, curvature])
+    target = np.concatenate([charges, np.zeros(count - 2)])
+    return np.linalg.lstsq(system, target, rcond=None)[0]
+
+
+def small_signal_share(shares) -> float:
+    """The memory share the loop sees: the mean of the jumps' shares, which
+    differ with the jump's direction (the followers slew faster one way)."""
+    shares = np.asarray(shares, dtype=float)
+    finite = shares[np.isfinite(shares)]
+    if finite.size == 0:
+        raise ValueError("no finite memory share")
+    return float(np.mean(finite))
 
 
 # -----------------------------------------------------------------------------
@@ -356,7 +374,7 @@ def charge_curve(work: Path, vdd: float, period_s: float, trim_units: int,
     shares = memory_shares(every["cycle_charges"][points:])
     result.update(period_s=period_s, lock_offset_s=offset, slope_c_per_s=slope,
                   trim_units=trim_units, band=band, vctrl=vctrl, kicks=every["kicks"],
-                  memory_shares=shares, memory_share=float(np.nanmax(shares)))
+                  memory_shares=shares, memory_share=small_signal_share(shares))
     return result
 
 

@@ -83,16 +83,79 @@ The flicker weighting takes the sign of each device's transfer as constant
 through the cycle. The two bias gains, taken through VCTRL's gains to the
 two lines, must give the measured K_vco within 2:1, or the estimate fails,
 because otherwise the lines are not the tuning path the bench takes them
-for. The loop is the nominal
-``LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12)``, 3.35 MHz and 63°.
+for. The noise bench alone takes the nominal loop
+``LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12)``, 3.35 MHz and 63°,
+and the model bench passes the loop it has fitted.
 
 3. Results
 ==========
 
-The table below gives the estimate at the three corners of the limits file,
-with N = 20, the nominal loop and the band nearest 1 GHz at 0.5·VDD. Each
-row names its run folder under ``build/jitter`` and the first twelve hex
-digits of the SHA-1 of the ring subcircuit it used. Figures are in ps rms.
+The model bench (``benches/model.py``) runs this estimate at each corner at
+the state of lowest bandwidth, with the loop gain that the model fits at
+that corner, the band and trim of the cold start and VCTRL at the window's
+end. The table below gives its figures for the ring's third cut, from the
+design runs of the model bench on 2026-12-20 (``signoff sim
+signoff/sspll.toml model --corner C``, ``TRIM_GAIN`` = 42). Figures are in
+ps rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - State
+     - Ring thermal
+     - Ring flicker
+     - Bias path
+     - Pump
+     - Resistor
+     - Reference
+     - Total
+   * - tt_27c_1v80
+     - N = 22, band 5, 19 units, 0.7 VDD
+     - 0.96
+     - 0.67
+     - 2.83
+     - 0.43
+     - 0.73
+     - 0.19
+     - 3.19
+   * - ss_125c_1v71
+     - N = 22, band 1, 25 units, 0.7 VDD
+     - 1.43
+     - 0.57
+     - 2.59
+     - 0.50
+     - 0.71
+     - 0.20
+     - 3.14
+   * - ff_n40c_1v89
+     - N = 18, band 15, 18 units, 0.7 VDD
+     - 0.67
+     - 0.61
+     - 2.74
+     - 0.42
+     - 0.61
+     - 0.19
+     - 2.98
+
+The budget of the SSPLL architecture, section 7, is 3.0 ps thermal, 5.5 ps
+flicker, 1.0 ps detector and pump, 1.5 ps resistor and bias and 0.3 ps
+reference, 6.5 ps in all. Every term but the bias path is within it. The
+bias path's 2.6 to 2.8 ps, together with the resistor's 0.6 to 0.7 ps, is
+over its 1.5 ps line, while the total meets the specification's 9 ps and
+the 7 ps stretch at every corner. The ring's notes give the bias path's
+attempts.
+
+The same bench on the ring's second cut, with the nominal loop
+``LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12)``, N = 20 and the band
+nearest 1 GHz at 0.5·VDD, gave the first table below, and on the first
+cut's blocks the second. Each row names its run folder under
+``build/jitter`` and the first twelve hex digits of the SHA-1 of the ring
+subcircuit it used. On both, the bias path put the total over 9 ps. The
+frequency's gain from VBN was 4.9 to 8.2 GHz/V against 0.3 GHz/V or less
+from VBP, so the noise of the VBN line (its diode and the mirror that feeds
+it) set the term, which the third cut's resistor-set fixed current brought
+down to the figures above.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +205,6 @@ digits of the SHA-1 of the ring subcircuit it used. Figures are in ps rms.
      - 13.46
      - 96.6
 
-The same bench on the first cut's blocks, as committed before the second
-cut, gives the figures below (ps rms, run folders under ``build/jitter``).
-
 .. list-table::
    :header-rows: 1
 
@@ -192,14 +252,6 @@ cut, gives the figures below (ps rms, run folders under ``build/jitter``).
      - 0.20
      - 18.17
      - 114.7
-
-The budget of the SSPLL architecture, section 7, is 3.0 ps thermal, 5.5 ps
-flicker, 1.0 ps detector and pump, 1.5 ps resistor and bias and 0.3 ps
-reference, 6.5 ps in all. The ring's own terms and the pump, resistor and
-reference terms are within it. The bias path is not, and it puts the total
-over the specification's 9 ps at all three corners. The frequency's gain from VBN is
-4.9 to 8.2 GHz/V against 0.3 GHz/V or less from VBP, so the noise of the
-VBN line (its diode and the mirror that feeds it) sets the term.
 
 The eight frozen instants sample the cycle coarsely. Two runs on the same
 ring at ss_125c_1v71, differing only in the length of the short runs and

@@ -19,7 +19,7 @@ synthesisable SystemVerilog in ``rtl/``:
 
 Every output is a flip-flop loaded from the next state, so no decoding
 glitch reaches a preset switch, a pump enable or a bank driver. The only
-parameter is ``TRIM_GAIN`` (52), the constant of the trim rule in
+parameter is ``TRIM_GAIN`` (42), the constant of the trim rule in
 section 5.
 
 2. Ports
@@ -319,8 +319,13 @@ count. The logic takes the count from a geometric table of 29 steps of
 which the logic computes as the quotient q = floor(16·TRIM_GAIN·N /
 (C_hi − C_lo)) in sixteenths of a unit and places between the table's
 geometric mid-points, ceil(192·2^((k − 0.5)/12)). A span of zero or less
-gives the top step. With TRIM_GAIN = 52 the nominal ring (250 MHz/V at
-1.8 V, 1.0 GHz at N = 20) gives 24 units. The table is given below.
+gives the top step. With TRIM_GAIN = 42 the nominal ring (250 MHz/V at
+1.8 V, 1.0 GHz at N = 20) gives 19 units. The constant comes from the model
+bench's fits at the three corners through ``tools/derive_trim_gain.py``,
+which centres the loop bandwidth of every reachable state in the 2 to 5 MHz
+of the specification (see the model's notes). The bench's cases and the
+figures of section 7 were run at 52 and the logic bench again at 42. The
+table is given below.
 
 .. list-table::
    :header-rows: 1
@@ -569,6 +574,11 @@ of phase error.
 
 Generic Yosys synthesis (``synth -top sspll_ctrl``) gives 1781 cells, of
 which 241 are flip-flops, and no latch.
+
+With TRIM_GAIN at 42 the bench was run again (``signoff sim
+signoff/sspll.toml logic``, 2026-12-20), and it printed ``failures = 0``,
+``unknown_outputs = 0``, ``logic_cells = 1788``, ``logic_flops = 241`` and
+``logic_cpu_s = 38.3``. The table above was not rerun at 42.
 
 7.4 Unit tests
 --------------

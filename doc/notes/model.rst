@@ -1,0 +1,172 @@
+=====================
+Loop model and bench
+=====================
+
+1. Design
+=========
+
+The loop model (``sspll/model.py``) advances the loop one reference period
+at a time. The ring's phase is integrated from its measured tuning
+f(band, VCTRL), the filter is updated exactly for the two pumps' currents,
+the sub-sampling detector delivers the measured charge Q(e) of its
+whole-period curve, and the helper's detector lets through the part of an
+UP or DN pulse that outlasts the measured dead zone. The pump's memory is
+modelled as
+
+    Q_k = (1 − a) Q(e_k) + a Q(e_(k−1))
+
+with the share a read from the detector bench. The linear loop gain
+(``sspll/loopgain.py``) uses the same share as D(s) = 1 − a + a·e^(−sT_ref)
+beside the half-period sampling delay.
+
+The model bench (``benches/model.py``, bench ``model``) fits every
+parameter at its corner from block benches that it runs itself, in one
+ngspice thread each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Fit
+     - Source
+   * - filter R, C1, C2
+     - ``benches/fits/filter.py``, the filter subcircuit alone
+   * - f(band, VCTRL)
+     - ``benches/fits/ring.py``, every band at 0.5 VDD and the bands near
+       0.9, 1.0 and 1.1 GHz at 0.3 and 0.7 VDD, with the sampler, divider
+       and clock buffer on the ring
+   * - Q(e), memory share
+     - ``benches/fits/detector.py`` at 26 trim units, the ring's edge
+       stepped a sixteenth of a period a cycle over one whole period, then
+       two jumps held for two cycles each
+   * - dead zone, helper current, leakage
+     - ``benches/fits/deadzone.py`` with the ring's replica stages
+   * - noise
+     - ``benches/fits/noise.py`` (ISF from charge kicks, ``.noise`` of the
+       ring, bias path, pump and filter resistor), see the jitter notes
+
+The cold start at N = 18, 20 and 22 runs the RTL of ``sspll_ctrl`` in
+cocotb around the fitted model. The bench then prints the bandwidth and
+phase margin at both window ends of each cold start's band with its trim
+held, and the jitter estimate at the state of lowest bandwidth.
+
+2. Results
+==========
+
+The figures below are from design runs of the model bench
+(``signoff sim signoff/sspll.toml model --corner C``) on 2026-12-20, on the
+working tree just before this note's commit, with ``TRIM_GAIN`` = 42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt_27c_1v80
+     - ss_125c_1v71
+     - ff_n40c_1v89
+   * - bandwidth, MHz
+     - 2.88 to 3.19
+     - 3.44 to 3.93
+     - 2.66 to 2.87
+   * - phase margin, deg
+     - 59.0 to 59.6
+     - 55.7 to 57.5
+     - 58.9
+   * - trim at N = 18, 20, 22, units
+     - 19, 20, 19
+     - 24, 24, 25
+     - 18, 18, 18
+   * - cold lock, µs
+     - 11.6 to 12.0
+     - 11.8 to 12.8
+     - 11.5 to 11.6
+   * - jitter estimate, ps
+     - 3.19
+     - 3.14
+     - 2.98
+   * - bias path share, ps
+     - 2.83
+     - 2.59
+     - 2.74
+   * - SNR penalty, dB
+     - 0.106
+     - 0.103
+     - 0.093
+   * - memory share at the jumps
+     - 0.586, 0.210
+     - 0.585, 0.405
+     - 0.460, 0.109
+   * - model CPU, s
+     - 370
+     - 338
+     - 429
+
+Of the CPU time, the ring fit takes 80 to 95 s, the detector's curve
+118 to 176 s, the dead zone and filter 58 to 74 s, the cold starts about 8 s and the
+noise runs 72 to 77 s.
+
+3. Failures met
+===============
+
+3.1 Detector curve with five zero crossings
+-------------------------------------------
+With the detector's third cut the bench stopped at every corner with
+"5 zero crossings of positive slope, expected 1". The swept charges were
+corrected for the memory by the exact inverse S_k = (Q_k − a S_(k−1)) /
+(1 − a), which grows as (a / (1 − a))^k and diverges for a share above 0.5
+(0.586 at the first jump at tt). The settled curve is now the least-squares
+solution of the memory equation with a small penalty (0.01) on its second
+difference. Its tests check a swept sine with shares of 0.2 and 0.6
+against the settled curve.
+
+3.2 Memory share differs with direction
+---------------------------------------
+The two jumps give different shares (0.586 falling and 0.210 rising at tt).
+The cause was not measured, and a follower that charges the hold faster
+than it discharges it would give such a difference. The model takes their mean as the small-signal share. The jumps are half a
+period and a quarter period, far larger than an error in lock, so the share
+near lock is not measured directly.
+
+3.3 Bandwidth near the top of the window
+----------------------------------------
+With ``TRIM_GAIN`` = 52 the states spread from 3.28 MHz (ff) to 4.82 MHz
+(ss), with 51.9° of margin at ss. ``tools/derive_trim_gain.py`` repeats the
+logic's trim rule on exact counts from each corner's fits and gave 2.66 to
+3.80 MHz and at least 56.2° at 42. The rerun at 42 gave the table above.
+
+3.4 Logic cases without the memory
+----------------------------------
+The logic bench's parameter sets in ``tests/cases/`` had no
+``detector.memory`` after the model gained it, and CI failed on loading
+them. They now carry a share of 0, so the logic's cases keep the plant they
+were written for.
+
+3.5 Transistor loop started off frequency
+-----------------------------------------
+The first whole-loop runs with the final blocks (design runs of
+2026-12-20, ``signoff sim signoff/sspll.toml loop``) did not lock within
+their 23 and 24 cycles at tt and ss. From the first edge the ring's error
+fell by 60 to 80 ps a cycle, the helper fired three to five times, and the
+lock figures read 408 and 456 ppm and 237 and 214 ps of wander. With the
+pumps off, the ring of the whole loop ran 2530 ppm (tt), 3410 ppm (ss) and
+2110 ppm (ff) faster than the model's fit at the preset VCTRL, so the run
+started with a frequency step as well as the phase step, and the step was
+beyond what the detector pulls in within its range. The cause of the
+difference was not found. The ring bench caps the time step and the loop
+deck does not, and the two decks load the ring with different copies of
+the divider, pulser and PFD inputs. The loop bench now reads the ring's
+frequency on its set-up run and corrects the preset VCTRL by the fitted
+K_vco until the free-running ring is within 100 ppm of N·f_ref, at most
+three times. The model is started at its own VCTRL for N·f_ref, so both
+start from the same phase error with no frequency error.
+
+4. Open items
+=============
+
+- The bench takes 338 to 429 CPU-seconds a corner, over the 6 minutes of
+  the SSPLL architecture, section 10. The detector's curve is the largest
+  part.
+- The memory share is read from two large jumps, not near lock.
+- The whole loop's ring runs 0.2 to 0.35% faster than the ring bench's fit
+  at the same VCTRL, for a reason not found.
