@@ -33,6 +33,8 @@ LAST = 10
 SETTLE_PP = 5e-12           # model's wander over 10 cycles taken as settled
 MAX_CYCLES = 40
 IC_TOLERANCE = 5e-3
+PLATE_LEVEL = 0.52          # mean of an off unit's plate after microseconds, ss 125 C
+PLATE_SHARE = 0.9           # share of the ring node's swing on the plate
 RELEASE_LEAD = 2e-9         # divider reset released before the first REF edge
 ARM_LEAD = 1e-9             # helper armed before the second REF edge
 VECTORS = ("v(ref) v(xpll.ring) v(xpll.vref) v(xpll.smp) v(xpll.refd) "
@@ -77,6 +79,11 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
                  + " div8 upz dnz vhi vlo sspll")
     lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f} "
                  f"v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd} v(xpll.ring)=0")
+    # off units' plates at their level in the band, offset by their node's start
+    for bank, start in (("xb1", 0.0), ("xb2", vdd), ("xb3", 0.0)):
+        level = PLATE_LEVEL + PLATE_SHARE * (start - vdd / 2)
+        lines.append(".ic " + " ".join(f"v(xpll.xring.{bank}.n{k})={level:.3f}"
+                                       for k in range(band, 15)))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {stop:.6e}", f"wrdata {data} {VECTORS}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"

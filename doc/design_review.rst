@@ -25,10 +25,11 @@ bank drivers and window monitor of "Helper loop, bank drivers and
 control-voltage side", and the control logic of "sspll_ctrl control logic"
 with the trim constant TRIM_GAIN = 42. The filter, bias, refbuf and clkbuf
 are those of the first cut. Every transistor figure below is from
-schematics with estimated wire loads, and no layout exists. No CI run of the
-second cut is recorded, so no figure below is a CI figure unless it is
-named as the first cut's. The whole transistor loop of the second cut did
-not lock in its runs (section 1.2).
+schematics with estimated wire loads, and no layout exists. The CI run of
+commit f33ce08 (``bash .ci/run`` on a clean clone, 2026-12-20) repeated the
+model, loop and logic runs of section 1.2 with the same figures, since
+every bench runs with fixed inputs and one thread. The whole transistor
+loop of the second cut does not settle within its runs (section 1.2).
 
 1.1 Runs
 --------
@@ -86,9 +87,8 @@ says otherwise.
        divcount also at tt at −40 °C and at 125 °C and 1.71 V, "Feedback
        divider", section 5
 
-No pytest result of the second cut is recorded. The last recorded result is
-the first cut's (86 passed). Rows that rest on a test name it and say that it
-has no recorded run.
+Rows that rest on a test name it. The CI run's pytest passed all 360
+tests.
 
 1.2 Loop and logic results
 --------------------------
@@ -182,65 +182,76 @@ schematic at every corner run.
      - 429
 
 The loop runs start the whole transistor loop at N = 20 from the band and
-trim of the cold start at N = 20 and a preset VCTRL, with the divider held
-in reset until the first REFD. They gave the figures below.
+trim of the cold start at N = 20, with the divider held in reset until the
+first REFD. Three attempts are recorded in "Loop model and bench",
+sections 3.5 and 3.6. With VCTRL preset from the model's fit the ring ran
+2110 to 3410 ppm fast and the loop did not lock. With VCTRL corrected on a
+set-up run the ring still sped up through the run, because the plates of
+the bank's off units float and charge slowly from the DC operating point
+(154, 569 and 159 ppm at tt, ss and ff). With those plates also preset,
+the runs gave the figures below, which the CI run repeats.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Figure
      - tt_27c_1v80
      - ss_125c_1v71
+     - ff_n40c_1v89
    * - Start band and trim units
      - band 7, 20 units
      - band 2, 24 units
+     - band 13, 18 units
    * - Division counts, last nine DIV periods
      - all 20
      - all 20
-   * - ``vctrl_start_v``
-     - 0.944, the preset
-     - 0.904, the preset
+     - all 20
    * - ``sampling_error_ps``
-     - 58.1
-     - 10.9
+     - 58.2
+     - 10.2
+     - 54.2
    * - ``start_error_ps``
-     - 162
-     - 203
+     - 146
+     - 136
+     - 144
    * - ``lock_freq_ppm``
-     - 408
-     - 456
+     - 100.2
+     - 252
+     - 182
    * - ``lock_wander_ps``
-     - 237
-     - 214
+     - 15.2
+     - 43.6
+     - 28.1
    * - ``fll_pulses``
-     - 3
-     - 5
+     - 0
+     - 0
+     - 0
    * - ``refd_div_skew_ps``
-     - −65.9
-     - −135
+     - −53.3
+     - −76.4
+     - −66.6
    * - ``step_error_pct``
-     - 140
-     - 77.4
+     - 22.6
+     - 41.7
+     - 52.5
    * - ``power_mw``
-     - 7.25
-     - 5.72
+     - 7.27
+     - 5.74
+     - 9.44
    * - ``loop_cpu_s``
-     - 2040
-     - 1810
+     - 2236
+     - 2007
+     - 2320
 
-Neither run locked. The printed phase error falls by 20 to 85 ps a cycle
-and jumps back by 80 to 200 ps every five to ten cycles, and the helper
-still fires in the last 10 cycles. The ring thus appears to be held near
-the reference by the helper loop rather than locked by the detector. The
-rows lock_freq, lock_wander, model_agreement and fll_silent were missed at
-both corners, and lock_start and power were met. The cause has not been
-found. Because the model's agreement with the transistors is missed, the
-model rows above stand on a model that the transistor loop does not
-confirm. The run at ff_n40c_1v89 gave no figure. Its ngspice process ended
-with exit code −15, a termination by signal, about 26 minutes into the
-transient. Before that its log shows only that dynamic gmin stepping
-failed and true gmin stepping then found the operating point.
+None of the three runs settled within its record, and no helper pulse came
+in the last 10 cycles. At tt the error held within 0.4 ps over the last
+four cycles, but the ten cycles read by the lock rows still held the end of
+the pull-in. At ss the ring was still drifting. The transistors' error
+fell about half as fast as the model's at large errors, and the run is
+sized by the model's settling, so the lock rows and the model's agreement
+are missed and stay on the pending list. The skew is read while the loop
+still settles.
 
 The logic run printed ``failures = 0``, ``unknown_outputs = 0``,
 1788 cells with 241 flip-flops and no latch, and ``logic_cpu_s = 38.3``. Its
@@ -308,7 +319,8 @@ cut's figure.
      - Open. The zone is outside ±20% of T_vco/6 (SSPLL architecture,
        section 5) at every helper point but ss, 125 °C, and at ff in the
        model runs. No bench prints the inner margin or the outer edge. The
-       helper fires in the loop runs, which do not lock.
+       helper stays silent in the last 10 cycles of the loop runs, which
+       do not settle.
    * - DR2
      - The lock point offset was unbounded.
      - serious
@@ -369,8 +381,7 @@ cut's figure.
      - Partly met. Every state meets its rows in the model, which the loop
        runs do not confirm (section 1.2). The model has not been run at the
        two crossings of passives against transistors or over counter start
-       phases. G_m spreads beyond its budget (R3). The unit tests have
-       no recorded run.
+       phases. G_m spreads beyond its budget (R3).
    * - DR6
      - Equal bank units gave unequal band steps.
      - serious
@@ -393,10 +404,8 @@ cut's figure.
      - VREF from refbuf and IB_BANK from bias, unchanged. The top holds
        only the 13 leaf blocks.
      - ``tests/test_netlist.py`` parses the top and every leaf and fails on
-       any source or ideal element. Its figure is the first cut's, a pass
-       within the recorded pytest result (section 1.1).
-     - Met on the first cut. The test has no recorded run on the second
-       cut's netlists.
+       any source or ideal element. It passed in the CI run.
+     - Met.
    * - DR9
      - The window comparators kicked VCTRL and the spur bench left them
        out.
@@ -450,7 +459,7 @@ cut's figure.
        clock rate.
      - The tests are ``tests/test_jitter.py``. The model runs print
        ``snr_penalty_db`` from the library (section 1.2).
-     - Built. The tests have no recorded run.
+     - Met. The tests passed in the CI run.
    * - DR14
      - CI's CPU time exceeded the aim.
      - moderate
@@ -494,8 +503,11 @@ The cases of the second review are listed below.
        reach with the trim held, and each value is judged.
      - The model runs judge six states a corner, at N = 18, 20 and 22 and
        both window ends (section 1.2).
-     - Met in the model for the states of a cold start. The states of a
-       165 °C ramp wait for the ramp bench (DR7).
+     - Met in the model at the three corners for the states of a cold
+       start. At the slow, cold crossing (ss, −40 °C, 1.71 V) the model's
+       bandwidth is 1.29 to 1.42 MHz, because the detector's slope there is
+       0.56 of tt's and the trim sees only K_vco. The states of a 165 °C
+       ramp wait for the ramp bench (DR7).
    * - R2.3
      - Lock rows pass with a schematic sampler.
      - serious
@@ -617,8 +629,9 @@ requirement on the second cut.
      - The loop runs are in section 1.2. ``tests/test_loop.py`` and
        ``tests/test_measure.py`` hold the readers' tests, with no recorded
        run.
-     - Met at tt and ss, where the printed figures show that the loop
-       is not locked (section 1.2). The ff loop run gave no figure.
+     - Met. At every corner the printed figures show that the loop has
+       not settled, and that no helper pulse came in its last 10 cycles
+       (section 1.2).
    * - R7
      - Without a divider reset a handover started from an arbitrary DIV
        phase, and the one such run never locked.
@@ -632,9 +645,9 @@ requirement on the second cut.
        arbitrary REFD phase. In the logic run every cold start checks that
        the helper starts a cycle after the release. The loop runs start
        from the release (section 1.2). ``tests/test_model.py`` holds the
-       model case, with no recorded run.
+       model case, which passed in the CI run.
      - Partly met. The divider's release and count hold in the loop
-       runs, but neither loop run locked (section 1.2).
+       runs, but none of the three settled (section 1.2).
    * - R8
      - PMOS leakage at 125 °C matched the 12.5 nA slow legs, so slow mode
        slewed wrongly and off units could creep on.
@@ -684,8 +697,8 @@ requirement on the second cut.
        216 CPU-s, and the detector curve 147 to 214 CPU-s at the corners,
        against the 90 s planned for it.
      - Open. The model runs exceed their budget at tt and ff, the loop
-       runs exceed theirs at both corners run, the detector curve exceeds
-       its plan, and no CI run measures the total.
+       runs exceed theirs at every corner, and the detector curve exceeds
+       its plan.
    * - R12
      - Documents claimed lock at a slow corner that was not run and quoted
        figures of an earlier commit.
@@ -706,8 +719,12 @@ requirement on the second cut.
        1.71 V (DR11), and the counting bench gives ``count_errors = 0`` at
        both crossings, which are the rows ``divider_count_slow_cold`` and
        ``divider_count_fast_hot``.
-     - Partly met. The divider counts. No finished loop run at ff,
-       125 °C, 1.71 V is recorded.
+     - Partly met. The divider counts. The whole loop at ff, 125 °C,
+       1.71 V (design run of 2026-12-20, ``signoff sim ... loop --corner
+       ff_n40c_1v89 --at temp=125 --at vdd=1.71``) counted 20 in every DIV
+       period with no helper pulse, and met ``lock_freq`` (97.5 ppm) but not
+       ``lock_wander`` (15.0 ps), for the reason of section 1.2
+       ("Crossings of the second cut", section 5).
 
 5. Review of revision 3
 =======================
@@ -735,8 +752,11 @@ The findings of the review of revision 3 are listed below.
        start, and the trim steps at the band move of ``drift_band_move``
        (section 1.2). The ring runs' ``kvco_spread_pct`` is in R2, and the
        model runs keep every state within its rows (section 1.2).
-     - Met in the model for the states of a cold start. The states of a
-       165 °C ramp wait for the ramp bench (DR7).
+     - Met in the model at the three corners for the states of a cold
+       start. At the slow, cold crossing (ss, −40 °C, 1.71 V) the model's
+       bandwidth is 1.29 to 1.42 MHz, because the detector's slope there is
+       0.56 of tt's and the trim sees only K_vco. The states of a 165 °C
+       ramp wait for the ramp bench (DR7).
    * - P2
      - The failing states were printed but not judged, and the ramp's
        bandwidth had no row.

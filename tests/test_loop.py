@@ -141,3 +141,18 @@ def test_errors_unwrapped_across_half_a_period():
     errors = loop.figures(data, VDD, 0.9)["errors_ps"]
     assert np.allclose(errors[:4], -5.0, atol=0.5)
     assert np.allclose(errors[5:], 0.0, atol=0.5)
+
+
+@pytest.mark.parametrize("band", [0, 7, 14])
+def test_deck_presets_only_the_off_units_plates(band, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = loop.loop_deck("test", 1.8, band, 0.9, 20, 25e-9, True, 100e-9, Path("x.txt"))
+    for bank, start in (("xb1", 0.0), ("xb2", 1.8), ("xb3", 0.0)):
+        preset = loop.PLATE_LEVEL + loop.PLATE_SHARE * (start - 0.9)
+        for unit in range(15):
+            node = f"v(xpll.xring.{bank}.n{unit})"
+            if unit < band:
+                assert node not in deck
+            else:
+                assert f"{node}={preset:.3f}" in deck

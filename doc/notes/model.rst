@@ -152,21 +152,105 @@ lock figures read 408 and 456 ppm and 237 and 214 ps of wander. With the
 pumps off, the ring of the whole loop ran 2530 ppm (tt), 3410 ppm (ss) and
 2110 ppm (ff) faster than the model's fit at the preset VCTRL, so the run
 started with a frequency step as well as the phase step, and the step was
-beyond what the detector pulls in within its range. The cause of the
-difference was not found. The ring bench caps the time step and the loop
-deck does not, and the two decks load the ring with different copies of
-the divider, pulser and PFD inputs. The loop bench now reads the ring's
-frequency on its set-up run and corrects the preset VCTRL by the fitted
+beyond what the detector pulls in within its range. Most of the
+difference was later traced to the off units' plates (3.6). The loop bench
+now reads the ring's frequency on its set-up run and corrects the preset VCTRL by the fitted
 K_vco until the free-running ring is within 100 ppm of N·f_ref, at most
 three times. The model is started at its own VCTRL for N·f_ref, so both
 start from the same phase error with no frequency error.
 
+3.6 Ring still speeding up through the run
+------------------------------------------
+With the preset corrected on the set-up run, the loop runs (design runs of
+2026-12-20, ``signoff sim signoff/sspll.toml loop``) started within 55 ppm
+of N·f_ref and still did not settle. At tt the error fell smoothly from
+213 ps with no helper pulse, but VCTRL was still falling by 0.14 mV a cycle
+at the end, and the lock figures read 154 ppm and 24.3 ps. At ss the error
+ran through the lock point at 23 ps a cycle, the helper fired once, and the
+figures read 569 ppm and 138 ps. At ff they read 159 ppm and 23.3 ps.
+
+A direct run of the whole-loop deck at ss with the pumps off and REF
+running from 5 ns (150 ns) showed the free-running ring speeding up by
+−30, 88, 378, 601, 798, 927, 1052 and 1228 ppm over successive reference
+cycles, with VCTRL, VBN and VBP steady to 0.3 mV. Over the same time the
+bottom plates of the bank's off units rose from 0.290 to 0.389 V on
+average. An off unit's plate floats behind its switch, so it is pumped up
+through the switch each time the ring swings it below ground, and leaks
+back slowly. A direct run of the ring bench's deck alone for 1.2 µs at the
+same point showed the plates still moving towards about 0.5 V at its end,
+from 0.27 V on one node and 0.77 V on the others, and the frequency moving
+by up to 2200 ppm. The transistor loop therefore starts from plates at the
+DC operating point, far from the level they hold after microseconds in a
+band, and spends its run tracking the frequency ramp that they make. The
+model has no such ramp, so the comparison is missed as well.
+
+The loop bench now starts the off units' plates at 0.52 V on average
+(``PLATE_LEVEL``), the level that the 1.2 µs ring run at ss approaches,
+each offset by 0.9 of its node's start away from mid-rail. This is the
+third recorded attempt. The set-up run then found the ring 706 ppm (tt),
+287 ppm (ss) and 1652 ppm (ff) from the fit instead of 2530, 3410 and
+2110 ppm, and the loop runs (design runs of 2026-12-20, repeated by CI)
+gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt_27c_1v80
+     - ss_125c_1v71
+     - ff_n40c_1v89
+   * - ``start_error_ps``
+     - 146
+     - 136
+     - 144
+   * - ``lock_freq_ppm``
+     - 100.2
+     - 252
+     - 182
+   * - ``lock_wander_ps``
+     - 15.2
+     - 43.6
+     - 28.1
+   * - ``fll_pulses``
+     - 0
+     - 0
+     - 0
+   * - ``step_error_pct``
+     - 22.6
+     - 41.7
+     - 52.5
+   * - ``refd_div_skew_ps``
+     - −53.3
+     - −76.4
+     - −66.6
+   * - ``loop_cpu_s``
+     - 2236
+     - 2007
+     - 2320
+
+No helper pulse came in any run. At tt the error fell from 146 ps to
+−4.3 ps and held within 0.4 ps over the last four cycles, but the last ten
+cycles still held the end of the pull-in. At ss the error passed through
+zero at cycle 18 and went on falling by about 4 ps a cycle, so the ring
+was still drifting there. At large errors the transistors' error fell by
+10 to 12 ps a cycle against 17 to 19 ps in the model, so the detector's
+saturated charge is about half the model's, and the run, sized by the
+model's settling, ends before the transistors settle. The plate level was
+taken at ss, 125 °C only. A level for each corner, a run sized by the
+transistors' own settling, and a detector curve that holds at large errors
+are the next steps. A longer run would take the bench further over its
+budget, where the specification's two runs serve instead.
+
 4. Open items
 =============
 
-- The bench takes 338 to 429 CPU-seconds a corner, over the 6 minutes of
+- The bench takes 338 to 429 CPU-seconds a corner in the design runs and
+  335 to 404 in CI, over the 6 minutes of
   the SSPLL architecture, section 10. The detector's curve is the largest
   part.
 - The memory share is read from two large jumps, not near lock.
 - The whole loop's ring runs 0.2 to 0.35% faster than the ring bench's fit
-  at the same VCTRL, for a reason not found.
+  at the same VCTRL in the set-up run, mostly through the off units'
+  plates, which the loop bench now presets (3.6). The lock rows and the
+  comparison are still missed.

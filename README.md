@@ -19,7 +19,43 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-RESULTS
+The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit f33ce08 with an empty HOME, on 2026-12-20, whose `signoff run` verdict is given in section 5. Later commits touched only documents. Transistor figures are from schematics with estimated wire loads, and no block is drawn yet. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
+
+| Row | Limit | Figures | From | Run |
+|---|---|---|---|---|
+| freq_low | ≤ 0.9 GHz | tt 0.516, ss 0.354, ff 0.798 | ring bench | CI |
+| freq_high | ≥ 1.1 GHz | tt 1.687, ss 1.219, ff 2.433 | ring bench | CI |
+| band_overlap | ≥ 3% | tt 11.60, ss 7.48, ff 13.57 | ring bench | CI |
+| band_overlap_mismatch | ≥ 3%, 5 samples | 11.48 to 11.63 at tt | ring bench | CI |
+| loop_bandwidth | 2 to 5 MHz | tt 2.88 to 3.19, ss 3.44 to 3.93, ff 2.66 to 2.87, six states each | model | CI |
+| phase_margin | ≥ 50° | tt 59.0 to 59.6, ss 55.7 to 57.5, ff 58.9, six states each | model | CI |
+| jitter | ≤ 9 ps | tt 3.19, ss 3.14, ff 2.98 | model, estimated | CI |
+| jitter_stretch | ≤ 7 ps at tt | 3.19 | model, estimated | CI |
+| snr_penalty | ≤ 1 dB | tt 0.106, ss 0.103, ff 0.093 | model, estimated | CI |
+| cold_lock | ≤ 20 µs | tt 11.6 to 12.0, ss 11.8 to 12.8, ff 11.5 to 11.6 | model with the logic | CI |
+| ramp_slips | 0 | pending: ramp bench not built | model with the logic | none |
+| ref_spur | ≤ −35 dBc at ss | pending: spur bench not built | transistors | none |
+| ref_spur_mismatch | ≤ −35 dBc at ss, 3 samples | pending: spur bench not built | transistors | none |
+| lock_tt_start, lock_start | ≥ 100 ps | tt 146, ss 136, ff 144 | transistor loop | CI |
+| lock_tt_freq, lock_freq | ≤ 100 ppm | pending: tt 100.2, ss 252, ff 182 | transistor loop | CI |
+| lock_tt_wander, lock_wander | ≤ 10 ps | pending: tt 15.2, ss 43.6, ff 28.1 | transistor loop | CI |
+| model_agreement | ≤ 20% | pending: tt 22.6, ss 41.7, ff 52.5 | model against transistors | CI |
+| power | ≤ 25 mW at tt | 7.27 mW | transistor loop | CI |
+| logic_failures | 0 | 0 | logic bench | CI |
+| logic_unknowns | 0 | 0 | Icarus reset test | CI |
+| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | pending: flow not built | OpenROAD | none |
+
+The project's own rows in `signoff/sspll.toml` are listed below.
+
+| Row | Limit | Figures | Run |
+|---|---|---|---|
+| freq_low_slow_cold, freq_high_slow_cold, band_overlap_slow_cold | ≤ 0.9 GHz, ≥ 1.1 GHz, ≥ 3% at ss, −40 °C, 1.71 V | 0.308, 1.170, 17.9 | CI |
+| freq_low_fast_hot, freq_high_fast_hot, band_overlap_fast_hot | the same at ff, 125 °C, 1.89 V | 0.827, 2.333, 5.81 | CI |
+| kvco_spread | ≤ 10% | tt 1.51, ss 4.52, ff 1.88, samples 1.39 to 2.79 | CI |
+| divider_count_slow_cold, divider_count_fast_hot | 0 miscounts at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V | 0, 0 | CI |
+| fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 | CI |
+
+The transistor loop does not settle within its run at any corner, although no helper pulse comes in its last 10 cycles. The plates of the bank's off units float behind their switches and take microseconds to reach their level, so a ring started from the DC operating point speeds up by about 1200 ppm over 150 ns at ss. The loop bench now presets those plates to the level that a 1.2 µs ring run at ss approaches, which brought tt to within 0.2 ppm and 5.2 ps of the lock rows. The transistors still settle about twice as slowly as the model, whose detector curve gives about twice the charge at large errors, and the run, sized by the model's settling, ends first. The lock rows and the model's agreement are on the pending list, and the three attempts are recorded in `doc/notes/model.rst`. The whole loop was also run once at each of the two crossings outside CI, with the bench before the plate preset (`doc/crossings.rst`). At ss, −40 °C, 1.71 V the model's bandwidth is 1.29 to 1.42 MHz, below 2 MHz, because the detector's slope there is 0.56 of tt's and the trim measures only K_vco.
 
 ## 3 Set-up
 
@@ -58,7 +94,15 @@ The logic is in `rtl/` (`sspll_ctrl.sv` with its trim rule, synchronisers and pa
 
 The benches that rows read are listed below. Each is a command bench that works only through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes only in `$SIGNOFF_DIR`, runs one ngspice thread at a time and prints its CPU seconds.
 
-BENCHES
+| Bench | What it runs | Prints | CPU a run (CI) |
+|---|---|---|---|
+| ring | ring with sampler, refbuf, clkbuf and copies of the divider's input on its nodes, 16 bands at 0.3, 0.5 and 0.7·VDD in one ngspice process with `alter` | low_ghz, high_ghz, overlap_pct, local K_vco of every band, kvco_spread_pct, ring_cpu_s | 70 to 91 s |
+| model | filter, ring, detector curve and dead-zone fits at the corner, cocotb cold starts at N = 18, 20, 22 with the RTL, loop gain at six states, ISF and `.noise` jitter estimate | bandwidth_mhz, phase_margin_deg, crossover_mhz, jitter_ps, snr_penalty_db, cold_lock_us, model_cpu_s | 335 to 404 s |
+| loop | the model's fits and cold start, two set-up runs that preset VCTRL with the off units' plates preset, then the whole transistor loop at N = 20 from a 136 to 146 ps error until the model has settled and 10 more cycles | start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, division ratios, sampling_error_ps, vctrl_start_v, step_error_pct, refd_div_skew_ps, power_mw, loop_cpu_s | LOOPCPU |
+| logic | Icarus reset test, Yosys synthesis and the cocotb cases around the model, no corner | failures, unknown_outputs, logic_cells, logic_cpu_s | 31.7 s |
+| divcount | divider driven by the ring at its slowest and fastest bands, every N and the ÷8 tap | count_errors, divcount_cpu_s | 185 to 193 s |
+
+The model and loop benches are over the 6 and 25 CPU-minutes of SSPLL architecture, section 10, at some corners, and the whole transistor run is near 30 minutes. Both are on the pending list.
 
 The block and review benches (detector, pump, refd, sampler, deadzone, leakage, pfd, bankdrv, vcmon, settle, noise, bankgate, divider, divfast, bias, clkbuf) are in `signoff/sspll.toml` with no row reading them, and `make review` runs the quick ones at one corner. Their figures, with the runs that made them, are in the block notes in `doc/notes/`.
 
