@@ -280,14 +280,17 @@ freq_low_fast_hot, freq_high_fast_hot and band_overlap_fast_hot at ff,
 125 °C, 1.89 V. The rows divider_count_slow_cold and divider_count_fast_hot
 read the counting bench at ss, −40 °C, 1.71 V and at ff, 125 °C, 1.71 V.
 Their design runs are ``f_ssc`` and ``f_ffh`` (section 2.1) and ``r11`` and
-``r12`` (section 2.3), which met every one of them. No CI figures of these
-rows are recorded here.
+``r12`` (section 2.3), which met every one of them. The CI run of commit
+f33ce08 met them again, with 0.308 GHz, 1.170 GHz and 17.9% at ss, −40 °C,
+0.827 GHz, 2.333 GHz and 5.81% at ff, 125 °C, 1.89 V, and no miscount at
+either divider crossing.
 
 5. Whole loop at the crossings
 ==============================
 
 The whole transistor loop was run once at each of the two crossings at
-1.71 V, outside CI, by the design run of 2026-12-20, ``signoff sim
+1.71 V, outside CI, with the loop bench of commit f33ce08, before it preset
+the off bank units' plates ("Loop model and bench", section 3.6), by the design run of 2026-12-20, ``signoff sim
 signoff/sspll.toml loop --corner ff_n40c_1v89 --at temp=125 --at
 vdd=1.71``, and the design run of 2026-12-20, ``signoff sim
 signoff/sspll.toml loop --corner ss_125c_1v71 --at temp=-40``. Each run

@@ -25,10 +25,11 @@ bank drivers and window monitor of "Helper loop, bank drivers and
 control-voltage side", and the control logic of "sspll_ctrl control logic"
 with the trim constant TRIM_GAIN = 42. The filter, bias, refbuf and clkbuf
 are those of the first cut. Every transistor figure below is from
-schematics with estimated wire loads, and no layout exists. The CI run of
-commit f33ce08 (``bash .ci/run`` on a clean clone, 2026-12-20) repeated the
-model, loop and logic runs of section 1.2 with the same figures, since
-every bench runs with fixed inputs and one thread. The whole transistor
+schematics with estimated wire loads, and no layout exists. The CI runs of
+commits f33ce08 and d36d434 (``bash .ci/run`` on a clean clone, 2026-12-20)
+repeated the model and logic runs of section 1.2 with the same figures,
+since every bench runs with fixed inputs and one thread, and the second
+repeated the loop runs with the plates preset. The whole transistor
 loop of the second cut does not settle within its runs (section 1.2).
 
 1.1 Runs
@@ -445,8 +446,8 @@ cut's figure.
        comparison runs from the first reference edge to the start of the
        last 10 cycles.
      - The loop runs print ``step_error_pct`` (section 1.2).
-       ``tests/test_measure.py`` fails on short records and has no recorded
-       run.
+       ``tests/test_measure.py`` fails on short records and passed in the
+       CI run.
      - Met. The loop runs' records hold the compared cycles, and the
        comparison itself misses its row (section 1.2).
    * - DR13
@@ -691,14 +692,18 @@ requirement on the second cut.
      - The budgets of SSPLL architecture, section 10, with 200 CPU-minutes
        in all and 3, 6, 25 and 2 CPU-minutes for a ring, model, loop and
        logic run.
-     - A ring run takes 60 to 100 CPU-s, a model run 338 to 429 CPU-s and
-       the logic run 38.3 CPU-s, and the loop runs print ``loop_cpu_s``
-       (section 1.2). The counting bench of the divider runs takes 162 to
-       216 CPU-s, and the detector curve 147 to 214 CPU-s at the corners,
-       against the 90 s planned for it.
-     - Open. The model runs exceed their budget at tt and ff, the loop
-       runs exceed theirs at every corner, and the detector curve exceeds
-       its plan.
+     - In the CI run of commit d36d434 a ring run took 82 to 96 CPU-s, a
+       model run 337 to 445 CPU-s, a loop run 1884 to 2092 CPU-s (of which
+       the whole transistor run 27 to 29 CPU-minutes), the logic run
+       35.3 CPU-s and a counting run 170 to 197 CPU-s. The whole of CI took
+       162.8 CPU-minutes and 49 minutes of wall time on 8 cores, with the
+       spec checks at 2234 s and the three faults at 667 s of wall time.
+       The detector curve takes 147 to 214 CPU-s at the corners in the
+       detector runs, against the 90 s planned for it.
+     - Open. The whole is within 200 CPU-minutes, but the model runs exceed
+       their 6 minutes at tt and ff and the loop runs their 25 minutes at
+       every corner. The whole transistor run stays within the 30 minutes
+       past which the specification's two runs would serve.
    * - R12
      - Documents claimed lock at a slow corner that was not run and quoted
        figures of an earlier commit.

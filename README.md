@@ -19,7 +19,7 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit f33ce08 with an empty HOME, on 2026-12-20, whose `signoff run` verdict is given in section 5. Later commits touched only documents. Transistor figures are from schematics with estimated wire loads, and no block is drawn yet. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
+The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit d36d434 with an empty HOME, on 2026-12-20, whose `signoff run` verdict is given in section 5. Later commits touched only documents and the plots. Transistor figures are from schematics with estimated wire loads, and no block is drawn yet. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Figures | From | Run |
 |---|---|---|---|---|
@@ -96,14 +96,24 @@ The benches that rows read are listed below. Each is a command bench that works 
 
 | Bench | What it runs | Prints | CPU a run (CI) |
 |---|---|---|---|
-| ring | ring with sampler, refbuf, clkbuf and copies of the divider's input on its nodes, 16 bands at 0.3, 0.5 and 0.7·VDD in one ngspice process with `alter` | low_ghz, high_ghz, overlap_pct, local K_vco of every band, kvco_spread_pct, ring_cpu_s | 70 to 91 s |
-| model | filter, ring, detector curve and dead-zone fits at the corner, cocotb cold starts at N = 18, 20, 22 with the RTL, loop gain at six states, ISF and `.noise` jitter estimate | bandwidth_mhz, phase_margin_deg, crossover_mhz, jitter_ps, snr_penalty_db, cold_lock_us, model_cpu_s | 335 to 404 s |
-| loop | the model's fits and cold start, two set-up runs that preset VCTRL with the off units' plates preset, then the whole transistor loop at N = 20 from a 136 to 146 ps error until the model has settled and 10 more cycles | start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, division ratios, sampling_error_ps, vctrl_start_v, step_error_pct, refd_div_skew_ps, power_mw, loop_cpu_s | LOOPCPU |
-| logic | Icarus reset test, Yosys synthesis and the cocotb cases around the model, no corner | failures, unknown_outputs, logic_cells, logic_cpu_s | 31.7 s |
-| divcount | divider driven by the ring at its slowest and fastest bands, every N and the ÷8 tap | count_errors, divcount_cpu_s | 185 to 193 s |
+| ring | ring with sampler, refbuf, clkbuf and copies of the divider's input on its nodes, 16 bands at 0.3, 0.5 and 0.7·VDD in one ngspice process with `alter` | low_ghz, high_ghz, overlap_pct, local K_vco of every band, kvco_spread_pct, ring_cpu_s | 82 to 96 s |
+| model | filter, ring, detector curve and dead-zone fits at the corner, cocotb cold starts at N = 18, 20, 22 with the RTL, loop gain at six states, ISF and `.noise` jitter estimate | bandwidth_mhz, phase_margin_deg, crossover_mhz, jitter_ps, snr_penalty_db, cold_lock_us, model_cpu_s | 337 to 445 s |
+| loop | the model's fits and cold start, two set-up runs that preset VCTRL with the off units' plates preset, then the whole transistor loop at N = 20 from a 136 to 146 ps error until the model has settled and 10 more cycles | start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, division ratios, sampling_error_ps, vctrl_start_v, step_error_pct, refd_div_skew_ps, power_mw, loop_cpu_s | 1884 to 2092 s |
+| logic | Icarus reset test, Yosys synthesis and the cocotb cases around the model, no corner | failures, unknown_outputs, logic_cells, logic_cpu_s | 35.3 s |
+| divcount | divider driven by the ring at its slowest and fastest bands, every N and the ÷8 tap | count_errors, divcount_cpu_s | 170 to 197 s |
 
-The model and loop benches are over the 6 and 25 CPU-minutes of SSPLL architecture, section 10, at some corners, and the whole transistor run is near 30 minutes. Both are on the pending list.
+The model bench is over the 6 CPU-minutes of SSPLL architecture, section 10, at tt and ff, and the loop bench over its 25 at every corner, although its whole transistor run, 27 to 29 CPU-minutes, stays within the 30 past which the specification's two runs would serve. Both are on the pending list.
+
+The CI run of commit d36d434 passed all 363 pytest tests and ended `signoff run` with SIGNOFF OPEN: lock passed, spec passed 24 of 35 items with every failing item on `signoff/pending`, and all three faults were caught. It took 162.8 CPU-minutes and 48 minutes 45 seconds on 8 cores, with the spec checks at 2234 s and the faults at 667 s of wall time.
 
 The block and review benches (detector, pump, refd, sampler, deadzone, leakage, pfd, bankdrv, vcmon, settle, noise, bankgate, divider, divfast, bias, clkbuf) are in `signoff/sspll.toml` with no row reading them, and `make review` runs the quick ones at one corner. Their figures, with the runs that made them, are in the block notes in `doc/notes/`.
 
 The measurement code (`sspll/measure.py`, `sspll/waves.py`, `sspll/jitter.py`, `sspll/phasenoise.py` and the fits in `benches/fits/`) has pytest tests with known answers, unequal values in both orders and garbled inputs. `tests/test_netlist.py` parses the top and every leaf and fails on any source or ideal element. Three planted faults, each a patch applied by `signoff run` to a copy, must fail a row: equal bank units (band_overlap), the filter resistor's last two segments in parallel (loop_bandwidth) and an attempt timer restarted at every handover (logic_failures). The review findings and their runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and the first cut's failures in `doc/failures.rst`.
+
+The plots below are drawn by `tools/plot_tuning.py`, `tools/plot_phase_noise.py` and `tools/plot_lock.py` from the tt folders of the CI run of commit d36d434. `make ring`, `make noise` and `make loop` draw them again from their own runs.
+
+![Tuning curves at tt](doc/figures/tuning_curves.png)
+
+![Phase noise by source at tt](doc/figures/phase_noise.png)
+
+![Lock transient at tt](doc/figures/lock_transient.png)
