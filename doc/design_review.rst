@@ -252,7 +252,9 @@ the pull-in. At ss the ring was still drifting. The transistors' error
 fell about half as fast as the model's at large errors, and the run is
 sized by the model's settling, so the lock rows and the model's agreement
 are missed and stay on the pending list. The skew is read while the loop
-still settles.
+still settles. A run of 40 cycles at tt with the same bench, outside CI,
+locked with 26.1 ppm, 4.67 ps of wander, no helper pulse and −50.5 ps of
+skew, and missed the comparison at 29.4%, in 3023 CPU-s.
 
 The logic run printed ``failures = 0``, ``unknown_outputs = 0``,
 1788 cells with 241 flip-flops and no latch, and ``logic_cpu_s = 38.3``. Its
@@ -648,7 +650,8 @@ requirement on the second cut.
        from the release (section 1.2). ``tests/test_model.py`` holds the
        model case, which passed in the CI run.
      - Partly met. The divider's release and count hold in the loop
-       runs, but none of the three settled (section 1.2).
+       runs. None of the three CI runs settled, and a 40-cycle run at tt
+       locked (section 1.2).
    * - R8
      - PMOS leakage at 125 °C matched the 12.5 nA slow legs, so slow mode
        slewed wrongly and off units could creep on.

@@ -237,10 +237,18 @@ was still drifting there. At large errors the transistors' error fell by
 10 to 12 ps a cycle against 17 to 19 ps in the model, so the detector's
 saturated charge is about half the model's, and the run, sized by the
 model's settling, ends before the transistors settle. The plate level was
-taken at ss, 125 °C only. A level for each corner, a run sized by the
-transistors' own settling, and a detector curve that holds at large errors
-are the next steps. A longer run would take the bench further over its
-budget, where the specification's two runs serve instead.
+taken at ss, 125 °C only.
+
+The same bench with a fixed run of 40 cycles at tt (design run of
+2026-12-20, outside CI) locked. Its error fell from 143 ps, undershot to
+−7.8 ps at cycle 22 and returned to within 2.3 ps, and it printed 26.1 ppm,
+4.67 ps of wander, no helper pulse, ``refd_div_skew_ps`` −50.5 and
+``step_error_pct`` 29.4, in 3023 CPU-s. So the transistor loop locks at tt
+when its run is long enough, and the comparison is missed by the model's
+faster pull-in at large errors. A run that long costs about 50 CPU-minutes
+a corner, past the 30 minutes where the specification's two runs serve. A
+plate level for each corner, the two runs, and a detector curve that holds
+at large errors are the next steps.
 
 4. Open items
 =============

@@ -55,7 +55,7 @@ The project's own rows in `signoff/sspll.toml` are listed below.
 | divider_count_slow_cold, divider_count_fast_hot | 0 miscounts at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V | 0, 0 | CI |
 | fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 | CI |
 
-The transistor loop does not settle within its run at any corner, although no helper pulse comes in its last 10 cycles. The plates of the bank's off units float behind their switches and take microseconds to reach their level, so a ring started from the DC operating point speeds up by about 1200 ppm over 150 ns at ss. The loop bench now presets those plates to the level that a 1.2 µs ring run at ss approaches, which brought tt to within 0.2 ppm and 5.2 ps of the lock rows. The transistors still settle about twice as slowly as the model, whose detector curve gives about twice the charge at large errors, and the run, sized by the model's settling, ends first. The lock rows and the model's agreement are on the pending list, and the three attempts are recorded in `doc/notes/model.rst`. The whole loop was also run once at each of the two crossings outside CI, with the bench before the plate preset (`doc/crossings.rst`). At ss, −40 °C, 1.71 V the model's bandwidth is 1.29 to 1.42 MHz, below 2 MHz, because the detector's slope there is 0.56 of tt's and the trim measures only K_vco.
+The transistor loop does not settle within its run at any corner, although no helper pulse comes in its last 10 cycles. The plates of the bank's off units float behind their switches and take microseconds to reach their level, so a ring started from the DC operating point speeds up by about 1200 ppm over 150 ns at ss. The loop bench now presets those plates to the level that a 1.2 µs ring run at ss approaches, which brought tt to within 0.2 ppm and 5.2 ps of the lock rows. The transistors still settle about twice as slowly as the model, whose detector curve gives about twice the charge at large errors, and the run, sized by the model's settling, ends first. A run of 40 cycles at tt outside CI locked (26.1 ppm, 4.67 ps of wander, no helper pulse) but took 50 CPU-minutes, past the 30 minutes where the specification's two runs, not built yet, would serve. The lock rows and the model's agreement are on the pending list, and the attempts are recorded in `doc/notes/model.rst`. The whole loop was also run once at each of the two crossings outside CI, with the bench before the plate preset (`doc/crossings.rst`). At ss, −40 °C, 1.71 V the model's bandwidth is 1.29 to 1.42 MHz, below 2 MHz, because the detector's slope there is 0.56 of tt's and the trim measures only K_vco.
 
 ## 3 Set-up
 
