@@ -33,18 +33,14 @@ def test_lower_gain_lowers_trim_and_bandwidth():
     for before, after in zip(high, low):
         assert after[2] < before[2]
         assert after[4] < before[4]
-    # the other order gives the other answer
-    assert all(after[2] > before[2] for before, after in zip(low, high))
 
 
-def test_garbled_params_refused(tmp_path, capsys):
+def test_garbled_params_refused(tmp_path):
     params = nominal_params()
     del params["filter"]
     path = tmp_path / "params.json"
     path.write_text(json.dumps(params))
-    sys.argv = ["derive_trim_gain.py", str(path), "--gain", "42"]
     with pytest.raises(ValueError):
-        derive_trim_gain.main()
-    sys.argv = ["derive_trim_gain.py", str(tmp_path / "missing.json"), "--gain", "42"]
+        derive_trim_gain.main([str(path), "--gain", "42"])
     with pytest.raises(FileNotFoundError):
-        derive_trim_gain.main()
+        derive_trim_gain.main([str(tmp_path / "missing.json"), "--gain", "42"])

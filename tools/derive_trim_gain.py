@@ -55,12 +55,12 @@ def states(params: dict, gain: int) -> list:
     return rows
 
 
-def main() -> int:
+def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("params", nargs="+", type=Path)
     parser.add_argument("--gain", nargs="+", type=int, required=True)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     fits = []
     for path in args.params:
         params = json.loads(path.read_text())

@@ -346,7 +346,7 @@ def settled_charges(charges, share: float, smoothing: float = SMOOTHING):
 
 def small_signal_share(shares) -> float:
     """The memory share the loop sees: the mean of the jumps' shares, which
-    differ with the jump's direction (the followers slew faster one way)."""
+    differ with the jump's direction."""
     shares = np.asarray(shares, dtype=float)
     finite = shares[np.isfinite(shares)]
     if finite.size == 0:
