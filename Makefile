@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT      := tt_27c_1v80
 FIGURES := doc/figures
 
-.PHONY: test pytest signoff loop noise ring review pending clean
+.PHONY: test pytest signoff loop loop-whole noise ring review pending clean
 
 # -----------------------------------------------------------------------------
 # Set-up on first run
@@ -48,8 +48,16 @@ pending:
 # -----------------------------------------------------------------------------
 loop: $(SETUP)
 	$(SIGNOFF) sim signoff/sspll.toml loop --corner $(TT) --samples 0
-	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/$(TT)/loop/loop.txt \
-	  $(FIGURES)/lock_transient.png
+	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/$(TT)/loop/settle.txt \
+	  $(FIGURES)/lock_transient.png \
+	  --title "Settling run, tt_27c_1v80: behavioural ring and divider, other blocks schematic"
+
+# The whole transistor loop from the same start, 40 cycles (over 30 CPU-minutes)
+loop-whole: $(SETUP)
+	$(SIGNOFF) sim signoff/sspll.toml loopwhole --corner $(TT) --samples 0
+	$(PYTHON) tools/plot_lock.py \
+	  build/signoff/sspll.sim.loopwhole/spec/loopwhole/$(TT)/loop/loop.txt \
+	  build/loop_whole_$(TT).png
 
 noise: $(SETUP)
 	$(SIGNOFF) sim signoff/sspll.toml model --corner $(TT) --samples 0

@@ -1,21 +1,38 @@
 # =============================================================================
-# loop.py    Whole transistor loop from a preset state
+# loop.py    The loop on transistors: settling run and ten cycles from lock
 # =============================================================================
-"""The whole transistor loop at N = 20, started from the preset band, trim
-and VCTRL with the ring's edge START_ERROR past the lock point at the first
-sampling instant. The divider is held in reset until the first REFD, which
-releases it, and the helper is armed one cycle later, as the logic does at
-its FLL step. The model is started from the same state, and the two phase
-errors are compared cycle by cycle."""
+"""The loop at N = 20 on transistors, in the specification's two runs.
+
+The whole transistor loop from a 130 ps error takes over 30 minutes a corner
+to settle (40 cycles, 50 CPU-minutes at tt), so two runs serve in its place:
+
+1. The settling run: the whole loop with a behavioural oscillator and
+   divider fitted at the corner (benches/settle.py), every other block as
+   transistors, from the fit's VCTRL with the ring's edge START_ERROR past
+   the lock point at the first sampling instant, for twice the model's
+   settling and LAST more cycles. It gives the lock figures, and the model
+   started from the same state is compared with it cycle by cycle.
+2. Ten reference cycles of the whole transistor loop started in lock: the
+   preset VCTRL corrected on set-up runs, and the edge INLOCK_ERROR past the
+   lock point. It must count N in every DIV period and move VCTRL the way
+   that pulls the edge back; it gives the power, the helper's silence and
+   the REFD to DIV skew.
+
+In both the divider is held in reset until the first REFD, which releases
+it, and the helper is armed one cycle later, as the logic does at its FLL
+step. The whole transistor run stays a make target (whole_run).
+"""
 
 from pathlib import Path
 
 import numpy as np
 
 from sspll import ngspice
-from sspll.measure import (average_power_mw, crossings, division_ratio, edge_skew_ps,
-                           first_sampling_error_ps, lock_figures, pulse_count,
-                           ring_frequency_hz, step_error_pct)
+import settle
+from sspll.measure import (average_power_mw, crossings, division_ratio, edge_delay_ps,
+                           edge_skew_ps, first_sampling_error_ps, lock_figures, pulse_count,
+                           ring_frequency_hz, rising_shape, sampling_offsets_ps,
+                           step_error_pct)
 from sspll.model import Controls, Loop, Tuning
 from sspll.waves import read_wrdata
 
@@ -24,14 +41,23 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 20
 START_ERROR = 130e-12       # ring edge late against the lock point
-PRE_REF_EDGE = 25e-9        # first reference edge of the set-up run
-PRE_STOP = 32e-9
-PRE_SETTLE = 8e-9           # ring frequency read after this in the set-up run
+PRE_REF_EDGE = 15e-9        # first reference edge of the set-up run
+PRE_STOP = 22e-9
+PRE_SETTLE = 6e-9           # ring frequency read after this in the set-up run
 PRESET_PPM = 100.0          # set-up ring within this of N f_ref
 PRESETS = 3
 LAST = 10
 SETTLE_PP = 5e-12           # model's wander over 10 cycles taken as settled
-MAX_CYCLES = 40
+MAX_CYCLES = 45             # longest settling run
+SETTLE_RUN_FACTOR = 1.5     # the settling run is sized from the model's settling with
+                            # room for a slower tail (settling run at tt: 14 cycles)
+WHOLE_CYCLES = 40           # whole transistor run, a make target
+INLOCK_ERROR = 20e-12       # edge past the lock point at the start of the ten cycles
+TAIL = 2e-9                 # the record runs on past the last reference edge, for REFD
+REPLICA_EDGE = 1e-9         # replica inputs rise here in the replica deck
+REPLICA_STOP = 4e-9
+OSC_TABLE = (0.25, 0.75)    # share of VDD over which the oscillator's f(VCTRL) is tabled
+OSC_POINTS = 11
 IC_TOLERANCE = 5e-3
 PLATE_LEVEL = 0.52          # mean of an off unit's plate after microseconds, ss 125 C
 PLATE_SHARE = 0.9           # share of the ring node's swing on the plate
@@ -49,9 +75,12 @@ PORTS = ("BIAS_EN PRE_EN PRE_MID PRE_LO PRE_HI CNT_EN "
 # =============================================================================
 
 def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
-              ref_edge: float, pumps: bool, stop: float, data: Path) -> str:
+              ref_edge: float, pumps: bool, stop: float, data: Path,
+              settle: Path = None) -> str:
     """The top with its logic inputs as static levels through 1 kOhm, REF
-    through 50 Ohm with 50 ps edges, and the ADC's 100 fF clock load."""
+    through 50 Ohm with 50 ps edges, and the ADC's 100 fF clock load. With
+    `settle`, the settling run's top from that file, whose ring and divider
+    are behavioural and whose ring has no internal node to preset."""
     levels = {"BIAS_EN": True, "PRE_EN": False, "PRE_MID": False, "PRE_LO": False,
               "PRE_HI": False, "CNT_EN": False, "SLOW": False, "SSPD_EN": pumps}
     levels.update({f"T{k}": k < band for k in range(15)})
@@ -65,7 +94,8 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
     sources["DIV_RSTB"] = rising(ref_edge - RELEASE_LEAD) if pumps else "0"
     sources["FLL_EN"] = rising(ref_edge + T_REF - ARM_LEAD) if pumps else "0"
 
-    lines = [ngspice.deck_head(title, ROOT / "spice" / "sspll.spice"),
+    top = settle if settle is not None else ROOT / "spice" / "sspll.spice"
+    lines = [ngspice.deck_head(title, top),
              ".option num_threads=1",
              ".options method=trap klu",
              f"VDD vdd 0 {vdd}",
@@ -76,16 +106,24 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
         lines.append(f"V{name} l_{name.lower()} 0 {sources[name]}")
         lines.append(f"R{name} l_{name.lower()} {name.lower()} 1k")
     lines.append("XPLL vdd 0 ref clk_out " + " ".join(n.lower() for n in PORTS)
-                 + " div8 upz dnz vhi vlo sspll")
-    lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f} "
-                 f"v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd} v(xpll.ring)=0")
-    # off units' plates at their level in the band, offset by their node's start
-    for bank, start in (("xb1", 0.0), ("xb2", vdd), ("xb3", 0.0)):
-        level = PLATE_LEVEL + PLATE_SHARE * (start - vdd / 2)
-        lines.append(".ic " + " ".join(f"v(xpll.xring.{bank}.n{k})={level:.3f}"
-                                       for k in range(band, 15)))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 20p {stop:.6e}", f"wrdata {data} {VECTORS}", "rusage all", ".endc", ".end"]
+                 + " div8 upz dnz vhi vlo " + ("sspll" if settle is None else "sspll_settle"))
+    if settle is not None:
+        lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f}")
+    else:
+        lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f} "
+                     f"v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd} v(xpll.ring)=0")
+        # off units' plates at their level in the band, offset by their node's start
+        for bank, start in (("xb1", 0.0), ("xb2", vdd), ("xb3", 0.0)):
+            level = PLATE_LEVEL + PLATE_SHARE * (start - vdd / 2)
+            lines.append(".ic " + " ".join(f"v(xpll.xring.{bank}.n{k})={level:.3f}"
+                                           for k in range(band, 15)))
+    control = [".control", "set num_threads=1"]
+    if settle is not None:
+        # XSPICE would lower the truncation tolerance from 7 to 1 for the whole
+        # deck; the transistor runs' step control is kept
+        control.append("set xtrtol=7")
+    lines += control + ["set wr_singlescale", "set wr_vecnames", f"tran 20p {stop:.6e}",
+                        f"wrdata {data} {VECTORS}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -93,12 +131,14 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
 # Phase set-up
 # =============================================================================
 
-def phase_setup(data: dict, vdd: float, target: float) -> float:
+def phase_setup(data: dict, vdd: float, target: float, ring_scale: float = 1.0) -> float:
     """Shift of the reference that puts a ring edge `target` after the first
-    sampling instant, the sampling instant being SMP's falling edge."""
+    sampling instant, the sampling instant being SMP's falling edge. With
+    ring_scale, the ring's edges come at that multiple of their time in the
+    record, as they do when the run's ring is that much slower."""
     t = data["time"]
     vref = float(np.median(data["v(xpll.vref)"]))
-    ring = crossings(t, data["v(xpll.ring)"], vref, "rise")
+    ring = crossings(t, data["v(xpll.ring)"], vref, "rise") * ring_scale
     ref = crossings(t, data["v(ref)"], vdd / 2, "rise")
     ref = ref[ref > PRE_REF_EDGE - 1e-9]
     if ref.size == 0:
@@ -177,20 +217,23 @@ def figures(data: dict, vdd: float, vctrl: float) -> dict:
 
 
 # =============================================================================
-# Run
+# Transistor set-up
 # =============================================================================
 
-def run(work: Path, params: dict, vdd: float, band: int, vctrl: float, units: int,
-        lock_offset: float) -> dict:
-    """Set-up run, model prediction, transistor loop and comparison."""
-    # The whole loop's ring runs a few tenths of a percent away from the
-    # ring bench's fit, so the preset VCTRL is corrected on the set-up run
-    # itself until the free-running ring is within PRESET_PPM of N f_ref.
+def transistor_setup(work: Path, params: dict, vdd: float, band: int, vctrl: float,
+                     units: int, corrections: int = PRESETS) -> tuple:
+    """Set-up runs of the whole transistor loop with the pumps off. The whole
+    loop's ring runs a few tenths of a percent away from the ring bench's
+    fit, so the preset VCTRL is corrected by the measured offset, and with
+    corrections > 1 the set-up is run again until the free-running ring is
+    within PRESET_PPM of N f_ref. Returns the preset, each set-up's (VCTRL,
+    ppm), the last set-up's record, and the ring's time scale from that
+    set-up to a run at the returned preset."""
     target = N_DIV * F_REF
     kvco = Tuning(params["ring"]).kvco(band, vctrl)
     preset = vctrl
     setups = []
-    for attempt in range(PRESETS):
+    for attempt in range(corrections):
         setup_data = work / f"setup{attempt}.txt"
         deck = work / f"setup{attempt}.sp"
         deck.write_text(loop_deck("loop set-up, pumps off", vdd, band, preset, units,
@@ -202,33 +245,244 @@ def run(work: Path, params: dict, vdd: float, band: int, vctrl: float, units: in
                                  t_start=PRE_SETTLE)
         setups.append((preset, (freq / target - 1) * 1e6))
         if abs(setups[-1][1]) <= PRESET_PPM:
-            break
+            return preset, setups, data, 1.0
         preset -= (freq - target) / kvco
-    else:
-        raise RuntimeError(f"the set-up ring stayed {setups[-1][1]:.0f} ppm from N f_ref "
-                           f"after {PRESETS} presets")
-    shift = phase_setup(data, vdd, lock_offset + START_ERROR)
-    first_edge = PRE_REF_EDGE + shift
+        if attempt == corrections - 1 and corrections == 1:
+            # one set-up only: the corrected ring's edges come later by the
+            # ratio of the frequencies
+            return preset, setups, data, freq / target
+    raise RuntimeError(f"the set-up ring stayed {setups[-1][1]:.0f} ppm from N f_ref "
+                       f"after {corrections} presets")
+
+
+def first_edge_for(data: dict, vdd: float, target: float, ring_scale: float = 1.0) -> float:
+    """The first reference edge that puts a ring edge `target` after the first
+    sampling instant, from a set-up record with REF at PRE_REF_EDGE."""
+    first_edge = PRE_REF_EDGE + phase_setup(data, vdd, target, ring_scale)
     if first_edge < RELEASE_LEAD + 1e-9:
         raise RuntimeError(f"the first reference edge at {first_edge:.3e} s leaves no time "
                            f"for the divider's release")
+    return first_edge
+
+
+# =============================================================================
+# Replica delays, for the settling run
+# =============================================================================
+
+def replica_deck(vdd: float, band: int, vctrl: float, data: Path) -> str:
+    """The ring with its bank levels and VCTRL held, its replica inputs driven
+    by the kit's buf_4 as the detector and pulser drive them, with their wire
+    loads, and each output squared as in the loop."""
+    lines = [ngspice.deck_head("replica delays"),
+             ".option num_threads=1",
+             ".options method=trap klu",
+             f"VDD vdd 0 {vdd}",
+             f"VCTRL vctrl 0 {vctrl:.5f}",
+             f"VIN in 0 pulse(0 {vdd} {REPLICA_EDGE:.3e} 50p 50p 2.5n 10n)"]
+    lines += [f"VG{k} g{k} 0 {vdd if k < band else 0.0:.3f}" for k in range(15)]
+    for name, squarer in (("dzu", "inv_2"), ("dzd", "inv_2"), ("tp", "inv_1")):
+        lines += [f"XB{name} in 0 0 vdd vdd {name}_in sky130_fd_sc_hd__buf_4",
+                  f"CW{name} {name}_in 0 4f",
+                  f"XS{name} {name}_out 0 0 vdd vdd {name}_sq sky130_fd_sc_hd__{squarer}"]
+    lines += ["XRING vdd 0 vctrl " + " ".join(f"g{k}" for k in range(15))
+              + " ring dzu_in dzu_out dzd_in dzd_out tp_in tp_out ring",
+              f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(ring)=0",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 10p {REPLICA_STOP:.3e}",
+              f"wrdata {data} v(dzu_in) v(dzu_out) v(dzd_in) v(dzd_out) v(tp_in) v(tp_out)",
+              "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def replica_delays(work: Path, vdd: float, band: int, vctrl: float) -> dict:
+    """Delays of the ring's replicas from their input's rising edge: the
+    dead-zone stages to their falling output, the pump-pulse chain to its
+    rising output, in seconds."""
+    data_path = work / "replicas.txt"
+    deck = work / "replicas.sp"
+    deck.write_text(replica_deck(vdd, band, vctrl, data_path))
+    ngspice.run(deck)
+    data = read_wrdata(data_path)
+    t = data["time"]
+    found = {}
+    for name, edge in (("dzu", "fall"), ("dzd", "fall"), ("tp", "rise")):
+        found[name] = edge_delay_ps(t, data[f"v({name}_in)"], data[f"v({name}_out)"],
+                                    vdd / 2, edge_a="rise", edge_b=edge,
+                                    t_start=REPLICA_EDGE / 2) * 1e-12
+    return found
+
+
+# =============================================================================
+# Settling run: behavioural oscillator and divider
+# =============================================================================
+
+def write_settle(work: Path, params: dict, vdd: float, band: int, shape: dict,
+                 delays: dict, count: int, div_lag: float) -> Path:
+    """The settling run's top in the run folder: ring_model, divider_model
+    and sspll_settle, with DIV div_lag after the ring node's crossing."""
+    tuning = Tuning(params["ring"])
+    vctrl = np.linspace(OSC_TABLE[0] * vdd, OSC_TABLE[1] * vdd, OSC_POINTS)
+    freq = np.array([tuning.freq(band, v) for v in vctrl])
+    div_delay = settle.divider_delay(shape, div_lag)
+    text = ("* settling run's top, written by benches/loop.py from spice/sspll.spice\n"
+            + settle.model_subckts(vctrl, freq, shape, delays, N_DIV, count, div_delay, vdd)
+            + settle.with_shared_osc(settle.settle_top(settle.read_top())))
+    path = work / "settle.spice"
+    path.write_text(text)
+    return path
+
+
+def settling_run(work: Path, params: dict, vdd: float, band: int, vctrl: float,
+                 units: int, lock_offset: float, shape: dict, delays: dict) -> dict:
+    """Set-up and settling run from the fit's VCTRL, which locks the
+    behavioural oscillator; the model is compared with it.
+
+    The model places REFD so that DIV meets it in lock. The behavioural
+    divider does the same: DIV lags the ring's crossing by the transistor
+    pulser's REFD lag after the sampling instant, less the lock point's
+    offset from that instant, both measured on the set-up run. The ten
+    transistor cycles measure the divider's own skew to REFD."""
+    top = write_settle(work, params, vdd, band, shape, delays, 0,
+                       float(params["helper"]["div_delay_s"]))
+    setup_data = work / "settle_setup.txt"
+    deck = work / "settle_setup.sp"
+    deck.write_text(loop_deck("settling set-up, pumps off", vdd, band, vctrl, units,
+                              PRE_REF_EDGE, False, PRE_STOP, setup_data, settle=top))
+    ngspice.run(deck)
+    data = read_wrdata(setup_data)
+    first_edge = first_edge_for(data, vdd, lock_offset + START_ERROR)
+    t = data["time"]
+    refd = crossings(t, data["v(xpll.refd)"], vdd / 2, "rise")
+    refd = refd[refd > PRE_REF_EDGE - 1e-9]
+    if refd.size == 0:
+        raise RuntimeError("no REFD edge in the settling set-up run")
+    ring_edges = crossings(t, data["v(xpll.ring)"], float(np.median(data["v(xpll.vref)"])),
+                           "rise")
+    count = settle.divider_count(ring_edges, refd[0] + first_edge - PRE_REF_EDGE, N_DIV)
+    sample = crossings(t, data["v(xpll.smp)"], vdd / 2, "fall")
+    sample = sample[sample > PRE_REF_EDGE - 1e-9]
+    if sample.size == 0 or refd[0] < sample[0]:
+        raise RuntimeError("no sampling instant before the first REFD in the settling set-up")
+    div_lag = refd[0] - sample[0] - lock_offset
+    top = write_settle(work, params, vdd, band, shape, delays, count, div_lag)
 
     predicted = model_run(params, band, vctrl, units, lock_offset + START_ERROR, MAX_CYCLES)
-    cycles = settled_after(predicted) + LAST + 1
-    stop = first_edge + cycles * T_REF + 1e-9
+    cycles = min(int(round(SETTLE_RUN_FACTOR * settled_after(predicted))) + LAST + 1,
+                 MAX_CYCLES)
+    stop = first_edge + cycles * T_REF + TAIL
+    loop_data = work / "settle.txt"
+    deck = work / "settle.sp"
+    deck.write_text(loop_deck("settling run, behavioural oscillator and divider", vdd, band,
+                              vctrl, units, first_edge, True, stop, loop_data, settle=top))
+    ngspice.run(deck)
+    data = read_wrdata(loop_data)
+    result = figures(data, vdd, vctrl)
+    # where the sampler holds the ring's edge once the loop has settled
+    offsets = sampling_offsets_ps(data["time"], data["v(xpll.ring)"], data["v(xpll.smp)"],
+                                  ring_level=float(np.median(data["v(xpll.vref)"])),
+                                  smp_level=vdd / 2, t_after=first_edge - 1e-9)
+    result["lock_point_s"] = float(np.mean(offsets[-LAST:])) * 1e-12
 
+    # the model from the run's own first error past its lock point
+    start = result["errors_ps"][0] * 1e-12
+    model = model_run(params, band, vctrl, units, lock_offset + start, cycles + 1)
+    model_ps = (np.asarray(model) - np.mean(model[-LAST:])) * 1e12
+    result.update(first_edge_s=first_edge, cycles=cycles, model_errors_ps=model_ps,
+                  divider_count=count, div_lag_s=div_lag,
+                  step_error_pct=step_error_pct(model_ps, result["errors_ps"], last=LAST))
+    return result
+
+
+# =============================================================================
+# Ten cycles on transistors from lock
+# =============================================================================
+
+def inlock_run(work: Path, params: dict, vdd: float, band: int, preset: float, units: int,
+               lock_point: float, setup: dict, ring_scale: float) -> dict:
+    """The whole transistor loop from the corrected preset, with the ring's
+    edge INLOCK_ERROR past the lock point that the settling run holds, for
+    LAST reference cycles. It must count N in every DIV period, and its
+    correction must have the right sign: over the cycles, the step of VCTRL
+    from one reference edge to the next must grow as the sampled edge comes
+    later, by the sign of K_vco, so that a late edge speeds the ring."""
+    first_edge = first_edge_for(setup, vdd, lock_point + INLOCK_ERROR, ring_scale)
+    stop = first_edge + (LAST + 1) * T_REF + TAIL
+    loop_data = work / "inlock.txt"
+    deck = work / "inlock.sp"
+    deck.write_text(loop_deck("ten cycles on transistors from lock", vdd, band, preset,
+                              units, first_edge, True, stop, loop_data))
+    ngspice.run(deck)
+    data = read_wrdata(loop_data)
+    result = figures(data, vdd, preset)
+    result.update(first_edge_s=first_edge, **correction(data, vdd, first_edge,
+                                                        Tuning(params["ring"]).kvco(band, preset)))
+    return result
+
+
+def correction(data: dict, vdd: float, first_edge: float, kvco: float) -> dict:
+    """Each cycle's sampled edge offset and the VCTRL step that follows it
+    (VCTRL at the next reference edge less VCTRL at this one), and the
+    least-squares slope of the step against the offset."""
+    t, vctrl = data["time"], data["v(xpll.vctrl)"]
+    ref_edges = crossings(t, data["v(ref)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges >= first_edge - 1e-9]
+    offsets = sampling_offsets_ps(t, data["v(xpll.ring)"], data["v(xpll.smp)"],
+                                  ring_level=float(np.median(data["v(xpll.vref)"])),
+                                  smp_level=vdd / 2, t_after=first_edge - 1e-9)
+    cycles = min(offsets.size, ref_edges.size - 1)
+    if cycles < 3:
+        raise RuntimeError(f"{cycles} sampled cycles are too few to judge the correction")
+    levels = np.interp(ref_edges[:cycles + 1], t, vctrl)
+    steps = np.diff(levels)
+    offsets = offsets[:cycles]
+    if np.ptp(offsets) < 1.0:
+        raise RuntimeError("the sampled edge moved by under 1 ps; the correction's sign "
+                           "cannot be read")
+    slope = float(np.polyfit(offsets, steps, 1)[0])
+    return {"offsets_ps": offsets, "steps_v": steps, "correction_v_per_ps": slope,
+            "correction_right": bool(slope * kvco > 0)}
+
+
+# =============================================================================
+# Runs
+# =============================================================================
+
+def run(work: Path, params: dict, vdd: float, band: int, vctrl: float, units: int,
+        lock_offset: float) -> dict:
+    """The specification's two runs: the settling run with the behavioural
+    oscillator and divider, compared with the model, and ten cycles of the
+    whole transistor loop started in lock."""
+    preset, setups, setup, scale = transistor_setup(work, params, vdd, band, vctrl, units,
+                                                    corrections=1)
+    shape = rising_shape(setup["time"], setup["v(xpll.ring)"],
+                         ring_level=float(np.median(setup["v(xpll.vref)"])),
+                         t_start=PRE_SETTLE)
+    delays = replica_delays(work, vdd, band, preset)
+    settling = settling_run(work, params, vdd, band, vctrl, units, lock_offset, shape, delays)
+    inlock = inlock_run(work, params, vdd, band, preset, units, settling["lock_point_s"],
+                        setup, scale)
+    return {"settling": settling, "inlock": inlock, "presets": setups, "preset": preset,
+            "shape": shape, "delays": delays}
+
+
+def whole_run(work: Path, params: dict, vdd: float, band: int, vctrl: float, units: int,
+              lock_offset: float) -> dict:
+    """The whole transistor loop from the preset until it settles and
+    LAST more cycles, compared with the model (a make target; CI runs the
+    two runs above, since this takes over 30 minutes a corner)."""
+    preset, setups, setup, _ = transistor_setup(work, params, vdd, band, vctrl, units)
+    first_edge = first_edge_for(setup, vdd, lock_offset + START_ERROR)
+    stop = first_edge + WHOLE_CYCLES * T_REF + TAIL
     loop_data = work / "loop.txt"
     deck = work / "loop.sp"
     deck.write_text(loop_deck("closed loop", vdd, band, preset, units, first_edge, True,
                               stop, loop_data))
     ngspice.run(deck)
     result = figures(read_wrdata(loop_data), vdd, preset)
-
-    # the model from the transistors' own first error past their lock point
     start = result["errors_ps"][0] * 1e-12
-    model = model_run(params, band, vctrl, units, lock_offset + start, cycles + 1)
+    model = model_run(params, band, vctrl, units, lock_offset + start, WHOLE_CYCLES + 1)
     model_ps = (np.asarray(model) - np.mean(model[-LAST:])) * 1e12
-    result.update(first_edge_s=first_edge, cycles=cycles, model_errors_ps=model_ps,
-                  presets=setups,
+    result.update(first_edge_s=first_edge, cycles=WHOLE_CYCLES, model_errors_ps=model_ps,
+                  presets=setups, preset=preset,
                   step_error_pct=step_error_pct(model_ps, result["errors_ps"], last=LAST))
     return result

@@ -2,14 +2,18 @@
 # =============================================================================
 # model.py    Block fits, loop model and transistor loop at a corner
 # =============================================================================
-"""Command benches `model` and, with --loop, `loop`.
+"""Command benches `model`, with --loop `loop`, and with --loop --whole
+`loopwhole`.
 
 The model bench measures the blocks at the corner, builds the loop model's
 parameters from them, runs the cold start with the logic, and prints the
 loop's bandwidth and margin at every state it can reach with the trim held,
 its jitter estimate and the SNR penalty. The loop bench does the same and
-then runs the whole transistor loop from a preset state and compares it
-with the model started from that state.
+then makes the specification's two runs (benches/loop.py): the settling
+run with a behavioural oscillator and divider, compared with the model
+started from the same state, and ten cycles of the whole transistor loop
+started in lock. The loopwhole bench runs the whole transistor loop for 40
+cycles instead, a make target since it takes over 30 minutes a corner.
 """
 
 import argparse
@@ -38,6 +42,7 @@ from sspll import jitter, phasenoise  # noqa: E402
 from sspll.model import BANDS, Tuning, loop_gain, nominal_params, save_params  # noqa: E402
 
 F_REF = 50e6
+N_DIV = 20
 DIVIDERS = (18, 20, 22)
 WINDOW = (0.3, 0.7)
 NOMINAL_UNITS = 26
@@ -161,7 +166,9 @@ def cpu_seconds() -> float:
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--loop", action="store_true",
-                        help="go on to the whole transistor loop and the comparison")
+                        help="go on to the specification's two loop runs and the comparison")
+    parser.add_argument("--whole", action="store_true",
+                        help="with --loop, the whole transistor run instead of the two runs")
     args = parser.parse_args()
 
     work = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -196,7 +203,7 @@ def main() -> int:
     if args.loop:
         # the loop bench needs the fits, the cold start's band and trim and the
         # states; the jitter estimate is the model bench's alone
-        transistor_loop(work, params, starts[20])
+        transistor_loop(work, params, starts[20], args.whole)
         return 0
     lowest = min(found, key=lambda state: state["bandwidth_hz"])
     measured = noise_fit.measure(work / "noise", vdd, lowest["band"], lowest["share"] * vdd,
@@ -216,9 +223,10 @@ def main() -> int:
     return 0
 
 
-def transistor_loop(work: Path, params: dict, start: dict):
-    """The whole transistor loop at N = 20 from the cold start's band and trim,
-    with VCTRL preset to lock that band at 1 GHz."""
+def transistor_loop(work: Path, params: dict, start: dict, whole: bool):
+    """The loop at N = 20 from the cold start's band and trim, with VCTRL
+    preset to lock that band at 1 GHz: the specification's two runs, or with
+    `whole` the whole transistor run."""
     vdd = params["vdd"]
     band = start["band"]
     vctrl = Tuning(params["ring"]).vctrl_for(band, 20 * F_REF)
@@ -226,32 +234,79 @@ def transistor_loop(work: Path, params: dict, start: dict):
         raise RuntimeError(f"band {band} cannot reach 1 GHz in the window")
     folder = work / "loop"
     folder.mkdir(exist_ok=True)
-    result = loop_bench.run(folder, params, vdd, band, vctrl, start["trim_units"],
-                            params["lock"]["lock_offset_s"])
+    runner = loop_bench.whole_run if whole else loop_bench.run
+    result = runner(folder, params, vdd, band, vctrl, start["trim_units"],
+                    params["lock"]["lock_offset_s"])
     for preset, ppm in result["presets"]:
         print(f"set-up run at VCTRL {preset:.4f} V: ring {ppm:+.0f} ppm from N f_ref")
-    preset = result["presets"][-1][0]
-    print(f"loop from band {band}, {start['trim_units']} units, VCTRL {preset:.4f} V "
-          f"(the model's {vctrl:.4f} V), first reference edge at "
-          f"{result['first_edge_s'] * 1e9:.3f} ns, {result['cycles']} cycles")
-    for cycle, (transistor, model) in enumerate(zip(result["errors_ps"],
-                                                    result["model_errors_ps"])):
-        print(f"cycle {cycle:2d}: transistors {transistor:8.2f} ps, model {model:8.2f} ps")
-    counts = " ".join(str(count) for count in result["division_counts"])
-    print(f"division counts over the last DIV periods: {counts}")
-    print(f"division_ratio_min = {min(result['division_counts'])}")
-    print(f"division_ratio_max = {max(result['division_counts'])}")
+    if whole:
+        print(f"whole transistor loop from band {band}, {start['trim_units']} units, "
+              f"VCTRL {result['preset']:.4f} V (the model's {vctrl:.4f} V)")
+        print_settling(result, "whole transistor run")
+        print_transistors(result, "whole transistor run")
+    else:
+        shape, delays = result["shape"], result["delays"]
+        print(f"ring node in the set-up run: period {shape['period_s'] * 1e12:.1f} ps, "
+              f"rising span {shape['span_s'] * 1e12:.1f} ps, "
+              f"swing {shape['volts'][0]:.3f} to {shape['volts'][-1]:.3f} V")
+        print("replica delays (transistors): "
+              + ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in delays.items()))
+        settling = result["settling"]
+        print(f"settling run (behavioural oscillator and divider, every other block "
+              f"transistors) from band {band}, {start['trim_units']} units, VCTRL "
+              f"{vctrl:.4f} V, divider count {settling['divider_count']}, DIV "
+              f"{settling['div_lag_s'] * 1e12:.1f} ps after the ring's crossing")
+        print_settling(settling, "settling run")
+        inlock = result["inlock"]
+        print(f"settling run holds the ring's edge {settling['lock_point_s'] * 1e12:.1f} ps "
+              f"from the sampling instant (the detector curve's lock point "
+              f"{params['lock']['lock_offset_s'] * 1e12:.1f} ps)")
+        print(f"ten cycles on transistors from lock, VCTRL {result['preset']:.4f} V, "
+              f"edge {loop_bench.INLOCK_ERROR * 1e12:.0f} ps past the settling run's lock point")
+        for cycle, (offset, step) in enumerate(zip(inlock["offsets_ps"], inlock["steps_v"])):
+            print(f"transistor run cycle {cycle:2d}: edge {offset:8.2f} ps from the sampling "
+                  f"instant, VCTRL then steps {step * 1e3:+.3f} mV")
+        print(f"transistor run: the VCTRL step grows by "
+              f"{inlock['correction_v_per_ps'] * 1e6:+.2f} uV a ps of later edge, "
+              + ("so a late edge speeds the ring" if inlock["correction_right"]
+                 else "the wrong sign for a ring whose K_vco is positive"))
+        print(f"transistor run: {inlock['lock_freq_ppm']:.1f} ppm over its last "
+              f"{loop_bench.LAST} cycles, wander {inlock['lock_wander_ps']:.2f} ps")
+        print_transistors(inlock, "transistor run")
+        if not inlock["correction_right"]:
+            raise RuntimeError("the transistor run's correction has the wrong sign")
+    print(f"loop_cpu_s = {cpu_seconds():.1f}")
+
+
+def print_settling(result: dict, run: str):
+    """Lock figures and the comparison with the model, from `run`."""
+    for cycle, (measured, model) in enumerate(zip(result["errors_ps"],
+                                                  result["model_errors_ps"])):
+        print(f"cycle {cycle:2d}: {run} {measured:8.2f} ps, model {model:8.2f} ps")
     print(f"vctrl_start_v = {result['vctrl_start_v']:.4f}")
     print(f"vctrl_first_edge_v = {result['vctrl_first_edge_v']:.4f}")
     print(f"sampling_error_ps = {result['sampling_error_ps']:.2f}")
+    print(f"from the {run}:")
     print(f"start_error_ps = {result['start_error_ps']:.3f}")
     print(f"lock_freq_ppm = {result['lock_freq_ppm']:.3f}")
     print(f"lock_wander_ps = {result['lock_wander_ps']:.3f}")
     print(f"fll_pulses = {result['fll_pulses']}")
+    print(f"step_error_pct = {result['step_error_pct']:.2f}")
+
+
+def print_transistors(result: dict, run: str):
+    """Count, helper silence, power and skew, from a run with every block as
+    transistors."""
+    counts = " ".join(str(count) for count in result["division_counts"])
+    print(f"division counts over the last DIV periods of the {run}: {counts}")
+    if any(count != N_DIV for count in result["division_counts"]):
+        raise RuntimeError(f"the {run} counts {counts}, not {N_DIV} in every period")
+    print(f"from the {run}:")
+    print(f"division_ratio_min = {min(result['division_counts'])}")
+    print(f"division_ratio_max = {max(result['division_counts'])}")
+    print(f"fll_pulses = {result['fll_pulses']}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"refd_div_skew_ps = {result['refd_div_skew_ps']:.2f}")
-    print(f"step_error_pct = {result['step_error_pct']:.2f}")
-    print(f"loop_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

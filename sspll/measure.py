@@ -283,6 +283,78 @@ def first_sampling_error_ps(t, ring, smp, *, ring_level, smp_level, t_after=0.0)
 
 
 # =============================================================================
+# Edge shape and delay, for the behavioural oscillator and replicas
+# =============================================================================
+
+def rising_shape(t, ring, *, ring_level, t_start, points=25):
+    """The ring's swing from a minimum to the next maximum around its last
+    rising crossing after t_start.
+
+    Returns the mean period, the rising span (minimum to maximum), the time
+    from the minimum to the crossing, and `points` voltages evenly spaced
+    over the span. A record without two full periods after t_start fails.
+    """
+    t, ring = _samples(t, ring)
+    if int(points) != points or points < 3:
+        raise ValueError(f"points must be a whole number of at least 3, not {points!r}")
+    edges = crossings(t, ring, ring_level, "rise")
+    edges = edges[edges >= t_start]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} ring rising crossings after {t_start:.3e} s, need 3")
+    period = float((edges[-1] - edges[0]) / (edges.size - 1))
+    edge = edges[-2]
+    if edge + period / 2 > t[-1]:
+        raise ValueError("the record ends within half a period of the last whole edge")
+    before = (t > edge - period / 2) & (t <= edge)
+    after = (t >= edge) & (t < edge + period / 2)
+    t_min = float(t[before][np.argmin(ring[before])])
+    t_max = float(t[after][np.argmax(ring[after])])
+    span = t_max - t_min
+    if not 0 < span < period:
+        raise ValueError(f"rising span {span:.3e} s is not inside the period {period:.3e} s")
+    volts = np.interp(np.linspace(t_min, t_max, int(points)), t, ring)
+    return {"period_s": period, "span_s": span, "to_crossing_s": edge - t_min,
+            "volts": volts}
+
+
+def edge_delay_ps(t, a, b, level, *, edge_a="rise", edge_b="rise", t_start=0.0):
+    """Mean delay from each edge of a after t_start to the first edge of b
+    after it, in ps. Every edge of a must be followed by one of b before a's
+    next edge, or the measure fails."""
+    t, a, b = _samples(t, a, b)
+    first = crossings(t, a, level, edge_a)
+    first = first[first >= t_start]
+    second = crossings(t, b, level, edge_b)
+    if first.size == 0:
+        raise ValueError(f"no {edge_a} edge on the first signal after {t_start:.3e} s")
+    delays = []
+    for k, start in enumerate(first):
+        stop = first[k + 1] if k + 1 < first.size else t[-1]
+        found = second[(second > start) & (second <= stop)]
+        if found.size == 0:
+            raise ValueError(f"no {edge_b} edge on the second signal after the edge at "
+                             f"{start:.6e} s")
+        delays.append(found[0] - start)
+    return float(np.mean(delays) * PICOSECONDS)
+
+
+def sampling_offsets_ps(t, ring, smp, *, ring_level, smp_level, t_after=0.0):
+    """For each sampling instant after t_after, the ring's nearest rising
+    crossing minus that instant, in ps; the crossing must lie within half a
+    ring period of it."""
+    t, ring, smp = _samples(t, ring, smp)
+    instants = crossings(t, smp, smp_level, "fall")
+    instants = instants[instants > t_after]
+    if instants.size == 0:
+        raise ValueError("no sampling instant in the record")
+    edges = crossings(t, ring, ring_level, "rise")
+    if edges.size < 2:
+        raise ValueError("fewer than two ring rising crossings")
+    period = float(np.median(np.diff(edges)))
+    return _nearest(instants, edges, period, "ring") * PICOSECONDS
+
+
+# =============================================================================
 # Model against transistors
 # =============================================================================
 

@@ -156,3 +156,64 @@ def test_deck_presets_only_the_off_units_plates(band, monkeypatch):
                 assert node not in deck
             else:
                 assert f"{node}={preset:.3f}" in deck
+
+
+def test_settling_deck_uses_its_top_and_keeps_the_step_control(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = loop.loop_deck("test", 1.8, 7, 0.9, 20, 25e-9, True, 100e-9, Path("x.txt"),
+                          settle=Path("settle.spice"))
+    assert ".include settle.spice" in deck
+    assert "sspll.spice" not in deck
+    assert " sspll_settle\n" in deck
+    # the behavioural ring has no internal node to preset, VCTRL is still preset
+    assert "xring" not in deck
+    assert ".ic v(xpll.vctrl)=0.90000 v(xpll.vc1)=0.90000" in deck
+    assert "set xtrtol=7" in deck
+    whole = loop.loop_deck("test", 1.8, 7, 0.9, 20, 25e-9, True, 100e-9, Path("x.txt"))
+    assert "xtrtol" not in whole and " sspll\n" in whole
+
+
+# -----------------------------------------------------------------------------
+# Correction of the ten transistor cycles
+# -----------------------------------------------------------------------------
+def correcting_record(gain_v_per_ps, offsets_ps):
+    """Ring edges at the given offsets from each sampling instant, and VCTRL
+    stepping at each reference edge by gain times the offset before it."""
+    ref_edges = 5e-9 + np.arange(len(offsets_ps) + 1) * 20e-9
+    t = np.arange(0, ref_edges[-1] + 5e-9, 5e-12)
+    smp_fall = ref_edges + 0.47e-9
+    rises = []
+    for k, fall in enumerate(smp_fall):
+        offset = offsets_ps[min(k, len(offsets_ps) - 1)] * 1e-12
+        rises += list(fall + offset + np.arange(-8, 12) * T_VCO)
+    rises = np.array(sorted(set(np.round(rises, 15))))
+    rises = rises[np.concatenate(([True], np.diff(rises) > 0.5 * T_VCO))]
+    vctrl = np.full_like(t, 0.9)
+    for k, offset in enumerate(offsets_ps):
+        # the step of cycle k lands between its sample and the next edge
+        vctrl[t > smp_fall[k] + 1e-9] += gain_v_per_ps * offset
+    return {"time": t,
+            "v(ref)": square(t, ref_edges, 10e-9),
+            "v(xpll.ring)": square(t, rises, 0.5e-9),
+            "v(xpll.vref)": np.full_like(t, VDD / 2),
+            "v(xpll.smp)": square(t, smp_fall - 0.25e-9, 0.25e-9),
+            "v(xpll.vctrl)": vctrl}
+
+
+@pytest.mark.parametrize("gain, kvco, right", [(10e-6, 0.12e9, True), (-10e-6, 0.12e9, False),
+                                               (-10e-6, -0.12e9, True)])
+def test_correction_sign_known_answer(gain, kvco, right):
+    offsets = [-68.0, -60.0, -50.0, -45.0, -40.0, -38.0]
+    data = correcting_record(gain, offsets)
+    found = loop.correction(data, VDD, 5e-9, kvco)
+    assert np.allclose(found["offsets_ps"], offsets, atol=0.5)
+    assert np.allclose(found["steps_v"], gain * np.array(offsets), rtol=0.02)
+    assert found["correction_v_per_ps"] == pytest.approx(gain, rel=0.02)
+    assert found["correction_right"] is right
+
+
+def test_correction_of_a_still_edge_cannot_be_read():
+    data = correcting_record(10e-6, [-50.0] * 6)
+    with pytest.raises(RuntimeError, match="under 1 ps"):
+        loop.correction(data, VDD, 5e-9, 0.12e9)

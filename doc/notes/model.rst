@@ -250,6 +250,130 @@ a corner, past the 30 minutes where the specification's two runs serve. A
 plate level for each corner, the two runs, and a detector curve that holds
 at large errors are the next steps.
 
+3.7 The specification's two runs
+--------------------------------
+A whole transistor run long enough to settle takes about 50 CPU-minutes a
+corner (3.6), past the 30 minutes where the specification lets two runs
+serve in its place. The loop bench now makes them (``benches/loop.py``,
+``benches/settle.py``); this is the fourth recorded attempt at the lock rows
+and the comparison.
+
+1. The settling run: the whole loop with every block as transistors except
+   the oscillator and the divider. The oscillator is an XSPICE ``d_osc`` at
+   the ring bench's f(VCTRL) for the band, whose ramps a B source shapes to
+   the ring node's own rising swing from the transistor set-up run; the
+   replica stages are digital delays measured on the transistor replicas
+   with their buf_4 drivers; the divider is a ``d_fdiv`` on the
+   oscillator's edges, counting from the first REFD as the retimed reset
+   does. It starts from the fit's VCTRL with the edge 130 ps past the
+   detector curve's lock point and runs 1.5 times the model's settling and
+   11 cycles more. The lock figures and the comparison come from it.
+2. Ten reference cycles of the whole transistor loop, from the VCTRL that
+   one set-up run corrects, with the edge 20 ps past the lock point that
+   the settling run holds. It must count 20 in every DIV period, and the
+   VCTRL step that follows each sample must grow as the sampled edge comes
+   later (a least-squares slope over the ten cycles), or the bench fails.
+   Power, the helper's silence and the REFD to DIV skew come from it.
+
+Failures met on the way, in the design runs of 2026-12-21:
+
+- The replicas were first lossless lines. Each line sets a breakpoint at
+  every bend of its transistor-driven input, and the set-up run took 12,000
+  time points for 32 ns instead of 1,900. Digital delays behind an
+  ``adc_bridge`` replaced them.
+- Any XSPICE device makes ngspice lower ``trtol`` from 7 to 1 for the whole
+  deck. ``set xtrtol=7`` keeps the transistor runs' step control.
+- With the model's nominal divider delay (0.3 ns), DIV came 122 ps (tt) and
+  180 to 214 ps (ss) ahead of REFD in lock, past the dead zone, and the
+  helper fired in every cycle; at ss it kicked the loop through the lock
+  point. The model places REFD so that DIV meets it in lock, so the
+  behavioural divider now does the same: DIV lags the ring's crossing by
+  the transistor pulser's REFD lag after the sampling instant, less the
+  lock point's offset, both read on the settling set-up run. The
+  transistors' own skew is read in the ten cycles.
+- The correction was first judged by VCTRL's move over the first pulse and
+  then over three cycles. Both read the wrong way at tt and ss, because the
+  transistor loop holds the edge 31 to 48 ps later than the settling run,
+  so an edge 20 ps past the settling run's lock point is early for the
+  transistors, and the first pulse rightly slows the ring. The slope of the
+  step against the sampled edge judges the sign wherever the lock point
+  lies.
+
+The design runs of 2026-12-21 (``signoff sim signoff/sspll.toml loop``)
+gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (run)
+     - tt_27c_1v80
+     - ss_125c_1v71
+     - ff_n40c_1v89
+   * - ``start_error_ps`` (settling)
+     - 143.3
+     - 138.9
+     - 147.6
+   * - ``lock_freq_ppm`` (settling)
+     - 36.1
+     - 15.8
+     - 29.0
+   * - ``lock_wander_ps`` (settling)
+     - 7.18
+     - 2.81
+     - 8.01
+   * - ``fll_pulses`` (settling, ten cycles)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ``step_error_pct`` (settling against the model)
+     - 17.0
+     - 31.4
+     - 58.8
+   * - settled edge against the sampling instant, ps (settling; ten cycles)
+     - −90.3; −56
+     - −120.3; −72
+     - −97.5; −62
+   * - correction slope, µV a ps (ten cycles)
+     - +12.0
+     - +5.8
+     - +8.5
+   * - frequency error and wander over the ten cycles (ten cycles)
+     - 43.0 ppm, 6.82 ps
+     - 115.8 ppm, 18.9 ps
+     - 94.0 ppm, 13.7 ps
+   * - division counts (ten cycles)
+     - 20 in all nine
+     - 20 in all nine
+     - 20 in all nine
+   * - ``power_mw`` (ten cycles)
+     - 7.26
+     - 5.73
+     - 9.43
+   * - ``refd_div_skew_ps`` (ten cycles)
+     - −20.5
+     - −34.6
+     - −42.2
+   * - ``loop_cpu_s``
+     - 1815
+     - 1640
+     - 1875
+
+The lock rows are met at every corner on the settling run. Its error falls
+smoothly from 139 to 148 ps, undershoots by 1 to 3 ps, and returns along
+the slow tail of the filter's zero, which the model shows too; that tail
+sets the wander at tt and ff. The ten transistor cycles count 20 every
+time, pull the edge towards their own lock point, and fire no helper
+pulse; started from one set-up's correction they still run 43 to 116 ppm
+off over their ten cycles, so they are a check of count and sign, not a
+lock figure. The comparison is met at tt and missed at ss and ff: there the
+settling run's error falls by 10 to 13 ps a cycle from 139 ps while the
+model's falls by 20 to 40, so the model's detector curve still gives too
+much charge at large errors at those corners. The behavioural ring holds
+the edge 31 to 48 ps earlier against the sampling instant than the
+transistor ring; its source is 50 Ohm and its falling edge a mirror of the
+rising one, and the cause is not found.
+
 4. Open items
 =============
 
@@ -258,7 +382,10 @@ at large errors are the next steps.
   the SSPLL architecture, section 10. The detector's curve is the largest
   part.
 - The memory share is read from two large jumps, not near lock.
-- The whole loop's ring runs 0.2 to 0.35% faster than the ring bench's fit
-  at the same VCTRL in the set-up run, mostly through the off units'
-  plates, which the loop bench now presets (3.6). The lock rows and the
-  comparison are still missed.
+- The whole loop's ring runs 0.04 to 0.17% faster than the ring bench's fit
+  at the same VCTRL in the set-up run with the plates preset (3.7), which
+  one set-up run corrects for the ten transistor cycles.
+- The comparison is missed at ss and ff (3.7), and the settling run's lock
+  point differs from the transistors' by 31 to 48 ps.
+- The loop bench takes 1640 to 1875 CPU-seconds a corner, over its 25
+  minutes.
