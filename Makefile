@@ -50,7 +50,7 @@ loop: $(SETUP)
 	$(SIGNOFF) sim signoff/sspll.toml loop --corner $(TT) --samples 0
 	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/$(TT)/loop/settle.txt \
 	  $(FIGURES)/lock_transient.png \
-	  --title "Settling run, tt_27c_1v80: behavioural ring and divider, other blocks schematic"
+	  --title "Settling run, tt_27c_1v80: behavioural ring and divider"
 
 # The whole transistor loop from the same start, 40 cycles (over 30 CPU-minutes)
 loop-whole: $(SETUP)

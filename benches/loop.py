@@ -383,14 +383,21 @@ def settling_run(work: Path, params: dict, vdd: float, band: int, vctrl: float,
                                   smp_level=vdd / 2, t_after=first_edge - 1e-9)
     result["lock_point_s"] = float(np.mean(offsets[-LAST:])) * 1e-12
 
-    # the model from the run's own first error past its lock point
+    result.update(first_edge_s=first_edge, cycles=cycles, divider_count=count,
+                  div_lag_s=div_lag,
+                  **compared(params, band, vctrl, units, lock_offset, result, cycles))
+    return result
+
+
+def compared(params: dict, band: int, vctrl: float, units: int, lock_offset: float,
+             result: dict, cycles: int) -> dict:
+    """The model started from the run's own first error past its lock point,
+    and its cycle-by-cycle comparison with the run."""
     start = result["errors_ps"][0] * 1e-12
     model = model_run(params, band, vctrl, units, lock_offset + start, cycles + 1)
     model_ps = (np.asarray(model) - np.mean(model[-LAST:])) * 1e12
-    result.update(first_edge_s=first_edge, cycles=cycles, model_errors_ps=model_ps,
-                  divider_count=count, div_lag_s=div_lag,
-                  step_error_pct=step_error_pct(model_ps, result["errors_ps"], last=LAST))
-    return result
+    return {"model_errors_ps": model_ps,
+            "step_error_pct": step_error_pct(model_ps, result["errors_ps"], last=LAST)}
 
 
 # =============================================================================
@@ -479,10 +486,6 @@ def whole_run(work: Path, params: dict, vdd: float, band: int, vctrl: float, uni
                               stop, loop_data))
     ngspice.run(deck)
     result = figures(read_wrdata(loop_data), vdd, preset)
-    start = result["errors_ps"][0] * 1e-12
-    model = model_run(params, band, vctrl, units, lock_offset + start, WHOLE_CYCLES + 1)
-    model_ps = (np.asarray(model) - np.mean(model[-LAST:])) * 1e12
-    result.update(first_edge_s=first_edge, cycles=WHOLE_CYCLES, model_errors_ps=model_ps,
-                  presets=setups, preset=preset,
-                  step_error_pct=step_error_pct(model_ps, result["errors_ps"], last=LAST))
+    result.update(first_edge_s=first_edge, cycles=WHOLE_CYCLES, presets=setups, preset=preset,
+                  **compared(params, band, vctrl, units, lock_offset, result, WHOLE_CYCLES))
     return result

@@ -30,7 +30,9 @@ commits f33ce08 and d36d434 (``bash .ci/run`` on a clean clone, 2026-12-20)
 repeated the model and logic runs of section 1.2 with the same figures,
 since every bench runs with fixed inputs and one thread, and the second
 repeated the loop runs with the plates preset. The whole transistor
-loop of the second cut does not settle within its runs (section 1.2).
+loop of the second cut does not settle within those runs, so the loop
+bench now makes the specification's two runs, which the two-run loop runs
+of 2026-12-21 and the CI run of commit f79050c give (section 1.2).
 
 1.1 Runs
 --------
@@ -53,7 +55,14 @@ says otherwise.
        edges there are those that the model bench fitted and wrote into its
        parameters at each corner.
    * - loop runs
-     - ``signoff sim signoff/sspll.toml loop --corner C`` on the same tree
+     - ``signoff sim signoff/sspll.toml loop --corner C`` on the same tree,
+       with the whole transistor loop
+     - the same three corners, section 1.2
+   * - two-run loop runs
+     - ``signoff sim signoff/sspll.toml loop --corner C`` on the working
+       tree committed as f79050c (the commit added only a docstring), whose
+       loop bench makes the specification's two runs, on 2026-12-21,
+       repeated by the CI run of that commit
      - the same three corners, section 1.2
    * - logic run
      - logic bench on the same tree (reset test, Yosys synthesis, cocotb
@@ -88,8 +97,8 @@ says otherwise.
        divcount also at tt at −40 °C and at 125 °C and 1.71 V, "Feedback
        divider", section 5
 
-Rows that rest on a test name it. The CI run's pytest passed all 360
-tests.
+Rows that rest on a test name it. The CI run of commit d36d434 passed all
+363 pytest tests and that of commit f79050c all 393.
 
 1.2 Loop and logic results
 --------------------------
@@ -182,21 +191,29 @@ schematic at every corner run.
      - 338
      - 429
 
-The loop runs start the whole transistor loop at N = 20 from the band and
-trim of the cold start at N = 20, with the divider held in reset until the
-first REFD. Three attempts are recorded in "Loop model and bench",
-sections 3.5 and 3.6. With VCTRL preset from the model's fit the ring ran
-2110 to 3410 ppm fast and the loop did not lock. With VCTRL corrected on a
-set-up run the ring still sped up through the run, because the plates of
-the bank's off units float and charge slowly from the DC operating point
-(154, 569 and 159 ppm at tt, ss and ff). With those plates also preset,
-the runs gave the figures below, which the CI run repeats.
+The loop runs started the whole transistor loop at N = 20 from the band
+and trim of the cold start at N = 20, with the divider held in reset until
+the first REFD. Three attempts are recorded in "Loop model and bench",
+sections 3.5 and 3.6: VCTRL preset from the model's fit, VCTRL corrected
+on a set-up run, and the bank's off units' plates preset as well. The last
+gave 100.2, 252 and 182 ppm and 15.2, 43.6 and 28.1 ps of wander at tt, ss
+and ff with no helper pulse, because the run, sized by the model's
+settling, ended before the transistors settled; a 40-cycle run at tt locked
+(26.1 ppm, 4.67 ps) but took 3023 CPU-s, past the 30 minutes a corner
+where the specification's two runs serve.
+
+The two-run loop runs make those two runs (section 3.7 of that note): a
+settling run with a behavioural oscillator, replicas and divider fitted at
+the corner and every other block as transistors, which gives the lock
+figures and the comparison, and ten cycles of the whole transistor loop
+started near lock, which must count 20 in every DIV period and correct
+with the right sign. They gave the figures below; each names its run.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Figure
+   * - Figure (run)
      - tt_27c_1v80
      - ss_125c_1v71
      - ff_n40c_1v89
@@ -204,57 +221,56 @@ the runs gave the figures below, which the CI run repeats.
      - band 7, 20 units
      - band 2, 24 units
      - band 13, 18 units
-   * - Division counts, last nine DIV periods
+   * - ``start_error_ps`` (settling)
+     - 143.3
+     - 138.9
+     - 147.6
+   * - ``lock_freq_ppm`` (settling)
+     - 36.1
+     - 15.8
+     - 29.0
+   * - ``lock_wander_ps`` (settling)
+     - 7.18
+     - 2.81
+     - 8.01
+   * - ``fll_pulses`` (settling; ten cycles)
+     - 0; 0
+     - 0; 0
+     - 0; 0
+   * - ``step_error_pct`` (settling against the model)
+     - 17.0
+     - 31.4
+     - 58.8
+   * - Division counts, last nine DIV periods (ten cycles)
      - all 20
      - all 20
      - all 20
-   * - ``sampling_error_ps``
-     - 58.2
-     - 10.2
-     - 54.2
-   * - ``start_error_ps``
-     - 146
-     - 136
-     - 144
-   * - ``lock_freq_ppm``
-     - 100.2
-     - 252
-     - 182
-   * - ``lock_wander_ps``
-     - 15.2
-     - 43.6
-     - 28.1
-   * - ``fll_pulses``
-     - 0
-     - 0
-     - 0
-   * - ``refd_div_skew_ps``
-     - −53.3
-     - −76.4
-     - −66.6
-   * - ``step_error_pct``
-     - 22.6
-     - 41.7
-     - 52.5
-   * - ``power_mw``
-     - 7.27
-     - 5.74
-     - 9.44
+   * - Correction slope, µV of VCTRL step a ps of later edge (ten cycles)
+     - +12.0
+     - +5.8
+     - +8.5
+   * - ``refd_div_skew_ps`` (ten cycles)
+     - −20.5
+     - −34.6
+     - −42.2
+   * - ``power_mw`` (ten cycles)
+     - 7.26
+     - 5.73
+     - 9.43
    * - ``loop_cpu_s``
-     - 2236
-     - 2007
-     - 2320
+     - 1815
+     - 1640
+     - 1875
 
-None of the three runs settled within its record, and no helper pulse came
-in the last 10 cycles. At tt the error held within 0.4 ps over the last
-four cycles, but the ten cycles read by the lock rows still held the end of
-the pull-in. At ss the ring was still drifting. The transistors' error
-fell about half as fast as the model's at large errors, and the run is
-sized by the model's settling, so the lock rows and the model's agreement
-are missed and stay on the pending list. The skew is read while the loop
-still settles. A run of 40 cycles at tt with the same bench, outside CI,
-locked with 26.1 ppm, 4.67 ps of wander, no helper pulse and −50.5 ps of
-skew, and missed the comparison at 29.4%, in 3023 CPU-s.
+The lock rows and ``fll_silent`` are met at every corner, and the
+comparison at tt. At ss and ff the settling run's error falls by 10 to
+13 ps a cycle from 139 ps where the model's falls by 20 to 40, so the
+model's detector curve still gives too much charge at large errors there,
+and ``model_agreement`` stays on the pending list. The ten transistor cycles
+hold the edge 31 to 48 ps later against the sampling instant than the
+settling run, for a reason not found (``settle_lock_point`` on the pending
+list), and run 43 to 116 ppm off over their ten cycles from one set-up's
+correction, so they check count and sign and give no lock figure.
 
 The logic run printed ``failures = 0``, ``unknown_outputs = 0``,
 1788 cells with 241 flip-flops and no latch, and ``logic_cpu_s = 38.3``. Its
@@ -322,8 +338,8 @@ cut's figure.
      - Open. The zone is outside ±20% of T_vco/6 (SSPLL architecture,
        section 5) at every helper point but ss, 125 °C, and at ff in the
        model runs. No bench prints the inner margin or the outer edge. The
-       helper stays silent in the last 10 cycles of the loop runs, which
-       do not settle.
+       helper stays silent in the last 10 cycles of the settling runs and
+       in the ten transistor cycles of the two-run loop runs.
    * - DR2
      - The lock point offset was unbounded.
      - serious
@@ -629,12 +645,13 @@ requirement on the second cut.
        (row ``fll_silent``), the counted division ratios, the first
        sampling error and VCTRL's start value, and stops when VCTRL starts
        more than 5 mV from its preset.
-     - The loop runs are in section 1.2. ``tests/test_loop.py`` and
-       ``tests/test_measure.py`` hold the readers' tests, with no recorded
-       run.
-     - Met. At every corner the printed figures show that the loop has
-       not settled, and that no helper pulse came in its last 10 cycles
-       (section 1.2).
+     - The loop runs and two-run loop runs are in section 1.2.
+       ``tests/test_loop.py``, ``tests/test_measure.py`` and
+       ``tests/test_settle_measure.py`` hold the readers' tests, which
+       passed in the CI run of commit f79050c.
+     - Met. The settling run and the ten transistor cycles each print
+       their helper pulses, 0 at every corner, and the ten cycles print
+       the division counts and the correction's slope (section 1.2).
    * - R7
      - Without a divider reset a handover started from an arbitrary DIV
        phase, and the one such run never locked.
@@ -649,9 +666,10 @@ requirement on the second cut.
        the helper starts a cycle after the release. The loop runs start
        from the release (section 1.2). ``tests/test_model.py`` holds the
        model case, which passed in the CI run.
-     - Partly met. The divider's release and count hold in the loop
-       runs. None of the three CI runs settled, and a 40-cycle run at tt
-       locked (section 1.2).
+     - Met. The divider's release and count hold in the ten transistor
+       cycles of the two-run loop runs, all 20 at every corner, and the
+       settling run's behavioural divider counts from the first REFD in
+       the same way (section 1.2).
    * - R8
      - PMOS leakage at 125 °C matched the 12.5 nA slow legs, so slow mode
        slewed wrongly and off units could creep on.
@@ -695,18 +713,20 @@ requirement on the second cut.
      - The budgets of SSPLL architecture, section 10, with 200 CPU-minutes
        in all and 3, 6, 25 and 2 CPU-minutes for a ring, model, loop and
        logic run.
-     - In the CI run of commit d36d434 a ring run took 82 to 96 CPU-s, a
-       model run 337 to 445 CPU-s, a loop run 1884 to 2092 CPU-s (of which
-       the whole transistor run 27 to 29 CPU-minutes), the logic run
-       35.3 CPU-s and a counting run 170 to 197 CPU-s. The whole of CI took
-       162.8 CPU-minutes and 49 minutes of wall time on 8 cores, with the
-       spec checks at 2234 s and the three faults at 667 s of wall time.
-       The detector curve takes 147 to 214 CPU-s at the corners in the
-       detector runs, against the 90 s planned for it.
-     - Open. The whole is within 200 CPU-minutes, but the model runs exceed
-       their 6 minutes at tt and ff and the loop runs their 25 minutes at
-       every corner. The whole transistor run stays within the 30 minutes
-       past which the specification's two runs would serve.
+     - In the CI run of commit f79050c a ring run took 64 to 76 CPU-s, a
+       model run 265 to 324 CPU-s, a loop run of the two runs 1660 to
+       1937 CPU-s, the logic run 31.4 CPU-s and a counting run 150 to
+       153 CPU-s. The whole of CI took 147.2 CPU-minutes and 46 minutes of
+       wall time on 8 cores, with the spec checks at 2021 s and the three
+       faults at 747 s of wall time. In the CI run of commit d36d434, with
+       the whole transistor loop, a model run took 337 to 445 CPU-s on the
+       same code and a loop run 1884 to 2092 CPU-s. A whole transistor run
+       long enough to settle takes 3023 CPU-s at tt, so the loop bench makes
+       the specification's two runs (section 1.2).
+     - Open. The whole is within 200 CPU-minutes and the model runs within
+       their 6 minutes in the last CI run, though their time varied by a
+       third between the two CI runs; the loop runs exceed their 25 minutes
+       at every corner.
    * - R12
      - Documents claimed lock at a slow corner that was not run and quoted
        figures of an earlier commit.

@@ -265,10 +265,9 @@ def ring_frequency_hz(t, ring, *, ring_level, t_start, min_edges=8):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
-def first_sampling_error_ps(t, ring, smp, *, ring_level, smp_level, t_after=0.0):
-    """Ring rising crossing nearest the first sampling instant after t_after,
-    minus that instant, in ps. The sampling instant is SMP's falling edge,
-    where the switch opens."""
+def _instants_and_edges(t, ring, smp, ring_level, smp_level, t_after):
+    """Sampling instants after t_after (SMP's falling edges, where the
+    switch opens), the ring's rising crossings and its median period."""
     t, ring, smp = _samples(t, ring, smp)
     instants = crossings(t, smp, smp_level, "fall")
     instants = instants[instants > t_after]
@@ -277,7 +276,15 @@ def first_sampling_error_ps(t, ring, smp, *, ring_level, smp_level, t_after=0.0)
     edges = crossings(t, ring, ring_level, "rise")
     if edges.size < 2:
         raise ValueError("fewer than two ring rising crossings")
-    period = float(np.median(np.diff(edges)))
+    return instants, edges, float(np.median(np.diff(edges)))
+
+
+def first_sampling_error_ps(t, ring, smp, *, ring_level, smp_level, t_after=0.0):
+    """Ring rising crossing nearest the first sampling instant after t_after,
+    minus that instant, in ps. The sampling instant is SMP's falling edge,
+    where the switch opens."""
+    instants, edges, period = _instants_and_edges(t, ring, smp, ring_level, smp_level,
+                                                  t_after)
     offset = _nearest(instants[:1], edges, period, "ring", bracket=True)[0]
     return float(offset * PICOSECONDS)
 
@@ -342,15 +349,8 @@ def sampling_offsets_ps(t, ring, smp, *, ring_level, smp_level, t_after=0.0):
     """For each sampling instant after t_after, the ring's nearest rising
     crossing minus that instant, in ps; the crossing must lie within half a
     ring period of it."""
-    t, ring, smp = _samples(t, ring, smp)
-    instants = crossings(t, smp, smp_level, "fall")
-    instants = instants[instants > t_after]
-    if instants.size == 0:
-        raise ValueError("no sampling instant in the record")
-    edges = crossings(t, ring, ring_level, "rise")
-    if edges.size < 2:
-        raise ValueError("fewer than two ring rising crossings")
-    period = float(np.median(np.diff(edges)))
+    instants, edges, period = _instants_and_edges(t, ring, smp, ring_level, smp_level,
+                                                  t_after)
     return _nearest(instants, edges, period, "ring") * PICOSECONDS
 
 

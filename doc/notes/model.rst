@@ -377,15 +377,17 @@ rising one, and the cause is not found.
 4. Open items
 =============
 
-- The bench takes 338 to 429 CPU-seconds a corner in the design runs and
-  335 to 404 in CI, over the 6 minutes of
-  the SSPLL architecture, section 10. The detector's curve is the largest
-  part.
+- The bench took 338 to 429 CPU-seconds a corner in the design runs and
+  337 to 445 in the CI run of commit d36d434, over the 6 minutes of the
+  SSPLL architecture, section 10, and 265 to 324 in the CI run of commit
+  f79050c on the same code, within them. The detector's curve is the
+  largest part.
 - The memory share is read from two large jumps, not near lock.
 - The whole loop's ring runs 0.04 to 0.17% faster than the ring bench's fit
   at the same VCTRL in the set-up run with the plates preset (3.7), which
   one set-up run corrects for the ten transistor cycles.
 - The comparison is missed at ss and ff (3.7), and the settling run's lock
   point differs from the transistors' by 31 to 48 ps.
-- The loop bench takes 1640 to 1875 CPU-seconds a corner, over its 25
+- The loop bench takes 1640 to 1875 CPU-seconds a corner in the design
+  runs and 1660 to 1937 in the CI run of commit f79050c, over its 25
   minutes.

@@ -19,7 +19,7 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit d36d434 with an empty HOME, on 2026-12-20, whose `signoff run` verdict is given in section 5. Later commits touched only documents and the plots. Transistor figures are from schematics with estimated wire loads, and no block is drawn yet. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
+The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit f79050c with an empty HOME, on 2026-12-21, whose `signoff run` verdict is given in section 5. The commit after it touched documents, the lock plot, `signoff/pending`, a plot title in the Makefile, and two helpers drawn out of repeated code in the loop bench and the measurements, which pytest covers (393 passed). Transistor figures are from schematics with estimated wire loads, and no block is drawn yet. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Figures | From | Run |
 |---|---|---|---|---|
@@ -36,11 +36,11 @@ The table below gives every row of the specification with its limit, its figures
 | ramp_slips | 0 | pending: ramp bench not built | model with the logic | none |
 | ref_spur | ≤ −35 dBc at ss | pending: spur bench not built | transistors | none |
 | ref_spur_mismatch | ≤ −35 dBc at ss, 3 samples | pending: spur bench not built | transistors | none |
-| lock_tt_start, lock_start | ≥ 100 ps | tt 146, ss 136, ff 144 | transistor loop | CI |
-| lock_tt_freq, lock_freq | ≤ 100 ppm | pending: tt 100.2, ss 252, ff 182 | transistor loop | CI |
-| lock_tt_wander, lock_wander | ≤ 10 ps | pending: tt 15.2, ss 43.6, ff 28.1 | transistor loop | CI |
-| model_agreement | ≤ 20% | pending: tt 22.6, ss 41.7, ff 52.5 | model against transistors | CI |
-| power | ≤ 25 mW at tt | 7.27 mW | transistor loop | CI |
+| lock_tt_start, lock_start | ≥ 100 ps | tt 143.3, ss 138.9, ff 147.6 | settling run: behavioural ring and divider, other blocks transistors | CI |
+| lock_tt_freq, lock_freq | ≤ 100 ppm | tt 36.1, ss 15.8, ff 29.0 | settling run | CI |
+| lock_tt_wander, lock_wander | ≤ 10 ps | tt 7.18, ss 2.81, ff 8.01 | settling run | CI |
+| model_agreement | ≤ 20% | tt 17.0; pending: ss 31.4, ff 58.8 | model against the settling run | CI |
+| power | ≤ 25 mW at tt | 7.26 mW | ten cycles of the whole transistor loop | CI |
 | logic_failures | 0 | 0 | logic bench | CI |
 | logic_unknowns | 0 | 0 | Icarus reset test | CI |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | pending: flow not built | OpenROAD | none |
@@ -53,9 +53,9 @@ The project's own rows in `signoff/sspll.toml` are listed below.
 | freq_low_fast_hot, freq_high_fast_hot, band_overlap_fast_hot | the same at ff, 125 °C, 1.89 V | 0.827, 2.333, 5.81 | CI |
 | kvco_spread | ≤ 10% | tt 1.51, ss 4.52, ff 1.88, samples 1.39 to 2.79 | CI |
 | divider_count_slow_cold, divider_count_fast_hot | 0 miscounts at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V | 0, 0 | CI |
-| fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 | CI |
+| fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | CI |
 
-The transistor loop does not settle within its run at any corner, although no helper pulse comes in its last 10 cycles. The plates of the bank's off units float behind their switches and take microseconds to reach their level, so a ring started from the DC operating point speeds up by about 1200 ppm over 150 ns at ss. The loop bench now presets those plates to the level that a 1.2 µs ring run at ss approaches, which brought tt to within 0.2 ppm and 5.2 ps of the lock rows. The transistors still settle about twice as slowly as the model, whose detector curve gives about twice the charge at large errors, and the run, sized by the model's settling, ends first. A run of 40 cycles at tt outside CI locked (26.1 ppm, 4.67 ps of wander, no helper pulse) but took 50 CPU-minutes, past the 30 minutes where the specification's two runs, not built yet, would serve. The lock rows and the model's agreement are on the pending list, and the attempts are recorded in `doc/notes/model.rst`. The whole loop was also run once at each of the two crossings outside CI, with the bench before the plate preset (`doc/crossings.rst`). At ss, −40 °C, 1.71 V the model's bandwidth is 1.29 to 1.42 MHz, below 2 MHz, because the detector's slope there is 0.56 of tt's and the trim measures only K_vco.
+The whole transistor loop from a 130 ps error takes about 50 CPU-minutes a corner to settle (40 cycles at tt, outside CI: 26.1 ppm, 4.67 ps of wander), past the 30 minutes where the specification lets two runs serve in its place, so the loop bench makes those two runs and each figure names its run. The settling run keeps every block as transistors except the oscillator and the divider: an XSPICE oscillator at the ring bench's f(VCTRL), shaped to the ring node's own swing from a transistor set-up run, digital delays for the replica stages measured on the transistor replicas, and a counting divider released by the first REFD. Its top is written into the run folder from `spice/sspll.spice` by `benches/settle.py`; the IP's netlists hold no behavioural element. It gives the lock rows and the comparison. Ten reference cycles of the whole transistor loop, started near lock, then count 20 in every DIV period at every corner, fire no helper pulse, and step VCTRL up as the sampled edge comes later (12.0, 5.8 and 8.5 µV a ps at tt, ss and ff); they give the power. The lock rows are met at every corner and the comparison at tt. At ss and ff the model's detector curve gives too much charge at large errors, and the comparison stays pending. The transistor ring holds its edge 31 to 48 ps later against the sampling instant than the behavioural one, for a reason not found, and the ten cycles run 43 to 116 ppm off from their one set-up's correction; both are on the pending list. The attempts are recorded in `doc/notes/model.rst`, sections 3.5 to 3.7. The whole loop was also run once at each of the two crossings outside CI, with the bench before the plate preset (`doc/crossings.rst`). At ss, −40 °C, 1.71 V the model's bandwidth is 1.29 to 1.42 MHz, below 2 MHz, because the detector's slope there is 0.56 of tt's and the trim measures only K_vco.
 
 ## 3 Set-up
 
@@ -63,10 +63,10 @@ Two commands cover a fresh machine, from the repository's root. Both install the
 
 | Command | What it does |
 |---|---|
-| `make loop` | the model's fits and cold start, then the closed transistor loop at tt_27c_1v80 through `signoff sim`, printing the lock figures, and the lock transient as `doc/figures/lock_transient.png` |
+| `make loop` | the model's fits and cold start, then the specification's two loop runs at tt_27c_1v80 through `signoff sim`, printing the lock figures, and the settling run's lock transient as `doc/figures/lock_transient.png` |
 | `make test` | what CI runs: pytest, then `signoff run` whole on each configuration in `signoff/`, then the open items of `signoff/pending` |
 
-The project needs `signoff`, the sign-off command installed on the design machines, ngspice, Icarus Verilog and Yosys. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs the Debian and Python packages that the tests use and calls `make test`. `make ring` draws the tuning curves, `make noise` the phase noise by source, and `make review` runs the block and review benches at one corner.
+The project needs `signoff`, the sign-off command installed on the design machines, ngspice, Icarus Verilog and Yosys. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs the Debian and Python packages that the tests use and calls `make test`. `make ring` draws the tuning curves, `make noise` the phase noise by source, `make loop-whole` runs the whole transistor loop for 40 cycles at tt (about 50 CPU-minutes), and `make review` runs the block and review benches at one corner.
 
 ## 4 Blocks and ports
 
@@ -96,21 +96,21 @@ The benches that rows read are listed below. Each is a command bench that works 
 
 | Bench | What it runs | Prints | CPU a run (CI) |
 |---|---|---|---|
-| ring | ring with sampler, refbuf, clkbuf and copies of the divider's input on its nodes, 16 bands at 0.3, 0.5 and 0.7·VDD in one ngspice process with `alter` | low_ghz, high_ghz, overlap_pct, local K_vco of every band, kvco_spread_pct, ring_cpu_s | 82 to 96 s |
-| model | filter, ring, detector curve and dead-zone fits at the corner, cocotb cold starts at N = 18, 20, 22 with the RTL, loop gain at six states, ISF and `.noise` jitter estimate | bandwidth_mhz, phase_margin_deg, crossover_mhz, jitter_ps, snr_penalty_db, cold_lock_us, model_cpu_s | 337 to 445 s |
-| loop | the model's fits and cold start, two set-up runs that preset VCTRL with the off units' plates preset, then the whole transistor loop at N = 20 from a 136 to 146 ps error until the model has settled and 10 more cycles | start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, division ratios, sampling_error_ps, vctrl_start_v, step_error_pct, refd_div_skew_ps, power_mw, loop_cpu_s | 1884 to 2092 s |
-| logic | Icarus reset test, Yosys synthesis and the cocotb cases around the model, no corner | failures, unknown_outputs, logic_cells, logic_cpu_s | 35.3 s |
-| divcount | divider driven by the ring at its slowest and fastest bands, every N and the ÷8 tap | count_errors, divcount_cpu_s | 170 to 197 s |
+| ring | ring with sampler, refbuf, clkbuf and copies of the divider's input on its nodes, 16 bands at 0.3, 0.5 and 0.7·VDD in one ngspice process with `alter` | low_ghz, high_ghz, overlap_pct, local K_vco of every band, kvco_spread_pct, ring_cpu_s | 64 to 76 s |
+| model | filter, ring, detector curve and dead-zone fits at the corner, cocotb cold starts at N = 18, 20, 22 with the RTL, loop gain at six states, ISF and `.noise` jitter estimate | bandwidth_mhz, phase_margin_deg, crossover_mhz, jitter_ps, snr_penalty_db, cold_lock_us, model_cpu_s | 265 to 324 s |
+| loop | the model's fits and cold start; a transistor set-up run with the off units' plates preset; the settling run (behavioural oscillator and divider) at N = 20 from a 139 to 148 ps error for 1.5 times the model's settling and 11 more cycles, compared with the model; ten cycles of the whole transistor loop from the corrected preset | from the settling run: start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, sampling_error_ps, vctrl_start_v, step_error_pct; from the ten cycles: division ratios, fll_pulses, power_mw, refd_div_skew_ps; loop_cpu_s | 1660 to 1937 s |
+| logic | Icarus reset test, Yosys synthesis and the cocotb cases around the model, no corner | failures, unknown_outputs, logic_cells, logic_cpu_s | 31.4 s |
+| divcount | divider driven by the ring at its slowest and fastest bands, every N and the ÷8 tap | count_errors, divcount_cpu_s | 150 to 153 s |
 
-The model bench is over the 6 CPU-minutes of SSPLL architecture, section 10, at tt and ff, and the loop bench over its 25 at every corner, although its whole transistor run, 27 to 29 CPU-minutes, stays within the 30 past which the specification's two runs would serve. Both are on the pending list.
+The loop bench is over its 25 CPU-minutes of SSPLL architecture, section 10, at every corner, and is on the pending list. The model bench is within its 6 in this CI run; in the CI run of commit d36d434, on the same code, it took 337 to 445 s, so its time varies with the machine's load by about a third.
 
-The CI run of commit d36d434 passed all 363 pytest tests and ended `signoff run` with SIGNOFF OPEN: lock passed, spec passed 24 of 35 items with every failing item on `signoff/pending`, and all three faults were caught. It took 162.8 CPU-minutes and 48 minutes 45 seconds on 8 cores, with the spec checks at 2234 s and the faults at 667 s of wall time.
+The CI run of commit f79050c passed all 393 pytest tests and ended `signoff run` with SIGNOFF OPEN: lock passed, spec passed 28 of 35 items with every failing item on `signoff/pending`, and all three faults were caught. It took 147.2 CPU-minutes (145.8 user, 1.3 system) and 46 minutes 27 seconds on 8 cores, with the spec checks at 2021 s and the faults at 747 s of wall time.
 
 The block and review benches (detector, pump, refd, sampler, deadzone, leakage, pfd, bankdrv, vcmon, settle, noise, bankgate, divider, divfast, bias, clkbuf) are in `signoff/sspll.toml` with no row reading them, and `make review` runs the quick ones at one corner. Their figures, with the runs that made them, are in the block notes in `doc/notes/`.
 
 The measurement code (`sspll/measure.py`, `sspll/waves.py`, `sspll/jitter.py`, `sspll/phasenoise.py` and the fits in `benches/fits/`) has pytest tests with known answers, unequal values in both orders and garbled inputs. `tests/test_netlist.py` parses the top and every leaf and fails on any source or ideal element. Three planted faults, each a patch applied by `signoff run` to a copy, must fail a row: equal bank units (band_overlap), the filter resistor's last two segments in parallel (loop_bandwidth) and an attempt timer restarted at every handover (logic_failures). The review findings and their runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and the first cut's failures in `doc/failures.rst`.
 
-The plots below are drawn by `tools/plot_tuning.py`, `tools/plot_phase_noise.py` and `tools/plot_lock.py` from the tt folders of the CI run of commit d36d434. `make ring`, `make noise` and `make loop` draw them again from their own runs.
+The plots below are drawn by `tools/plot_tuning.py`, `tools/plot_phase_noise.py` and `tools/plot_lock.py` from the tt folders of CI runs: the tuning curves and phase noise from that of commit d36d434, whose ring and model benches gave the same figures as f79050c's, and the lock transient from the settling run of f79050c. `make ring`, `make noise` and `make loop` draw them again from their own runs.
 
 ![Tuning curves at tt](doc/figures/tuning_curves.png)
 
