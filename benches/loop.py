@@ -9,14 +9,14 @@ to settle (40 cycles, 50 CPU-minutes at tt), so two runs serve in its place:
 1. The settling run: the whole loop with a behavioural oscillator and
    divider fitted at the corner (benches/settle.py), every other block as
    transistors, from the fit's VCTRL with the ring's edge START_ERROR past
-   the lock point at the first sampling instant, for twice the model's
-   settling and LAST more cycles. It gives the lock figures, and the model
+   the lock point at the first sampling instant, for SETTLE_RUN_FACTOR
+   times the model's settling and LAST more cycles. It gives the lock figures, and the model
    started from the same state is compared with it cycle by cycle.
 2. Ten reference cycles of the whole transistor loop started in lock: the
-   preset VCTRL corrected on set-up runs, and the edge INLOCK_ERROR past the
-   lock point. It must count N in every DIV period and move VCTRL the way
-   that pulls the edge back; it gives the power, the helper's silence and
-   the REFD to DIV skew.
+   preset VCTRL corrected on one set-up run, and the edge INLOCK_ERROR past
+   the settling run's lock point. It must count N in every DIV period and
+   correct with the right sign; it gives the power, the helper's silence
+   and the REFD to DIV skew.
 
 In both the divider is held in reset until the first REFD, which releases
 it, and the helper is armed one cycle later, as the logic does at its FLL
@@ -49,8 +49,8 @@ PRESETS = 3
 LAST = 10
 SETTLE_PP = 5e-12           # model's wander over 10 cycles taken as settled
 MAX_CYCLES = 45             # longest settling run
-SETTLE_RUN_FACTOR = 1.5     # the settling run is sized from the model's settling with
-                            # room for a slower tail (settling run at tt: 14 cycles)
+SETTLE_RUN_FACTOR = 1.5     # room past the model's settling for the transistor detector's
+                            # slower pull-in at large errors (model notes, 3.6 and 3.7)
 WHOLE_CYCLES = 40           # whole transistor run, a make target
 INLOCK_ERROR = 20e-12       # edge past the lock point at the start of the ten cycles
 TAIL = 2e-9                 # the record runs on past the last reference edge, for REFD
@@ -247,7 +247,7 @@ def transistor_setup(work: Path, params: dict, vdd: float, band: int, vctrl: flo
         if abs(setups[-1][1]) <= PRESET_PPM:
             return preset, setups, data, 1.0
         preset -= (freq - target) / kvco
-        if attempt == corrections - 1 and corrections == 1:
+        if corrections == 1:
             # one set-up only: the corrected ring's edges come later by the
             # ratio of the frequencies
             return preset, setups, data, freq / target
@@ -326,7 +326,7 @@ def write_settle(work: Path, params: dict, vdd: float, band: int, shape: dict,
     div_delay = settle.divider_delay(shape, div_lag)
     text = ("* settling run's top, written by benches/loop.py from spice/sspll.spice\n"
             + settle.model_subckts(vctrl, freq, shape, delays, N_DIV, count, div_delay, vdd)
-            + settle.with_shared_osc(settle.settle_top(settle.read_top())))
+            + settle.settle_top(settle.read_top()))
     path = work / "settle.spice"
     path.write_text(text)
     return path

@@ -42,7 +42,6 @@ from sspll import jitter, phasenoise  # noqa: E402
 from sspll.model import BANDS, Tuning, loop_gain, nominal_params, save_params  # noqa: E402
 
 F_REF = 50e6
-N_DIV = 20
 DIVIDERS = (18, 20, 22)
 WINDOW = (0.3, 0.7)
 NOMINAL_UNITS = 26
@@ -269,7 +268,7 @@ def transistor_loop(work: Path, params: dict, start: dict, whole: bool):
         print(f"transistor run: the VCTRL step grows by "
               f"{inlock['correction_v_per_ps'] * 1e6:+.2f} uV a ps of later edge, "
               + ("so a late edge speeds the ring" if inlock["correction_right"]
-                 else "the wrong sign for a ring whose K_vco is positive"))
+                 else "the wrong sign for the ring's K_vco"))
         print(f"transistor run: {inlock['lock_freq_ppm']:.1f} ppm over its last "
               f"{loop_bench.LAST} cycles, wander {inlock['lock_wander_ps']:.2f} ps")
         print_transistors(inlock, "transistor run")
@@ -299,8 +298,9 @@ def print_transistors(result: dict, run: str):
     transistors."""
     counts = " ".join(str(count) for count in result["division_counts"])
     print(f"division counts over the last DIV periods of the {run}: {counts}")
-    if any(count != N_DIV for count in result["division_counts"]):
-        raise RuntimeError(f"the {run} counts {counts}, not {N_DIV} in every period")
+    if any(count != loop_bench.N_DIV for count in result["division_counts"]):
+        raise RuntimeError(f"the {run} counts {counts}, not {loop_bench.N_DIV} in every "
+                           f"period")
     print(f"from the {run}:")
     print(f"division_ratio_min = {min(result['division_counts'])}")
     print(f"division_ratio_max = {max(result['division_counts'])}")

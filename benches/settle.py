@@ -17,8 +17,9 @@ corner.
   buffers that drive them in the loop.
 - The divider is an XSPICE d_fdiv clocked by the oscillator's own edges,
   whose count is set so that DIV comes N ring edges after the first REFD,
-  as the divider's retimed reset gives, and DIV lags the ring's crossing
-  by the model's divider delay.
+  as the divider's retimed reset gives. DIV lags the ring's crossing so
+  that it meets REFD in lock, as the model's REFD is placed (the lag is
+  read on the settling set-up run by benches/loop.py).
 - The bank drivers go with the ring they drive.
 
 Everything else (bias, reference buffer, pulser, sampler, pump, filter,
@@ -26,7 +27,6 @@ phase-frequency detector, dead-zone pump, VCTRL monitor and clock buffer)
 is the corner's transistor netlist.
 """
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -61,8 +61,9 @@ def _instance(line: str) -> tuple:
 
 def settle_top(top_text: str, name: str = "sspll_settle") -> str:
     """The top subcircuit with the ring, bank drivers and divider swapped for
-    the behavioural ring_model and divider_model. Every one of the three must
-    be found once."""
+    the behavioural ring_model and divider_model, which share the
+    oscillator's digital node osc_edge. Every one of the three must be found
+    once."""
     out = []
     found = {"ring": 0, "bankdrv": 0, "divider": 0}
     inside = False
@@ -83,7 +84,8 @@ def settle_top(top_text: str, name: str = "sspll_settle") -> str:
                 ports = dict(zip(RING_PORTS, nets))
                 keep = ("VDD VSS VCTRL RING DZU_IN DZU_OUT DZD_IN DZD_OUT "
                         "TP_IN TP_OUT").split()
-                line = f"{label} " + " ".join(ports[p] for p in keep) + " ring_model"
+                line = (f"{label} " + " ".join(ports[p] for p in keep)
+                        + " osc_edge ring_model")
             elif cell == "bankdrv":
                 found["bankdrv"] += 1
                 continue
@@ -91,7 +93,8 @@ def settle_top(top_text: str, name: str = "sspll_settle") -> str:
                 found["divider"] += 1
                 ports = dict(zip(DIVIDER_PORTS, nets))
                 keep = "VDD VSS RING DIV_RSTB REFD DIV DIV8".split()
-                line = f"{label} " + " ".join(ports[p] for p in keep) + " divider_model"
+                line = (f"{label} " + " ".join(ports[p] for p in keep)
+                        + " osc_edge divider_model")
         out.append(line)
     missing = [cell for cell, count in found.items() if count != 1]
     if missing:
@@ -194,21 +197,10 @@ def model_subckts(vctrl, freq, shape, delays, n_div, count, div_delay, vdd) -> s
     return "\n".join(ring + divider) + "\n"
 
 
-def with_shared_osc(top: str) -> str:
-    """Adds the oscillator's digital node to both model instances."""
-    lines = []
-    for line in top.splitlines():
-        words = line.split()
-        if words and words[-1] in ("ring_model", "divider_model"):
-            line = " ".join(words[:-1] + ["osc_edge", words[-1]])
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def divider_count(crossing_times, refd: float, n_div: int) -> int:
     """Starting count that puts DIV on the N-th oscillator edge after the
     first REFD. d_fdiv sets its output on the first edge it counts from 0,
-    so counting from c it sets it on edge n_div - c + 1 (mod N)."""
+    so counting from c it sets it on edge 1 - c (mod N)."""
     crossing_times = np.asarray(crossing_times, dtype=float)
     first_after = 1 + int(np.count_nonzero(crossing_times < refd))
     target = first_after + n_div - 1
@@ -218,7 +210,3 @@ def divider_count(crossing_times, refd: float, n_div: int) -> int:
 def read_top() -> str:
     return (ROOT / "spice" / "sspll.spice").read_text()
 
-
-def strip_ic_targets(text: str) -> str:
-    """The ring's internal nodes are gone in the settling top."""
-    return re.sub(r" v\(xpll\.xring\.[^)]*\)=\S+", "", text)

@@ -264,10 +264,10 @@ with the right sign. They gave the figures below; each names its run.
 
 The lock rows and ``fll_silent`` are met at every corner, and the
 comparison at tt. At ss and ff the settling run's error falls by 10 to
-13 ps a cycle from 139 ps where the model's falls by 20 to 40, so the
-model's detector curve still gives too much charge at large errors there,
+13 ps a cycle from 139 and 148 ps, while the model's falls by 20 to 38 ps a
+cycle at ss and by 93 ps in one cycle at ff, so the model's detector curve still gives too much charge at large errors there,
 and ``model_agreement`` stays on the pending list. The ten transistor cycles
-hold the edge 31 to 48 ps later against the sampling instant than the
+hold the edge 34 to 48 ps later against the sampling instant than the
 settling run, for a reason not found (``settle_lock_point`` on the pending
 list), and run 43 to 116 ppm off over their ten cycles from one set-up's
 correction, so they check count and sign and give no lock figure.

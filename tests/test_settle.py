@@ -41,7 +41,9 @@ def test_top_swaps_ring_bankdrv_and_divider():
         assert cells.count(kept) == 1
     ring = next(line for line in top.splitlines() if line.endswith("ring_model"))
     assert ring.split()[1:-1] == ("VDD VSS VCTRL RING DZU_IN DZU_OUT DZD_IN DZD_OUT "
-                                  "TP_IN TP_OUT").split()
+                                  "TP_IN TP_OUT osc_edge").split()
+    divider = next(line for line in top.splitlines() if line.endswith("divider_model"))
+    assert divider.split()[1:-1] == "VDD VSS RING DIV_RSTB REFD DIV DIV8 osc_edge".split()
 
 
 @pytest.mark.parametrize("cell", ["ring", "divider", "bankdrv"])

@@ -293,7 +293,7 @@ Failures met on the way, in the design runs of 2026-12-21:
   transistors' own skew is read in the ten cycles.
 - The correction was first judged by VCTRL's move over the first pulse and
   then over three cycles. Both read the wrong way at tt and ss, because the
-  transistor loop holds the edge 31 to 48 ps later than the settling run,
+  transistor loop holds the edge 34 to 48 ps later than the settling run,
   so an edge 20 ps past the settling run's lock point is early for the
   transistors, and the first pulse rightly slows the ring. The slope of the
   step against the sampled edge judges the sign wherever the lock point
@@ -367,10 +367,11 @@ time, pull the edge towards their own lock point, and fire no helper
 pulse; started from one set-up's correction they still run 43 to 116 ppm
 off over their ten cycles, so they are a check of count and sign, not a
 lock figure. The comparison is met at tt and missed at ss and ff: there the
-settling run's error falls by 10 to 13 ps a cycle from 139 ps while the
-model's falls by 20 to 40, so the model's detector curve still gives too
+settling run's error falls by 10 to 13 ps a cycle from 139 and 148 ps,
+while the model's falls by 20 to 38 ps a cycle at ss and by 93 ps in one
+cycle at ff, so the model's detector curve still gives too
 much charge at large errors at those corners. The behavioural ring holds
-the edge 31 to 48 ps earlier against the sampling instant than the
+the edge 34 to 48 ps earlier against the sampling instant than the
 transistor ring; its source is 50 Ohm and its falling edge a mirror of the
 rising one, and the cause is not found.
 
@@ -387,7 +388,7 @@ rising one, and the cause is not found.
   at the same VCTRL in the set-up run with the plates preset (3.7), which
   one set-up run corrects for the ten transistor cycles.
 - The comparison is missed at ss and ff (3.7), and the settling run's lock
-  point differs from the transistors' by 31 to 48 ps.
+  point differs from the transistors' by 34 to 48 ps.
 - The loop bench takes 1640 to 1875 CPU-seconds a corner in the design
   runs and 1660 to 1937 in the CI run of commit f79050c, over its 25
   minutes.

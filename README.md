@@ -19,7 +19,7 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit f79050c with an empty HOME, on 2026-12-21, whose `signoff run` verdict is given in section 5. The commit after it touched documents, the lock plot, `signoff/pending`, a plot title in the Makefile, and two helpers drawn out of repeated code in the loop bench and the measurements, which pytest covers (393 passed). Transistor figures are from schematics with estimated wire loads, and no block is drawn yet. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
+The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit f79050c with an empty HOME, on 2026-12-21, whose `signoff run` verdict is given in section 5. The commits after it touched documents, the lock plot, `signoff/pending`, a plot title in the Makefile, and the code of the loop and settling benches and the measurements without changing a deck or a figure: two helpers drawn out of repeated code, the settling top written in one pass (compared line by line with the one CI wrote), and unused code removed. pytest passed all 393 tests on the last commit. Transistor figures are from schematics with estimated wire loads, and no block is drawn yet. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Figures | From | Run |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ The project's own rows in `signoff/sspll.toml` are listed below.
 | divider_count_slow_cold, divider_count_fast_hot | 0 miscounts at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V | 0, 0 | CI |
 | fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | CI |
 
-The whole transistor loop from a 130 ps error takes about 50 CPU-minutes a corner to settle (40 cycles at tt, outside CI: 26.1 ppm, 4.67 ps of wander), past the 30 minutes where the specification lets two runs serve in its place, so the loop bench makes those two runs and each figure names its run. The settling run keeps every block as transistors except the oscillator and the divider: an XSPICE oscillator at the ring bench's f(VCTRL), shaped to the ring node's own swing from a transistor set-up run, digital delays for the replica stages measured on the transistor replicas, and a counting divider released by the first REFD. Its top is written into the run folder from `spice/sspll.spice` by `benches/settle.py`; the IP's netlists hold no behavioural element. It gives the lock rows and the comparison. Ten reference cycles of the whole transistor loop, started near lock, then count 20 in every DIV period at every corner, fire no helper pulse, and step VCTRL up as the sampled edge comes later (12.0, 5.8 and 8.5 µV a ps at tt, ss and ff); they give the power. The lock rows are met at every corner and the comparison at tt. At ss and ff the model's detector curve gives too much charge at large errors, and the comparison stays pending. The transistor ring holds its edge 31 to 48 ps later against the sampling instant than the behavioural one, for a reason not found, and the ten cycles run 43 to 116 ppm off from their one set-up's correction; both are on the pending list. The attempts are recorded in `doc/notes/model.rst`, sections 3.5 to 3.7. The whole loop was also run once at each of the two crossings outside CI, with the bench before the plate preset (`doc/crossings.rst`). At ss, −40 °C, 1.71 V the model's bandwidth is 1.29 to 1.42 MHz, below 2 MHz, because the detector's slope there is 0.56 of tt's and the trim measures only K_vco.
+The whole transistor loop from a 130 ps error takes about 50 CPU-minutes a corner to settle (40 cycles at tt, outside CI: 26.1 ppm, 4.67 ps of wander), past the 30 minutes where the specification lets two runs serve in its place, so the loop bench makes those two runs and each figure names its run. The settling run keeps every block as transistors except the oscillator and the divider: an XSPICE oscillator at the ring bench's f(VCTRL), shaped to the ring node's own swing from a transistor set-up run, digital delays for the replica stages measured on the transistor replicas, and a counting divider released by the first REFD. Its top is written into the run folder from `spice/sspll.spice` by `benches/settle.py`; the IP's netlists hold no behavioural element. It gives the lock rows and the comparison. Ten reference cycles of the whole transistor loop, started near lock, then count 20 in every DIV period at every corner, fire no helper pulse, and step VCTRL up as the sampled edge comes later (12.0, 5.8 and 8.5 µV a ps at tt, ss and ff); they give the power. The lock rows are met at every corner and the comparison at tt. At ss and ff the model's detector curve gives too much charge at large errors, and the comparison stays pending. The transistor ring holds its edge 34 to 48 ps later against the sampling instant than the behavioural one, for a reason not found, and the ten cycles run 43 to 116 ppm off from their one set-up's correction; both are on the pending list. The attempts are recorded in `doc/notes/model.rst`, sections 3.5 to 3.7. The whole loop was also run once at each of the two crossings outside CI, with the bench before the plate preset (`doc/crossings.rst`). At ss, −40 °C, 1.71 V the model's bandwidth is 1.29 to 1.42 MHz, below 2 MHz, because the detector's slope there is 0.56 of tt's and the trim measures only K_vco.
 
 ## 3 Set-up
 
