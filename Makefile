@@ -7,14 +7,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT      := tt_27c_1v80
 FIGURES := doc/figures
 
-.PHONY: test pytest signoff loop loop-whole noise ring review pending clean
+.PHONY: test pytest signoff loop loop-whole noise ring spur-novcmon review pending clean gds layout-plot
 
 # -----------------------------------------------------------------------------
 # Set-up on first run
 # -----------------------------------------------------------------------------
 SETUP := build/setup.stamp
 
-TOOLS := $(SIGNOFF) ngspice iverilog vvp yosys
+TOOLS := $(SIGNOFF) ngspice iverilog vvp yosys magic klayout netgen
 
 $(SETUP): requirements.txt
 	@for tool in $(TOOLS); do \
@@ -33,7 +33,7 @@ test: $(SETUP)
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -42,6 +42,25 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Drawn sampler
+# -----------------------------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+SAMPLER    := build/gds/sampler.gds
+
+# Magic ends with status 0 even when the script fails, so the GDS is removed
+# first and must exist afterwards.
+gds:
+	@mkdir -p build/gds
+	@rm -f $(SAMPLER)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl </dev/null >build/gds/sampler.log 2>&1
+	@test -s $(SAMPLER) || { tail -20 build/gds/sampler.log; echo "no $(SAMPLER)" >&2; exit 1; }
+
+layout-plot: gds
+	$(PYTHON_EXE) tools/plot_layout.py $(SAMPLER) $(FIGURES)/sampler_layout.png \
+	  --title "sampler.gds from make gds, $$(date -u +%Y-%m-%d)"
 
 # -----------------------------------------------------------------------------
 # Design runs at the typical corner
@@ -68,6 +87,10 @@ ring: $(SETUP)
 	$(SIGNOFF) sim signoff/sspll.toml ring --corner $(TT) --samples 0
 	$(PYTHON) tools/plot_tuning.py build/signoff/sspll.sim.ring/spec/ring/$(TT)/tuning.txt \
 	  $(FIGURES)/tuning_curves.png
+
+# Reference spur without the window comparators on VCTRL, at the slow corner
+spur-novcmon: $(SETUP)
+	$(SIGNOFF) sim signoff/sspll.toml spurnovcmon --corner ss_125c_1v71 --samples 0
 
 # -----------------------------------------------------------------------------
 # Block and review benches, one after another

@@ -2,8 +2,10 @@
 # =============================================================================
 # deck.py    Runs a plain bench deck as a command bench
 # =============================================================================
-"""Usage: python3 benches/deck.py NAME. Runs benches/NAME.sp on the corner's
-header and netlist, repeats its figures and adds NAME_cpu_s."""
+"""Usage: python3 benches/deck.py NAME [BLOCK ...]. Runs benches/NAME.sp on
+the corner's header and netlist, with the schematics spice/BLOCK.spice of
+blocks that the configuration does not supply, repeats its figures and adds
+NAME_cpu_s."""
 
 import math
 import os
@@ -36,11 +38,16 @@ def figures(log: str) -> list:
     return found
 
 
-def main(name: str) -> int:
+def main(name: str, blocks: list) -> int:
     work = Path(os.environ["SIGNOFF_DIR"])
     body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]
+    schematics = [ROOT / "spice" / f"{block}.spice" for block in blocks]
+    for path in schematics:
+        if not path.is_file():
+            raise OSError(f"no schematic {path}")
     deck = work / f"{name}.sp"
-    deck.write_text(ngspice.deck_head(f"{name} bench") + "\n".join(body) + "\n")
+    deck.write_text(ngspice.deck_head(f"{name} bench", *schematics)
+                    + "\n".join(body) + "\n")
     for label, value in figures(ngspice.run(deck)):
         print(f"{label} = {value:.6g}")
     print(f"{name}_cpu_s = {ngspice.cpu_seconds():.1f}")
@@ -48,11 +55,11 @@ def main(name: str) -> int:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print("usage: deck.py NAME", file=sys.stderr)
+    if len(sys.argv) < 2:
+        print("usage: deck.py NAME [BLOCK ...]", file=sys.stderr)
         sys.exit(2)
     try:
-        sys.exit(main(sys.argv[1]))
+        sys.exit(main(sys.argv[1], sys.argv[2:]))
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"deck {sys.argv[1]}: {error}", file=sys.stderr)
         sys.exit(1)

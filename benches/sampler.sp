@@ -29,10 +29,16 @@ Rout   INS    RING 2.7k
 * Aperture, 600 ps around each step, from the pulser's gate drivers
 * -----------------------------------------------------------------------------
 Vap    APS    0 PULSE({vdd} 0 1.0n 30p 30p 600p 2n)
+* The drivers are the kit's inv_4 and inv_1 written out as devices, because
+* the sampler's own configuration supplies no standard cells.
+.subckt gate_inverter A Y VDD VSS k=1
+XN     Y      A      VSS    VSS sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 m={k}
+XP     Y      A      VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 m={k}
+.ends gate_inverter
 Rap    APS    APB 100
-XS1    APB 0 0 VDD VDD SMP  sky130_fd_sc_hd__inv_4
-XS2    APB 0 0 VDD VDD APB2 sky130_fd_sc_hd__inv_1
-XS3    APB2 0 0 VDD VDD SMPB sky130_fd_sc_hd__inv_4
+XS1    APB    SMP    VDD 0 gate_inverter k=4
+XS2    APB    APB2   VDD 0 gate_inverter k=1
+XS3    APB2   SMPB   VDD 0 gate_inverter k=4
 
 * -----------------------------------------------------------------------------
 * Sampler with the pump as its load

@@ -11,7 +11,7 @@ XPM  NB     IB_SSPD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 XNB  NB     NB     VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ unit sink diode, 10 uA
 XNF  FOUT   NB     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 m=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 200 uA, follower's gm for 38 ps at ss and 125 C
 XNR  REFF   NB     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 40 uA, same density as the ring side
-Cw1  NB     VSS 3f                                                                                       $ estimated wire load, sink gates
+XCB  NB     VSS    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                    $ 35 fF, 2.0 of the 2.3 ps that 10 x 10 buys at ss
 
 * -----------------------------------------------------------------------------
 * Followers
@@ -23,8 +23,6 @@ Cw1  NB     VSS 3f                                                              
 XF   VDD    RING   FOUT VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ native, threshold near zero, so no clipping when cold
 XFR  VDD    VREF   REFF VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ a fifth of XF
 XCR  REFF   VSS    sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                    $ 0.13 pF, refills REFH within the aperture
-Cw2  FOUT   VSS 2f                                                                                       $ estimated wire load, follower to switch
-Cw3  REFF   VSS 2f                                                                                       $ estimated wire load, follower to switch
 
 * -----------------------------------------------------------------------------
 * Switches and holds
@@ -38,8 +36,6 @@ XS   HOLD   SMP    FOUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.
 XSR  REFH   SMP    REFF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XS
 XSD  HOLD   SMPB   HOLD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half of XS, shorted, takes back its channel charge
 XSDR REFH   SMPB   REFH VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XSD
-Cw4  HOLD   VSS 2f                                                                                       $ estimated wire load, hold node
-Cw5  REFH   VSS 2f                                                                                       $ estimated wire load, matched to HOLD
 
 * -----------------------------------------------------------------------------
 * Input pair
@@ -49,6 +45,5 @@ Cw5  REFH   VSS 2f                                                              
 * sits on its source, so the pair's gm follows the pump's constant-gm core.
 XM1  DP     HOLD   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ LVT, copy of the pump's core unit XQ1
 XM2  DN     REFH   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ matched to XM1
-Cw6  TAIL   VSS 2f                                                                                       $ estimated wire load, pair to pump
 
 .ends sampler

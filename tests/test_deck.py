@@ -29,3 +29,12 @@ def test_figure_without_number_fails(text):
 def test_no_figure_fails():
     with pytest.raises(ValueError):
         deck.figures("Note: Simulation executed from .control section\n")
+
+
+def test_unknown_block_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(OSError, match="nosuchblock"):
+        deck.main("sampler", ["pump", "nosuchblock"])
+    assert not (tmp_path / "sampler.sp").exists()
