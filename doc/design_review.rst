@@ -24,8 +24,10 @@ cut", the divider with its reset of "Feedback divider", the helper loop,
 bank drivers and window monitor of "Helper loop, bank drivers and
 control-voltage side", and the control logic of "sspll_ctrl control logic"
 with the trim constant TRIM_GAIN = 42. The filter, bias, refbuf and clkbuf
-are those of the first cut. Every transistor figure below is from
-schematics with estimated wire loads, and no layout exists. The CI runs of
+are those of the first cut. The sampler is drawn ("Sampler layout, first cut"), and
+the runs of 2026-12-21 from the loop runs on the extracted sampler onwards
+simulate its extracted netlist. Every other transistor figure is from
+schematics with estimated wire loads. The CI runs of
 commits f33ce08 and d36d434 (``bash .ci/run`` on a clean clone, 2026-12-20)
 repeated the model and logic runs of section 1.2 with the same figures,
 since every bench runs with fixed inputs and one thread, and the second
@@ -58,6 +60,15 @@ says otherwise.
      - ``signoff sim signoff/sspll.toml loop --corner C`` on the same tree,
        with the whole transistor loop
      - the same three corners, section 1.2
+   * - loop runs on the extracted sampler
+     - ``signoff sim signoff/sspll.toml loop --corner C`` on 2026-12-21 on
+       the tree of commit 83c0cd9, with the sampler's ``layout`` key
+     - the three corners, "Sampler layout, first cut", section 7
+   * - spur runs
+     - ``signoff sim signoff/sspll.toml spur --corner ss_125c_1v71
+       --samples 3`` and ``spurnovcmon`` on 2026-12-21, extracted sampler
+     - ss_125c_1v71 and its three mismatch samples, "Reference spur bench",
+       section 4
    * - two-run loop runs
      - ``signoff sim signoff/sspll.toml loop --corner C`` on the working
        tree committed as f79050c (the commit added only a docstring), whose
@@ -432,8 +443,13 @@ cut's figure.
      - One RC isolation per comparator in vcmon, unchanged from the first
        cut.
      - The vcmon bench of the helper runs gives a kick swing of 0.249 fC
-       (tt), 0.185 fC (ss) and 0.355 fC (ff).
-     - Open. The spur bench is not built.
+       (tt), 0.185 fC (ss) and 0.355 fC (ff). The spur runs at
+       ss_125c_1v71 on the extracted sampler give −54.78 dBc with vcmon and
+       −54.72 dBc without (``make spur-novcmon``), with the VCTRL tone at
+       0.116 and 0.070 mV, both near the record's floor ("Reference spur
+       bench", section 4.1).
+     - Met. The comparators' kick is not seen above the floor of the spur
+       record.
    * - DR10
      - Preset settling was too slow for the search.
      - serious
@@ -530,10 +546,16 @@ The cases of the second review are listed below.
    * - R2.3
      - Lock rows pass with a schematic sampler.
      - serious
-     - Rule. The sampler gets a configuration of kind analog, and the loop
-       bench uses its extracted netlist and fails without it.
-     - None.
-     - Open. The sampler's layout and extraction are later work.
+     - The sampler is drawn by ``layout/sampler.tcl`` from the kit's
+       generators and has its own configuration of kind analog
+       (``signoff/sampler.toml``, DRC, LVS and ``sampler_tau``). Its
+       ``layout`` key in ``signoff/sspll.toml`` makes every bench simulate
+       the netlist that signoff extracts, and the estimated wire loads are
+       gone from its schematic.
+     - The loop runs on the extracted sampler (section 1.1) meet every lock
+       row at the three corners ("Sampler layout, first cut", section 7), and the CI
+       run of commit 83c0cd9 repeats them.
+     - Met.
    * - R2.4
      - An out-of-reach target never set ``cal_fail``.
      - serious
@@ -620,9 +642,14 @@ requirement on the second cut.
      - The detector runs give a load on RING of 4.8 to 4.9 fF, a hold of
        10.3 to 11.2 fF, a ring charge of 0.85 to 1.75 fC and ``tau_ps`` of
        22.9 to 38.3 over the corners and crossings.
-     - Partly met. The hold, tracking and charge meet 15 fF, 40 ps and
-       5 fC everywhere. The spur bench that judges the kick is not built,
-       and REFD's residual lag is in DR2.
+       On the extracted sampler the sampler runs give ``tau_ps`` of 28.96
+       (tt), 38.05 (ss) and 25.03 (ff) with a hold of 9.3 to 10.0 fF
+       ("Sampler layout, first cut", section 4), and the spur run at ss_125c_1v71 a
+       kick of 7.29 mrad (an edge 1.16 ps early), −58.71 dBc of the
+       −54.78 dBc spur ("Reference spur bench", section 4.1).
+     - Met. The hold, tracking, charge and kick meet 15 fF, 40 ps, 5 fC and
+       20 mrad. REFD's residual lag is in DR2, and the kick is taken 35 ps
+       from the lock offset (pending item ``kick_at_lock_offset``).
    * - R5
      - The ring drew about 1.6 mW, not the 5 mW that the jitter budget
        assumed, and the bias mirrors' flicker was left out.
@@ -723,10 +750,15 @@ requirement on the second cut.
        same code and a loop run 1884 to 2092 CPU-s. A whole transistor run
        long enough to settle takes 3023 CPU-s at tt, so the loop bench makes
        the specification's two runs (section 1.2).
-     - Open. The whole is within 200 CPU-minutes and the model runs within
-       their 6 minutes in the last CI run, though their time varied by a
-       third between the two CI runs; the loop runs exceed their 25 minutes
-       at every corner.
+       In the CI run of commit 83c0cd9, with the extracted sampler and the
+       spur bench, a ring run took 94 to 117 CPU-s, a model run 343 to
+       445 CPU-s, a loop run 1917 to 2410 CPU-s, a spur run 147 CPU-s, a
+       sampler run 17 to 19 CPU-s and the whole of CI 187.9 CPU-minutes
+       and 58 minutes on 8 cores.
+     - Open. The whole is within 200 CPU-minutes before the ramp and flow
+       benches, which leaves them 12 CPU-minutes against the 26 that their
+       budgets give. The loop runs exceed their 25 minutes at every corner
+       and the model runs their 6 at tt and ff.
    * - R12
      - Documents claimed lock at a slow corner that was not run and quoted
        figures of an earlier commit.
@@ -800,13 +832,14 @@ The findings of the review of revision 3 are listed below.
      - The planned benches summed to about 220 CPU-minutes with faults,
        over the budget.
      - serious
-     - Planned in SSPLL architecture, section 10, and not built. The spur
-       bench is to be the sampler and pump bench with the ring's measured
-       gain, the ramp is to fit only the bands near lock, and the budget is
-       measured with the four faults.
+     - Planned in SSPLL architecture, section 10. The spur bench is the
+       sampler and pump bench with the ring's measured gain, the ramp is to
+       fit only the bands near lock, and the budget is measured with the
+       four faults.
      - See R11.
-     - Open. The spur and ramp benches are not built, and no CI run
-       measures the total.
+     - Partly met. The spur bench is built (about 2.5 CPU-minutes a run,
+       "Reference spur bench", section 5). The ramp bench is not built, so
+       no CI run measures the whole planned total.
    * - P4
      - A second-cut sampler could change the detector gain after the filter
        and trim were derived.
@@ -833,8 +866,11 @@ The findings of the review of revision 3 are listed below.
        wires two filter segments side by side so that ``loop_bandwidth``
        must fail.
      - The ring fault run is in DR6 and the logic fault in R2.4.
-     - Partly met. The model-row fault has not been run yet. The layout
-       fault waits for the sampler's layout.
+     - Met. The sampler's configuration holds the layout fault
+       ``tests/faults/sampler_switch_off_column.patch``, which moves the
+       hold-side switch's output onto a follower drain column, and LVS
+       catches it ("Sampler layout, first cut", section 5). The CI run of commit
+       83c0cd9 caught all four.
 
 6. Findings of this design
 ==========================
@@ -868,3 +904,16 @@ The project's own findings are listed below.
      - Open. In the detector runs the ring edge locks 57.5 to 89.2 ps
        before the sampling instant at the corners. The residual skew is in
        DR2.
+   * - D3
+     - In the spur bench's three mismatch samples at ss_125c_1v71 the
+       detector's charge keeps one sign over the whole ring period, with
+       offsets of about +6, −36 and +11 fC a cycle, over half the
+       detector's range, and DUMP 38, −710 and 121 mV off VCTRL. A loop
+       built from such a sample has no lock point of the sampling detector
+       and rests on the helper's dead-zone edge.
+     - serious
+     - None yet. DUMP follows the difference of the pump's up and down
+       output units, which points to their matching or to the DUMP
+       follower's range.
+     - Open (pending items ``pump_mismatch_offset`` and
+       ``ref_spur_mismatch``; "Reference spur bench", section 4.2).

@@ -251,6 +251,10 @@ The checks below were run on the final layout on 2026-12-21, each after
    * - ``signoff run signoff/sampler.toml``
      - PASS, with lef, rebuilt and goals not applicable, spec at 38.05 ps,
        the planted fault caught by LVS and a clean copy passing
+   * - ``bash .ci/run`` on a clean clone of commit 83c0cd9
+     - SIGNOFF PASS for the sampler: DRC, LVS, 63.09 fF of wiring,
+       ``sampler_tau`` of 28.96, 38.05 and 25.03 ps at tt, ss and ff with
+       17 to 19 CPU-s a corner, and the planted fault caught by LVS
 
 The planted fault moves the hold-side switch's output wire one column over,
 onto a drain column of XF on VDD that has no metal1 contact at that end. The
@@ -304,7 +308,74 @@ fixes.
        aperture
      - XCB, 4 x 4 um of MIM from NB to VSS (38.05 ps)
 
-7. Open points
+7. In the loop
+==============
+
+The sampler has its ``layout`` key in ``signoff/sspll.toml``, so every bench
+of the loop's configuration simulates the netlist that signoff extracts from
+the GDS, and the runs print the blocks that stay schematic without the
+sampler among them. The loop bench was run on the extracted sampler at the
+three corners with ``signoff sim signoff/sspll.toml loop --corner CORNER
+--samples 0`` on 2026-12-21 (06:09 to 06:57 UTC), on the tree of commit
+83c0cd9, and the CI run of that commit (``bash .ci/run`` on a clean clone,
+2026-12-21) gave the same figures. They are listed below, with those of the
+CI run of commit f79050c on the schematic sampler in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt_27c_1v80
+     - ss_125c_1v71
+     - ff_n40c_1v89
+   * - Model bandwidth, six states (MHz)
+     - 2.79 to 3.08 (2.88 to 3.19)
+     - 3.26 to 3.61 (3.44 to 3.93)
+     - 2.38 to 2.56 (2.66 to 2.87)
+   * - Phase margin (deg)
+     - 59.4 to 59.9
+     - 56.8 to 58.0
+     - 59.1 to 59.3
+   * - Start error, settling run (ps)
+     - 137.78
+     - 137.26
+     - 140.18
+   * - Lock frequency, settling run (ppm)
+     - 28.29 (36.1)
+     - 30.57 (15.8)
+     - 51.87 (29.0)
+   * - Lock wander, settling run (ps)
+     - 5.39 (7.18)
+     - 4.57 (2.81)
+     - 9.40 (8.01)
+   * - Model agreement (%)
+     - 19.74 (17.0)
+     - 30.18 (31.4)
+     - 13.06 (58.8)
+   * - Power, ten transistor cycles (mW)
+     - 7.32
+     - 5.78
+     - 9.51
+   * - Correction slope, ten cycles (uV/ps)
+     - +12.96
+     - +5.26
+     - +5.93
+
+Every lock row holds at every corner, the division counts are all 20 and no
+helper pulse fires. On the extracted sampler, whose hold tracks 4 to 5 ps
+more slowly (section 4), the model's lowest bandwidth is 3% lower at tt, 5%
+lower at ss and 11% lower at ff. The trim rule's constant was derived
+again from these runs' fits with ``tools/derive_trim_gain.py``:
+TRIM_GAIN = 42 keeps every state of N = 18, 20 and 22 at both window ends
+between 2.38 and 3.74 MHz with at least 56.3° of margin, and 46 would centre
+the range (2.60 to 4.09 MHz, 55.0°). The constant stays at 42, and the filter
+is unchanged, because every row met before is still met. At ff the settling
+run's wander of 9.40 ps is 0.6 ps inside its row. The settling run there
+ends 33 cycles after its start, while the edge still swings through the
+loop's last overshoot (−7.6 ps at cycle 19, +4.1 ps at cycle 32).
+
+8. Open points
 ==============
 
 The double-counted junction of the shorted dummy costs about 2 ps at

@@ -299,7 +299,9 @@ not hold the sampler. The figures are listed below.
 
 The ripple is near its floor with and without vcmon, so the comparators'
 kick through their 1 MHz RC is not seen above the record's own unsettled
-content. The sampler's kick makes up most of the spur. The same bench with
+content. The sampler's kick makes up most of the spur. The CI run of commit
+83c0cd9 (``bash .ci/run`` on a clean clone, 2026-12-21) repeated -54.78 dBc
+with 146.7 CPU-s, and its three mismatch samples ended as section 4.2 lists. The same bench with
 the earlier search (``--out build/spurfix/base``, 06:26 to 06:31 UTC) gave
 -52.24 dBc at -133.02 ps with 0.74 fC left in the record.
 
