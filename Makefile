@@ -65,31 +65,31 @@ layout-plot: gds
 # -----------------------------------------------------------------------------
 # Design runs at the typical corner
 # -----------------------------------------------------------------------------
-loop: $(SETUP)
+loop: $(SETUP) gds
 	$(SIGNOFF) sim signoff/sspll.toml loop --corner $(TT) --samples 0
 	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/$(TT)/loop/settle.txt \
 	  $(FIGURES)/lock_transient.png \
 	  --title "Settling run, tt_27c_1v80: behavioural ring and divider"
 
 # The whole transistor loop from the same start, 40 cycles (over 30 CPU-minutes)
-loop-whole: $(SETUP)
+loop-whole: $(SETUP) gds
 	$(SIGNOFF) sim signoff/sspll.toml loopwhole --corner $(TT) --samples 0
 	$(PYTHON) tools/plot_lock.py \
 	  build/signoff/sspll.sim.loopwhole/spec/loopwhole/$(TT)/loop/loop.txt \
 	  build/loop_whole_$(TT).png
 
-noise: $(SETUP)
+noise: $(SETUP) gds
 	$(SIGNOFF) sim signoff/sspll.toml model --corner $(TT) --samples 0
 	$(PYTHON) tools/plot_phase_noise.py build/signoff/sspll.sim.model/spec/model/$(TT) \
 	  $(FIGURES)/phase_noise.png
 
-ring: $(SETUP)
+ring: $(SETUP) gds
 	$(SIGNOFF) sim signoff/sspll.toml ring --corner $(TT) --samples 0
 	$(PYTHON) tools/plot_tuning.py build/signoff/sspll.sim.ring/spec/ring/$(TT)/tuning.txt \
 	  $(FIGURES)/tuning_curves.png
 
 # Reference spur without the window comparators on VCTRL, at the slow corner
-spur-novcmon: $(SETUP)
+spur-novcmon: $(SETUP) gds
 	$(SIGNOFF) sim signoff/sspll.toml spurnovcmon --corner ss_125c_1v71 --samples 0
 
 # -----------------------------------------------------------------------------
@@ -98,7 +98,7 @@ spur-novcmon: $(SETUP)
 REVIEW  := divider divfast pfd deadzone bias vcmon clkbuf bankdrv bankgate
 CORNER  ?= $(TT)
 
-review:
+review: gds
 	@for bench in $(REVIEW); do \
 	  $(SIGNOFF) sim signoff/sspll.toml $$bench --corner $(CORNER) --samples 0 \
 	    --out build/review/$$bench-$(CORNER) || exit 1; \

@@ -21,7 +21,6 @@ geometrically between bands 0 and 15, whose units grow by a fixed ratio.
 Every transient takes 50 steps a ring period, at most 20 ps apart."""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -33,6 +32,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import pump as pump_bench  # noqa: E402
 import ring as ring_bench  # noqa: E402
 from fits import detector  # noqa: E402
 from fits import ring as ring_fit  # noqa: E402
@@ -207,13 +207,7 @@ def kick_deck(vdd: float, band: int) -> str:
 
 
 def echoed(log: str, name: str) -> float:
-    match = re.search(rf"^spur {name} = (\S+)\s*$", log, re.M)
-    if not match:
-        raise RuntimeError(f"{name} was not printed")
-    value = float(match.group(1))
-    if not math.isfinite(value):
-        raise RuntimeError(f"{name} is not a number")
-    return value
+    return pump_bench.read_echo(log, f"spur {name}")
 
 
 def edge_time(t, v, vdd: float) -> float:

@@ -226,6 +226,36 @@ drives through 2.7 kOhm. Before XCB, zeroing single capacitors in a copy of
 the ss deck gave about 2.2 ps for each fF from RING to VSS, 1.6 ps/fF on
 HOLD, 1 ps/fF from FOUT to NB and 0.35 ps/fF from FOUT to VSS.
 
+The same bench ran on the extracted netlist at the crossings on 2026-12-21
+(09:08 UTC), from a copy of the configuration in ``build/lead`` that adds
+the two corners of passives against transistors. The results are listed
+below, and every one meets 40 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Crossing (``--corner`` and ``--at``)
+     - tau
+     - HOLD
+     - RING input
+   * - ss, −40 °C, 1.71 V, high R and C (``ss_125c_1v71 --at temp=-40``)
+     - 29.07 ps
+     - 10.13 fF
+     - 6.00 fF
+   * - ff, 125 °C, 1.71 V, low R and C (``ff_n40c_1v89 --at temp=125 --at vdd=1.71``)
+     - 31.71 ps
+     - 9.50 fF
+     - 7.05 fF
+   * - ff, −40 °C, 1.89 V, high R and C (``ff_n40c_1v89_rchigh``)
+     - 25.08 ps
+     - 9.25 fF
+     - 6.33 fF
+   * - ss, 125 °C, 1.71 V, low R and C (``ss_125c_1v71_rclow``)
+     - 35.52 ps
+     - 10.20 fF
+     - 6.70 fF
+
 Magic's netlist gives the shorted dummy the whole junction of HOLD a second
 time. The dummy appears with as = 1.32 um2 and ps = 9.32 um, where its own
 columns give 0.33 um2 and 2.33 um, which adds about 1.3 fF to HOLD. With that

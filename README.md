@@ -77,7 +77,7 @@ Two commands cover a fresh machine, from the repository's root. Both install the
 | `make loop` | the model's fits and cold start, then the specification's two loop runs at tt_27c_1v80 through `signoff sim`, printing the lock figures, and the settling run's lock transient as `doc/figures/lock_transient.png` |
 | `make test` | what CI runs: pytest, then `signoff run` whole on each configuration in `signoff/`, then the open items of `signoff/pending` |
 
-The project needs `signoff`, the sign-off command installed on the design machines, ngspice, Icarus Verilog, Yosys, Magic, KLayout and netgen, and the kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs the Debian and Python packages that the tests use and calls `make test`. `make gds` writes the sampler's GDS from `layout/sampler.tcl` (the `signoff` target runs it first, and no GDS is committed), `make layout-plot` draws the layout below, `make ring` draws the tuning curves, `make noise` the phase noise by source, `make spur-novcmon` runs the spur bench at ss_125c_1v71 without the window comparators, `make loop-whole` runs the whole transistor loop for 40 cycles at tt (about 50 CPU-minutes), and `make review` runs the block and review benches at one corner.
+The project needs `signoff`, the sign-off command installed on the design machines, ngspice, Icarus Verilog, Yosys, Magic, KLayout and netgen, and the kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs the Debian and Python packages that the tests use and calls `make test`. `make gds` writes the sampler's GDS from `layout/sampler.tcl` (every target that simulates runs it first, since the benches use the extracted sampler, and no GDS is committed), `make layout-plot` draws the layout below, `make ring` draws the tuning curves, `make noise` the phase noise by source, `make spur-novcmon` runs the spur bench at ss_125c_1v71 without the window comparators, `make loop-whole` runs the whole transistor loop for 40 cycles at tt (about 50 CPU-minutes), and `make review` runs the block and review benches at one corner.
 
 ## 4 Blocks and ports
 
