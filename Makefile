@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT      := tt_27c_1v80
 FIGURES := doc/figures
 
-.PHONY: test pytest signoff loop loop-whole noise ring spur-novcmon review pending clean gds layout-plot
+.PHONY: test pytest signoff loop loop-whole noise ring spur-novcmon isf-check review pending clean \
+        gds layout-plot
 
 # -----------------------------------------------------------------------------
 # Set-up on first run
@@ -91,6 +92,10 @@ ring: $(SETUP) gds
 # Reference spur without the window comparators on VCTRL, at the slow corner
 spur-novcmon: $(SETUP) gds
 	$(SIGNOFF) sim signoff/sspll.toml spurnovcmon --corner ss_125c_1v71 --samples 0
+
+# Seeded white noise on RING against the ring's ISF, N = 20 lock state (about 35 CPU-minutes)
+isf-check: $(SETUP) gds
+	$(SIGNOFF) sim signoff/sspll.toml isfcheck --corner $(TT) --samples 0
 
 # -----------------------------------------------------------------------------
 # Block and review benches, one after another

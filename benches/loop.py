@@ -10,8 +10,13 @@ to settle (40 cycles, 50 CPU-minutes at tt), so two runs serve in its place:
    divider fitted at the corner (benches/settle.py), every other block as
    transistors, from the fit's VCTRL with the ring's edge START_ERROR past
    the lock point at the first sampling instant, for SETTLE_RUN_FACTOR
-   times the model's settling and LAST more cycles. It gives the lock figures, and the model
-   started from the same state is compared with it cycle by cycle.
+   times the model's settling and LAST more cycles, then a step of the
+   reference by STEP_SHIFT inside the detector's linear range and
+   STEP_CYCLES more cycles. The lock figures come from the LAST cycles
+   before the step. The model is started from the run's own state at the
+   first sampling instant and again at the step (edge offset, VCTRL, VC1 and
+   the pump's last charge), and its increments of the edge offset are
+   compared with the run's cycle by cycle.
 2. Ten reference cycles of the whole transistor loop started in lock: the
    preset VCTRL corrected on one set-up run, and the edge INLOCK_ERROR past
    the settling run's lock point. It must count N in every DIV period and
@@ -44,13 +49,14 @@ START_ERROR = 130e-12       # ring edge late against the lock point
 PRE_REF_EDGE = 15e-9        # first reference edge of the set-up run
 PRE_STOP = 22e-9
 PRE_SETTLE = 6e-9           # ring frequency read after this in the set-up run
-PRESET_PPM = 100.0          # set-up ring within this of N f_ref
-PRESETS = 3
 LAST = 10
 SETTLE_PP = 5e-12           # model's wander over 10 cycles taken as settled
 MAX_CYCLES = 45             # longest settling run
-SETTLE_RUN_FACTOR = 1.5     # room past the model's settling for the transistor detector's
-                            # slower pull-in at large errors (model notes, 3.6 and 3.7)
+SETTLE_RUN_FACTOR = 1.2     # room past the model's settling for the transistors' tail
+STEP_SHIFT = 25e-12         # reference step once settled, inside the detector's linear range
+STEP_CYCLES = 16            # sampling instants from the step on
+APERTURE = (-300e-12, 60e-12)   # window about each sampling instant held to APERTURE_STEP
+APERTURE_STEP = 5e-12
 WHOLE_CYCLES = 40           # whole transistor run, a make target
 INLOCK_ERROR = 20e-12       # edge past the lock point at the start of the ten cycles
 TAIL = 2e-9                 # the record runs on past the last reference edge, for REFD
@@ -59,12 +65,13 @@ REPLICA_STOP = 4e-9
 OSC_TABLE = (0.25, 0.75)    # share of VDD over which the oscillator's f(VCTRL) is tabled
 OSC_POINTS = 11
 IC_TOLERANCE = 5e-3
-PLATE_LEVEL = 0.52          # mean of an off unit's plate after microseconds, ss 125 C
+PLATE_LEVEL = 0.52          # first guess at an off unit's plate, ss 125 C after 1.2 us
+PLATE_PROBE = 0.2           # second set-up's plates this far above
 PLATE_SHARE = 0.9           # share of the ring node's swing on the plate
 RELEASE_LEAD = 2e-9         # divider reset released before the first REF edge
 ARM_LEAD = 1e-9             # helper armed before the second REF edge
 VECTORS = ("v(ref) v(xpll.ring) v(xpll.vref) v(xpll.smp) v(xpll.refd) "
-           "v(xpll.div) v(xpll.vctrl) v(upz) v(dnz) i(vdd)")
+           "v(xpll.div) v(xpll.vctrl) v(xpll.vc1) v(upz) v(dnz) i(vdd)")
 PORTS = ("BIAS_EN PRE_EN PRE_MID PRE_LO PRE_HI CNT_EN "
          + " ".join(f"T{k}" for k in range(15))
          + " SLOW SSPD_EN FLL_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 P0 P1 P2 P3 DIV_RSTB").split()
@@ -74,13 +81,45 @@ PORTS = ("BIAS_EN PRE_EN PRE_MID PRE_LO PRE_HI CNT_EN "
 # Deck
 # =============================================================================
 
+def reference_source(vdd: float, ref_edge: float, stop: float, step: tuple = None) -> str:
+    """REF with 50 ps edges from ref_edge on, every T_REF; with step = (cycle,
+    shift) the edges from that cycle on come `shift` earlier."""
+    if step is None:
+        return f"pulse(0 {vdd} {ref_edge:.6e} 50p 50p 9.95n 20n)"
+    cycle, shift = step
+    points = [(0.0, 0.0)]
+    for k in range(int((stop - ref_edge) / T_REF) + 1):
+        edge = ref_edge + k * T_REF - (shift if k >= cycle else 0.0)
+        points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + 10e-9, vdd),
+                   (edge + 10.05e-9, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def aperture_source(ref_edge: float, stop: float, sample_delay: float, step: tuple = None) -> str:
+    """A source on its own node whose corners fall every APERTURE_STEP across
+    each sampling aperture, so that the time step there is at most that."""
+    times = []
+    offsets = np.arange(APERTURE[0], APERTURE[1] + APERTURE_STEP / 2, APERTURE_STEP)
+    for k in range(int((stop - ref_edge) / T_REF) + 1):
+        shift = step[1] if step is not None and k >= step[0] else 0.0
+        times += list(ref_edge + k * T_REF - shift + sample_delay + offsets)
+    times = [t for t in times if 0 < t < stop]
+    points = " ".join(f"{t:.7e} {1e-3 * (index % 2):g}" for index, t in enumerate(times))
+    return f"pwl(0 0 {points})"
+
+
 def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
               ref_edge: float, pumps: bool, stop: float, data: Path,
-              settle: Path = None) -> str:
+              settle: Path = None, plate: float = None, step: tuple = None,
+              sample_delay: float = None, vectors: list = ()) -> str:
     """The top with its logic inputs as static levels through 1 kOhm, REF
     through 50 Ohm with 50 ps edges, and the ADC's 100 fF clock load. With
     `settle`, the settling run's top from that file, whose ring and divider
-    are behavioural and whose ring has no internal node to preset."""
+    are behavioural and whose ring has no internal node to preset; `plate`
+    is the off units' plate level (PLATE_LEVEL unless given), `step` a
+    reference step (reference_source), and with `sample_delay`, REF's edge to
+    the sampling instant, the time step is held across each aperture;
+    `vectors` are written beside VECTORS."""
     levels = {"BIAS_EN": True, "PRE_EN": False, "PRE_MID": False, "PRE_LO": False,
               "PRE_HI": False, "CNT_EN": False, "SLOW": False, "SSPD_EN": pumps}
     levels.update({f"T{k}": k < band for k in range(15)})
@@ -99,9 +138,12 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
              ".option num_threads=1",
              ".options method=trap klu",
              f"VDD vdd 0 {vdd}",
-             f"VREF refsrc 0 pulse(0 {vdd} {ref_edge:.6e} 50p 50p 9.95n 20n)",
+             f"VREF refsrc 0 {reference_source(vdd, ref_edge, stop, step)}",
              "RREF refsrc ref 50",
              "CL clk_out 0 100f"]
+    if sample_delay is not None:
+        lines += [f"VAPERTURE aperture 0 {aperture_source(ref_edge, stop, sample_delay, step)}",
+                  "RAPERTURE aperture 0 1meg"]
     for name in PORTS:
         lines.append(f"V{name} l_{name.lower()} 0 {sources[name]}")
         lines.append(f"R{name} l_{name.lower()} {name.lower()} 1k")
@@ -113,8 +155,9 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
         lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f} "
                      f"v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd} v(xpll.ring)=0")
         # off units' plates at their level in the band, offset by their node's start
+        plate = PLATE_LEVEL if plate is None else plate
         for bank, start in (("xb1", 0.0), ("xb2", vdd), ("xb3", 0.0)):
-            level = PLATE_LEVEL + PLATE_SHARE * (start - vdd / 2)
+            level = plate + PLATE_SHARE * (start - vdd / 2)
             lines.append(".ic " + " ".join(f"v(xpll.xring.{bank}.n{k})={level:.3f}"
                                            for k in range(band, 15)))
     control = [".control", "set num_threads=1"]
@@ -123,7 +166,7 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
         # deck; the transistor runs' step control is kept
         control.append("set xtrtol=7")
     lines += control + ["set wr_singlescale", "set wr_vecnames", f"tran 20p {stop:.6e}",
-                        f"wrdata {data} {VECTORS}", "rusage all", ".endc", ".end"]
+                        f"wrdata {data} {' '.join([VECTORS, *vectors])}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -159,14 +202,23 @@ def phase_setup(data: dict, vdd: float, target: float, ring_scale: float = 1.0) 
 # =============================================================================
 
 def model_run(params: dict, band: int, vctrl: float, units: int, error: float,
-              cycles: int) -> list:
-    """Phase errors of the model from the bench's start, one a cycle."""
-    loop = Loop(params, n_div=N_DIV, band=band, vctrl=vctrl, phase_error_s=error,
-                divider_running=False)
+              cycles: int, vc1: float = None, previous: float = None) -> list:
+    """Edge offsets of the model, one a sampling instant, from the state at the
+    first: its edge offset, VCTRL and VC1. Without `previous` the pump starts
+    from idle, the divider is released and the helper armed a cycle later, as
+    at the bench's start; with `previous`, the offset a cycle before, the loop
+    runs on in lock with the pump's memory of that cycle."""
+    locked = previous is not None
+    loop = Loop(params, n_div=N_DIV, band=band, vctrl=vctrl, vc1=vc1, phase_error_s=error,
+                divider_running=locked)
+    if locked:
+        period = 1 / loop.tuning.freq(band, vctrl)
+        loop.settled_charge = loop.detector.charge_at(previous, period, units)
+        loop.pump_idle = False
     errors = []
     for cycle in range(cycles):
         ctl = Controls(band=band, trim=units, div_p=N_DIV - 16, sspd_en=True,
-                       fll_en=cycle > 0, div_rstb=True)
+                       fll_en=locked or cycle > 0, div_rstb=True)
         errors.append(loop.step(ctl).phase_error_s)
     return errors
 
@@ -216,43 +268,106 @@ def figures(data: dict, vdd: float, vctrl: float) -> dict:
                                              vdd / 2, last=LAST)}
 
 
+def sampled_states(data: dict, vdd: float, t_after: float) -> dict:
+    """At each sampling instant after t_after: the ring's edge offset from it
+    in ps, and VCTRL and VC1 there, before the pump's pulse."""
+    t = data["time"]
+    offsets = sampling_offsets_ps(t, data["v(xpll.ring)"], data["v(xpll.smp)"],
+                                  ring_level=float(np.median(data["v(xpll.vref)"])),
+                                  smp_level=vdd / 2, t_after=t_after)
+    instants = crossings(t, data["v(xpll.smp)"], vdd / 2, "fall")
+    instants = instants[instants > t_after][:offsets.size]
+    return {"instants_s": instants, "offsets_ps": offsets,
+            "vctrl_v": np.interp(instants, t, data["v(xpll.vctrl)"]),
+            "vc1_v": np.interp(instants, t, data["v(xpll.vc1)"])}
+
+
+def before(data: dict, stop: float) -> dict:
+    """The record up to `stop`."""
+    keep = data["time"] < stop
+    return {name: values[keep] for name, values in data.items()}
+
+
 # =============================================================================
 # Transistor set-up
 # =============================================================================
 
+def plate_nodes(band: int) -> list:
+    """The off units' plates of the three ring nodes' banks."""
+    return [f"v(xpll.xring.{bank}.n{k})" for bank in ("xb1", "xb2", "xb3")
+            for k in range(band, 15)]
+
+
+def plate_drift(data: dict, nodes: list, ring_level: float, t_start: float) -> tuple:
+    """Mean level of the plates and its drift in V/s: each plate's mean over
+    every whole ring cycle after t_start, and the least-squares slope of
+    those means against the cycles' midpoints, averaged over the plates."""
+    t = data["time"]
+    edges = crossings(t, data["v(xpll.ring)"], ring_level, "rise")
+    edges = edges[edges >= t_start]
+    if edges.size < 4:
+        raise RuntimeError(f"{edges.size} ring cycles after {t_start:.2e} s are too few "
+                           f"for the plates' drift")
+    middles = (edges[1:] + edges[:-1]) / 2
+    levels, slopes = [], []
+    for node in nodes:
+        if node not in data:
+            raise RuntimeError(f"the set-up record holds no {node}")
+        area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (data[node][1:]
+                                                               + data[node][:-1]) / 2)))
+        means = np.diff(np.interp(edges, t, area)) / np.diff(edges)
+        levels.append(means.mean())
+        slopes.append(np.polyfit(middles, means, 1)[0])
+    return float(np.mean(levels)), float(np.mean(slopes))
+
+
 def transistor_setup(work: Path, params: dict, vdd: float, band: int, vctrl: float,
-                     units: int, corrections: int = PRESETS) -> tuple:
-    """Set-up runs of the whole transistor loop with the pumps off. The whole
-    loop's ring runs a few tenths of a percent away from the ring bench's
-    fit, so the preset VCTRL is corrected by the measured offset, and with
-    corrections > 1 the set-up is run again until the free-running ring is
-    within PRESET_PPM of N f_ref. Returns the preset, each set-up's (VCTRL,
-    ppm), the last set-up's record, and the ring's time scale from that
-    set-up to a run at the returned preset."""
+                     units: int) -> dict:
+    """Two set-up runs of the whole transistor loop with the pumps off, the
+    off units' plates preset at PLATE_LEVEL and PLATE_PROBE above it. An off
+    plate floats behind its switch and drifts over microseconds towards the
+    level where the ring's swing pumps it as much as it leaks, so that level
+    is found where the two runs' drift rates meet zero, and the ring's
+    frequency there, read between the two runs, corrects the preset VCTRL.
+    Returns the preset, the plate level, each set-up's (plate, VCTRL, ppm,
+    drift), the first set-up's record and the ring's time scale from that
+    record to a run at the preset and plate level."""
     target = N_DIV * F_REF
     kvco = Tuning(params["ring"]).kvco(band, vctrl)
-    preset = vctrl
-    setups = []
-    for attempt in range(corrections):
+    nodes = plate_nodes(band)
+    setups, records = [], []
+    levels = (PLATE_LEVEL, PLATE_LEVEL + PLATE_PROBE) if nodes else (PLATE_LEVEL,)
+    for attempt, plate in enumerate(levels):
         setup_data = work / f"setup{attempt}.txt"
         deck = work / f"setup{attempt}.sp"
-        deck.write_text(loop_deck("loop set-up, pumps off", vdd, band, preset, units,
-                                  PRE_REF_EDGE, False, PRE_STOP, setup_data))
+        deck.write_text(loop_deck("loop set-up, pumps off", vdd, band, vctrl, units,
+                                  PRE_REF_EDGE, False, PRE_STOP, setup_data, plate=plate,
+                                  vectors=nodes))
         ngspice.run(deck)
         data = read_wrdata(setup_data)
-        freq = ring_frequency_hz(data["time"], data["v(xpll.ring)"],
-                                 ring_level=float(np.median(data["v(xpll.vref)"])),
+        ring_level = float(np.median(data["v(xpll.vref)"]))
+        freq = ring_frequency_hz(data["time"], data["v(xpll.ring)"], ring_level=ring_level,
                                  t_start=PRE_SETTLE)
-        setups.append((preset, (freq / target - 1) * 1e6))
-        if abs(setups[-1][1]) <= PRESET_PPM:
-            return preset, setups, data, 1.0
-        preset -= (freq - target) / kvco
-        if corrections == 1:
-            # one set-up only: the corrected ring's edges come later by the
-            # ratio of the frequencies
-            return preset, setups, data, freq / target
-    raise RuntimeError(f"the set-up ring stayed {setups[-1][1]:.0f} ppm from N f_ref "
-                       f"after {corrections} presets")
+        level, drift = (plate_drift(data, nodes, ring_level, PRE_SETTLE) if nodes
+                        else (float("nan"), 0.0))
+        setups.append({"plate_v": plate, "level_v": level, "drift_v_per_s": drift,
+                       "vctrl_v": vctrl, "freq_hz": freq, "ppm": (freq / target - 1) * 1e6})
+        records.append(data)
+    if not nodes:
+        plate, freq = PLATE_LEVEL, setups[0]["freq_hz"]
+    else:
+        (a, b) = setups
+        if b["drift_v_per_s"] == a["drift_v_per_s"]:
+            raise RuntimeError("the plates drift alike at both levels")
+        share = a["drift_v_per_s"] / (a["drift_v_per_s"] - b["drift_v_per_s"])
+        plate = a["plate_v"] + share * (b["plate_v"] - a["plate_v"])
+        if not 0.0 < plate < vdd:
+            raise RuntimeError(f"the plates' drift would stop at {plate:.3f} V, outside the "
+                               f"supply")
+        freq = a["freq_hz"] + share * (b["freq_hz"] - a["freq_hz"])
+    preset = vctrl - (freq - target) / kvco
+    return {"preset": preset, "plate_v": plate, "setups": setups, "record": records[0],
+            "scale": setups[0]["freq_hz"] / target}
 
 
 def first_edge_for(data: dict, vdd: float, target: float, ring_scale: float = 1.0) -> float:
@@ -335,13 +450,11 @@ def write_settle(work: Path, params: dict, vdd: float, band: int, shape: dict,
 def settling_run(work: Path, params: dict, vdd: float, band: int, vctrl: float,
                  units: int, lock_offset: float, shape: dict, delays: dict) -> dict:
     """Set-up and settling run from the fit's VCTRL, which locks the
-    behavioural oscillator; the model is compared with it.
-
-    The model places REFD so that DIV meets it in lock. The behavioural
-    divider does the same: DIV lags the ring's crossing by the transistor
-    pulser's REFD lag after the sampling instant, less the lock point's
-    offset from that instant, both measured on the set-up run. The ten
-    transistor cycles measure the divider's own skew to REFD."""
+    behavioural oscillator, with the reference step once settled; the model
+    is compared with it. The behavioural divider's DIV lags the ring's
+    crossing by the transistor divider's delay that the model's fit
+    measured, so that DIV meets the transistor pulser's REFD as in the
+    model."""
     top = write_settle(work, params, vdd, band, shape, delays, 0,
                        float(params["helper"]["div_delay_s"]))
     setup_data = work / "settle_setup.txt"
@@ -363,61 +476,82 @@ def settling_run(work: Path, params: dict, vdd: float, band: int, vctrl: float,
     sample = sample[sample > PRE_REF_EDGE - 1e-9]
     if sample.size == 0 or refd[0] < sample[0]:
         raise RuntimeError("no sampling instant before the first REFD in the settling set-up")
-    div_lag = refd[0] - sample[0] - lock_offset
+    ref = crossings(t, data["v(ref)"], vdd / 2, "rise")
+    sample_delay = float(sample[0] - ref[ref > PRE_REF_EDGE - 1e-9][0])
+    div_lag = float(params["helper"]["div_delay_s"])
     top = write_settle(work, params, vdd, band, shape, delays, count, div_lag)
 
     predicted = model_run(params, band, vctrl, units, lock_offset + START_ERROR, MAX_CYCLES)
-    cycles = min(int(round(SETTLE_RUN_FACTOR * settled_after(predicted))) + LAST + 1,
-                 MAX_CYCLES)
-    stop = first_edge + cycles * T_REF + TAIL
+    pull = min(int(round(SETTLE_RUN_FACTOR * settled_after(predicted))) + LAST + 1,
+               MAX_CYCLES)
+    step = (pull, STEP_SHIFT)
+    stop = first_edge + (pull + STEP_CYCLES) * T_REF + TAIL
     loop_data = work / "settle.txt"
     deck = work / "settle.sp"
     deck.write_text(loop_deck("settling run, behavioural oscillator and divider", vdd, band,
-                              vctrl, units, first_edge, True, stop, loop_data, settle=top))
+                              vctrl, units, first_edge, True, stop, loop_data, settle=top,
+                              step=step, sample_delay=sample_delay))
     ngspice.run(deck)
     data = read_wrdata(loop_data)
-    result = figures(data, vdd, vctrl)
+    result = figures(before(data, first_edge + (pull - 0.5) * T_REF), vdd, vctrl)
+    states = sampled_states(data, vdd, first_edge - 1e-9)
     # where the sampler holds the ring's edge once the loop has settled
-    offsets = sampling_offsets_ps(data["time"], data["v(xpll.ring)"], data["v(xpll.smp)"],
-                                  ring_level=float(np.median(data["v(xpll.vref)"])),
-                                  smp_level=vdd / 2, t_after=first_edge - 1e-9)
-    result["lock_point_s"] = float(np.mean(offsets[-LAST:])) * 1e-12
-
-    result.update(first_edge_s=first_edge, cycles=cycles, divider_count=count,
-                  div_lag_s=div_lag,
-                  **compared(params, band, vctrl, units, lock_offset, result, cycles))
+    result["lock_point_s"] = float(np.mean(states["offsets_ps"][pull - LAST:pull])) * 1e-12
+    result.update(first_edge_s=first_edge, cycles=pull, divider_count=count,
+                  div_lag_s=div_lag, sample_delay_s=sample_delay,
+                  **compared(params, band, units, states, pull))
     return result
 
 
-def compared(params: dict, band: int, vctrl: float, units: int, lock_offset: float,
-             result: dict, cycles: int) -> dict:
-    """The model started from the run's own first error past its lock point,
-    and its cycle-by-cycle comparison with the run."""
-    start = result["errors_ps"][0] * 1e-12
-    model = model_run(params, band, vctrl, units, lock_offset + start, cycles + 1)
-    model_ps = (np.asarray(model) - np.mean(model[-LAST:])) * 1e12
-    return {"model_errors_ps": model_ps,
-            "step_error_pct": step_error_pct(model_ps, result["errors_ps"], last=LAST)}
+def compared(params: dict, band: int, units: int, states: dict, pull: int) -> dict:
+    """The model started from the run's state at its first sampling instant
+    and, where the run holds a reference step at cycle `pull`, again at the
+    step; the increments of the edge offset compared cycle by cycle over the
+    pull-in up to its last LAST cycles, and over the cycles after the step."""
+    offsets, vctrl, vc1 = (states[key] for key in ("offsets_ps", "vctrl_v", "vc1_v"))
+    if offsets.size < pull + 1:
+        raise RuntimeError(f"the run holds {offsets.size} sampling instants, not the "
+                           f"{pull + 1} of its pull-in")
+    model = np.asarray(model_run(params, band, vctrl[0], units, offsets[0] * 1e-12,
+                                 pull + 1, vc1=vc1[0])) * 1e12
+    found = {"offsets_ps": offsets[:pull + 1], "model_offsets_ps": model,
+             "step_error_pct": [step_error_pct(model, offsets, pull - LAST)]}
+    if offsets.size > pull + 1:
+        if offsets.size < pull + STEP_CYCLES:
+            raise RuntimeError(f"the run holds {offsets.size - pull} sampling instants from "
+                               f"its step, not {STEP_CYCLES}")
+        after = offsets[pull:pull + STEP_CYCLES]
+        stepped = np.asarray(model_run(params, band, vctrl[pull], units, after[0] * 1e-12,
+                                       STEP_CYCLES, vc1=vc1[pull],
+                                       previous=offsets[pull - 1] * 1e-12)) * 1e12
+        found.update(step_offsets_ps=after, model_step_offsets_ps=stepped,
+                     step_size_ps=float(after[0] - offsets[pull - 1]))
+        found["step_error_pct"].append(step_error_pct(stepped, after, STEP_CYCLES - 1))
+    return found
 
 
 # =============================================================================
 # Ten cycles on transistors from lock
 # =============================================================================
 
-def inlock_run(work: Path, params: dict, vdd: float, band: int, preset: float, units: int,
-               lock_point: float, setup: dict, ring_scale: float) -> dict:
-    """The whole transistor loop from the corrected preset, with the ring's
-    edge INLOCK_ERROR past the lock point that the settling run holds, for
-    LAST reference cycles. It must count N in every DIV period, and its
-    correction must have the right sign: over the cycles, the step of VCTRL
-    from one reference edge to the next must grow as the sampled edge comes
-    later, by the sign of K_vco, so that a late edge speeds the ring."""
-    first_edge = first_edge_for(setup, vdd, lock_point + INLOCK_ERROR, ring_scale)
+def inlock_run(work: Path, params: dict, vdd: float, band: int, setup: dict, units: int,
+               lock_point: float) -> dict:
+    """The whole transistor loop from the set-up's preset and plate level,
+    with the ring's edge INLOCK_ERROR past the lock point that the settling
+    run holds, for LAST reference cycles. It must count N in every DIV
+    period, and its correction must have the right sign: over the cycles,
+    the step of VCTRL from one reference edge to the next must grow as the
+    sampled edge comes later, by the sign of K_vco, so that a late edge
+    speeds the ring."""
+    preset = setup["preset"]
+    first_edge = first_edge_for(setup["record"], vdd, lock_point + INLOCK_ERROR,
+                                setup["scale"])
     stop = first_edge + (LAST + 1) * T_REF + TAIL
     loop_data = work / "inlock.txt"
     deck = work / "inlock.sp"
     deck.write_text(loop_deck("ten cycles on transistors from lock", vdd, band, preset,
-                              units, first_edge, True, stop, loop_data))
+                              units, first_edge, True, stop, loop_data,
+                              plate=setup["plate_v"]))
     ngspice.run(deck)
     data = read_wrdata(loop_data)
     result = figures(data, vdd, preset)
@@ -459,33 +593,37 @@ def run(work: Path, params: dict, vdd: float, band: int, vctrl: float, units: in
     """The specification's two runs: the settling run with the behavioural
     oscillator and divider, compared with the model, and ten cycles of the
     whole transistor loop started in lock."""
-    preset, setups, setup, scale = transistor_setup(work, params, vdd, band, vctrl, units,
-                                                    corrections=1)
-    shape = rising_shape(setup["time"], setup["v(xpll.ring)"],
-                         ring_level=float(np.median(setup["v(xpll.vref)"])),
+    setup = transistor_setup(work, params, vdd, band, vctrl, units)
+    record = setup["record"]
+    shape = rising_shape(record["time"], record["v(xpll.ring)"],
+                         ring_level=float(np.median(record["v(xpll.vref)"])),
                          t_start=PRE_SETTLE)
-    delays = replica_delays(work, vdd, band, preset)
+    delays = replica_delays(work, vdd, band, setup["preset"])
     settling = settling_run(work, params, vdd, band, vctrl, units, lock_offset, shape, delays)
-    inlock = inlock_run(work, params, vdd, band, preset, units, settling["lock_point_s"],
-                        setup, scale)
-    return {"settling": settling, "inlock": inlock, "presets": setups, "preset": preset,
+    inlock = inlock_run(work, params, vdd, band, setup, units, settling["lock_point_s"])
+    return {"settling": settling, "inlock": inlock, "setup": setup, "preset": setup["preset"],
             "shape": shape, "delays": delays}
 
 
 def whole_run(work: Path, params: dict, vdd: float, band: int, vctrl: float, units: int,
               lock_offset: float) -> dict:
     """The whole transistor loop from the preset until it settles and
-    LAST more cycles, compared with the model (a make target; CI runs the
-    two runs above, since this takes over 30 minutes a corner)."""
-    preset, setups, setup, _ = transistor_setup(work, params, vdd, band, vctrl, units)
-    first_edge = first_edge_for(setup, vdd, lock_offset + START_ERROR)
+    LAST more cycles, compared with the model over its pull-in (a make target;
+    CI runs the two runs above, since this takes over 30 minutes a corner)."""
+    setup = transistor_setup(work, params, vdd, band, vctrl, units)
+    preset = setup["preset"]
+    first_edge = first_edge_for(setup["record"], vdd, lock_offset + START_ERROR,
+                                setup["scale"])
     stop = first_edge + WHOLE_CYCLES * T_REF + TAIL
     loop_data = work / "loop.txt"
     deck = work / "loop.sp"
     deck.write_text(loop_deck("closed loop", vdd, band, preset, units, first_edge, True,
-                              stop, loop_data))
+                              stop, loop_data, plate=setup["plate_v"]))
     ngspice.run(deck)
-    result = figures(read_wrdata(loop_data), vdd, preset)
-    result.update(first_edge_s=first_edge, cycles=WHOLE_CYCLES, presets=setups, preset=preset,
-                  **compared(params, band, vctrl, units, lock_offset, result, WHOLE_CYCLES))
+    data = read_wrdata(loop_data)
+    result = figures(data, vdd, preset)
+    states = sampled_states(data, vdd, first_edge - 1e-9)
+    pull = min(states["offsets_ps"].size, WHOLE_CYCLES) - 1
+    result.update(first_edge_s=first_edge, cycles=WHOLE_CYCLES, setup=setup, preset=preset,
+                  **compared(params, band, units, states, pull))
     return result

@@ -2,13 +2,14 @@
 # =============================================================================
 # model.py    Block fits, loop model and transistor loop at a corner
 # =============================================================================
-"""Command benches `model`, with --loop `loop`, and with --loop --whole
-`loopwhole`.
+"""Command benches `model`, with --gain `gain`, with --loop `loop`, and with
+--loop --whole `loopwhole`.
 
 The model bench measures the blocks at the corner, builds the loop model's
 parameters from them, runs the cold start with the logic, and prints the
 loop's bandwidth and margin at every state it can reach with the trim held,
-its jitter estimate and the SNR penalty. The loop bench does the same and
+its jitter estimate and the SNR penalty. The gain bench stops before the
+jitter estimate, for the bandwidth and margin alone. The loop bench does the same and
 then makes the specification's two runs (benches/loop.py): the settling
 run with a behavioural oscillator and divider, compared with the model
 started from the same state, and ten cycles of the whole transistor loop
@@ -17,11 +18,13 @@ cycles instead, a make target since it takes over 30 minutes a corner.
 """
 
 import argparse
+import cmath
 import json
 import math
 import os
 import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -34,8 +37,11 @@ sys.path.insert(0, str(HERE))
 import loop as loop_bench  # noqa: E402
 from fits import deadzone as deadzone_fit  # noqa: E402
 from fits import detector as detector_fit  # noqa: E402
+from fits import divider as divider_fit  # noqa: E402
 from fits import filter as filter_fit  # noqa: E402
+from fits import monitor as monitor_fit  # noqa: E402
 from fits import noise as noise_fit  # noqa: E402
+from fits import presets as presets_fit  # noqa: E402
 from fits import ring as ring_fit  # noqa: E402
 from logic.run import cold_start  # noqa: E402
 from sspll import jitter, phasenoise  # noqa: E402
@@ -90,11 +96,23 @@ def fit(work: Path, vdd: float) -> dict:
     """The model's parameters from the block benches at this corner."""
     params = nominal_params(vdd)
     params["name"] = os.environ.get("SIGNOFF_CORNER", "corner")
-    params["filter"] = filter_fit.measure(work)
     params["ring"] = ring_table(work, vdd)
     print(f"CPU after the ring: {cpu_seconds():.1f} s")
     band, vctrl = lock_state(params["ring"], 20)
     period = 1 / (20 * F_REF)
+
+    # the filter as the loop sees it, and the filter alone as a check
+    top = filter_fit.measure_top(work, vdd, band, vctrl, NOMINAL_UNITS)
+    alone = filter_fit.measure(work)
+    params["filter"] = {key: top[key] for key in ("r_ohm", "c1_f", "c2_f", "misfit")}
+    params["filter_alone"] = alone
+    params["filter_impedance"] = {key: top[key] for key in ("f_hz", "z_re", "z_im")}
+    for name, values in (("whole top at VCTRL", top), ("filter alone", alone)):
+        print(f"filter, {name}: R {values['r_ohm'] / 1e3:.3f} kOhm, "
+              f"C1 {values['c1_f'] * 1e12:.3f} pF, C2 {values['c2_f'] * 1e12:.4f} pF")
+    print(f"filter fit leaves {top['misfit'] * 100:.2f}% of the whole top's impedance "
+          f"from 100 kHz to 50 MHz")
+    print(f"CPU after the filter: {cpu_seconds():.1f} s")
 
     curve = detector_fit.charge_curve(work, vdd, period, NOMINAL_UNITS, band=band, vctrl=vctrl)
     # the sweep steps the offset a sixteenth of a period a cycle, so each
@@ -107,8 +125,16 @@ def fit(work: Path, vdd: float) -> dict:
     params["detector"].update(
         offset_s=offsets[order].tolist(), charge_c=settled[order].tolist(),
         trim_units=NOMINAL_UNITS, period_s=curve["period_s"],
-        pulse_s=float(curve["pulse_s"]), memory=memory)
+        pulse_s=float(curve["pulse_s"]), memory=memory,
+        sample_delay_s=curve["sample_delay_s"], pulse_delay_s=curve["pulse_delay_s"],
+        first_share=curve["first_share"])
     lock_offset, slope = detector_fit.lock_point(offsets[order], settled[order], period)
+    print(f"detector: sampling {curve['sample_delay_s'] * 1e12:.1f} ps after REF, pump pulse "
+          f"{curve['pulse_delay_s'] * 1e12:.1f} ps after the sampling instant and "
+          f"{curve['pulse_s'] * 1e12:.1f} ps long, REFD {curve['refd_delay_s'] * 1e12:.1f} ps "
+          f"after REF")
+    print(f"detector: memory share {memory:.3f}, first pulse from idle "
+          f"{curve['first_share']:.3f} of the settled charge")
 
     print(f"CPU after the detector: {cpu_seconds():.1f} s")
     zone = deadzone_fit.measure(work, band, vctrl / vdd, vdd)
@@ -120,10 +146,19 @@ def fit(work: Path, vdd: float) -> dict:
                   min_pulse_s=threshold,
                   current_a=(zone.up_current_ua + zone.down_current_ua) / 2 * 1e-6,
                   period_s=zone_period)
-    # REFD is placed so that the in-lock skew to DIV is zero; the refd bench
-    # measures the residual of the transistors' replica separately
-    helper["refd_delay_s"] = (params["detector"]["sample_delay_s"] + helper["div_delay_s"]
-                              + lock_offset)
+    helper["refd_delay_s"] = curve["refd_delay_s"]
+    helper["div_delay_s"] = divider_fit.measure(work, vdd, period)
+    skew = curve["sample_delay_s"] + lock_offset + helper["div_delay_s"] - curve["refd_delay_s"]
+    print(f"divider: DIV {helper['div_delay_s'] * 1e12:.1f} ps after the ring's crossing, "
+          f"{skew * 1e12:+.1f} ps from REFD in lock")
+    params["monitor"] = monitor_fit.measure(work, vdd)
+    print(f"window comparators on VC1: {params['monitor']['lo_v']:.4f} and "
+          f"{params['monitor']['hi_v']:.4f} V, decided "
+          f"{params['monitor']['delay_s'] * 1e9:.2f} ns after the clock edge")
+    params["preset"] = presets_fit.measure(work, vdd)
+    print(f"presets: {params['preset']['lo_v']:.4f}, {params['preset']['mid_v']:.4f} and "
+          f"{params['preset']['hi_v']:.4f} V, time constant "
+          f"{params['preset']['tau_s'] * 1e9:.2f} ns")
     params["leak_a"] = zone.leak_net_na * 1e-9
     params["lock"] = {"band": band, "vctrl_v": vctrl, "lock_offset_s": lock_offset,
                       "slope_c_per_s": slope, "memory_shares": curve["memory_shares"],
@@ -152,6 +187,16 @@ def states(params: dict, starts: dict) -> list:
     return found
 
 
+def print_impedance(params: dict, f_hz: float):
+    """The whole top's impedance at VCTRL at f_hz against the filter alone's."""
+    measured = filter_fit.at(params["filter_impedance"], f_hz)
+    alone = complex(filter_fit.network(f_hz, **params["filter_alone"]))
+    print(f"  impedance at VCTRL at {f_hz / 1e6:.3f} MHz: whole top "
+          f"{abs(measured) / 1e3:.2f} kOhm at {math.degrees(cmath.phase(measured)):.1f} deg, "
+          f"filter alone {abs(alone) / 1e3:.2f} kOhm at {math.degrees(cmath.phase(alone)):.1f} deg, "
+          f"{(abs(measured) / abs(alone) - 1) * 100:+.1f}%")
+
+
 def cpu_seconds() -> float:
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -164,6 +209,8 @@ def cpu_seconds() -> float:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gain", action="store_true",
+                        help="stop after the bandwidth and margin, with no jitter estimate")
     parser.add_argument("--loop", action="store_true",
                         help="go on to the specification's two loop runs and the comparison")
     parser.add_argument("--whole", action="store_true",
@@ -195,10 +242,17 @@ def main() -> int:
               f"bandwidth {state['bandwidth_hz'] / 1e6:.3f} MHz, "
               f"margin {state['phase_margin_deg']:.1f} deg, "
               f"crossover {state['crossover_hz'] / 1e6:.3f} MHz")
+        held = replace(state["gain"], sampled=False)
+        print(f"  with a hold's lag in place of the sampling: bandwidth "
+              f"{held.bandwidth_hz() / 1e6:.3f} MHz, margin {held.phase_margin_deg():.1f} deg")
+        print_impedance(params, state["crossover_hz"])
         print(f"bandwidth_mhz = {state['bandwidth_hz'] / 1e6:.4f}")
         print(f"phase_margin_deg = {state['phase_margin_deg']:.3f}")
         print(f"crossover_mhz = {state['crossover_hz'] / 1e6:.4f}")
 
+    if args.gain:
+        print(f"gain_cpu_s = {cpu_seconds():.1f}")
+        return 0
     if args.loop:
         # the loop bench needs the fits, the cold start's band and trim and the
         # states; the jitter estimate is the model bench's alone
@@ -236,8 +290,13 @@ def transistor_loop(work: Path, params: dict, start: dict, whole: bool):
     runner = loop_bench.whole_run if whole else loop_bench.run
     result = runner(folder, params, vdd, band, vctrl, start["trim_units"],
                     params["lock"]["lock_offset_s"])
-    for preset, ppm in result["presets"]:
-        print(f"set-up run at VCTRL {preset:.4f} V: ring {ppm:+.0f} ppm from N f_ref")
+    setup = result["setup"]
+    for run in setup["setups"]:
+        print(f"set-up run at VCTRL {run['vctrl_v']:.4f} V, off units' plates preset at "
+              f"{run['plate_v']:.3f} V: ring {run['ppm']:+.0f} ppm from N f_ref, plates at "
+              f"{run['level_v']:.3f} V drifting {run['drift_v_per_s'] * 1e-6:+.3f} V/us")
+    print(f"plates' level where the drift stops: {setup['plate_v']:.3f} V; preset VCTRL "
+          f"{setup['preset']:.4f} V")
     if whole:
         print(f"whole transistor loop from band {band}, {start['trim_units']} units, "
               f"VCTRL {result['preset']:.4f} V (the model's {vctrl:.4f} V)")
@@ -279,9 +338,16 @@ def transistor_loop(work: Path, params: dict, start: dict, whole: bool):
 
 def print_settling(result: dict, run: str):
     """Lock figures and the comparison with the model, from `run`."""
-    for cycle, (measured, model) in enumerate(zip(result["errors_ps"],
-                                                  result["model_errors_ps"])):
-        print(f"cycle {cycle:2d}: {run} {measured:8.2f} ps, model {model:8.2f} ps")
+    pairs = zip(result["offsets_ps"], result["model_offsets_ps"])
+    for cycle, (measured, model) in enumerate(pairs):
+        print(f"cycle {cycle:2d}: {run} {measured:8.2f} ps, model {model:8.2f} ps "
+              f"from the sampling instant")
+    if "step_offsets_ps" in result:
+        print(f"reference step: the edge moves {result['step_size_ps']:+.2f} ps at the step's "
+              f"sampling instant")
+        pairs = zip(result["step_offsets_ps"], result["model_step_offsets_ps"])
+        for cycle, (measured, model) in enumerate(pairs):
+            print(f"step cycle {cycle:2d}: {run} {measured:8.2f} ps, model {model:8.2f} ps")
     print(f"vctrl_start_v = {result['vctrl_start_v']:.4f}")
     print(f"vctrl_first_edge_v = {result['vctrl_first_edge_v']:.4f}")
     print(f"sampling_error_ps = {result['sampling_error_ps']:.2f}")
@@ -290,7 +356,10 @@ def print_settling(result: dict, run: str):
     print(f"lock_freq_ppm = {result['lock_freq_ppm']:.3f}")
     print(f"lock_wander_ps = {result['lock_wander_ps']:.3f}")
     print(f"fll_pulses = {result['fll_pulses']}")
-    print(f"step_error_pct = {result['step_error_pct']:.2f}")
+    for label, value in zip(("pull-in", "reference step"), result["step_error_pct"]):
+        print(f"model against the {run} over the {label}: largest difference of the "
+              f"edge's increments, {value:.2f}% of the run's largest increment")
+        print(f"step_error_pct = {value:.2f}")
 
 
 def print_transistors(result: dict, run: str):

@@ -17,9 +17,9 @@ corner.
   buffers that drive them in the loop.
 - The divider is an XSPICE d_fdiv clocked by the oscillator's own edges,
   whose count is set so that DIV comes N ring edges after the first REFD,
-  as the divider's retimed reset gives. DIV lags the ring's crossing so
-  that it meets REFD in lock, as the model's REFD is placed (the lag is
-  read on the settling set-up run by benches/loop.py).
+  as the divider's retimed reset gives. DIV lags the ring's crossing by
+  the transistor divider's delay, which the model's fit measures at the
+  corner (benches/fits/divider.py).
 - The bank drivers go with the ring they drive.
 
 Everything else (bias, reference buffer, pulser, sampler, pump, filter,

@@ -4,7 +4,7 @@
 module sspll_ctrl
   import sspll_ctrl_pkg::*;
 #(
-  parameter int TRIM_GAIN = 42
+  parameter int TRIM_GAIN = 51
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

@@ -4,7 +4,7 @@
 module sspll_ctrl_trim
   import sspll_ctrl_pkg::*;
 #(
-  parameter int TRIM_GAIN = 42
+  parameter int TRIM_GAIN = 51
 ) (
   input  logic       clk,
   input  logic       rst_n,

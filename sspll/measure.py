@@ -13,6 +13,8 @@ PICOSECONDS = 1e12
 MILLIWATTS  = 1e3
 PPM         = 1e6
 
+START_TOLERANCE_PS = 0.5   # model and transistors start from one offset
+
 
 # =============================================================================
 # Crossings
@@ -358,37 +360,35 @@ def sampling_offsets_ps(t, ring, smp, *, ring_level, smp_level, t_after=0.0):
 # Model against transistors
 # =============================================================================
 
-def step_error_pct(model_ps, transistor_ps, last=10):
-    """Largest cycle-by-cycle difference of the model's phase error from the
-    transistors', from the first reference edge up to the start of the last
-    `last` cycles, as a share of the transistors' first error, in percent.
+def step_error_pct(model_ps, transistor_ps, increments):
+    """Largest difference between the model's and the transistors' increments
+    of the edge offset, cycle by cycle over the first `increments` cycles, as a
+    share of the transistors' largest increment in those cycles, in percent.
 
-    Both records hold one phase error a reference edge from the same first
-    edge. The model's may be longer; neither may be too short to hold the
-    compared cycles and the last `last` after them.
+    Both records hold the absolute edge offset at each sampling instant, the
+    model started from the transistors' first offset and state, so no record
+    is shifted or scaled to meet the other.
     """
-    last = _count(last)
+    count = _count(increments)
     model = np.asarray(model_ps, dtype=float)
     transistor = np.asarray(transistor_ps, dtype=float)
     for name, record in (("model", model), ("transistor", transistor)):
         if record.ndim != 1:
             raise ValueError(f"{name} record must be one-dimensional")
-        if not np.all(np.isfinite(record)):
-            raise ValueError(f"{name} record holds NaN or infinite errors")
-    compared = transistor.size - last
-    if compared < 2:
-        raise ValueError(
-            f"transistor record of {transistor.size} cycles leaves fewer than "
-            f"two cycles before the last {last}")
-    if model.size < transistor.size:
-        raise ValueError(
-            f"model record of {model.size} cycles is shorter than the "
-            f"transistor record of {transistor.size}")
-    initial = abs(transistor[0])
-    if initial == 0:
-        raise ValueError("transistor record starts with no phase error")
-    difference = np.abs(model[:compared] - transistor[:compared])
-    return float(difference.max() / initial * 100)
+        if record.size < count + 1:
+            raise ValueError(f"{name} record of {record.size} offsets is shorter than "
+                             f"the {count + 1} that {count} increments need")
+        if not np.all(np.isfinite(record[:count + 1])):
+            raise ValueError(f"{name} record holds NaN or infinite offsets")
+    if abs(model[0] - transistor[0]) > START_TOLERANCE_PS:
+        raise ValueError(f"the model starts at {model[0]:.2f} ps, not at the transistors' "
+                         f"{transistor[0]:.2f} ps")
+    steps = np.diff(transistor[:count + 1])
+    largest = np.abs(steps).max()
+    if largest == 0:
+        raise ValueError("the transistors' edge offset does not move")
+    difference = np.abs(np.diff(model[:count + 1]) - steps)
+    return float(difference.max() / largest * 100)
 
 
 # =============================================================================

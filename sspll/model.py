@@ -56,13 +56,13 @@ def nominal_params(vdd=1.8):
         "detector": {"offset_s": offsets.tolist(), "charge_c": charges.tolist(),
                      "trim_units": 24, "period_s": period,
                      "sample_delay_s": 0.45e-9, "pulse_delay_s": 0.02e-9,
-                     "pulse_s": 2 * period / 3, "memory": 0.0},
+                     "pulse_s": 2 * period / 3, "memory": 0.0, "first_share": 1.0},
         "helper": {"zone_up_s": period / 6, "zone_down_s": period / 6,
                    "current_a": 70e-6, "period_s": period, "min_pulse_s": 30e-12,
                    "refd_delay_s": 0.75e-9, "div_delay_s": 0.30e-9,
                    "release_offset_cycles": 0},
         "filter": {"r_ohm": 18.7e3, "c1_f": 24e-12, "c2_f": 0.7e-12},
-        "monitor": {"lo_v": 0.3 * vdd, "hi_v": 0.7 * vdd, "tau_s": 160e-9},
+        "monitor": {"lo_v": 0.3 * vdd, "hi_v": 0.7 * vdd, "delay_s": 5e-9},
         "preset": {"lo_v": 0.3 * vdd, "mid_v": 0.5 * vdd, "hi_v": 0.7 * vdd,
                    "tau_s": 10e-9},
         "bank": {"slow_band_s": 90e-6},
@@ -128,6 +128,10 @@ def check_params(params, where="parameters"):
     filt = params["filter"]
     if min(filt["r_ohm"], filt["c1_f"], filt["c2_f"]) <= 0:
         raise ValueError(f"{where}: filter values must be positive")
+    delay = float(params["monitor"]["delay_s"])
+    if not 0 <= delay < 1 / float(params["f_ref_hz"]):
+        raise ValueError(f"{where}: the window comparators' delay of {delay:.3e} s must lie "
+                         f"within a reference cycle")
 
 
 # =============================================================================
@@ -215,6 +219,9 @@ class Detector:
         self.memory = float(detector["memory"])
         if not 0.0 <= self.memory < 1.0:
             raise ValueError(f"detector memory {self.memory} is outside 0 to 1")
+        self.first_share = float(detector["first_share"])
+        if not 0.0 <= self.first_share <= 1.5:
+            raise ValueError(f"first pulse's share {self.first_share} is outside 0 to 1.5")
 
     def charge_at(self, error_s, period_s, units):
         """The charge scales with the trim units and, because the pump pulse
@@ -278,7 +285,8 @@ def loop_gain(params, band, vctrl, n_div, units):
     kd = slope * f_ref / (2 * math.pi * f_vco)
     filt = params["filter"]
     return LoopGain(kd, tuning.kvco(band, vctrl), filt["r_ohm"], filt["c1_f"],
-                    filt["c2_f"], f_ref, detector.memory)
+                    filt["c2_f"], f_ref, detector.memory,
+                    pulse_delay_s=detector.pulse_delay, pulse_s=detector.pulse_for(1 / f_vco))
 
 
 # =============================================================================
@@ -319,16 +327,19 @@ class Cycle:
     dnz: list = field(default_factory=list)
     vhi: bool = False
     vlo: bool = False
+    sampled_vctrl_v: float = float("nan")     # VCTRL and VC1 at the sampling instant
+    sampled_vc1_v: float = float("nan")
 
 
 class Loop:
-    """The loop from a state: band, VCTRL (both filter nodes), and the ring's
-    phase, given as the offset of its edge from the first sampling instant."""
+    """The loop from a state: band, VCTRL (and VC1, which is VCTRL unless
+    given), and the ring's phase, given as the offset of its edge from the
+    first sampling instant."""
 
     STEP = 0.25e-9
 
     def __init__(self, params, n_div=20, band=8, vctrl=None, phase_error_s=0.0,
-                 divider_running=True):
+                 divider_running=True, vc1=None):
         check_params(params)
         self.params = copy.deepcopy(params)
         self.tuning = Tuning(params["ring"])
@@ -346,7 +357,9 @@ class Loop:
         self.band = float(band)
         self.charge = (self.c1 + self.c2) * vctrl    # total on C1 and C2
         self.difference = 0.0                        # VCTRL - VC1
-        self.monitor = vctrl
+        if vc1 is not None:
+            self._set_voltages(vctrl, float(vc1))
+        self.window = (False, False)    # VHI and VLO
         self.n_div = n_div
         self.scale = 1.0               # the ring's drift, which a bench may set
         self.div8_phase = 3            # ring edges from the tap's gate to DIV8, 0 to 7
@@ -369,6 +382,7 @@ class Loop:
         self.div8_next = None
         self.pending = []              # (time, kind) of edges already decided
         self.settled_charge = 0.0      # last cycle's charge, held in the pump's mirrors
+        self.pump_idle = True          # the next pulse is the first from idle
 
     # -------------------------------------------------------------------------
     # State
@@ -390,6 +404,7 @@ class Loop:
     # -------------------------------------------------------------------------
     def step(self, ctl: Controls) -> Cycle:
         t0, t1 = self.t, self.t + self.t_ref
+        window = self._monitor(ctl)
         n_div = 16 + int(ctl.div_p)
         self.n_div = n_div
         period = 1 / (n_div * self.f_ref)
@@ -474,9 +489,15 @@ class Loop:
                 error = -_centred(self.theta) / f_after
                 cycle.phase_error_s = error
                 cycle.freq_hz = f_after
+                cycle.sampled_vctrl_v, cycle.sampled_vc1_v = self._voltages()
                 settled = detector.charge_at(error, 1 / f_after, ctl.trim)
-                charge = (1 - detector.memory) * settled + detector.memory * self.settled_charge
+                if self.pump_idle:
+                    charge = detector.first_share * settled
+                else:
+                    charge = ((1 - detector.memory) * settled
+                              + detector.memory * self.settled_charge)
                 self.settled_charge = settled
+                self.pump_idle = not (pumps and ctl.sspd_en)
                 if pumps and ctl.sspd_en:
                     cycle.charge_c = charge
                     sspd_current = charge / pulse_width
@@ -495,7 +516,7 @@ class Loop:
         self.t = t1
         cycle.vctrl_v = self.vctrl
         cycle.band = self.band
-        cycle.vhi, cycle.vlo = self._monitor(ctl)
+        cycle.vhi, cycle.vlo = window
         return cycle
 
     # -------------------------------------------------------------------------
@@ -581,11 +602,10 @@ class Loop:
         return self.pfd * float(self.helper["current_a"])
 
     def _monitor(self, ctl):
-        monitor = self.params["monitor"]
-        v2 = self.vctrl
-        if ctl.pre_en:
-            self.monitor = v2
-        else:
-            decay = math.exp(-self.t_ref / float(monitor["tau_s"]))
-            self.monitor = v2 + (self.monitor - v2) * decay
-        return self.monitor > float(monitor["hi_v"]), self.monitor < float(monitor["lo_v"])
+        """The window comparators decide on VC1 at the cycle's clock edge and
+        rest, holding their outputs, while the presets drive."""
+        if not ctl.pre_en:
+            monitor = self.params["monitor"]
+            v1 = self._voltages()[1]
+            self.window = (v1 > float(monitor["hi_v"]), v1 < float(monitor["lo_v"]))
+        return self.window

@@ -123,6 +123,60 @@ def test_cycle_figures_known_answer():
     assert result["kicks"] == pytest.approx([2e-15] * 3, rel=0.02)
 
 
+def timing_record(refd_lag=0.8e-9):
+    """The synthetic record with REF 0.5 ns before each sampling instant and
+    REFD refd_lag after REF, both square."""
+    data = synthetic_record([-300e-12, 120e-12, -40e-12], [1e-15, -2e-15, 3e-15])
+    t = data["time"]
+    ref, refd = np.zeros_like(t), np.zeros_like(t)
+    for cycle in range(4):
+        edge = detector.FIRST_EDGE + cycle * detector.T_REF + 0.3e-9 - 0.5e-9
+        ref[(t > edge) & (t < edge + 10e-9)] = VDD
+        refd[(t > edge + refd_lag) & (t < edge + refd_lag + 5e-9)] = VDD
+    return {**data, "v(ref)": ref, "v(refd)": refd}
+
+
+def test_timing_known_answer():
+    found = detector.timing(timing_record(), VDD, 4)
+    assert found["sample_delay_s"] == pytest.approx(0.5e-9, abs=3e-12)
+    assert found["pulse_delay_s"] == pytest.approx(0.05e-9, abs=3e-12)
+    assert found["refd_delay_s"] == pytest.approx(0.8e-9, abs=3e-12)
+    # a later REFD reads later, not earlier
+    assert detector.timing(timing_record(1.1e-9), VDD, 4)["refd_delay_s"] == pytest.approx(
+        1.1e-9, abs=3e-12)
+
+
+def test_timing_refuses_missing_edges():
+    data = timing_record()
+    data["v(refd)"][:] = 0.0
+    with pytest.raises(ValueError, match="refd"):
+        detector.timing(data, VDD, 4)
+    data = timing_record()
+    data["v(ref)"][:] = 0.0
+    with pytest.raises(ValueError, match="REF edges"):
+        detector.timing(data, VDD, 4)
+
+
+@pytest.mark.parametrize("share", [0.4, 1.2])
+def test_first_share_known_answer(share):
+    data = synthetic_record([100e-12, -50e-12], [3e-15, -1e-15])
+    t = data["time"]
+    first_cycle = t < detector.FIRST_EDGE + detector.T_REF - 1e-9
+    data["i(vlock)"] = np.where(first_cycle, share * data["i(vlock)"], data["i(vlock)"])
+    assert detector.cycle_charge(data, 1) == pytest.approx(3e-15, rel=0.01)
+    assert detector.first_share(data, VDD, PERIOD) == pytest.approx(share, rel=0.01)
+
+
+def test_first_share_needs_a_charge_to_read():
+    data = synthetic_record([100e-12, -50e-12], [0.2e-15, -1e-15])
+    with pytest.raises(ValueError, match="too small"):
+        detector.first_share(data, VDD, PERIOD)
+    data = synthetic_record([100e-12], [3e-15])
+    short = {name: values[data["time"] < 20e-9] for name, values in data.items()}
+    with pytest.raises(ValueError, match="does not hold"):
+        detector.first_share(short, VDD, PERIOD)
+
+
 def test_cycle_figures_refuse_a_missing_sampling_edge():
     data = synthetic_record([0.0, 100e-12], [1e-15, 1e-15])
     data["v(smp)"][:] = 0.0

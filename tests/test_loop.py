@@ -1,6 +1,7 @@
 # =============================================================================
 # test_loop.py    Phase set-up, settling and figures of the loop bench
 # =============================================================================
+import copy
 import sys
 from pathlib import Path
 
@@ -10,7 +11,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
-from sspll.model import nominal_params  # noqa: E402
+from sspll.model import Controls, Detector, Loop, load_params, nominal_params  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 VDD = 1.8
 T_VCO = 1e-9
@@ -84,6 +87,58 @@ def test_model_run_starts_where_asked_and_settles(sign):
                             error=sign * 130e-12, cycles=40)
     assert errors[0] == pytest.approx(sign * 130e-12, abs=1e-13)
     assert loop.settled_after(errors) < 30
+
+
+# -----------------------------------------------------------------------------
+# Comparison with the model
+# -----------------------------------------------------------------------------
+def model_states(params, band=8, vctrl=0.9, units=24, start=130e-12, pull=30, step=25e-12):
+    """A record of the model's own loop as the settling run gives it: from
+    `start` past the lock point with the pump idle, `pull` cycles, then the
+    edge `step` later from the next sampling instant on, STEP_CYCLES in all."""
+    run = Loop(params, n_div=20, band=band, vctrl=vctrl, phase_error_s=start,
+               divider_running=False)
+    offsets, vctrls, vc1s = [], [], []
+    for cycle in range(pull + loop.STEP_CYCLES):
+        if cycle == pull:
+            run.theta -= step * run.tuning.freq(band, run.vctrl)
+        found = run.step(Controls(band=band, trim=units, div_p=4, sspd_en=True,
+                                  fll_en=cycle > 0, div_rstb=True))
+        offsets.append(found.phase_error_s * 1e12)
+        vctrls.append(found.sampled_vctrl_v)
+        vc1s.append(found.sampled_vc1_v)
+    return {"offsets_ps": np.array(offsets), "vctrl_v": np.array(vctrls),
+            "vc1_v": np.array(vc1s)}
+
+
+def scaled_detector(params, scale):
+    changed = copy.deepcopy(params)
+    changed["detector"]["charge_c"] = [q * scale for q in params["detector"]["charge_c"]]
+    return changed
+
+
+@pytest.mark.parametrize("name", ["nominal", "tt"])
+def test_comparison_passes_the_model_and_fails_a_wrong_slope(name):
+    params = nominal_params() if name == "nominal" else load_params(CASES / "params_tt.json")
+    band, vctrl, units = (8, 0.9, 24) if name == "nominal" else (7, 0.95, 20)
+    lock = Detector(params["detector"]).lock_offset() * params["detector"]["period_s"]
+    states = model_states(params, band, vctrl, units, start=lock + 130e-12)
+    own = loop.compared(params, band, units, states, 30)
+    assert max(own["step_error_pct"]) < 2
+    assert own["step_size_ps"] == pytest.approx(25, abs=3)
+    for scale in (1.3, 0.7):
+        wrong = loop.compared(scaled_detector(params, scale), band, units, states, 30)
+        # the row is held to every printed comparison, the pull-in's and the step's
+        assert max(wrong["step_error_pct"]) > 20, (scale, wrong["step_error_pct"])
+
+
+def test_comparison_needs_the_whole_record():
+    states = model_states(nominal_params())
+    short = {key: values[:33] for key, values in states.items()}
+    with pytest.raises(RuntimeError, match="from its step"):
+        loop.compared(nominal_params(), 8, 24, short, 30)
+    with pytest.raises(RuntimeError, match="pull-in"):
+        loop.compared(nominal_params(), 8, 24, short, 40)
 
 
 # -----------------------------------------------------------------------------

@@ -495,44 +495,54 @@ def test_cli_power_negates_source_current(tables):
 def test_step_error_known_answer():
     transistor = 130.0 * 0.8 ** np.arange(30)
     model = transistor.copy()
-    model[7] += 13.0
-    assert step_error_pct(model, transistor) == pytest.approx(10.0)
+    # one increment 13 ps off: the transistors' largest increment is 26 ps
+    model[7:] += 13.0
+    assert step_error_pct(model, transistor, 20) == pytest.approx(50.0)
+    # the same offset past the compared cycles is not seen
+    model = transistor.copy()
+    model[25:] += 13.0
+    assert step_error_pct(model, transistor, 20) == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_step_error_sign_and_last_window(sign):
+@pytest.mark.parametrize("scale, expected", [(1.3, 30.0), (0.7, 30.0), (2.0, 100.0)])
+def test_step_error_scaled_slope(sign, scale, expected):
+    # a first-order decay whose first increment is its largest
     transistor = sign * 100.0 * 0.7 ** np.arange(25)
-    model = transistor * 1.2
-    # the largest difference is at the first edge, 20% of the start
-    assert step_error_pct(model, transistor) == pytest.approx(20.0)
-    # a difference inside the last 10 cycles is not compared
-    model = transistor.copy()
-    model[-5] += 500.0
-    assert step_error_pct(model, transistor) == pytest.approx(0.0)
-    model[-11] += 50.0
-    assert step_error_pct(model, transistor) == pytest.approx(50.0)
+    model = sign * 100.0 * (1 - 0.3 * scale) ** np.arange(25)
+    assert step_error_pct(model, transistor, 15) == pytest.approx(expected, rel=1e-9)
 
 
 def test_step_error_worst_in_either_order():
-    transistor = np.full(20, 100.0)
+    transistor = 100.0 - np.arange(20.0)
     model = transistor.copy()
-    model[[2, 5]] = [130.0, 85.0]
-    assert step_error_pct(model, transistor) == pytest.approx(30.0)
-    model[[2, 5]] = [85.0, 130.0]
-    assert step_error_pct(model, transistor) == pytest.approx(30.0)
+    model[3:] += 0.3
+    model[6:] -= 0.6
+    assert step_error_pct(model, transistor, 10) == pytest.approx(60.0)
+    model = transistor.copy()
+    model[3:] -= 0.6
+    model[6:] += 0.3
+    assert step_error_pct(model, transistor, 10) == pytest.approx(60.0)
 
 
-def test_step_error_short_records_fail():
-    # a 75-cycle record cannot serve a comparison that needs more cycles
-    transistor = np.full(75, 100.0)
+def test_step_error_refuses_an_unfair_start():
+    transistor = 130.0 * 0.8 ** np.arange(30)
+    with pytest.raises(ValueError, match="starts at"):
+        step_error_pct(transistor - 1.0, transistor, 10)
+
+
+def test_step_error_short_or_garbled_records_fail():
+    transistor = 100.0 * 0.8 ** np.arange(12)
     with pytest.raises(ValueError, match="shorter"):
-        step_error_pct(np.full(74, 100.0), transistor)
-    with pytest.raises(ValueError, match="fewer than two"):
-        step_error_pct(np.full(75, 100.0), transistor, last=74)
+        step_error_pct(transistor, transistor, 12)
+    with pytest.raises(ValueError, match="shorter"):
+        step_error_pct(transistor[:5], transistor, 10)
     with pytest.raises(ValueError, match="NaN"):
-        step_error_pct(np.array([100.0, np.nan] + [0.0] * 20), np.full(22, 100.0))
-    with pytest.raises(ValueError, match="no phase error"):
-        step_error_pct(np.zeros(22), np.zeros(22))
+        step_error_pct(np.where(np.arange(12) == 4, np.nan, transistor), transistor, 10)
+    with pytest.raises(ValueError, match="does not move"):
+        step_error_pct(np.full(12, 5.0), np.full(12, 5.0), 10)
+    with pytest.raises(ValueError, match="whole number"):
+        step_error_pct(transistor, transistor, 0)
 
 
 # =============================================================================

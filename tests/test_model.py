@@ -11,7 +11,8 @@ from sspll.loopgain import LoopGain
 from sspll.model import (Controls, Detector, Loop, Tuning, check_params, load_params,
                          loop_gain, nominal_params, save_params)
 
-NOMINAL = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12)
+# the plan's loop, continuous with the sampling as a hold's lag
+NOMINAL = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12, sampled=False)
 
 
 # -----------------------------------------------------------------------------
@@ -27,13 +28,13 @@ def test_nominal_loop_matches_the_plan():
 
 @pytest.mark.parametrize("gain, bandwidth", [(0.64, 2.02e6), (1.39, 5.06e6)])
 def test_gain_spread_moves_bandwidth(gain, bandwidth):
-    loop = LoopGain(0.45e-6 * gain, 250e6, 18.7e3, 24e-12, 0.7e-12)
+    loop = LoopGain(0.45e-6 * gain, 250e6, 18.7e3, 24e-12, 0.7e-12, sampled=False)
     assert loop.bandwidth_hz() == pytest.approx(bandwidth, rel=0.01)
 
 
 def test_sampling_lag_costs_margin():
     # e^(-sT/2) at 2.05 MHz is 7.4 degrees
-    slow = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12, f_ref_hz=5e9)
+    slow = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12, f_ref_hz=5e9, sampled=False)
     assert slow.phase_margin_deg() - NOMINAL.phase_margin_deg() == pytest.approx(7.4, abs=0.2)
 
 
@@ -88,7 +89,12 @@ def test_detector_without_rising_crossing_fails():
 def test_nominal_params_give_the_plan_gain():
     gain = loop_gain(nominal_params(), band=8, vctrl=0.9, n_div=20, units=24)
     assert gain.kd_a_per_rad == pytest.approx(0.45e-6, rel=0.01, abs=0)
-    assert gain.bandwidth_hz() == pytest.approx(3.35e6, rel=0.02)
+    assert gain.pulse_s == pytest.approx(2e-9 / 3, rel=1e-9)
+    # the sampled loop of the plan's values, the pulse 20 ps after the sample
+    # and 0.67 ns long: 2.05 MHz crossover, 2.95 MHz, 69 degrees
+    assert gain.crossover_hz() == pytest.approx(2.054e6, rel=0.005)
+    assert gain.bandwidth_hz() == pytest.approx(2.954e6, rel=0.005)
+    assert gain.phase_margin_deg() == pytest.approx(69.0, abs=0.3)
 
 
 # -----------------------------------------------------------------------------
@@ -209,7 +215,7 @@ def test_counting_tap_phase(phase):
 
 def test_pump_memory_costs_margin_not_gain():
     # a = 0.5 at 2 MHz: half the charge a cycle late, about 0.5 * 0.25 rad of lag
-    lagging = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12, memory=0.5)
+    lagging = LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12, memory=0.5, sampled=False)
     assert abs(lagging.open_loop(1e3)) == pytest.approx(abs(NOMINAL.open_loop(1e3)), rel=1e-3)
     loss = NOMINAL.phase_margin_deg() - lagging.phase_margin_deg()
     assert loss == pytest.approx(7.0, abs=1.0)
@@ -218,11 +224,22 @@ def test_pump_memory_costs_margin_not_gain():
 def test_model_memory_delivers_a_share_late():
     params = nominal_params()
     params["detector"]["memory"] = 0.4
+    params["detector"]["first_share"] = 0.3
     loop = Loop(params, vctrl=0.9, phase_error_s=100e-12)
     first = loop.step(LOCKED)
-    fresh = Loop(nominal_params(), vctrl=0.9, phase_error_s=100e-12).step(LOCKED)
-    # no earlier charge: the first cycle gives 60% of the settled charge
-    assert first.charge_c == pytest.approx(0.6 * fresh.charge_c, rel=1e-9, abs=0)
+    second = loop.step(LOCKED)
+    fresh = Loop(nominal_params(), vctrl=0.9, phase_error_s=100e-12)
+    settled = [fresh.step(LOCKED).charge_c for _ in range(2)]
+    # the first pulse from idle gives its own share of the settled charge
+    assert first.charge_c == pytest.approx(0.3 * settled[0], rel=1e-9, abs=0)
+    # the second takes 40% of its charge from the first cycle's error
+    expected = 0.6 * fresh.detector.charge_at(second.phase_error_s, 1e-9, 24) \
+        + 0.4 * fresh.detector.charge_at(first.phase_error_s, 1e-9, 24)
+    assert second.charge_c == pytest.approx(expected, rel=1e-6)
     params["detector"]["memory"] = 1.2
     with pytest.raises(ValueError, match="memory"):
+        Loop(params, vctrl=0.9)
+    params["detector"]["memory"] = 0.4
+    params["detector"]["first_share"] = -0.1
+    with pytest.raises(ValueError, match="first pulse"):
         Loop(params, vctrl=0.9)

@@ -238,45 +238,103 @@ def test_bad_divider_and_band_fail():
 # =============================================================================
 # Noise bench readings
 # =============================================================================
-def edge_train(shifts, period=1e-9, drift=1e-15, kick_cycles=noise.KICK_CYCLES, duty=0.0):
-    """Rising and falling edges of a ring whose period and duty cycle creep,
-    with kicks of the given delays stepping through the cycle."""
-    first = 3.32 * period
-    kicks = first + (kick_cycles + 1 / len(shifts)) * period * np.arange(len(shifts))
-    cycles = np.arange(int((kicks[-1] - first) / period) + 8 + 5)
-    base = cycles * period + drift * cycles ** 2
-    rise = base.copy()
-    fall = base + 0.47 * period + duty * (cycles / cycles[-1]) ** 2
+def edge_runs(shifts, period=1e-9, drift=1e-15, duty=5e-12, ringing=0.4e-12):
+    """Edges of a ring whose period and duty cycle creep, without kicks and
+    with kicks of the given delays stepping through the cycle. The first
+    edge after each kick rings by a further delay that the reading skips."""
+    first = noise.KICK_START * period
+    spacing = (noise.KICK_CYCLES + 1 / len(shifts)) * period
+    kicks = first + spacing * np.arange(len(shifts))
+    cycles = np.arange(int(kicks[-1] / period) + noise.KICK_CYCLES + 1)
+    rise = (cycles + 0.32) * period + drift * cycles ** 2
+    fall = rise + 0.47 * period + duty * (cycles / cycles[-1]) ** 2
+    reference = (rise.copy(), fall.copy())
     for t, shift in zip(kicks, shifts):
-        rise[rise > t] += shift
-        fall[fall > t] += shift
-    return rise, fall, kicks
+        for series in (rise, fall):
+            series[series > t] += shift
+            after = np.flatnonzero(series > t)
+            if after.size:
+                series[after[0]] += ringing
+    return (rise, fall), reference, kicks
+
+
+def read_kicks(kicked, reference, kicks, period=1e-9):
+    return noise.kick_shifts(kicked[0], kicked[1], reference[0], reference[1], kicks, period)
 
 
 def test_kick_shifts_recovers_known_delays():
     shifts = np.tile([1.5e-12, -0.8e-12, 0.3e-12, -2.1e-12], 5)
-    rise, fall, kicks = edge_train(shifts)
-    phases, found, residual = noise.kick_shifts(rise, fall, kicks, 1e-9)
-    expected_phase = (kicks / 1e-9) % 1
-    order = np.argsort(expected_phase)
-    assert phases == pytest.approx(expected_phase[order], abs=5e-3)
-    assert found == pytest.approx(shifts[order], abs=1e-15)
-    assert residual < 1e-15
+    kicked, reference, kicks = edge_runs(shifts)
+    phases, found, scatter = read_kicks(kicked, reference, kicks)
+    expected = (kicks - kicked[0][np.searchsorted(kicked[0], kicks) - 1]) / 1e-9
+    order = np.argsort(expected)
+    assert phases == pytest.approx(expected[order], abs=2e-3)
+    assert found == pytest.approx(shifts[order], rel=0, abs=1e-18)
+    assert scatter < 1e-18
 
 
-def test_kick_shifts_with_duty_drift():
-    shifts = np.tile([-1.2e-12, 2.4e-12], 10)
-    rise, fall, kicks = edge_train(shifts, duty=5e-12)
-    _, found, residual = noise.kick_shifts(rise, fall, kicks, 1e-9)
-    order = np.argsort((kicks / 1e-9) % 1)
-    assert found == pytest.approx(shifts[order], rel=0, abs=5e-15)
-    assert residual < 5e-15
+def test_kick_delay_sign_follows_the_edges():
+    shifts = np.where(np.arange(20) % 2, 0.5e-12, -0.5e-12)
+    kicked, reference, kicks = edge_runs(shifts, ringing=0.0)
+    _, found, _ = read_kicks(kicked, reference, kicks)
+    order = np.argsort((kicks / 1e-9 - 0.32) % 1)
+    assert found == pytest.approx(shifts[order], rel=0, abs=1e-18)
+    _, swapped, _ = read_kicks(reference, kicked, kicks)
+    assert swapped == pytest.approx(-found, rel=0, abs=1e-18)
 
 
-def test_kick_shifts_without_clean_edges_fails():
-    rise, fall, kicks = edge_train(np.ones(20) * 1e-12)
+def test_kick_scatter_is_the_worst_window():
+    shifts = np.full(20, 1e-12)
+    for worst, other in ((3, 15), (15, 3)):
+        kicked, reference, kicks = edge_runs(shifts)
+        for index, wobble in ((worst, 40e-15), (other, 10e-15)):
+            for series in kicked:
+                read = np.flatnonzero((series > kicks[index] + noise.RECOVERY * 1e-9)
+                                      & (series < kicks[index + 1]))
+                series[read] += wobble * np.where(np.arange(read.size) % 2, 1, -1)
+        scatter = read_kicks(kicked, reference, kicks)[2]
+        assert 30e-15 < scatter <= 40e-15
+
+
+def test_edge_delays_pair_the_runs_and_skip_the_ends():
+    reference = np.arange(10) * 1e-9
+    edges = np.append(reference[1:] + 0.2e-12, 10e-9 + 0.2e-9)
+    at, delays = noise.edge_delays(edges, reference, 1e-9)
+    assert at == pytest.approx(reference[1:], rel=0, abs=1e-21)
+    assert delays == pytest.approx(np.full(9, 0.2e-12), rel=0, abs=1e-21)
+
+
+@pytest.mark.parametrize("garble", ["empty", "dropped", "other run", "nan", "unsorted",
+                                    "text", "extra"])
+def test_missing_or_garbled_reference_fails(garble):
+    kicked, reference, kicks = edge_runs(np.full(20, 1e-12))
+    rise, fall = reference
+    if garble == "empty":
+        rise = np.array([])
+    elif garble == "dropped":
+        rise = np.delete(rise, 40)
+    elif garble == "other run":
+        rise, fall = rise + 3e-12, fall + 3e-12
+    elif garble == "nan":
+        rise = rise.copy()
+        rise[12] = np.nan
+    elif garble == "unsorted":
+        rise = rise[::-1]
+    elif garble == "text":
+        rise = ["garbled"] * rise.size
+    else:
+        rise = np.sort(np.append(rise, rise[30] + 0.5e-9))
     with pytest.raises(RuntimeError):
-        noise.kick_shifts(rise[:5], fall[:5], kicks, 1e-9)
+        read_kicks(kicked, (rise, fall), kicks)
+
+
+def test_kick_without_edges_after_its_recovery_fails():
+    kicked, reference, kicks = edge_runs(np.full(20, 1e-12))
+    cut = kicks[-1] + 1.2e-9
+    kicked = tuple(series[series < cut] for series in kicked)
+    reference = tuple(series[series < cut] for series in reference)
+    with pytest.raises(RuntimeError):
+        read_kicks(kicked, reference, kicks)
 
 
 def test_raw_file_and_device_noise():

@@ -17,12 +17,17 @@ from sspll.measure import crossings  # noqa: E402
 from sspll.waves import read_wrdata  # noqa: E402
 
 T_REF = 20e-9
-FIRST_EDGE = 6e-9
-EDGES_BEFORE = 2
+FIRST_EDGE = 9e-9
+# The sampled charge depends on how long RING has toggled before the sample:
+# with two edges before it the slope read 1.36 times and the zero 7 ps later
+# than with RING toggling throughout, and six edges come within 3% and 1 ps
+# of that (design runs at tt, model notes).
+EDGES_BEFORE = 6
 EDGES_AFTER = 1
 BANK_UNITS = 15
 NOMINAL_TRIM = 26
 VECTORS = ["v(ring)", "v(vref)", "v(smp)", "v(pmp)", "i(vlock)", "i(vkick)"]
+TIMING_VECTORS = ["v(ref)", "v(refd)"]
 
 # The driver stages take their starve bias from the ring's own mirrors.
 RING_BIAS = ("xring.vbp", "xring.vbn")
@@ -160,12 +165,15 @@ def control_lines(stop: float, saved: list) -> list:
 
 
 # RING's other taps: the output buffer with the ADC's clock load and a copy of
-# the divider's first inverter.
+# the divider's first inverter. REFD's loads: the clock pins of the divider's
+# arming flop and the helper detector's flop, held in reset.
 CURVE_TAPS = [
     "Xclkbuf  VDD 0 RING CLK_OUT clkbuf",
     "Cload    CLK_OUT 0 100f",
     "XPI1     CKB RING VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
     "XNI1     CKB RING 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+    "XRL1     REFD 0 0 0 0 VDD VDD REFQ1 sky130_fd_sc_hd__dfrtp_1",
+    "XRL2     REFD 0 0 0 0 VDD VDD REFQ2 sky130_fd_sc_hd__dfrtp_1",
 ]
 
 
@@ -194,7 +202,7 @@ def curve_deck(vdd: float, period_s: float, trim_units: int, points: int,
     stop = FIRST_EDGE + len(offsets) * T_REF
     lines = detector_lines(vdd, trim_units, band, vctrl, driver_pwl(vdd, period_s, offsets))
     lines += CURVE_TAPS
-    return "\n".join(lines + control_lines(stop, VECTORS)) + "\n"
+    return "\n".join(lines + control_lines(stop, VECTORS + TIMING_VECTORS)) + "\n"
 
 
 def skew_deck(vdd: float, period_s: float, trim_units: int, band: int, vctrl: float,
@@ -274,6 +282,38 @@ def cycle_figures(data: dict, vdd: float, period_s: float, cycles: int) -> dict:
             "pulse_s": float(np.median(widths))}
 
 
+def timing(data: dict, vdd: float, cycles: int) -> dict:
+    """Medians over the cycles after the first: REF's rise to the sampling
+    instant (SMP's fall), the sampling instant to the pump pulse (PMP's rise),
+    and REF's rise to REFD's rise, each at half the supply."""
+    t = data["time"]
+    half = vdd / 2
+    edges = {name: crossings(t, data[name], half, edge) for name, edge in
+             (("v(ref)", "rise"), ("v(smp)", "fall"), ("v(pmp)", "rise"), ("v(refd)", "rise"))}
+    sample, pulse, refd = [], [], []
+    for cycle in range(1, cycles):
+        start = FIRST_EDGE + cycle * T_REF - 2e-9
+        ref = edges["v(ref)"][(edges["v(ref)"] > start) & (edges["v(ref)"] < start + 3e-9)]
+        if ref.size != 1:
+            raise ValueError(f"cycle {cycle}: {ref.size} REF edges, expected 1")
+        found = {}
+        for name, after in (("v(smp)", ref[0]), ("v(refd)", ref[0])):
+            later = edges[name][(edges[name] > after) & (edges[name] < after + 3e-9)]
+            if later.size == 0:
+                raise ValueError(f"cycle {cycle}: no {name} edge within 3 ns of REF")
+            found[name] = later[0]
+        later = edges["v(pmp)"][(edges["v(pmp)"] > found["v(smp)"] - 0.1e-9)
+                                & (edges["v(pmp)"] < found["v(smp)"] + 2e-9)]
+        if later.size == 0:
+            raise ValueError(f"cycle {cycle}: no pump pulse after the sampling instant")
+        sample.append(found["v(smp)"] - ref[0])
+        pulse.append(later[0] - found["v(smp)"])
+        refd.append(found["v(refd)"] - ref[0])
+    return {"sample_delay_s": float(np.median(sample)),
+            "pulse_delay_s": float(np.median(pulse)),
+            "refd_delay_s": float(np.median(refd))}
+
+
 def lock_point(offsets, charges, period_s):
     """Offset and slope of the one zero crossing of positive slope, the curve
     read as periodic over one VCO period."""
@@ -344,6 +384,32 @@ def settled_charges(charges, share: float, smoothing: float = SMOOTHING):
     return np.linalg.lstsq(system, target, rcond=None)[0]
 
 
+def first_share(data: dict, vdd: float, period_s: float) -> float:
+    """The first pulse from idle as a share of the settled charge: cycle 0's
+    charge, after the pump has idled since the start, over cycle 1's at the
+    same offset, whose previous cycle held that offset too."""
+    first = cycle_charge(data, 0)
+    settled = cycle_charge(data, 1)
+    if abs(settled) < 2 * MIN_JUMP_CHARGE:
+        raise ValueError(f"the first offset's charge of {settled * 1e15:.2f} fC is too small "
+                         f"to read the first pulse's share")
+    return float(first / settled)
+
+
+def cycle_charge(data: dict, cycle: int) -> float:
+    """Charge into VCTRL over reference cycle `cycle`, from 1 ns before its
+    reference edge."""
+    t = data["time"]
+    current = data["i(vlock)"]
+    start = FIRST_EDGE + cycle * T_REF - 1e-9
+    inside = (t >= start) & (t <= start + T_REF)
+    if np.count_nonzero(inside) < 2 or t[0] > start or t[-1] < start + T_REF:
+        raise ValueError(f"the record does not hold reference cycle {cycle}")
+    times = np.concatenate(([start], t[inside], [start + T_REF]))
+    values = np.interp(times, t, current)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
 def small_signal_share(shares) -> float:
     """The memory share the loop sees: the mean of the jumps' shares, which
     differ with the jump's direction."""
@@ -366,7 +432,7 @@ def charge_curve(work: Path, vdd: float, period_s: float, trim_units: int,
                     + curve_deck(vdd, period_s, trim_units, points, band, vctrl))
     log = ngspice.run(deck)
     check_bias(log, vdd)
-    data = read_wrdata(work / "curve.txt", VECTORS)
+    data = read_wrdata(work / "curve.txt", VECTORS + TIMING_VECTORS)
     cycles = points + 1 + len(memory_offsets(period_s, points))
     every = cycle_figures(data, vdd, period_s, cycles)
     result = cycle_figures(data, vdd, period_s, points + 1)
@@ -374,7 +440,9 @@ def charge_curve(work: Path, vdd: float, period_s: float, trim_units: int,
     shares = memory_shares(every["cycle_charges"][points:])
     result.update(period_s=period_s, lock_offset_s=offset, slope_c_per_s=slope,
                   trim_units=trim_units, band=band, vctrl=vctrl, kicks=every["kicks"],
-                  memory_shares=shares, memory_share=small_signal_share(shares))
+                  memory_shares=shares, memory_share=small_signal_share(shares),
+                  first_share=first_share(data, vdd, period_s),
+                  **timing(data, vdd, points + 1))
     return result
 
 

@@ -25,18 +25,19 @@ from sspll.waves import read_wrdata  # noqa: E402
 RING_CELLS   = ("ring", "clkbuf")
 PUMP_CELLS   = ("sampler", "pump", "refbuf", "bias")
 KICKS        = 20
-KICK_CYCLES  = 2            # ring periods from one kick to the next
-KICK_CHARGE  = 6e-15        # C, 1 to 7% of a node's swing charge
+KICK_CYCLES  = 3            # ring periods from one kick to the next
+KICK_CHARGE  = 3e-15        # C, 0.5 to 3.5% of a node's swing charge
 KICK_RAMP    = 5e-12
-RECOVERY     = 0.75         # ring periods after a kick whose edges are not read
+KICK_START   = 6            # ring periods before the first kick, for the bias lines
+RECOVERY     = 1.5          # ring periods after a kick whose edges are not read
+MATCH_CYCLES = 3            # ring periods before the first kick held to the reference
+MATCH_LIMIT  = 1e-15        # s
 SETTLE       = 3e-9
 CLEAN_CYCLES = 3
 STEPS        = 200          # time steps a ring period
 INSTANTS     = 8
 KVCO_STEP    = 20e-3        # V on VCTRL for the local K_vco
 INJECTION    = 4e-6         # A into VBP, then into VBN, for their frequency gains
-DRIFT_ORDER  = 6
-DUTY_ORDER   = 3
 PULSE_CYCLES = 2 / 3        # pump pulse in ring periods
 TRIM         = 3
 SWEEP        = (1e4, 1e8, 2)
@@ -130,8 +131,10 @@ def ring_deck(netlist: str, vdd: float, band: int, vctrl: float, n_div: int,
     lines += instances(netlist, RING_CELLS, port_nets({}, n_div, TRIM))
     lines.append(f".ic v({NODE_1})=0 v({NODE_2})={vdd} v(ring)=0")
     lines += list(extra)
+    # 15 digits keep the kick's breakpoints, 1 fs apart, distinct late in a run
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "set filetype=ascii"] + list(control) + ["rusage all", ".endc", ".end"]
+              "set filetype=ascii", "set numdgt=15"]
+    lines += list(control) + ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -214,6 +217,14 @@ def edges(data: dict, vdd: float, after: float = 0.0):
     return rise[rise > after], fall[fall > after]
 
 
+def cycle_mean(data: dict, name: str, start: float, end: float) -> float:
+    inside = (data["time"] >= start) & (data["time"] <= end)
+    t, v = data["time"][inside], data[name][inside]
+    if t.size < 2:
+        raise RuntimeError(f"no samples of {name} from {start:.4e} to {end:.4e} s")
+    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
+
+
 def clean_run(work: Path, netlist: str, vdd: float, band: int, vctrl: float,
               n_div: int) -> dict:
     """Period, local K_vco, the frequency's gain from VBP and from VBN, and
@@ -245,12 +256,8 @@ def clean_run(work: Path, netlist: str, vdd: float, band: int, vctrl: float,
             raise RuntimeError(f"ring gave {rise.size} rising edges after {SETTLE * 1e9:.1f} ns "
                                f"at band {band} and VCTRL {vctrl:.3f} V")
         window = rise[-CLEAN_CYCLES - 1:]
-        inside = (data["time"] >= window[0]) & (data["time"] <= window[-1])
-        t = data["time"][inside]
-        mean = {}
-        for node in (BIAS_P, BIAS_N):
-            v = data[f"v({node})"][inside]
-            mean[node] = np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0])
+        mean = {node: cycle_mean(data, f"v({node})", window[0], window[-1])
+                for node in (BIAS_P, BIAS_N)}
         runs[name] = {"f": CLEAN_CYCLES / (window[-1] - window[0]), "data": data,
                       "rise": rise, **mean}
     base = runs["base"]
@@ -273,48 +280,128 @@ def clean_run(work: Path, netlist: str, vdd: float, band: int, vctrl: float,
             "phases": np.arange(INSTANTS) / INSTANTS, "states": states}
 
 
-def kick_shifts(rise: np.ndarray, fall: np.ndarray, kicks: np.ndarray, t_period: float):
-    """Phase of each kick in the ring's cycle and the edge delay it leaves.
+# =============================================================================
+# Kicks against a run without them
+# =============================================================================
+def edge_list(values, name: str) -> np.ndarray:
+    try:
+        series = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise RuntimeError(f"the {name}'s edges are not numbers") from None
+    if series.ndim != 1 or series.size < 2:
+        raise RuntimeError(f"the {name} holds {series.size} edges, not a list of two or more")
+    if not np.all(np.isfinite(series)) or np.any(np.diff(series) <= 0):
+        raise RuntimeError(f"the {name}'s edges are not finite and rising")
+    return series
 
-    Every edge outside a kick's recovery is fitted at once with a period, a
-    polynomial drift, a slowly moving falling-edge offset and one step for
-    each kick, so that the bias settling through the run, which also moves
-    the duty cycle, does not read as a kick."""
-    def usable(series):
-        keep = np.ones(series.size, dtype=bool)
-        for t in kicks:
-            keep &= ~((series > t - KICK_RAMP) & (series < t + RECOVERY * t_period))
-        return series[keep & (series > kicks[0] - 3 * t_period)]
 
-    rise, fall = usable(rise), usable(fall)
-    if rise.size < 3 or fall.size < 3:
-        raise RuntimeError("too few ring edges around the kicks")
-    origin = rise[0]
-    lag = np.median((fall - origin) % t_period)
-    times = np.concatenate([rise, fall])
-    falling = np.concatenate([np.zeros(rise.size), np.ones(fall.size)])
-    cycle = np.round((times - origin - falling * lag) / t_period)
-    x = 2 * (cycle - cycle.min()) / max(np.ptp(cycle), 1) - 1
+def edge_delays(edges, reference, t_period: float):
+    """Times of the reference run's edges and the delay of each edge of the
+    other run against them. Partners are nearest neighbours, each within a
+    quarter period and in unbroken order, so an edge missing from either
+    run stops the reading. Only edges past either run's end go unpaired."""
+    edges = edge_list(edges, "perturbed run")
+    reference = edge_list(reference, "reference run")
+    if not t_period > 0:
+        raise RuntimeError(f"period {t_period} s is not positive")
+    margin = t_period / 4
+    edges = edges[(edges > reference[0] - margin) & (edges < reference[-1] + margin)]
+    if edges.size < 2:
+        raise RuntimeError("the two runs share fewer than two edges")
 
-    columns = [np.ones_like(x), cycle] + [x ** k for k in range(2, DRIFT_ORDER + 1)]
-    columns += [falling * x ** k for k in range(DUTY_ORDER + 1)]
-    columns += [(times > t).astype(float) for t in kicks]
-    matrix = np.column_stack(columns)
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise RuntimeError("kick readings are not independent; a kick has no clean edge after it")
-    solution, *_ = np.linalg.lstsq(matrix, times, rcond=None)
-    residual = float(np.std(times - matrix @ solution))
-    shifts = solution[-kicks.size:]
-    t_fit = solution[1]
+    index = np.clip(np.searchsorted(reference, edges), 1, reference.size - 1)
+    index -= (edges - reference[index - 1]) < (reference[index] - edges)
+    delays = edges - reference[index]
+    if np.any(np.abs(delays) > margin):
+        raise RuntimeError("an edge has no partner within a quarter period in the reference run")
+    if np.any(np.diff(index) != 1):
+        raise RuntimeError("the two runs do not hold the same edges")
+    return reference[index], delays
 
+
+def kick_shifts(rise, fall, reference_rise, reference_fall, kicks, t_period: float):
+    """Phase of each kick in the ring's cycle, the edge delay it leaves and
+    the largest rms scatter of the edges read.
+
+    Every edge is read against its partner in the same deck run without the
+    kicks, so the bias lines' settling cancels. A kick's delay is the step
+    in the mean delay of the edges after its recovery and before the next
+    kick, and the two runs must agree before the first kick."""
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise RuntimeError("kick times must be a rising list")
+    times, delays = [], []
+    for series, reference in ((rise, reference_rise), (fall, reference_fall)):
+        at, delay = edge_delays(series, reference, t_period)
+        times.append(at)
+        delays.append(delay)
+    times, delays = np.concatenate(times), np.concatenate(delays)
+
+    early = (times > kicks[0] - MATCH_CYCLES * t_period) & (times < kicks[0] - KICK_RAMP)
+    if early.sum() < 2:
+        raise RuntimeError("too few edges before the first kick")
+    if np.max(np.abs(delays[early])) > MATCH_LIMIT:
+        raise RuntimeError(f"the runs differ by {np.max(np.abs(delays[early])) * 1e15:.1f} fs "
+                           "before the first kick, so the reference is not the same deck")
+
+    levels, scatter = [0.0], 0.0
+    for start, end in zip(kicks, np.append(kicks[1:] - KICK_RAMP, np.inf)):
+        read = (times > start + RECOVERY * t_period) & (times < end)
+        if read.sum() < 2:
+            raise RuntimeError(f"the kick at {start * 1e9:.3f} ns has too few edges after "
+                               "its recovery")
+        levels.append(float(np.mean(delays[read])))
+        scatter = max(scatter, float(np.std(delays[read])))
+    shifts = np.diff(levels)
+
+    rise = edge_list(rise, "perturbed run")
     phases = []
     for t in kicks:
         before = rise[rise < t - KICK_RAMP]
         if before.size == 0:
             raise RuntimeError("a kick has no rising edge before it")
-        phases.append(((t - before[-1]) / t_fit) % 1.0)
+        phases.append(((t - before[-1]) / t_period) % 1.0)
     order = np.argsort(phases)
-    return np.asarray(phases)[order], shifts[order], residual
+    return np.asarray(phases)[order], shifts[order], scatter
+
+
+def kick_lines(work: Path, t_period: float):
+    """Source and control lines of the kicked run and of its reference, the
+    same run with the kick at zero amplitude, which keeps its breakpoints so
+    that both runs take the same time steps until the first kick."""
+    step = t_period / STEPS
+    spacing = (KICK_CYCLES + 1 / KICKS) * t_period
+    kicks = KICK_START * t_period + spacing * np.arange(KICKS)
+    stop = kicks[-1] + KICK_CYCLES * t_period
+    timing = f"{kicks[0] - KICK_RAMP:.6e} {KICK_RAMP:g} {KICK_RAMP:g} 1e-15 {spacing:.6e}"
+    tran = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
+    vectors = f"v(ring) v({BIAS_P}) v({BIAS_N})"
+    extra = [f"IKICK 0 ring pulse(0 {KICK_CHARGE / KICK_RAMP:.6e} {timing})"]
+    control = [tran, f"wrdata {work / 'noise_kicks.txt'} {vectors}",
+               f"alter @ikick[pulse] = [ 0 0 {timing} ]",
+               tran, f"wrdata {work / 'noise_unkicked.txt'} {vectors}"]
+    return extra, control, kicks
+
+
+def kick_reading(work: Path, vdd: float, kicks: np.ndarray, t_period: float) -> dict:
+    """ISF from the two runs, and how far the bias lines and the period
+    still move from the cycle before the first kick to the end."""
+    kicked = read_wrdata(work / "noise_kicks.txt")
+    plain = read_wrdata(work / "noise_unkicked.txt")
+    rise, fall = edges(kicked, vdd)
+    plain_rise, plain_fall = edges(plain, vdd)
+    phases, shifts, scatter = kick_shifts(rise, fall, plain_rise, plain_fall, kicks, t_period)
+
+    before = plain_rise[plain_rise < kicks[0] - KICK_RAMP]
+    if before.size < 2:
+        raise RuntimeError("the reference run has no whole cycle before the first kick")
+    first, last = before[-2:], plain_rise[-2:]
+    moves = [cycle_mean(plain, f"v({node})", *last) - cycle_mean(plain, f"v({node})", *first)
+             for node in (BIAS_P, BIAS_N)]
+    return {"isf_phase": phases, "isf_s_per_c": shifts / KICK_CHARGE,
+            "isf_residual_s": scatter,
+            "kick_start_bias_v": np.array(moves),
+            "kick_start_period": float(np.diff(last)[0] / np.diff(first)[0] - 1)}
 
 
 # =============================================================================
@@ -322,48 +409,39 @@ def kick_shifts(rise: np.ndarray, fall: np.ndarray, kicks: np.ndarray, t_period:
 # =============================================================================
 def ring_run(work: Path, netlist: str, vdd: float, band: int, vctrl: float,
              n_div: int, clean: dict) -> dict:
-    """One transient with the kicks, then .noise at each frozen instant of
-    the cycle, then .noise and VCTRL's gain on the free bias lines."""
+    """The kicked run and its reference, then .noise at each frozen instant
+    of the cycle, then .noise and VCTRL's gain on the free bias lines."""
     t_period = clean["period_s"]
-    step = t_period / STEPS
-    spacing = (KICK_CYCLES + 1 / KICKS) * t_period
-    kicks = SETTLE + 2.3 * t_period + spacing * np.arange(KICKS)
-    stop = kicks[-1] + (KICK_CYCLES + 0.5) * t_period
-    peak = KICK_CHARGE / KICK_RAMP
-    pulse = f"pulse(0 {peak:.6e} {kicks[0] - KICK_RAMP:.6e} {KICK_RAMP:g} {KICK_RAMP:g} 1e-15 {spacing:.6e})"
+    extra, control, kicks = kick_lines(work, t_period)
 
     states = clean["states"]
     first = {name: values[0] for name, values in states.items()}
     forcing = (("vfr", "ring"), ("vf1", NODE_1), ("vf2", NODE_2),
                ("vfp", BIAS_P), ("vfn", BIAS_N))
-    extra = [f"IKICK 0 ring {pulse}",
-             f"VFR rforce 0 dc {first['ring']:.5f}", "RFR ring rforce 1e12",
-             f"VF1 force1 0 dc {first[NODE_1]:.5f}", f"RF1 {NODE_1} force1 1e12",
-             f"VF2 force2 0 dc {first[NODE_2]:.5f}", f"RF2 {NODE_2} force2 1e12",
-             f"VFP pforce 0 dc {first[BIAS_P]:.5f}", f"RFP {BIAS_P} pforce 1e12",
-             f"VFN nforce 0 dc {first[BIAS_N]:.5f}", f"RFN {BIAS_N} nforce 1e12",
-             "HSENSE sense 0 VFR 1",
-             f"ESUM bsum 0 poly(2) {BIAS_P} 0 {BIAS_N} 0 0 1 1"]
-    wave = work / "noise_kicks.txt"
-    control = [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {wave} v(ring)",
-               f"alter @ikick[pulse] = [ 0 0 {stop:.4e} {KICK_RAMP:g} {KICK_RAMP:g} 1e-15 1 ]"]
+    extra += [f"VFR rforce 0 dc {first['ring']:.5f}", "RFR ring rforce 1e12",
+              f"VF1 force1 0 dc {first[NODE_1]:.5f}", f"RF1 {NODE_1} force1 1e12",
+              f"VF2 force2 0 dc {first[NODE_2]:.5f}", f"RF2 {NODE_2} force2 1e12",
+              f"VFP pforce 0 dc {first[BIAS_P]:.5f}", f"RFP {BIAS_P} pforce 1e12",
+              f"VFN nforce 0 dc {first[BIAS_N]:.5f}", f"RFN {BIAS_N} nforce 1e12",
+              "HSENSE sense 0 VFR 1",
+              f"ESUM bsum 0 poly(2) {BIAS_P} 0 {BIAS_N} 0 0 1 1"]
     control += [f"alter @r{source[1:]}[resistance] = 1e-3" for source, _ in forcing]
 
+    # after each .noise the integrated plot is current and the spectrum the
+    # previous one, whose number depends on the transients run before
     raws = []
     for i in range(INSTANTS):
         control += [f"alter {source} dc = {states[name][i]:.5f}" for source, name in forcing]
         raws.append(work / f"noise_ring_{i:02d}.raw")
-        control += [f"noise v(sense) vct {sweep()}", f"setplot noise{2 * i + 1}",
-                    f"write {raws[-1]}"]
+        control += [f"noise v(sense) vct {sweep()}", "setplot previous", f"write {raws[-1]}"]
 
     # bias path free, ring held at the first instant
     control += [f"alter {source} dc = {first[name]:.5f}" for source, name in forcing[:3]]
     control += ["alter @rfp[resistance] = 1e12", "alter @rfn[resistance] = 1e12"]
     bias = {}
-    for k, (key, output) in enumerate((("p", BIAS_P), ("n", BIAS_N), ("sum", "bsum"))):
+    for key, output in (("p", BIAS_P), ("n", BIAS_N), ("sum", "bsum")):
         bias[key] = work / f"noise_bias_{key}.raw"
-        control += [f"noise v({output}) vct {sweep()}",
-                    f"setplot noise{2 * (INSTANTS + k) + 1}", f"write {bias[key]}"]
+        control += [f"noise v({output}) vct {sweep()}", "setplot previous", f"write {bias[key]}"]
     control += ["ac lin 1 1e4 1e4",
                 f"let tune_p = real(v({BIAS_P}))", f"let tune_n = real(v({BIAS_N}))",
                 "echo \"tuning $&tune_p $&tune_n\""]
@@ -378,8 +456,7 @@ def ring_run(work: Path, netlist: str, vdd: float, band: int, vctrl: float,
 def ring_results(work: Path, log: str, vdd: float, kicks: np.ndarray, t_period: float) -> dict:
     raws = [work / f"noise_ring_{i:02d}.raw" for i in range(INSTANTS)]
     bias = {key: work / f"noise_bias_{key}.raw" for key in ("p", "n", "sum")}
-    rise, fall = edges(read_wrdata(work / "noise_kicks.txt"), vdd, SETTLE)
-    phases, shifts, residual = kick_shifts(rise, fall, kicks, t_period)
+    isf = kick_reading(work, vdd, kicks, t_period)
 
     tuning = re.findall(r"^tuning (\S+) (\S+)\s*$", log, re.M)
     if len(tuning) != 1:
@@ -400,8 +477,7 @@ def ring_results(work: Path, log: str, vdd: float, kicks: np.ndarray, t_period: 
         if not np.allclose(f_bias, f_hz):
             raise RuntimeError("noise sweeps differ in frequency")
         spectra[key] = sum(total.values())
-    return {"isf_phase": phases, "isf_s_per_c": shifts / KICK_CHARGE,
-            "isf_residual_s": residual,
+    return {**isf,
             "f_hz": f_hz, "ring_thermal_a2_per_hz": np.array(thermal),
             "ring_flicker_a2_per_hz": kept,
             "bias_tuning_v_per_v": np.array([float(value) for value in tuning[0]]),
@@ -535,8 +611,12 @@ def main(argv=None) -> int:
           f"f_osc {measured['f_osc_hz'] / 1e9:.4f} GHz")
     print(f"K_vco {measured['kvco_hz_per_v'] / 1e6:.1f} MHz/V, VBP {measured['bias_kp_hz_per_v'] / 1e9:.3f} "
           f"GHz/V, VBN {measured['bias_kn_hz_per_v'] / 1e9:.3f} GHz/V")
-    print(f"ISF kicks {len(measured['isf_phase'])}, fit residual "
-          f"{measured['isf_residual_s'] * 1e15:.2f} fs")
+    print(f"ISF kicks {len(measured['isf_phase'])} of {KICK_CHARGE * 1e15:g} fC, "
+          f"{KICK_CYCLES} periods apart, read against the run without them; "
+          f"scatter {measured['isf_residual_s'] * 1e15:.2f} fs")
+    settle_p, settle_n = measured["kick_start_bias_v"] * 1e3
+    print(f"from the cycle before the first kick to the last: VBP {settle_p:+.3f} mV, "
+          f"VBN {settle_n:+.3f} mV, period {measured['kick_start_period'] * 1e6:+.0f} ppm")
     print(f"reference: {result['reference_profile']}")
     for name, value in result["by_source"].items():
         print(f"jitter_{name}_ps = {value:.3f}")

@@ -7,7 +7,7 @@ import numpy as np
 
 from sspll.model import BANDS, Tuning
 
-TRIM_GAIN   = 42
+TRIM_GAIN   = 51
 TRIM_STEPS  = 29
 TRIM_BASE   = 12
 SEARCH_CYCLES = 32

@@ -13,7 +13,7 @@ module trim_tb;
   logic       done;
   logic [4:0] index;
 
-  sspll_ctrl_trim #(.TRIM_GAIN(42)) dut (.*);
+  sspll_ctrl_trim #(.TRIM_GAIN(51)) dut (.*);
 
   always #10 clk = ~clk;
 

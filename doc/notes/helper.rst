@@ -32,8 +32,17 @@ The preset ladder of ``vcmon`` rests at 0 V while idle, which
 reverse-biases every preset PMOS by the whole of VDD less VC1 or VCTRL. Each
 preset NMOS is a series pair whose middle node is pulled to VDD while idle,
 so that the device on the filter side sees a negative gate-source voltage of
-the whole of VC1 or VCTRL. The comparators and their RC isolation are
-unchanged from the first cut.
+the whole of VC1 or VCTRL.
+
+The window comparators sense VC1, the integrating node, which equals VCTRL
+in steady state and carries none of the pump ripple. Nothing of them hangs
+on VCTRL, so the RC isolation of the earlier cuts and its bypass gates are
+gone. The VCTRL preset gates drive C2 alone and are an eighth of their
+former width, which leaves 16 fF of junction on VCTRL. The high comparator
+keeps its LVT input pair, and the low one has a native pair of the same
+size, because an LVT pair at 0.3 VDD does not resolve at ss, -40 C and
+1.71 V (section 5.9). Each compares VC1 with its tap of the threshold
+ladder (0.3 or 0.7 VDD), which 2 pF holds through the kick.
 
 2. Benches
 ==========
@@ -77,10 +86,13 @@ belong to the ring netlist of the run's time.
        400 us with fast and slow moves
      - ``fast_settle_ns``, slow ramp and slew, rest error, idle neighbours
    * - ``vcmon``
-     - presets, threshold ramps at 50 mV/us and the kick, with the filter
-     - settling, trip points, kick
+     - presets, threshold ramps at 50 mV/us into VC1, the kick onto a held
+       VCTRL, leakage, and AC runs of filter and idle vcmon against the
+       filter alone (1 to 4 MHz, 0.3, 0.5 and 0.7 VDD, clock low and high)
+     - settling, trip points, trip delay, kick, leakage, ``zload_pct`` and
+       ``zload_deg``
    * - ``settle``
-     - ``benches/settle.sp``, the presets of ``vcmon.sp`` alone, 1 us, 5 CPU-s
+     - ``benches/settle.sp``, the presets of ``vcmon.sp`` alone, 1 us, 4 CPU-s
      - settling of VC1 and VCTRL to 1 mV, preset levels
 
 3. Results
@@ -173,8 +185,12 @@ from the ``leakage`` bench. The limit of SSPLL architecture, section 3, is
 -------------------
 
 The table below gives the time from the preset edge until both VC1 and
-VCTRL stay within 1 mV of their final value, from the ``settle`` bench. Four
-reference cycles are 80 ns.
+VCTRL stay within 1 mV of their final value, from the ``settle`` bench on
+2026-12-21 with the netlist of section 1 (the two corners of passives
+against transistors through a configuration that adds them, as in
+section 2). Four reference cycles are 80 ns, and every preset meets them.
+With the RC isolation the same presets took up to 106.6 ns (90.1 and
+106.6 ns at ss, -40 C).
 
 .. list-table::
    :header-rows: 1
@@ -185,44 +201,44 @@ reference cycles are 80 ns.
      - to 0.5 VDD, ns
      - Levels, share of VDD
    * - tt_27c_1v80
-     - 37.4
-     - 32.6
-     - 37.6
+     - 27.6
+     - 27.6
+     - 30.6
      - 0.301, 0.502, 0.703
    * - ss_125c_1v71
-     - 47.6
-     - 44.4
-     - 51.6
+     - 36.4
+     - 37.6
+     - 40.6
      - 0.301, 0.502, 0.703
    * - ff_n40c_1v89
-     - 27.6
-     - 22.6
-     - 24.6
+     - 20.6
+     - 19.8
+     - 21.6
      - 0.301, 0.502, 0.703
    * - ff_n40c_1v89 at 125 C
-     - 25.6
-     - 25.6
-     - 26.6
+     - 20.6
+     - 21.6
+     - 21.6
      - 0.301, 0.502, 0.703
    * - ff_n40c_1v89 at 125 C, 1.71 V
-     - 27.6
-     - 26.6
-     - 27.6
+     - 21.6
+     - 22.6
+     - 22.6
      - 0.300, 0.500, 0.700
    * - ss_125c_1v71 at -40 C
-     - 90.1
-     - 43.6
-     - 106.6
+     - 50.1
+     - 37.6
+     - 69.8
      - 0.301, 0.501, 0.702
    * - ss_125c_1v71_rlo
-     - 33.4
-     - 28.6
-     - 33.6
+     - 23.6
+     - 24.6
+     - 26.6
      - 0.298, 0.496, 0.694
    * - ff_125c_1v71_rhi
-     - 41.6
-     - 41.3
-     - 43.6
+     - 33.3
+     - 35.6
+     - 36.6
      - 0.303, 0.505, 0.707
 
 3.3 Helper pump current
@@ -566,53 +582,196 @@ at about 55% of the swing there.
 3.6 Window comparators
 ----------------------
 
-The table below gives the trip points (mean of the rising and falling ramp
-crossings), their error against 0.7 and 0.3 VDD, and the kick onto a held
-VCTRL, from the ``vcmon`` bench.
+The table below gives the ``vcmon`` bench's figures from
+``signoff sim signoff/sspll.toml vcmon --corner NAME --samples 0`` on
+2026-12-21 with the netlist of section 1, one run a row (the two corners of
+passives against transistors through a configuration that adds them). The
+trip point is VC1 at the mean of the rising and falling ramp's trips, given
+with its error against 0.7 or 0.3 VDD in mV. The delay is the mean time
+from VC1 crossing the threshold to VHI or VLO at mid-swing, the larger of
+the two comparators, taken from the trips' lag on the 50 mV/us ramps. Half
+a reference cycle (10 ns) of it is, on average, the wait for the next
+decision. The load is the largest change of magnitude (%) and phase (deg)
+of the impedance at VCTRL, filter and idle vcmon against the filter alone,
+from 1 to 4 MHz at 0.3, 0.5 and 0.7 VDD with the clock low and high. The
+kick is the one-cycle charge swing into a source holding VCTRL at 0.5 VDD,
+the leakage the larger idle current onto VCTRL or VC1 at 0.3 and 0.7 VDD,
+and the settling the slowest of the bench's three presets to 1 mV. Each
+run printed exactly four ramp edges.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - VHI trip, V
-     - Error, mV
-     - VLO trip, V
-     - Error, mV
+     - VHI trip, V (mV)
+     - VLO trip, V (mV)
+     - Delay, ns
+     - Load, % / deg
      - Kick swing, fC
-     - Mean kick, fC
-     - 0.3 to 0.7 VDD, ns
+     - Leakage, nA
+     - Settling, ns
      - CPU s
    * - tt_27c_1v80
-     - 1.2608
-     - 0.81
-     - 0.5377
-     - -2.26
-     - 0.249
-     - 0.0005
-     - 37.5
-     - 309
+     - 1.2602 (+0.24)
+     - 0.5404 (+0.41)
+     - 15.1
+     - -0.32 / +0.43
+     - 0.088
+     - 0.03
+     - 31.1
+     - 126.5
    * - ss_125c_1v71
-     - 1.1982
-     - 1.17
-     - 0.5169
-     - 3.89
-     - 0.185
-     - 0.0164
-     - 48.5
-     - 300
+     - 1.1973 (+0.29)
+     - 0.5134 (+0.42)
+     - 12.1
+     - -0.35 / -0.36
+     - 0.063
+     - 0.96
+     - 41.3
+     - 139.4
    * - ff_n40c_1v89
-     - 1.3239
-     - 0.89
-     - 0.5663
-     - -0.70
-     - 0.355
-     - 0.0001
-     - 27.5
-     - 435
+     - 1.3232 (+0.18)
+     - 0.5669 (-0.11)
+     - 17.9
+     - -0.55 / +0.61
+     - 0.125
+     - 0.03
+     - 21.0
+     - 149.8
+   * - ff_n40c_1v89 at 125 C
+     - 1.3232 (+0.15)
+     - 0.5669 (-0.15)
+     - 17.9
+     - -0.50 / +0.59
+     - 0.131
+     - 0.97
+     - 22.3
+     - 101.4
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - 1.1967 (-0.31)
+     - 0.5129 (-0.13)
+     - 8.0
+     - -0.50 / +0.60
+     - 0.117
+     - 0.96
+     - 22.9
+     - 123.7
+   * - ss_125c_1v71 at -40 C
+     - 1.1973 (+0.31)
+     - 0.5134 (+0.43)
+     - 12.3
+     - -0.29 / -0.31
+     - 0.059
+     - 0.03
+     - 69.7
+     - 133.8
+   * - ss_125c_1v71_rlo
+     - 1.1967 (-0.28)
+     - 0.5129 (-0.11)
+     - 8.1
+     - -0.59 / +0.68
+     - 0.106
+     - 0.96
+     - 26.3
+     - 136.0
+   * - ff_125c_1v71_rhi
+     - 1.1973 (+0.27)
+     - 0.5134 (+0.40)
+     - 12.1
+     - -0.31 / -0.32
+     - 0.070
+     - 0.96
+     - 35.6
+     - 123.9
 
-The first cut's vcmon in the same bench at tt_27c_1v80 gave errors of
-+0.87 mV (VHI) and -1.61 mV (VLO) and a kick swing of 0.249 fC. The VLO
-difference of 0.65 mV is below the ramp's step of 1 mV a decision.
+The second cut's vcmon, run in the same bench through a temporary
+configuration that renames it, gave trip delays of 190 to 290 ns, kick
+swings of 0.15 to 0.36 fC and loads of -29.7 to -32.0%. It gave 6 to 14
+ramp edges at the other corners and no VLO trip at ss, -40 C (section 5.9).
+The mean kick is under 0.02 fC a cycle in every run, and VC1 swings by
+0.26 to 0.46 mV peak to peak in a cycle (``kick_vc1_uv``). The reference
+spur at ss_125c_1v71 (``spur`` and ``spurnovcmon`` benches, 2026-12-21) is
+-54.90 dBc with this vcmon and -54.99 dBc without it.
+
+The impedance at VCTRL at 2 MHz, 0.5 VDD and clock low is given below in
+kOhm and degrees, from the same runs and from the second cut's runs above.
+The last column is that cut's largest change from 1 to 4 MHz. The largest
+remaining change, +0.68 deg near 1 MHz, comes from the 0.71 pF of preset
+junctions on VC1 (3% of C1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Filter alone
+     - Second cut
+     - This cut
+     - Second cut's load, % / deg
+   * - tt_27c_1v80
+     - 18.19, -19.1
+     - 12.85, -22.4
+     - 18.17, -19.0
+     - -30.6 / -5.65
+   * - ss_125c_1v71
+     - 21.38, -19.6
+     - 14.76, -21.6
+     - 21.35, -19.7
+     - -31.4 / -5.36
+   * - ff_n40c_1v89
+     - 15.50, -20.2
+     - 11.23, -24.7
+     - 15.48, -20.0
+     - -30.2 / -5.51
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - 16.78, -19.7
+     - 11.88, -24.7
+     - 16.75, -19.5
+     - -32.0 / -6.25
+   * - ss_125c_1v71 at -40 C
+     - 19.74, -19.3
+     - 13.97, -21.2
+     - 19.72, -19.4
+     - -29.7 / -4.80
+
+Every element on VCTRL in the top is listed below with its capacitance and
+conductance, from an AC run at 2 MHz of each block alone with its VCTRL
+port held at 0.9 V (0.5 VDD, near the lock point of 0.874 V that the spur
+bench found at ss) and at 0.54 and 1.26 V. This was a design run at
+tt_27c_1v80 on 2026-12-21, one AC deck a block in a command bench of a
+temporary configuration, which is not in the repository.
+The pump ran on the bias and extracted sampler of the pump bench's leakage
+deck with 63 units and its output steered to DUMP, and the ring with its
+output parked on 100 Ohm. The conductance is under 0.01 uS where none is
+given. In the same run the second cut's vcmon put 951 fF and 19.9 uS on
+VCTRL, and this vcmon puts 713 fF (712 to 731 fF) on VC1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - At 0.5 VDD
+     - 0.3 to 0.7 VDD
+   * - Filter R (XR1 to XR4), to VC1
+     - 18.67 kOhm (53.6 uS)
+     - same
+   * - Filter C2 (XC2)
+     - 700 fF
+     - same
+   * - SSPD pump output, idle
+     - 9.3 fF
+     - 9.3 to 14.8 fF
+   * - dzpump output, armed and idle
+     - 116 fF
+     - 116 to 190 fF, 0.58 uS at 0.7 VDD
+   * - Ring V-to-I gate (XVI)
+     - 3.4 fF
+     - 3.4 to 3.5 fF
+   * - vcmon preset gates on VCTRL, junctions
+     - 15.9 fF
+     - 15.9 to 16.2 fF
+   * - vcmon bypass gates
+     - none
+     - 
 
 4. Fit for the loop model
 =========================
@@ -721,7 +880,8 @@ itself took 130 ns there (``settle`` with the first-cut netlist), a case
 that its three corners did not cover. The ladder again rests at 0 V, the PMOS switches
 are 0.15 um long and four times wider at the high tap, and the NMOS became
 the clamped pair of section 1. The same preset then took 90 ns and the
-mid-rail preset 107 ns at ss, -40 C.
+mid-rail preset 107 ns at ss, -40 C. Without the RC branches on VCTRL they
+take 50 and 70 ns (section 3.2).
 
 5.7 Fit too slow
 ----------------
@@ -731,6 +891,37 @@ way in 3 ns cycles, charge cycles of 20 ns at a 50 ps step limit and the
 leakage instances in the transient deck. The ring is now stopped through
 RSTOP for the skew runs, the leakage runs in its own small deck, the sweep
 has nine skews each way and the time step is limited to 1 ns.
+
+5.8 Window comparators loaded the loop filter
+---------------------------------------------
+
+The second cut's comparators saw VCTRL through two branches of 80 kOhm and
+2 pF, and its VCTRL preset gates were sized to charge them. That vcmon put
+951 fF and 19.9 uS on VCTRL at 2 MHz (tt), and the impedance at VCTRL fell
+by 29.7 to 32.0% and turned by up to 6.2 deg from 1 to 4 MHz at the three
+corners and both crossings (section 3.6). The comparators now sense VC1,
+the branches and their bypass gates are gone, and the VCTRL preset gates
+are an eighth as wide. vcmon then adds 16 fF to VCTRL, and the impedance
+moves by at most 0.59% and 0.68 deg.
+
+5.9 Low comparator dead at ss, -40 C
+------------------------------------
+
+At ss, -40 C and 1.71 V the low comparator's LVT pair at 0.3 VDD is barely
+on. Its latch nodes fell by only 50 mV in the 10 ns evaluation and VLO never
+tripped on the +/-25 mV ramp, both with the second cut's vcmon and with the
+first netlist of this change (``vcmon`` at ``ss_125c_1v71 --at temp=-40``).
+The low pair became a native device of the same size, which trips within
+0.5 mV there. The high pair stays LVT.
+
+5.10 False decisions from trapezoidal steps
+-------------------------------------------
+
+With trapezoidal integration at 0.5 to 1 ns steps the latches rang, and
+VHI and VLO showed 1 ns glitches and repeated edges on the ramps (15 at ss,
+-40 C, where 4 are expected), which moved the trips by several mV. A run at
+0.1 ns steps (tt) showed none. The ``vcmon`` bench uses Gear integration and
+prints ``ramp_edges`` so that a repeat shows.
 
 6. Proposed bench entries
 =========================
@@ -777,12 +968,11 @@ The items below are not met or not run.
 
 - The dead zone's half-width is outside +/-20% of T_vco/6 at the slow and
   fast corners (section 3.4).
-- The 0.3 to 0.7 VDD and mid-rail presets take 90 and 107 ns at ss,
-  -40 C, 1.71 V, beyond four reference cycles.
 - The slow-mode slew rule of the second review's case 2.1 is later work.
   The slow slew is printed but not set from the ring's peak df/dV_gate.
-- The ``vcmon`` bench was run at the three corners only; its presets were
-  run at every corner and crossing through ``settle``.
+- The window comparators were not run with mismatch, so their input
+  offset against the 25 mV at 3 sigma of SSPLL architecture, section 3 is
+  not known, for the native low pair in particular.
 - The fit takes 60.4 CPU-seconds at a given band at tt, at the limit of 60,
   and the bench with its band search 79 to 158 s.
 - The bench's band search assumes a 6% band step and ended at 0.85 GHz at

@@ -6,11 +6,12 @@ The integrated jitter of the locked clock, 10 kHz to 25 MHz, is an
 estimate. ngspice has no periodic noise analysis and its devices are silent
 in a transient, so no run here measures random jitter. The estimate combines
 the ring's impulse sensitivity function (ISF), taken from charge kicks in one
-transient, with device noise from ``.noise`` at frozen points of the ring's
-cycle, and shapes every source by the loop. The bench is
-``benches/fits/noise.py`` (``measure``), the arithmetic is
-``sspll/phasenoise.py`` (``estimate``) and the relations of the reference
-paper are ``sspll/jitter.py``.
+transient read against the same transient without them, with device noise
+from ``.noise`` at frozen points of the ring's cycle, and shapes every source
+by the loop. A transient with seeded white noise on RING checks the ISF
+(section 3). The bench is ``benches/fits/noise.py`` (``measure``), the
+arithmetic is ``sspll/phasenoise.py`` (``estimate``) and the relations of
+the reference paper are ``sspll/jitter.py``.
 
 1. Measurement
 ==============
@@ -26,11 +27,15 @@ gate and an inverter's input.
    instants of one cycle, the local K_vco from VCTRL + 20 mV, and the
    frequency's gain from VBP and from VBN, which 4 µA pushed into each line
    in turn resolve.
-2. One transient of 20 kicks of 6 fC on RING, two periods apart and stepping
-   through the cycle, gives the ISF h (edge delay per charge). Every edge
-   outside the 0.75 period after a kick is fitted at once with a period, a
-   drift polynomial, a drifting duty cycle and a step for each kick, because
-   the bias lines are still settling during the run.
+2. One transient of 20 kicks of 3 fC on RING, three periods apart and
+   stepping through the cycle, and the same transient with the kick at zero
+   amplitude give the ISF h (edge delay per charge). The source keeps its
+   breakpoints at zero amplitude, so the two runs take the same time steps
+   and agree exactly up to the first kick; they must agree within 1 fs there,
+   or the bench stops. Every edge is read against its partner in the run
+   without kicks, so the settling of the bias lines cancels. A kick's delay
+   is the step in the mean delay of the edges from 1.5 periods after it to
+   the next kick.
 3. In the same process the ring, n1, n2, VBP and VBN are held at each of the
    eight instants, and ``.noise`` gives the short-circuit noise current into
    RING by device. With VBP and VBN free again, ``.noise`` gives their noise
@@ -39,6 +44,22 @@ gate and an inverter's input.
    sampling switch closed and the pump on, and gives the pump's output noise
    current. The filter alone, open at VCTRL, gives the resistor's noise
    voltage.
+
+The first kick comes 6 periods in, when the cycle means of VBP and VBN are
+within 0.05 and 0.7 mV (0.08%) of their values in the run's last cycle at
+tt, and VBN within 1.7 mV at ss_125c_1v71. The period still drifts by 390 ppm
+over the run at tt (1270 ppm at ss) from a cause slower than the bias lines,
+so a later start would buy little, and the reference run takes the drift
+out. The bench prints these moves.
+
+Three periods are enough for the ring's recovery. One-off runs of the same
+kick deck at tt, band 7, VCTRL 0.95 V (2026-12-21) gave these figures:
+
+* with 20 kicks 16 periods apart, reading each kick from 1.5 to 3 periods
+  after it gave a cycle mean of h² within 0.2% of reading it from 8 to 16
+  periods after, and each kick within 11 s/C of a peak of 465 s/C,
+* kicks of −3 fC and of 1 fC three periods apart gave an rms ISF within 0.7%
+  of that of 3 fC (288, 287 and 286 s/C).
 
 The bench relies on these internal nodes of the ring: ``xring.n1``,
 ``xring.n2``, ``xring.vbp`` and ``xring.vbn``. Ports are wired by name, and a
@@ -87,7 +108,77 @@ for. The noise bench alone takes the nominal loop
 ``LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12)``, 3.35 MHz and 63°,
 and the model bench passes the loop it has fitted.
 
-3. Results
+3. Seeded-noise check
+=====================
+
+``make isf-check`` runs ``signoff sim signoff/sspll.toml isfcheck --corner
+tt_27c_1v80 --samples 0`` (``benches/isfcheck.py``). It holds the ISF to a
+transient in which a known white current drives RING. The ring and its clock
+buffer into 100 fF run at the N = 20 lock state at tt, band 7 and VCTRL
+0.95 V, the state of the model bench's parameters of 2026-12-21.
+
+1. ``measure``'s short runs give the period, and its kick runs the ISF.
+2. The same deck runs once with a PWL current source into RING held at zero
+   and once for each of nine seeds, each 300 periods of noise after the
+   first 6 periods. The source's samples come from numpy with a fixed seed,
+   because ``trnoise`` cannot be seeded. They are 1/50 period (four time
+   steps) apart and have the variance S/Δt, so that the linear
+   interpolation between them has the two-sided density S = 1.6·10⁻²² A²/Hz
+   at low frequency, about 2 ps of spread after 300 periods.
+3. The rising edges of each seeded run are read against those of the
+   noiseless run, which must agree within 1 fs before the noise starts.
+4. The variance across the seeds of the displacement gathered over a lag of
+   3 to 15 periods is fitted with a straight line in the lag. Its slope is
+   the measured rate d(σ²)/dt, and the jackknife over the seeds gives its
+   error. The intercept takes the reading error and the ring's recovery
+   from each disturbance.
+5. The prediction is S times the cycle mean of h². The PWL's interpolation
+   is a triangle filter, so h is first smoothed by it, which lowers the
+   prediction by 0.3%. This is the estimate's convention: a one-sided
+   density 2S on RING gives a one-sided timing-rate density 2S times the
+   mean of h², and its random walk gathers half of that in variance a
+   second. A test holds the two to each other.
+
+The check passes when the measured rate is within 30% of the prediction,
+and the bench exits with an error otherwise. Nine seeds leave the measured
+rate about 10% uncertain. The table below gives its run (design run of
+2026-12-21, run folder ``isfcheck-tt-1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Ring frequency
+     - 1.0122 GHz
+   * - ISF, rms
+     - 286.6 s/C
+   * - Measured rate
+     - 0.01153 ± 0.00118 ps²/ns
+   * - Predicted rate
+     - 0.01292 ps²/ns (0.01296 for white noise)
+   * - Ratio
+     - 0.893
+   * - Spread at the last edge, measured and predicted
+     - 1.947 and 1.958 ps
+   * - CPU
+     - 2135 s
+
+The variance over a lag grew linearly from 1 to 60 periods, at 0.0117 to
+0.0130 ps²/ns. The check tests the ISF alone. The largest term of the
+estimate, the bias path, rests on the kit's flicker models, which no
+transient here can test.
+
+The ISF of the second cut's bench (20 kicks of 6 fC two periods apart, from
+3 ns in, with every edge fitted at once by a period, a drift polynomial, a
+duty term and one step a kick) read low. At tt, band 7, 0.9 V it gave
+247 s/C rms against 290 s/C now, so the ring's thermal term was 0.68 ps
+against 0.80 ps (section 4). The likely cause, not isolated, is the fitted
+drift and duty terms, which shared each kick's step over a run in which the
+bias lines still settled. The kicks are now spaced, start after the bias
+lines and are each read against a run without them.
+
+4. Results
 ==========
 
 The model bench (``benches/model.py``) runs this estimate at each corner at
@@ -95,8 +186,8 @@ the state of lowest bandwidth, with the loop gain that the model fits at
 that corner, the band and trim of the cold start and VCTRL at the window's
 end. The table below gives its figures for the ring's third cut, from the
 design runs of the model bench on 2026-12-20 (``signoff sim
-signoff/sspll.toml model --corner C``, ``TRIM_GAIN`` = 42). Figures are in
-ps rms.
+signoff/sspll.toml model --corner C``, ``TRIM_GAIN`` = 42), which read the
+ISF in the earlier way of section 3. Figures are in ps rms.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +236,83 @@ bias path's 2.6 to 2.8 ps, together with the resistor's 0.6 to 0.7 ps, is
 over its 1.5 ps line, while the total meets the specification's 9 ps and
 the 7 ps stretch at every corner. The ring's notes give the bias path's
 attempts.
+
+At the tt state of that table (N = 22, band 5, 19 units, 0.7 VDD), the
+reading of section 1 changes little. ``measure`` was run directly on the
+netlist and corner of the model bench's design run of 2026-12-21 at tt,
+whose row read 3.23 ps, and the estimate taken with that run's loop. The ISF
+came out at 270 s/C rms against 278 s/C, the ring's thermal term at 0.93
+against 0.97 ps, its flicker term at 0.63 against 0.68 ps and the total at
+3.21 ps. A one-off run of 40 kicks seven periods apart at that state gave
+the same terms within 0.01 ps. That measurement took 89 CPU-s against the
+design run's 32 CPU-s on a machine shared with other runs; at the design
+run's rate for the same short runs it would have taken about 62 CPU-s.
+
+The noise bench (``signoff sim signoff/sspll.toml noise --corner C``, the
+nominal loop, N = 20 and the band nearest 1 GHz at 0.5·VDD) gave the table
+below on ring 9d22680a0114, before the change at tt and after it at every
+corner (design runs of 2026-12-21, run folders ``noise-before-tt`` and
+``noise-after-C``). Each source's share of the total variance is given in
+parentheses. Figures are in ps rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Band
+     - Ring thermal
+     - Ring flicker
+     - Bias path
+     - Pump
+     - Resistor
+     - Reference
+     - Total
+     - CPU s
+   * - noise-before-tt
+     - 7
+     - 0.682 (6.7%)
+     - 0.517 (3.9%)
+     - 2.403 (83.3%)
+     - 0.118 (0.2%)
+     - 0.607 (5.3%)
+     - 0.199 (0.6%)
+     - 2.632
+     - 48.9
+   * - noise-after-tt
+     - 7
+     - 0.799 (9.0%)
+     - 0.498 (3.5%)
+     - 2.403 (81.5%)
+     - 0.118 (0.2%)
+     - 0.607 (5.2%)
+     - 0.199 (0.6%)
+     - 2.661
+     - 92.6
+   * - noise-after-ss
+     - 2
+     - 1.126 (16.5%)
+     - 0.466 (2.8%)
+     - 2.363 (72.8%)
+     - 0.129 (0.2%)
+     - 0.741 (7.2%)
+     - 0.199 (0.5%)
+     - 2.770
+     - 65.9
+   * - noise-after-ff
+     - 13
+     - 0.600 (5.7%)
+     - 0.473 (3.6%)
+     - 2.323 (85.9%)
+     - 0.112 (0.2%)
+     - 0.500 (4.0%)
+     - 0.199 (0.6%)
+     - 2.506
+     - 79.2
+
+The CPU figures are those of a machine shared with other runs and leave out
+the band sweep. Time points are a steadier measure. The ring deck now takes
+about 28,000 against 10,000 and the whole measurement about 36,000 against
+18,000, so the jitter estimate costs about twice its earlier CPU.
 
 The same bench on the ring's second cut, with the nominal loop
 ``LoopGain(0.45e-6, 250e6, 18.7e3, 24e-12, 0.7e-12)``, N = 20 and the band
@@ -260,7 +428,7 @@ and 1.0 and 3.6 ps flicker, so those two terms are good to about a factor
 of 2. The bias term rests on the measured gains, whose K_vco check closed
 within 0.2% at every corner.
 
-4. What the estimate leaves out
+5. What the estimate leaves out
 ===============================
 
 The following are not in the figure:
@@ -273,7 +441,7 @@ The following are not in the figure:
   frequency, which the bias term takes at low frequency only,
 * the supply.
 
-5. Library
+6. Library
 ==========
 
 ``sspll/jitter.py`` holds the relations of "Jitter-Power Trade-Offs in PLLs"
