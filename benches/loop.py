@@ -18,7 +18,7 @@ to settle (40 cycles, 50 CPU-minutes at tt), so two runs serve in its place:
    the pump's last charge), and its increments of the edge offset are
    compared with the run's cycle by cycle.
 2. Ten reference cycles of the whole transistor loop started in lock: the
-   preset VCTRL corrected on one set-up run, and the edge INLOCK_ERROR past
+   preset VCTRL corrected on the set-up runs, and the edge INLOCK_ERROR from
    the settling run's lock point. It must count N in every DIV period and
    correct with the right sign; it gives the power, the helper's silence
    and the REFD to DIV skew.
@@ -58,7 +58,9 @@ STEP_CYCLES = 16            # sampling instants from the step on
 APERTURE = (-300e-12, 60e-12)   # window about each sampling instant held to APERTURE_STEP
 APERTURE_STEP = 5e-12
 WHOLE_CYCLES = 40           # whole transistor run, a make target
-INLOCK_ERROR = 20e-12       # edge past the lock point at the start of the ten cycles
+INLOCK_ERROR = -20e-12      # edge against the settling run's lock point at the start of the
+                            # ten cycles: ahead of it, because the transistors lock 20 to 50 ps
+                            # later (model notes, 3.14), so the correction is always seen
 TAIL = 2e-9                 # the record runs on past the last reference edge, for REFD
 REPLICA_EDGE = 1e-9         # replica inputs rise here in the replica deck
 REPLICA_STOP = 4e-9
@@ -321,14 +323,33 @@ def plate_drift(data: dict, nodes: list, ring_level: float, t_start: float) -> t
     return float(np.mean(levels)), float(np.mean(slopes))
 
 
+def plate_level(low: dict, high: dict) -> tuple:
+    """The plates' level and the ring's frequency there from two set-up runs,
+    and the level where their drift read linearly would stop. Between the two
+    levels the frequency is interpolated; outside them the drift is not
+    linear enough to follow (a 1.5 us ring run at tt still rose 20 mV/us at
+    0.42 V), so the level of the two that drifts less is kept with its own
+    run's frequency."""
+    if high["drift_v_per_s"] == low["drift_v_per_s"]:
+        raise RuntimeError("the plates drift alike at both levels")
+    share = low["drift_v_per_s"] / (low["drift_v_per_s"] - high["drift_v_per_s"])
+    stop = low["plate_v"] + share * (high["plate_v"] - low["plate_v"])
+    if 0.0 <= share <= 1.0:
+        return stop, low["freq_hz"] + share * (high["freq_hz"] - low["freq_hz"]), stop
+    steady = min((low, high), key=lambda run: abs(run["drift_v_per_s"]))
+    return steady["plate_v"], steady["freq_hz"], stop
+
+
 def transistor_setup(work: Path, params: dict, vdd: float, band: int, vctrl: float,
                      units: int) -> dict:
     """Two set-up runs of the whole transistor loop with the pumps off, the
     off units' plates preset at PLATE_LEVEL and PLATE_PROBE above it. An off
     plate floats behind its switch and drifts over microseconds towards the
-    level where the ring's swing pumps it as much as it leaks, so that level
-    is found where the two runs' drift rates meet zero, and the ring's
-    frequency there, read between the two runs, corrects the preset VCTRL.
+    level where the ring's swing pumps it as much as it leaks. Where the two
+    runs' drift rates meet zero between the two levels, that level is taken
+    and the ring's frequency there, read between the two runs, corrects the
+    preset VCTRL; otherwise the level of the two whose plates drift less is
+    taken with its own run's frequency.
     Returns the preset, the plate level, each set-up's (plate, VCTRL, ppm,
     drift), the first set-up's record and the ring's time scale from that
     record to a run at the preset and plate level."""
@@ -353,21 +374,13 @@ def transistor_setup(work: Path, params: dict, vdd: float, band: int, vctrl: flo
         setups.append({"plate_v": plate, "level_v": level, "drift_v_per_s": drift,
                        "vctrl_v": vctrl, "freq_hz": freq, "ppm": (freq / target - 1) * 1e6})
         records.append(data)
-    if not nodes:
-        plate, freq = PLATE_LEVEL, setups[0]["freq_hz"]
+    if nodes:
+        plate, freq, stop = plate_level(*setups)
     else:
-        (a, b) = setups
-        if b["drift_v_per_s"] == a["drift_v_per_s"]:
-            raise RuntimeError("the plates drift alike at both levels")
-        share = a["drift_v_per_s"] / (a["drift_v_per_s"] - b["drift_v_per_s"])
-        plate = a["plate_v"] + share * (b["plate_v"] - a["plate_v"])
-        if not 0.0 < plate < vdd:
-            raise RuntimeError(f"the plates' drift would stop at {plate:.3f} V, outside the "
-                               f"supply")
-        freq = a["freq_hz"] + share * (b["freq_hz"] - a["freq_hz"])
+        plate, freq, stop = PLATE_LEVEL, setups[0]["freq_hz"], None
     preset = vctrl - (freq - target) / kvco
-    return {"preset": preset, "plate_v": plate, "setups": setups, "record": records[0],
-            "scale": setups[0]["freq_hz"] / target}
+    return {"preset": preset, "plate_v": plate, "drift_stop_v": stop, "setups": setups,
+            "record": records[0], "scale": setups[0]["freq_hz"] / target}
 
 
 def first_edge_for(data: dict, vdd: float, target: float, ring_scale: float = 1.0) -> float:
@@ -537,7 +550,7 @@ def compared(params: dict, band: int, units: int, states: dict, pull: int) -> di
 def inlock_run(work: Path, params: dict, vdd: float, band: int, setup: dict, units: int,
                lock_point: float) -> dict:
     """The whole transistor loop from the set-up's preset and plate level,
-    with the ring's edge INLOCK_ERROR past the lock point that the settling
+    with the ring's edge INLOCK_ERROR from the lock point that the settling
     run holds, for LAST reference cycles. It must count N in every DIV
     period, and its correction must have the right sign: over the cycles,
     the step of VCTRL from one reference edge to the next must grow as the

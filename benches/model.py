@@ -295,7 +295,9 @@ def transistor_loop(work: Path, params: dict, start: dict, whole: bool):
         print(f"set-up run at VCTRL {run['vctrl_v']:.4f} V, off units' plates preset at "
               f"{run['plate_v']:.3f} V: ring {run['ppm']:+.0f} ppm from N f_ref, plates at "
               f"{run['level_v']:.3f} V drifting {run['drift_v_per_s'] * 1e-6:+.3f} V/us")
-    print(f"plates' level where the drift stops: {setup['plate_v']:.3f} V; preset VCTRL "
+    if setup["drift_stop_v"] is not None:
+        print(f"plates' drift read linearly would stop at {setup['drift_stop_v']:.3f} V")
+    print(f"plates' level taken: {setup['plate_v']:.3f} V; preset VCTRL "
           f"{setup['preset']:.4f} V")
     if whole:
         print(f"whole transistor loop from band {band}, {start['trim_units']} units, "
@@ -320,7 +322,7 @@ def transistor_loop(work: Path, params: dict, start: dict, whole: bool):
               f"from the sampling instant (the detector curve's lock point "
               f"{params['lock']['lock_offset_s'] * 1e12:.1f} ps)")
         print(f"ten cycles on transistors from lock, VCTRL {result['preset']:.4f} V, "
-              f"edge {loop_bench.INLOCK_ERROR * 1e12:.0f} ps past the settling run's lock point")
+              f"edge {loop_bench.INLOCK_ERROR * 1e12:+.0f} ps from the settling run's lock point")
         for cycle, (offset, step) in enumerate(zip(inlock["offsets_ps"], inlock["steps_v"])):
             print(f"transistor run cycle {cycle:2d}: edge {offset:8.2f} ps from the sampling "
                   f"instant, VCTRL then steps {step * 1e3:+.3f} mV")

@@ -9,9 +9,10 @@ capture range and then stays silent. Its plan was reviewed before design
 (findings DR1 to DR14, fixed in revision 2 of the SSPLL architecture), a
 second review added four cases (R2.1 to R2.4), the first cut was reviewed
 block by block (R1 to R13), and revision 3 was reviewed for faults between
-its parts (P1 to P5). The runs of the first cut added the project's own
-findings D1 and D2. The failing cases are those of "Design review of the
-SSPLL plan", sections 1, 3 and 4. For each finding the tables give the fix as
+its parts (P1 to P5), the second cut (S1 to S9) and revision 4 (Q1 to
+Q5). The runs of the first cut added the project's own findings D1 to D3.
+The failing cases are those of "Design review of the SSPLL plan", sections
+1 and 3 to 6. For each finding the tables give the fix as
 built in the second cut of the core, the run or test that covers it with its
 figure, and its status.
 
@@ -872,7 +873,190 @@ The findings of the review of revision 3 are listed below.
        catches it ("Sampler layout, first cut", section 5). The CI run of commit
        83c0cd9 caught all four.
 
-6. Findings of this design
+6. Review of the second cut
+===========================
+
+The findings of the review of the second cut ("Design review of the SSPLL
+plan", section 5) are listed below. S1, S5, S7 and S9 are fixed in the
+model's third form; the others wait for the pump's third cut, its offset
+and gain calibration, and the band moves, and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 26 26 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Run or test and figure
+     - Status
+   * - S1
+     - The window comparators hung two 80 kΩ plus 2 pF branches on VCTRL,
+       so the loop saw 12.9 kΩ at −24° where the model fitted the filter
+       alone (18.3 kΩ at −19°).
+     - serious
+     - The comparators sense VC1 directly, with no branch on VCTRL, and the
+       VCTRL preset gates are an eighth of their width. The model's filter
+       is fitted to an AC run of the whole top at the lock VCTRL, and a fit
+       that leaves over 3% unexplained stops the bench.
+     - vcmon bench at the corners and crossings: the filter with an idle
+       vcmon is within 0.56% and 0.61° of the filter alone from 1 to 4 MHz
+       (before −29.7 to −32.0%); thresholds within 0.5 mV ("Helper loop",
+       section 3.6). Model runs: the whole top is 0.9 to 1.7% below the
+       filter alone at each crossover, from the pumps', ring's and
+       presets' junctions (0.15 pF on VCTRL, 0.7 pF on VC1). Before, with
+       the old vcmon, the same AC run read 12.75, 14.62 and 11.16 kΩ at
+       2 MHz at tt, ss and ff, 28 to 32% below the filter alone. Tests:
+       ``tests/test_fits_filter.py`` (a known network, a loading branch
+       that the fit refuses, garbled tables).
+     - Fixed.
+   * - S2
+     - The trim sees K_vco only, and the detector's gain falls to 0.43 of
+       tt's at ss, −40 °C, 1.71 V, so the bandwidth leaves its row there.
+     - serious
+     - Not yet built: the detector's gain measured on chip and tracked in
+       lock.
+     - Gain bench at ss, −40 °C, 1.71 V: 1.31 to 1.43 MHz (row
+       ``bandwidth_slow_cold``); at ff, 125 °C, 1.71 V 2.47 to 2.73 MHz,
+       met.
+     - Open (pending).
+   * - S3
+     - Under mismatch the detector has no lock point.
+     - serious
+     - Not yet built: ``mult=`` on every group, the pump's third cut and
+       its offset calibration.
+     - Spur bench mismatch samples (CI run of commit 83c0cd9).
+     - Open (pending).
+   * - S4
+     - A band move loses lock.
+     - serious
+     - Not yet built: the slow-mode slew from the peak df/dV_gate, a
+       defined plate level, the hold-off and the trim step after the move.
+     - Model case of the second review.
+     - Open (pending).
+   * - S5
+     - The comparison scored 11% for a perfect model and passed a detector
+       slope off by ×1.6 or ×0.6; the loop gain used a hold's lag.
+     - serious
+     - The model starts from the settling run's absolute state (edge
+       offset, VCTRL and VC1 at the first sampling instant, the pump's
+       first pulse from idle) and again at a 25 ps reference step once
+       settled; the largest difference of the edge's cycle-by-cycle
+       increments is judged as a share of the run's largest increment, with
+       no normalisation. Bandwidth and margin come from the sampled loop.
+     - ``tests/test_loop.py``: the model's own trajectory scores 0.0 and
+       0.6%; with the detector's slope ×1.3 it scores 27.0 and 14.1%, with
+       ×0.7 28.3 and 14.4% (the row fails on the pull-in), on the fitted tt
+       parameters. ``tests/test_loopgain.py``: first-order sampled loop
+       against its closed form, and the hold's lag 13% high on the plan's
+       loop. Loop runs: the settling run against the model scores 19.9 and 40.1% at tt, 34.4 and
+       113.4% at ss and 21.2 and 69.4% at ff (pull-in and step, design runs
+       of 2026-12-21, "Loop model and bench", section 2).
+     - Fixed as a comparison. The row is missed at every corner and stands on
+       the pending list: near lock the settling run's detector has 0.5 to
+       0.7 of the bench curve's slope.
+   * - S6
+     - The logic can loop forever after a lock, and its helper can start
+       the wrong way.
+     - serious
+     - Not yet built.
+     - Logic bench.
+     - Open (pending).
+   * - S7
+     - Model constants were the plan's: a 10 ns preset, a 160 ns monitor
+       lag, nominal delays, one plate level for every corner, 20 ps steps
+       across the aperture.
+     - moderate
+     - Each is measured at the corner: preset levels and time constant
+       (settle deck), window thresholds and decision delay (monitor deck),
+       sampling, pulse and REFD delays (detector run), divider delay
+       (divider deck); the plates' level from two set-up runs of the loop
+       bench at two levels, where their drift would stop; the settling
+       run's step held to 5 ps from 300 ps before to 60 ps after each
+       sampling instant by breakpoints.
+     - Model runs (section 2 of "Loop model and bench"): preset time
+       constant 3.6 to 7.0 ns, thresholds within 1 mV of 0.3 and 0.7 VDD,
+       REFD to DIV −39 to −80 ps. Tests: ``tests/test_fits_presets.py``,
+       ``test_fits_monitor.py``, ``test_fits_divider.py``,
+       ``test_detector.py`` (timing, first pulse).
+     - Fixed. The plates' level from 16 ns of drift is a first-order
+       estimate (pending item ``bank_plate_drift``).
+   * - S8
+     - The window comparators' offset is about 70 mV at 3σ.
+     - moderate
+     - Not yet built.
+     - None.
+     - Open (pending).
+   * - S9
+     - The ISF's kicks came 2.05 periods apart from 3 ns in, while the bias
+       lines settled, and read 1.5 times low.
+     - moderate
+     - 20 kicks three periods apart from six periods in, each read against
+       the same transient without the kick.
+     - ``make isf-check`` (design run of 2026-12-21): seeded white noise on
+       RING at tt, band 7, spreads the edge at 0.893 of the ISF's
+       prediction (within 30%). Noise bench at tt: the ring's ISF 290 s/C
+       rms against 247 before ("Jitter estimate", section 3).
+     - Fixed.
+
+7. Review of revision 4
+=======================
+
+The findings of the review of revision 4 ("Design review of the SSPLL
+plan", section 6) are listed below. Q1 to Q4 are requirements on the
+calibration that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 26 26 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Run or test and figure
+     - Status
+   * - Q1
+     - A gain count against the calibration capacitor trades G_m·R for R·C.
+     - serious
+     - Not yet built (the reference charge from a voltage across a resistor
+       of the filter's type).
+     - None.
+     - Open.
+   * - Q2
+     - The offset is nulled on one set of pump units and used on another.
+     - serious
+     - Not yet built.
+     - None.
+     - Open.
+   * - Q3
+     - The sampled slope is not measured and drifts after calibration.
+     - serious
+     - Not yet built (the replica detector).
+     - None.
+     - Open.
+   * - Q4
+     - The calibration's time was missing from the start-up budget.
+     - serious
+     - Not yet built.
+     - None.
+     - Open.
+   * - Q5
+     - CI's CPU budget did not add up: about 250 to 274 CPU-minutes of the
+       finished design against 200.
+     - serious
+     - A gain bench (fits and cold starts, no jitter estimate) carries the
+       crossings' bandwidth and margin rows and the filter fault, which
+       reruns it at tt alone instead of the model bench at three corners;
+       ``.ci/run`` prints CI's CPU total; "CPU of CI" keeps the measured
+       table.
+     - "CPU of CI" lists each bench's CPU in the design runs and CI's
+       printed total.
+     - Partly met. The model and loop benches are over their 6 and 25
+       CPU-minutes (pending items ``model_cpu`` and ``loop_cpu``).
+
+8. Findings of this design
 ==========================
 
 The project's own findings are listed below.

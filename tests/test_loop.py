@@ -90,6 +90,36 @@ def test_model_run_starts_where_asked_and_settles(sign):
 
 
 # -----------------------------------------------------------------------------
+# Plates' level
+# -----------------------------------------------------------------------------
+def setup_run(plate, drift, freq):
+    return {"plate_v": plate, "drift_v_per_s": drift, "freq_hz": freq}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_plate_level_between_the_two_runs(order):
+    runs = [setup_run(0.52, 3000.0, 1.001e9), setup_run(0.72, -1000.0, 1.005e9)][::order]
+    plate, freq, stop = loop.plate_level(*runs)
+    # the drift falls through zero three quarters of the way up
+    assert plate == pytest.approx(0.67) and stop == pytest.approx(0.67)
+    assert freq == pytest.approx(1.004e9)
+
+
+@pytest.mark.parametrize("drifts, kept", [((4677.0, 1140.0), 0.72), ((-900.0, -3000.0), 0.52)])
+def test_plate_level_outside_keeps_the_steadier_run(drifts, kept):
+    runs = [setup_run(0.52, drifts[0], 1.001e9), setup_run(0.72, drifts[1], 1.005e9)]
+    plate, freq, stop = loop.plate_level(*runs)
+    assert plate == kept
+    assert freq == (1.005e9 if kept == 0.72 else 1.001e9)
+    assert not 0.52 <= stop <= 0.72
+
+
+def test_plate_level_needs_two_drifts():
+    with pytest.raises(RuntimeError, match="alike"):
+        loop.plate_level(setup_run(0.52, 10.0, 1e9), setup_run(0.72, 10.0, 1e9))
+
+
+# -----------------------------------------------------------------------------
 # Comparison with the model
 # -----------------------------------------------------------------------------
 def model_states(params, band=8, vctrl=0.9, units=24, start=130e-12, pull=30, step=25e-12):
@@ -120,7 +150,7 @@ def scaled_detector(params, scale):
 @pytest.mark.parametrize("name", ["nominal", "tt"])
 def test_comparison_passes_the_model_and_fails_a_wrong_slope(name):
     params = nominal_params() if name == "nominal" else load_params(CASES / "params_tt.json")
-    band, vctrl, units = (8, 0.9, 24) if name == "nominal" else (7, 0.95, 20)
+    band, vctrl, units = (8, 0.9, 24) if name == "nominal" else (7, 0.95, 24)
     lock = Detector(params["detector"]).lock_offset() * params["detector"]["period_s"]
     states = model_states(params, band, vctrl, units, start=lock + 130e-12)
     own = loop.compared(params, band, units, states, 30)

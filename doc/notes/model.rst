@@ -15,96 +15,236 @@ modelled as
 
     Q_k = (1 − a) Q(e_k) + a Q(e_(k−1))
 
-with the share a read from the detector bench. The linear loop gain
-(``sspll/loopgain.py``) uses the same share as D(s) = 1 − a + a·e^(−sT_ref)
-beside the half-period sampling delay.
+with the share a read from the detector bench, and the first pulse after
+the pump has idled delivers its own measured share b of Q(e). The window
+comparators decide on VC1 at each clock edge against their measured
+thresholds and hold their outputs while the presets drive.
 
-The model bench (``benches/model.py``, bench ``model``) fits every
-parameter at its corner from block benches that it runs itself, in one
-ngspice thread each:
+Every parameter is measured at the corner by the bench that runs the model,
+in one ngspice thread each. The fits are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 26 74
 
-   * - Fit
+   * - Parameter
      - Source
-   * - filter R, C1, C2
-     - ``benches/fits/filter.py``, the filter subcircuit alone
+   * - R, C1, C2
+     - ``benches/fits/filter.py``: an AC run of the whole top at the lock
+       band and VCTRL with every block connected, the SSPD pump enabled and
+       idle and the helper's flops held in reset, its impedance at VCTRL from
+       100 kHz to 50 MHz fitted by R, C1 and C2. A fit that leaves more than
+       3% unexplained stops the bench. The filter alone is measured beside
+       it as a check.
    * - f(band, VCTRL)
      - ``benches/fits/ring.py``, every band at 0.5 VDD and the bands near
        0.9, 1.0 and 1.1 GHz at 0.3 and 0.7 VDD, with the sampler, divider
        and clock buffer on the ring
-   * - Q(e), memory share
-     - ``benches/fits/detector.py`` at 26 trim units, the ring's edge
-       stepped a sixteenth of a period a cycle over one whole period, then
-       two jumps held for two cycles each
+   * - Q(e), a, b
+     - ``benches/fits/detector.py`` at 26 trim units: the ring's edge
+       stepped a sixteenth of a period a cycle over one whole period, RING
+       toggling for six periods before each sample, then two jumps held for
+       two cycles each for a; b is the first cycle's charge over the
+       second's at the same offset
+   * - sampling, pulse and REFD delays
+     - the same run: REF's rise to SMP's fall, SMP's fall to PMP's rise,
+       and REF's rise to REFD's rise with REFD loaded by the two flops it
+       clocks
+   * - divider delay
+     - ``benches/fits/divider.py``: the divider at N = 20 on a stand-in of
+       the ring node, from the input threshold's crossing to DIV
+   * - window thresholds and delay
+     - ``benches/fits/monitor.py``: VC1 stepped by 1 mV a cycle through
+       each threshold of two vcmon copies
+   * - presets
+     - ``benches/fits/presets.py``: the settle bench's deck, the levels and
+       the time constant that takes the slowest step to 1 mV in the time
+       measured
    * - dead zone, helper current, leakage
      - ``benches/fits/deadzone.py`` with the ring's replica stages
    * - noise
-     - ``benches/fits/noise.py`` (ISF from charge kicks, ``.noise`` of the
-       ring, bias path, pump and filter resistor), see the jitter notes
+     - ``benches/fits/noise.py`` (model bench only), see the jitter notes
 
-The cold start at N = 18, 20 and 22 runs the RTL of ``sspll_ctrl`` in
-cocotb around the fitted model. The bench then prints the bandwidth and
-phase margin at both window ends of each cold start's band with its trim
-held, and the jitter estimate at the state of lowest bandwidth.
+The REFD to DIV skew is not placed; it follows from the measured sampling,
+REFD and divider delays and the curve's lock point.
+
+The bandwidth and margin come from the sampled loop (``sspll/loopgain.py``).
+The pump's charge lands once a reference period, d after the sample and w
+long, and the filter's response is summed at the sampling instants:
+
+    L(z) = S D(z) K_vco / f_vco G(z),  D(z) = 1 − a + a z^−1
+    G(z) = 1 / C [T z / (z − 1)² + (tz − tp − d − w/2) / (z − 1) − (tz − tp) E r / (z − r)]
+
+with C = C1 + C2, tz = R C1, tp = R C1 C2 / C, r = e^(−T/tp) and E the
+pulse's spread of the pole's decay. The closed loop is L / (1 + L) at
+z = e^(j2πfT) and the bandwidth its −3 dB point below f_ref / 2. The plan's
+continuous loop with a zero-order hold's lag, e^(−sT/2), is kept beside it
+(``sampled=False``); on the plan's nominal values it overstates the
+bandwidth by 13% and understates the margin by 5.6°
+(``tests/test_loopgain.py``).
+
+The benches that use the model are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - Runs
+   * - ``model``
+     - the fits, cold starts at N = 18, 20 and 22 with the RTL in cocotb,
+       bandwidth and margin at both window ends of each cold start's band
+       with its trim held, and the jitter estimate and SNR penalty at the
+       state of lowest bandwidth
+   * - ``gain``
+     - the same without the jitter estimate; it carries the rows at the
+       crossings and the filter fault
+   * - ``loop``
+     - the same fits and cold starts, then the specification's two runs
+       (section 3.7 and 3.12)
 
 2. Results
 ==========
 
-The figures below are from design runs of the model bench
-(``signoff sim signoff/sspll.toml model --corner C``) on 2026-12-20, on the
-working tree just before this note's commit, with ``TRIM_GAIN`` = 42.
+The figures below are from design runs of 2026-12-21 on commit feede30
+with ``TRIM_GAIN`` = 51 (``signoff sim signoff/sspll.toml BENCH --corner C``;
+the crossings with ``--at``). CI repeats them; README, section 2, gives
+CI's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 34 22 22 22
 
    * - Figure
      - tt_27c_1v80
      - ss_125c_1v71
      - ff_n40c_1v89
-   * - bandwidth, MHz
-     - 2.88 to 3.19
-     - 3.44 to 3.93
-     - 2.66 to 2.87
-   * - phase margin, deg
-     - 59.0 to 59.6
-     - 55.7 to 57.5
-     - 58.9
+   * - whole top's R, C1, C2 (filter alone)
+     - 18.67 kΩ, 24.76 pF, 0.845 pF (18.67, 24.04, 0.700)
+     - 22.31 kΩ, 27.80 pF, 0.947 pF (22.32, 27.01, 0.789)
+     - 15.62 kΩ, 21.88 pF, 0.749 pF (15.62, 21.23, 0.616)
+   * - impedance at VCTRL at the N = 20 crossover, whole top against the
+       filter alone
+     - 18.22 kΩ at −20.9° at 1.64 MHz, −1.0%
+     - 20.86 kΩ at −22.6° at 2.25 MHz, −1.7%
+     - 15.41 kΩ at −21.5° at 1.92 MHz, −0.9%
+   * - bandwidth, MHz (sampled loop)
+     - 2.53 to 2.80
+     - 3.60 to 4.12
+     - 2.89 to 3.13
+   * - phase margin, deg (sampled loop)
+     - 62.4 to 62.8
+     - 57.5 to 59.4
+     - 62.5 to 62.6
+   * - the same with a hold's lag: bandwidth, margin
+     - 2.77 to 3.08 MHz, 57.7 to 58.4°
+     - 3.91 to 4.41 MHz, 51.2 to 53.7°
+     - 3.17 to 3.44 MHz, 57.5 to 57.8°
    * - trim at N = 18, 20, 22, units
-     - 19, 20, 19
-     - 24, 24, 25
-     - 18, 18, 18
+     - 23, 24, 24
+     - 29, 30, 30
+     - 21, 21, 21
+   * - memory share a, first pulse b
+     - 0.439, 0.364
+     - 0.506, 0.540
+     - 0.298, 0.339
+   * - sampling, pulse, REFD and divider delays, ps
+     - 498, 274, 843, 389
+     - 624, 380, 1099, 513
+     - 408, 206, 682, 306
+   * - REFD to DIV in lock, ps
+     - −39.2
+     - −79.7
+     - −52.7
+   * - window thresholds, V; decision delay, ns
+     - 0.5405, 1.2605; 0.57
+     - 0.5135, 1.1975; 0.83
+     - 0.5675, 1.3235; 0.43
+   * - preset time constant, ns
+     - 5.20
+     - 6.96
+     - 3.64
    * - cold lock, µs
-     - 11.6 to 12.0
-     - 11.8 to 12.8
-     - 11.5 to 11.6
-   * - jitter estimate, ps
-     - 3.19
-     - 3.14
-     - 2.98
-   * - bias path share, ps
-     - 2.83
-     - 2.59
-     - 2.74
-   * - SNR penalty, dB
-     - 0.106
-     - 0.103
-     - 0.093
-   * - memory share at the jumps
-     - 0.586, 0.210
-     - 0.585, 0.405
-     - 0.460, 0.109
-   * - model CPU, s
-     - 370
-     - 338
-     - 429
+     - 11.76 to 12.12
+     - 11.94 to 12.66
+     - 11.64 to 12.18
+   * - jitter estimate, ps; SNR penalty, dB
+     - 3.21; 0.107
+     - 2.84; 0.084
+     - 2.66; 0.074
+   * - model bench CPU, s
+     - 390
+     - 371
+     - 493
 
-Of the CPU time, the ring fit takes 80 to 95 s, the detector's curve
-118 to 176 s, the dead zone and filter 58 to 74 s, the cold starts about 8 s and the
-noise runs 72 to 77 s.
+At the crossings the gain bench gave 1.31 to 1.43 MHz and 64.0 to 64.5° at
+ss, −40 °C, 1.71 V and 2.47 to 2.73 MHz and 62.7 to 62.8° at ff, 125 °C,
+1.71 V (gain bench runs of the same day, 267 and 269 CPU-s). The slow and
+cold crossing misses 2 MHz, because the detector's gain there is the
+lowest and the trim sees K_vco only; that is the next work's (the detector's
+gain measured on chip), and the row stands on the pending list.
+
+The loop runs of the same day (``signoff sim signoff/sspll.toml loop``)
+gave the figures below. The settling runs are those of commit feede30; the
+ten transistor cycles at ss and ff are from a rerun after the two changes
+of section 3.14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (run)
+     - tt_27c_1v80
+     - ss_125c_1v71
+     - ff_n40c_1v89
+   * - ``start_error_ps`` (settling)
+     - 129.3
+     - 127.1
+     - 140.6
+   * - ``lock_freq_ppm`` (settling, last 10 cycles before the step)
+     - 21.1
+     - 2.8
+     - 14.9
+   * - ``lock_wander_ps`` (settling)
+     - 3.97
+     - 1.58
+     - 4.46
+   * - ``step_error_pct`` over the pull-in and over the 25 ps step
+     - 19.9, 40.1
+     - 34.4, 113.4
+     - 21.2, 69.4
+   * - settled edge against the sampling instant, ps: detector curve;
+       settling run; ten cycles
+     - −83.1; −75.7; about −47
+     - −118.1; −108.2; about −57, still moving
+     - −84.6; −81.2; about −62
+   * - correction slope, µV a ps (ten cycles)
+     - +19.2
+     - +6.5
+     - +8.6
+   * - ``power_mw`` (ten cycles)
+     - 7.29
+     - 5.74
+     - 9.51
+   * - ``loop_cpu_s``
+     - 1922
+     - 1365
+     - 1696
+
+The lock rows hold at every corner. The comparison, now able to fail, is
+missed at every corner. Over the pull-in the first cycle still differs
+most with the first pulse from idle at its measured share (at tt the run
+moves −0.9 ps in the first cycle, the model −3.9 ps with b = 0.364 and
+−7.0 ps with the memory's 1 − a), and from the second cycle the increments
+agree within 2 ps until the tail. After the
+step the run's edge returns 1.4 (tt) to 2.1 (ss) times more slowly than the
+model's, and to a point 3 to 10 ps later than the curve's zero, so near lock
+the settling run's detector has 0.5 to 0.7 of the bench's slope. The
+settling run's ring node is a shaped source through 50 Ω with a mirrored
+falling edge, the bench's is driven by ring stages, and the ten cycles on
+the transistor ring hold the edge 20 to 50 ps later again; which of the
+three the model should follow is open (pending items ``model_agreement``
+and ``settle_lock_point``).
 
 3. Failures met
 ===============
@@ -133,7 +273,9 @@ near lock is not measured directly.
 With ``TRIM_GAIN`` = 52 the states spread from 3.28 MHz (ff) to 4.82 MHz
 (ss), with 51.9° of margin at ss. ``tools/derive_trim_gain.py`` repeats the
 logic's trim rule on exact counts from each corner's fits and gave 2.66 to
-3.80 MHz and at least 56.2° at 42. The rerun at 42 gave the table above.
+3.80 MHz and at least 56.2° at 42, and the model runs at 42 of 2026-12-20 kept every
+state in its rows. The constant was derived again for the third form of the
+model (3.13).
 
 3.4 Logic cases without the memory
 ----------------------------------
@@ -375,20 +517,92 @@ the edge 34 to 48 ps earlier against the sampling instant than the
 transistor ring; its source is 50 Ohm and its falling edge a mirror of the
 rising one, and the cause is not found.
 
+3.8 Filter fitted alone
+-----------------------
+The model's filter was the filter subcircuit alone, while the window
+comparators hung two 80 kΩ plus 2 pF branches on VCTRL. An AC run of the
+whole top at tt read 12.75 kΩ at −23.7° at 2 MHz against 18.19 kΩ at −19.1°
+for the filter alone (ss 14.62 against 21.38 kΩ, ff 11.16 against
+15.51 kΩ; one-off runs of 2026-12-21 on the old vcmon), and R, C1 and C2
+fitted to it left 5.2% unexplained. The comparators now sense VC1 ("Helper
+loop, bank drivers and control-voltage side", section 5.8), and the model's
+filter is fitted to the whole top's impedance, with a fit that leaves over
+3% unexplained refused.
+
+3.9 Helper's flops set at the operating point
+---------------------------------------------
+The first whole-top AC run at ss read 7.4 kΩ at −15° at 2 MHz, with 564 µA
+flowing from the source that held VCTRL. At the operating point with REF
+held low the helper's flops had come up with DN set, so the helper pump was
+on. The AC deck now holds FLL_EN low, which resets the flops and leaves the
+helper pump's switches off as in lock, and it stops unless UPZ, DNZ and PMP
+are low.
+
+3.10 Detector curve read on short bursts
+----------------------------------------
+The detector bench drove RING with two edges before each sample and held it
+still between bursts. Read with RING toggling throughout, the curve's slope
+at lock fell from 6.56e-5 to 4.82e-5 C/s and its zero moved from −76.1 to
+−82.9 ps at tt, while RING's own slope at the crossing stayed at 5.0 V/ns.
+With four, six and nine edges before the sample the slope read 5.15e-5,
+4.95e-5 and 4.97e-5 C/s, and edges after the sample made no difference
+(one-off runs of the curve deck at tt, band 7, 0.95 V). The bench now gives
+six edges.
+
+3.11 First pulse from idle
+--------------------------
+The model took the first pulse after an idle pump as 1 − a of the settled
+charge (0.56 at tt). The bench's first cycle, at the same offset as its
+second, reads 0.34 to 0.54, and the settling run's first cycle moved the
+edge by 0.9 ps where the model moved it by 7.0 ps. The share b is now
+measured and used for every first pulse after the pump has been off.
+
+3.12 A comparison that could not fail
+-------------------------------------
+The comparison started the model from the run's normalised first error,
+normalised both records again by their own tails and took the largest
+difference as a share of the first error. Fed the model's own trajectory
+it scored 11%, and it passed a detector slope off by ×1.6 or ×0.6. The
+model now starts from the run's own state at its first sampling instant
+and again at a reference step once settled, and the largest difference of
+the edge's increments is judged against the run's largest increment. On
+the tt fit the model's own trajectory scores 0.0 and 0.6%, a slope ×1.3
+27.0 and 14.1%, and ×0.7 28.3 and 14.4% (pull-in and step,
+``tests/test_loop.py``).
+
+3.13 Trim constant
+------------------
+With the sampled loop and the whole top's filter, ``TRIM_GAIN`` = 42 gave
+2.26 to 3.29 MHz at the corners (gain bench design runs), and 48 centred
+them. The detector's change of section 3.10 then lowered its slope by a
+quarter at tt, and ``tools/derive_trim_gain.py`` on the three corners' new
+fits gave 2.53 to 4.12 MHz with at least 57.5° at 51, whose cold starts the
+table of section 2 shows.
+
+3.14 Ten cycles reading the wrong way
+-------------------------------------
+The first loop runs with the plates' level read from two set-up runs
+failed at ss and ff: the correction read −0.59 and −2.81 µV a ps. The
+plates drift up at both 0.52 and 0.72 V, and the linear reading put their
+stop at 0.74 to 0.80 V, outside the two, where the ring's frequency was
+extrapolated; at ss the ring then ran 500 ppm slow, and the edge's drift
+outweighed the correction. At ff the edge started 20 ps past the settling
+run's lock point, where the transistors hold it, and moved by 3 ps. The
+level is now kept within the two runs, and the ten cycles start 20 ps
+ahead of the settling run's lock point, since the transistors lock 20 to
+50 ps later than it.
+
 4. Open items
 =============
 
-- The bench took 338 to 429 CPU-seconds a corner in the design runs and
-  337 to 445 in the CI run of commit d36d434, over the 6 minutes of the
-  SSPLL architecture, section 10, and 265 to 324 in the CI run of commit
-  f79050c on the same code, within them. The detector's curve is the
-  largest part.
+- The comparison misses at every corner (section 2), and the detector
+  bench, the settling run and the ten transistor cycles hold three
+  different lock points.
+- At ss, −40 °C, 1.71 V the bandwidth is 1.31 to 1.43 MHz, under its row;
+  the trim sees K_vco only.
+- The plates' level is read from 16 ns of drift in each of two set-up
+  runs (3.14); the design gives an off plate no defined level.
 - The memory share is read from two large jumps, not near lock.
-- The whole loop's ring runs 0.04 to 0.17% faster than the ring bench's fit
-  at the same VCTRL in the set-up run with the plates preset (3.7), which
-  one set-up run corrects for the ten transistor cycles.
-- The comparison is missed at ss and ff (3.7), and the settling run's lock
-  point differs from the transistors' by 34 to 48 ps.
-- The loop bench takes 1640 to 1875 CPU-seconds a corner in the design
-  runs and 1660 to 1937 in the CI run of commit f79050c, over its 25
-  minutes.
+- The model bench took 371 to 493 CPU-s and the loop bench 1922 CPU-s at
+  tt in the design runs of section 2, nine of them run side by side, over
+  the 6 and 25 CPU-minutes of SSPLL architecture, section 10.

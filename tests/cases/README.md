@@ -7,3 +7,5 @@ The `logic_*.json` files are loop-model plants for the control logic's cocotb be
 `noise_small.txt` is a hand-written ngspice ASCII noise plot (the raw file format, kept under .txt) of two devices, one MOS with its parts named after a dot and one resistor with its parts named after an underscore. Its copies are broken in one way each: the device noise does not add up to the output noise, a number holds a letter, the file stops before its values, the output density is NaN, and (still readable) one unused part of a device is NaN.
 
 `detector_curve.txt` is a table in the format that `benches/fits/detector.py` has ngspice write, made by the project from ideal waveforms: three reference cycles whose ring edges sit 150 ps after and then 250 ps before the sampling instant, with 3 fC and then −2 fC carried by one pump pulse each. The detector tests read it, and a copy with one line broken must fail.
+
+`params_tt.json` holds the model's parameters that the model bench (`benches/model.py`) wrote at tt_27c_1v80 in a design run of 2026-12-21, less the measured impedance table. The comparison's tests run the model on it to show that a detector slope off by 30% fails the comparison.
