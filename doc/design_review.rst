@@ -950,9 +950,9 @@ and gain calibration, and the band moves, and stand on the pending list.
        ×0.7 28.3 and 14.4% (the row fails on the pull-in), on the fitted tt
        parameters. ``tests/test_loopgain.py``: first-order sampled loop
        against its closed form, and the hold's lag 13% high on the plan's
-       loop. Loop runs: the settling run against the model scores 19.9 and 40.1% at tt, 34.4 and
-       113.4% at ss and 21.2 and 69.4% at ff (pull-in and step, design runs
-       of 2026-12-21, "Loop model and bench", section 2).
+       loop. Loop runs: the settling run against the model scores 19.7 and 40.1% at tt, 34.4 and
+       114.0% at ss and 21.3 and 69.3% at ff (pull-in and step, CI run of
+       commit 28a7468, "Loop model and bench", section 2).
      - Fixed as a comparison. The row is missed at every corner and stands on
        the pending list: near lock the settling run's detector has 0.5 to
        0.7 of the bench curve's slope.
@@ -1051,10 +1051,11 @@ calibration that is not built yet.
        reruns it at tt alone instead of the model bench at three corners;
        ``.ci/run`` prints CI's CPU total; "CPU of CI" keeps the measured
        table.
-     - "CPU of CI" lists each bench's CPU in the design runs and CI's
-       printed total.
-     - Partly met. The model and loop benches are over their 6 and 25
-       CPU-minutes (pending items ``model_cpu`` and ``loop_cpu``).
+     - CI run of commit 28a7468: ``CI CPU: 132.6 CPU-minutes`` in 36
+       minutes on 8 cores, the benches 127.1 of them ("CPU of CI").
+     - Met for CI's total. The model bench is over its 6 CPU-minutes at ff
+       and the loop bench over its 25 at tt and ff (pending items
+       ``model_cpu`` and ``loop_cpu``).
 
 8. Findings of this design
 ==========================

@@ -29,8 +29,16 @@ def test_runs_summed_by_bench(tmp_path):
     assert cpu_table.main([str(tmp_path)]) == 0
 
 
-@pytest.mark.parametrize("text, message", [("low_ghz = 0.5\n", "no CPU"),
-                                           ("ring_cpu_s = fast\n", "not a number"),
+def test_run_without_its_figure_is_listed_not_summed(tmp_path):
+    write(tmp_path, "spec/spur/ss", "spur_cpu_s = 94\n")
+    write(tmp_path, "spec/spur/ss_sample_1", "spur: no lock point\n")
+    runs = cpu_table.collect(tmp_path)
+    assert ("spec/spur/ss_sample_1", None, None) in runs
+    assert cpu_table.summed(runs) == {"spur": [1, 94.0]}
+    assert cpu_table.main([str(tmp_path)]) == 0
+
+
+@pytest.mark.parametrize("text, message", [("ring_cpu_s = fast\n", "not a number"),
                                            ("ring_cpu_s = nan\n", "is nan")])
 def test_garbled_log_fails(tmp_path, text, message):
     write(tmp_path, "spec/ring/tt", text)

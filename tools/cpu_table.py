@@ -19,10 +19,11 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*)_cpu_s = (\S+)\s*$", re.M)
 
 
 def read_run(log: Path) -> tuple:
-    """The bench's own CPU figure: the last NAME_cpu_s line of the log."""
+    """The bench's own CPU figure: the last NAME_cpu_s line of the log, or
+    (None, None) for a run that stopped before it printed one."""
     found = FIGURE.findall(log.read_text(errors="replace"))
     if not found:
-        raise ValueError(f"{log} prints no CPU seconds")
+        return None, None
     name, text = found[-1]
     try:
         seconds = float(text)
@@ -34,8 +35,8 @@ def read_run(log: Path) -> tuple:
 
 
 def collect(folder: Path) -> list:
-    """(run, bench, seconds) of every command.log under the folder. A log
-    that a bench wrote without its CPU figure stops the table."""
+    """(run, bench, seconds) of every command.log under the folder; a run
+    that printed no CPU figure has bench and seconds None."""
     folder = Path(folder)
     if not folder.is_dir():
         raise ValueError(f"no folder {folder}")
@@ -51,8 +52,9 @@ def collect(folder: Path) -> list:
 def summed(runs: list) -> dict:
     totals = defaultdict(lambda: [0, 0.0])
     for _, bench, seconds in runs:
-        totals[bench][0] += 1
-        totals[bench][1] += seconds
+        if bench is not None:
+            totals[bench][0] += 1
+            totals[bench][1] += seconds
     return dict(totals)
 
 
@@ -67,13 +69,18 @@ def main(argv=None) -> int:
         print(f"cpu_table: {error}", file=sys.stderr)
         return 1
     for run, bench, seconds in runs:
-        print(f"{run:60s} {bench:12s} {seconds:9.1f}")
+        if bench is None:
+            print(f"{run:60s} {'':12s} no CPU figure: the run stopped before it printed one")
+        else:
+            print(f"{run:60s} {bench:12s} {seconds:9.1f}")
     print()
-    total = 0.0
+    total, counted = 0.0, 0
     for bench, (count, seconds) in sorted(summed(runs).items()):
         print(f"{bench:12s} {count:3d} runs {seconds:9.1f} CPU-s")
         total += seconds
-    print(f"{'all':12s} {len(runs):3d} runs {total:9.1f} CPU-s, {total / 60:.1f} CPU-minutes")
+        counted += count
+    print(f"{'all':12s} {counted:3d} runs {total:9.1f} CPU-s, {total / 60:.1f} CPU-minutes; "
+          f"{len(runs) - counted} runs printed no CPU figure")
     return 0
 
 

@@ -184,10 +184,10 @@ lines and are each read against a run without them.
 The model bench (``benches/model.py``) runs this estimate at each corner at
 the state of lowest bandwidth, with the loop gain that the model fits at
 that corner, the band and trim of the cold start and VCTRL at the window's
-end. The table below gives its figures for the ring's third cut, from the
-design runs of the model bench on 2026-12-20 (``signoff sim
-signoff/sspll.toml model --corner C``, ``TRIM_GAIN`` = 42), which read the
-ISF in the earlier way of section 3. Figures are in ps rms.
+end. The table below gives its figures for the ring's third cut, with the
+ISF read as in section 1, from the CI run of commit 28a7468 (2026-12-21,
+``TRIM_GAIN`` = 51, the model's sampled loop gain and its filter from the
+whole top). Figures are in ps rms.
 
 .. list-table::
    :header-rows: 1
@@ -202,43 +202,43 @@ ISF in the earlier way of section 3. Figures are in ps rms.
      - Reference
      - Total
    * - tt_27c_1v80
-     - N = 22, band 5, 19 units, 0.7 VDD
-     - 0.96
-     - 0.67
-     - 2.83
-     - 0.43
-     - 0.73
-     - 0.19
-     - 3.19
-   * - ss_125c_1v71
-     - N = 22, band 1, 25 units, 0.7 VDD
-     - 1.43
-     - 0.57
-     - 2.59
-     - 0.50
+     - N = 20, band 7, 24 units, 0.7 VDD
+     - 0.91
+     - 0.64
+     - 2.88
+     - 0.52
      - 0.71
-     - 0.20
-     - 3.14
-   * - ff_n40c_1v89
-     - N = 18, band 15, 18 units, 0.7 VDD
-     - 0.67
-     - 0.61
-     - 2.74
-     - 0.42
-     - 0.61
      - 0.19
-     - 2.98
+     - 3.21
+   * - ss_125c_1v71
+     - N = 22, band 1, 30 units, 0.7 VDD
+     - 1.20
+     - 0.52
+     - 2.38
+     - 0.51
+     - 0.65
+     - 0.20
+     - 2.84
+   * - ff_n40c_1v89
+     - N = 18, band 15, 21 units, 0.7 VDD
+     - 0.62
+     - 0.51
+     - 2.43
+     - 0.41
+     - 0.55
+     - 0.20
+     - 2.66
 
 The budget of the SSPLL architecture, section 7, is 3.0 ps thermal, 5.5 ps
 flicker, 1.0 ps detector and pump, 1.5 ps resistor and bias and 0.3 ps
 reference, 6.5 ps in all. Every term but the bias path is within it. The
-bias path's 2.6 to 2.8 ps, together with the resistor's 0.6 to 0.7 ps, is
+bias path's 2.4 to 2.9 ps, together with the resistor's 0.55 to 0.71 ps, is
 over its 1.5 ps line, while the total meets the specification's 9 ps and
 the 7 ps stretch at every corner. The ring's notes give the bias path's
 attempts.
 
-At the tt state of that table (N = 22, band 5, 19 units, 0.7 VDD), the
-reading of section 1 changes little. ``measure`` was run directly on the
+At the tt state of the model's earlier design run (N = 22, band 5, 19
+units, 0.7 VDD), the reading of section 1 changes little. ``measure`` was run directly on the
 netlist and corner of the model bench's design run of 2026-12-21 at tt,
 whose row read 3.23 ps, and the estimate taken with that run's loop. The ISF
 came out at 270 s/C rms against 278 s/C, the ring's thermal term at 0.93

@@ -19,7 +19,7 @@ synthesisable SystemVerilog in ``rtl/``:
 
 Every output is a flip-flop loaded from the next state, so no decoding
 glitch reaches a preset switch, a pump enable or a bank driver. The only
-parameter is ``TRIM_GAIN`` (42), the constant of the trim rule in
+parameter is ``TRIM_GAIN`` (51), the constant of the trim rule in
 section 5.
 
 2. Ports
@@ -319,12 +319,13 @@ count. The logic takes the count from a geometric table of 29 steps of
 which the logic computes as the quotient q = floor(16·TRIM_GAIN·N /
 (C_hi − C_lo)) in sixteenths of a unit and places between the table's
 geometric mid-points, ceil(192·2^((k − 0.5)/12)). A span of zero or less
-gives the top step. With TRIM_GAIN = 42 the nominal ring (250 MHz/V at
-1.8 V, 1.0 GHz at N = 20) gives 19 units. The constant comes from the model
+gives the top step. With TRIM_GAIN = 51 the nominal ring (250 MHz/V at
+1.8 V, 1.0 GHz at N = 20) gives 24 units. The constant comes from the model
 bench's fits at the three corners through ``tools/derive_trim_gain.py``,
 which centres the loop bandwidth of every reachable state in the 2 to 5 MHz
-of the specification (see the model's notes). The bench's cases and the
-figures of section 7 were run at 52 and the logic bench again at 42. The
+of the specification ("Loop model and bench", section 3.13). The bench's
+cases and the figures of section 7 were run at 52, the logic bench again at
+42, and at 51 in the CI run of commit 28a7468 (no failure). The
 table is given below.
 
 .. list-table::

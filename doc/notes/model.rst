@@ -184,10 +184,9 @@ cold crossing misses 2 MHz, because the detector's gain there is the
 lowest and the trim sees K_vco only; that is the next work's (the detector's
 gain measured on chip), and the row stands on the pending list.
 
-The loop runs of the same day (``signoff sim signoff/sspll.toml loop``)
-gave the figures below. The settling runs are those of commit feede30; the
-ten transistor cycles at ss and ff are from a rerun after the two changes
-of section 3.14.
+The loop bench in the CI run of commit 28a7468 (which carries the two
+changes of section 3.14) gave the figures below; its settling runs repeat
+those of the design runs on commit feede30 to within 0.6 ppm and 0.2 ps.
 
 .. list-table::
    :header-rows: 1
@@ -202,34 +201,34 @@ of section 3.14.
      - 127.1
      - 140.6
    * - ``lock_freq_ppm`` (settling, last 10 cycles before the step)
-     - 21.1
+     - 21.6
      - 2.8
-     - 14.9
+     - 15.5
    * - ``lock_wander_ps`` (settling)
-     - 3.97
+     - 4.04
      - 1.58
-     - 4.46
+     - 4.61
    * - ``step_error_pct`` over the pull-in and over the 25 ps step
-     - 19.9, 40.1
-     - 34.4, 113.4
-     - 21.2, 69.4
+     - 19.7, 40.1
+     - 34.4, 114.0
+     - 21.3, 69.3
    * - settled edge against the sampling instant, ps: detector curve;
-       settling run; ten cycles
-     - −83.1; −75.7; about −47
-     - −118.1; −108.2; about −57, still moving
-     - −84.6; −81.2; about −62
+       settling run; end of the ten cycles
+     - −83.1; −75.7; −55.2
+     - −118.1; −108.2; −57.0, still moving
+     - −84.6; −81.1; −63.1
    * - correction slope, µV a ps (ten cycles)
-     - +19.2
+     - +9.0
      - +6.5
      - +8.6
    * - ``power_mw`` (ten cycles)
-     - 7.29
+     - 7.30
      - 5.74
      - 9.51
    * - ``loop_cpu_s``
-     - 1922
-     - 1365
-     - 1696
+     - 1579
+     - 1344
+     - 1733
 
 The lock rows hold at every corner. The comparison, now able to fail, is
 missed at every corner. Over the pull-in the first cycle still differs
@@ -603,6 +602,6 @@ ahead of the settling run's lock point, since the transistors lock 20 to
 - The plates' level is read from 16 ns of drift in each of two set-up
   runs (3.14); the design gives an off plate no defined level.
 - The memory share is read from two large jumps, not near lock.
-- The model bench took 371 to 493 CPU-s and the loop bench 1922 CPU-s at
-  tt in the design runs of section 2, nine of them run side by side, over
-  the 6 and 25 CPU-minutes of SSPLL architecture, section 10.
+- In the CI run of commit 28a7468 the model bench took 327 to 405 CPU-s
+  and the loop bench 1344 to 1733 CPU-s, over the 6 and 25 CPU-minutes of
+  SSPLL architecture, section 10, at ff and at tt and ff.
