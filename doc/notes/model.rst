@@ -106,7 +106,7 @@ The benches that use the model are listed below.
 2. Results
 ==========
 
-The figures below are from design runs of 2026-12-21 on commit feede30
+The figures below are from design runs of 2026-12-21 on the tree committed as feede30
 with ``TRIM_GAIN`` = 51 (``signoff sim signoff/sspll.toml BENCH --corner C``;
 the crossings with ``--at``). CI repeats them; README, section 2, gives
 CI's.
@@ -186,7 +186,7 @@ gain measured on chip), and the row stands on the pending list.
 
 The loop bench in the CI run of commit 28a7468 (which carries the two
 changes of section 3.14) gave the figures below; its settling runs repeat
-those of the design runs on commit feede30 to within 0.6 ppm and 0.2 ps.
+those of the design runs on the tree of feede30 to within 0.6 ppm and 0.2 ps.
 
 .. list-table::
    :header-rows: 1
