@@ -1,3 +1,4 @@
+* divider bench: division, counting tap, speed and power
 * =============================================================================
 * divider.sp    Division, counting tap, speed and power of the divider
 * =============================================================================

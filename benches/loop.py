@@ -21,7 +21,8 @@ to settle (40 cycles, 50 CPU-minutes at tt), so two runs serve in its place:
    preset VCTRL corrected on the set-up runs, and the edge INLOCK_ERROR from
    the settling run's lock point. It must count N in every DIV period and
    correct with the right sign; it gives the power, the helper's silence
-   and the REFD to DIV skew.
+   and the REFD to DIV skew in each cycle, with its distance from the dead
+   zone's nearer edge.
 
 In both the divider is held in reset until the first REFD, which releases
 it, and the helper is armed one cycle later, as the logic does at its FLL
@@ -35,9 +36,9 @@ import numpy as np
 from sspll import ngspice
 import settle
 from sspll.measure import (average_power_mw, crossings, division_ratio, edge_delay_ps,
-                           edge_skew_ps, first_sampling_error_ps, lock_figures, pulse_count,
+                           edge_skews_ps, first_sampling_error_ps, lock_figures, pulse_count,
                            ring_frequency_hz, rising_shape, sampling_offsets_ps,
-                           step_error_pct)
+                           step_error_pct, zone_margin_ps)
 from sspll.model import Controls, Loop, Tuning
 from sspll.waves import read_wrdata
 
@@ -258,6 +259,7 @@ def figures(data: dict, vdd: float, vctrl: float) -> dict:
                                        t_after=ref_edges[0])
     # the lock point sits near half a period from REF, so unwrap the whole record
     offsets = np.unwrap(lock["offsets_ps"], period=1e12 / (N_DIV * F_REF))
+    skews = edge_skews_ps(t, data["v(xpll.refd)"], data["v(xpll.div)"], vdd / 2, last=LAST)
     return {**lock,
             "errors_ps": offsets - offsets[-LAST:].mean(),
             "fll_pulses": pulses,
@@ -266,8 +268,8 @@ def figures(data: dict, vdd: float, vctrl: float) -> dict:
             "vctrl_start_v": start,
             "vctrl_first_edge_v": float(np.interp(ref_edges[0], t, data["v(xpll.vctrl)"])),
             "power_mw": average_power_mw(t, -data["i(vdd)"], vdd, *window),
-            "refd_div_skew_ps": edge_skew_ps(t, data["v(xpll.refd)"], data["v(xpll.div)"],
-                                             vdd / 2, last=LAST)}
+            "refd_div_skews_ps": skews,
+            "refd_div_skew_ps": float(np.mean(skews))}
 
 
 def sampled_states(data: dict, vdd: float, t_after: float) -> dict:
@@ -570,6 +572,10 @@ def inlock_run(work: Path, params: dict, vdd: float, band: int, setup: dict, uni
     result = figures(data, vdd, preset)
     result.update(first_edge_s=first_edge, **correction(data, vdd, first_edge,
                                                         Tuning(params["ring"]).kvco(band, preset)))
+    lock = params["lock"]
+    result["zone_margin_ps"] = zone_margin_ps(lock["zone_up_edge_s"] * 1e12,
+                                              lock["zone_down_edge_s"] * 1e12,
+                                              result["refd_div_skews_ps"])
     return result
 
 

@@ -45,6 +45,7 @@ from fits import presets as presets_fit  # noqa: E402
 from fits import ring as ring_fit  # noqa: E402
 from logic.run import cold_start  # noqa: E402
 from sspll import jitter, phasenoise  # noqa: E402
+from sspll.measure import zone_margin_ps  # noqa: E402
 from sspll.model import BANDS, Tuning, loop_gain, nominal_params, save_params  # noqa: E402
 
 F_REF = 50e6
@@ -151,6 +152,14 @@ def fit(work: Path, vdd: float) -> dict:
     skew = curve["sample_delay_s"] + lock_offset + helper["div_delay_s"] - curve["refd_delay_s"]
     print(f"divider: DIV {helper['div_delay_s'] * 1e12:.1f} ps after the ring's crossing, "
           f"{skew * 1e12:+.1f} ps from REFD in lock")
+    margin = zone_margin_ps(zone.up_edge_ps, zone.down_edge_ps, skew * 1e12)
+    print(f"dead zone at band {zone.band}: UPZ from {zone.up_edge_ps:.1f} ps of REFD's lead, "
+          f"DNZ from {zone.down_edge_ps:.1f} ps of DIV's, T_vco/6 {zone.stage_ps:.1f} ps; "
+          f"the fits' lock point lies {margin:.1f} ps inside the nearer edge")
+    print(f"zone_up_ps = {zone.up_edge_ps:.2f}")
+    print(f"zone_down_ps = {zone.down_edge_ps:.2f}")
+    print(f"lock_skew_ps = {skew * 1e12:.2f}")
+    print(f"zone_margin_ps = {margin:.2f}")
     params["monitor"] = monitor_fit.measure(work, vdd)
     print(f"window comparators on VC1: {params['monitor']['lo_v']:.4f} and "
           f"{params['monitor']['hi_v']:.4f} V, decided "
@@ -164,7 +173,8 @@ def fit(work: Path, vdd: float) -> dict:
                       "slope_c_per_s": slope, "memory_shares": curve["memory_shares"],
                       "zone_period_s": zone_period,
                       "zone_up_edge_s": zone.up_edge_ps * 1e-12,
-                      "zone_down_edge_s": zone.down_edge_ps * 1e-12}
+                      "zone_down_edge_s": zone.down_edge_ps * 1e-12,
+                      "skew_s": skew}
     return params
 
 
@@ -378,6 +388,12 @@ def print_transistors(result: dict, run: str):
     print(f"fll_pulses = {result['fll_pulses']}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"refd_div_skew_ps = {result['refd_div_skew_ps']:.2f}")
+    if "zone_margin_ps" in result:
+        skews = " ".join(f"{skew:+.1f}" for skew in result["refd_div_skews_ps"])
+        print(f"REFD to DIV skew in each of the last cycles of the {run}, ps: {skews}")
+        print(f"the {run}'s skews lie {result['zone_margin_ps']:.1f} ps inside the dead "
+              f"zone's nearer edge at worst")
+        print(f"zone_margin_ps = {result['zone_margin_ps']:.2f}")
 
 
 if __name__ == "__main__":

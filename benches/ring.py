@@ -209,23 +209,12 @@ def sampler_line(netlist: str) -> str:
     return "XSAMP " + " ".join(nets) + " sampler"
 
 
-def kit_cells(netlist: str) -> str:
-    """Kit cells the bench itself uses, unless the corner's netlist holds them."""
-    library = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref"
-               / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
-    text, found = None, []
+def require_kit_cells(netlist: str):
+    """The replica drivers' kit cells come extracted in the corner's netlist,
+    which the configuration's cell list fills."""
     for cell in KIT_CELLS:
-        if re.search(rf"^\.subckt\s+{cell}\s", netlist, re.M | re.I):
-            continue
-        if text is None:
-            if not library.exists():
-                raise RuntimeError(f"kit cell library {library} not found")
-            text = library.read_text()
-        match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S)
-        if not match:
-            raise RuntimeError(f"{cell} not found in {library}")
-        found.append(match.group(0))
-    return "\n".join(found)
+        if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.M | re.I):
+            raise RuntimeError(f"{cell} is not in the bench's netlist")
 
 
 def deck_text(runs: list, vdd: float, replicas: bool, prefix: str, title: str,
@@ -250,8 +239,9 @@ def deck_text(runs: list, vdd: float, replicas: bool, prefix: str, title: str,
             lines += control(runs, vdd, replicas, prefix, step)
         else:
             lines.append(line)
-    cells = kit_cells(netlist) + "\n" if replicas else ""
-    return ngspice.deck_head(title) + cells + "\n".join(lines) + "\n"
+    if replicas:
+        require_kit_cells(netlist)
+    return ngspice.deck_head(title) + "\n".join(lines) + "\n"
 
 
 def simulate(work: Path, prefix: str, runs: list, vdd: float, replicas=False,

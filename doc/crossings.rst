@@ -382,8 +382,10 @@ The cases below are open or were not run.
        reference cycles. The first cut's ladder took 130 ns
        (``settleold_ssm40``).
    * - Dead-zone width
-     - Open. 0.72 to 1.38 of T_vco/6 (section 2.4), against ±20% (Helper
-       loop, bank drivers and control-voltage side, section 7).
+     - Open. With the kit cells extracted, 0.76 of T_vco/6 at ss, −40 °C
+       and 1.00 at ff, 125 °C, 1.71 V ("Helper loop, bank drivers and
+       control-voltage side", section 3.4), against ±20%. The other points
+       of section 2.4 were not rerun.
    * - Lock of the whole loop
      - Open. Neither run met every lock row (section 5).
    * - Ring with mismatch

@@ -10,7 +10,7 @@ capture range and then stays silent. Its plan was reviewed before design
 second review added four cases (R2.1 to R2.4), the first cut was reviewed
 block by block (R1 to R13), and revision 3 was reviewed for faults between
 its parts (P1 to P5), the second cut (S1 to S9) and revision 4 (Q1 to
-Q5). The runs of the first cut added the project's own findings D1 to D3.
+Q5). The project's own runs added the findings D1 to D4.
 The failing cases are those of "Design review of the SSPLL plan", sections
 1 and 3 to 6. For each finding the tables give the fix as
 built in the second cut of the core, the run or test that covers it with its
@@ -283,6 +283,11 @@ hold the edge 34 to 48 ps later against the sampling instant than the
 settling run, for a reason not found (``settle_lock_point`` on the pending
 list), and run 43 to 116 ppm off over their ten cycles from one set-up's
 correction, so they check count and sign and give no lock figure.
+These runs simulated the kit's standard cells from their schematic
+netlists. With the cells extracted from the kit's layouts (loop bench
+design runs of 2026-12-23) the lock rows and ``fll_silent`` are met again at
+every corner, with the lock point's skew 99 to 137 ps inside the dead
+zone's nearer edge ("Loop model and bench", section 3.15).
 
 The logic run printed ``failures = 0``, ``unknown_outputs = 0``,
 1788 cells with 241 flip-flops and no latch, and ``logic_cpu_s = 38.3``. Its
@@ -337,37 +342,36 @@ cut's figure.
      - serious
      - The zone's half-width is one replica ring stage on the ring's own
        bias and bank, driven by the PFD flip-flop's UP or DN output, squared
-       and ANDed with UP_ONLY or DN_ONLY delayed by three ``buf_1``. The
+       and ANDed with UP_ONLY or DN_ONLY delayed by two ``buf_1``, a count
+       set on the kit cells as drawn (D4). The
        logic drops the SSPD pump after four dead-zone pulses within
        64 cycles.
-     - The deadzone bench of the helper runs puts the zone edges at 1.01
-       to 1.30 of T_vco/6 at the three corners, and at 0.72 (ss, 125 °C, low
-       res and cap) to 1.38 (ff, 125 °C, 1.89 V) over all its points. The
-       model runs on the ring's third cut give 0.698 to 0.964
-       (section 1.2). In the logic run ``drift_band_move``,
-       ``loss_of_lock`` and ``short_pulses`` pass. The loop runs print
-       ``fll_pulses`` (section 1.2).
+     - With the kit cells extracted, the deadzone bench puts the zone
+       edges at 0.76 (ss, −40 °C) to 1.01 (ff, 125 °C, 1.71 V) of T_vco/6
+       ("Helper loop, bank drivers and control-voltage side", section 3.4).
+       The model, gain and loop benches print the lock point's margin
+       inside the zone (rows ``zone_margin``, ``zone_margin_slow_cold``,
+       ``zone_margin_fast_hot``) and the loop bench ``fll_pulses``
+       ("Loop model and bench", section 3.15). In the logic run
+       ``drift_band_move``, ``loss_of_lock`` and ``short_pulses`` pass.
      - Open. The zone is outside ±20% of T_vco/6 (SSPLL architecture,
-       section 5) at every helper point but ss, 125 °C, and at ff in the
-       model runs. No bench prints the inner margin or the outer edge. The
-       helper stays silent in the last 10 cycles of the settling runs and
-       in the ten transistor cycles of the two-run loop runs.
+       section 5) at ss, −40 °C. The outer edge is not printed.
    * - DR2
      - The lock point offset was unbounded.
      - serious
-     - REFD is taken from APB, one gate ahead of SMP, through copies of
-       the divider's INV1, INV2, clock gates, retiming flop and release
-       flop's clock input (pulser). VREF is a self-biased copy of INV1 (refbuf).
-     - The refd bench of the detector runs gives an in-lock REFD to DIV
-       skew of −21.9 ps (tt), −41.7 ps (ss) and −31.0 ps (ff), −10.1 ps at
-       ss, −40 °C, −57.3 ps at ff, 125 °C, 1.71 V, and −36.3 ps at ss with
-       low res and cap. The loop runs read ``refd_div_skew_ps`` out of
-       lock (section 1.2).
-     - Open. The skew at ff, 125 °C, 1.71 V is outside ±50 ps. At ff,
-       −40 °C, 1.89 V with high res and cap the skew deck found no
-       operating point within the bench's 30 minutes, so the skew there is
-       not read. The model places REFD at zero skew rather than taking the
-       measured skew as an input.
+     - REFD is taken from XAR, a lightly loaded copy of the aperture gate
+       XA1, through copies of the divider's INV1, INV2, clock gates,
+       retiming flop and release flop's clock gates (pulser). VREF is a
+       self-biased copy of INV1 (refbuf).
+     - With the kit cells extracted, the fits put the lock point's REFD to
+       DIV skew at −16 to +31 ps over the corners and crossings, and the
+       loop bench reads it in each of the ten transistor cycles ("Loop
+       model and bench", section 3.15).
+     - Met in the fits, within ±50 ps of the zone's centre at the corners
+       and both crossings. At ff, −40 °C, 1.89 V with high res and cap the
+       refd bench's skew deck found no operating point within its
+       30 minutes, and the passives against transistors were not rerun
+       with the extracted cells.
    * - DR3
      - The FLL current was sized at the wrong point.
      - serious
@@ -1083,12 +1087,9 @@ The project's own findings are listed below.
        the loop locked with the ring edge 73 to 84 ps before the sampling
        instant, and REFD did not replicate that lag.
      - moderate
-     - REFD starts one gate ahead of SMP (DR2), which takes up part of the
-       lag. A copy of XA1 carrying part of APB's load should centre the skew
-       and has not been tried.
-     - Open. In the detector runs the ring edge locks 57.5 to 89.2 ps
-       before the sampling instant at the corners. The residual skew is in
-       DR2.
+     - REFD starts at XAR, a lightly loaded copy of XA1, which rises about
+       the sampler's lag ahead of SMP's fall (DR2).
+     - Fixed. The residual skew is in DR2.
    * - D3
      - In the spur bench's three mismatch samples at ss_125c_1v71 the
        detector's charge keeps one sign over the whole ring period, with
@@ -1102,3 +1103,10 @@ The project's own findings are listed below.
        follower's range.
      - Open (pending items ``pump_mismatch_offset`` and
        ``ref_spur_mismatch``; "Reference spur bench", section 4.2).
+   * - D4
+     - As drawn, the kit cells halved the zone, put the lock point on its
+       edge and delayed the divider's release a cycle at ss.
+     - serious
+     - Extracted cells in every bench, two ``buf_1``, REFD from a copy of
+       XA1, TSPC release.
+     - Fixed.

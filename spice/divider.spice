@@ -165,14 +165,52 @@ Xcell3 VDD VSS A2 P3 VDD A3 MB3 M3      divider_cell_low
 Xearly  A0 A1 M2 VSS VSS VDD VDD EARLY sky130_fd_sc_hd__and3b_1
 Xretime CK EARLY GO VSS VSS VDD VDD DIV sky130_fd_sc_hd__dfrtp_1
 
-* reset release, retimed by REFD then by CK
-* GO rises on the first CK edge after the first REFD edge after RSTB rises.
-* It rises in the CK-high half, while cell 0's latch is opaque, so XA0 is
-* released for a whole CK-low half and the first A0 edge is a full one.
-Xarm   REFD VDD RSTB VSS VSS VDD VDD RUN sky130_fd_sc_hd__dfrtp_1
-Xgo    CK   RUN RSTB VSS VSS VDD VDD GO  sky130_fd_sc_hd__dfrtp_1
+* reset release, armed by REFD low and set by REFD high
+* The ARM and SETB gates are the only loads on REFD. Both are small, with
+* weak pull-ups, so that REFD carries about 2 um of gate and SETB falls early
+* on REFD's slow edge.
+XPD1   ARM   REFD   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, arms while REFD is low
+XPD2   ARM   ARMB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, static
+XND1   ARM   REFD   ND1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, ARM falls only before arming
+XND2   ND1   ARMB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ in series with XND1
+XPD3   ARMB  ARM    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, not timed
+XPD4   ARMB  RSTB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, not timed
+XND3   ARMB  ARM    ND2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, not timed
+XND4   ND2   RSTB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ in series with XND3
+XPD5   SETB  REFD   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, lowers the trip point on REFD
+XPD6   SETB  ARM    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, static
+XND5   SETB  REFD   ND3   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ two in series, SETB about 75 ps after REFD at ss
+XND6   ND3   ARM    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ static, wide so that the stack acts nearly as XND5 alone
+
+* RUN latch, holds GO after REFD falls
+XPU1   RUN   SETB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ sets RUN, drives the RUNB gate
+XPU2   RUN   RUNB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, static
+XNU1   RUN   SETB   NU1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, RUN falls only at the reset
+XNU2   NU1   RUNB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ in series with XNU1
+XPU3   RUNB  RUN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, RUNB rises only at the reset
+XPU4   RUNB  RSTB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ same as XPU3
+XNU3   RUNB  RUN    NU2   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series, drive about 3 um of gates
+XNU4   NU2   RSTB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with XNU3
+
+* release flop, TSPC on SETB with a set-only output
+* XS must rise before CK edge j + 1, about 270 ps after REFD at ss and
+* N = 22, so SETB feeds the flop directly and the RUN latch only holds GO.
+* GO rises at most about 165 ps after the edge. HOLD then stops YS and
+* turns the keeper on, so GO stays static. RUNB opens the pull-up before it
+* pulls GO low, so the reset meets no contention.
+XPS1   NS1   SETB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two in series, XS about 75 ps after SETB at ss
+XPS2   XS    CK     NS1   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with XPS1; clock next to XS
+XNS1   XS    SETB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, clears XS after REFD falls
+XPS3   YS    CK     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ narrow, so that an inv_1 copies the clock load
+XNS2   YS    XS     NS2   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ three in series, YS about 60 ps after the edge
+XNS3   NS2   HOLD   NS3   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ static, stops YS once GO is set
+XNS4   NS3   CK     VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ in series with XNS2
+XPS4   NS4   YS     VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ two in series, drive about 4 um of gates
+XPS5   NS4   HOLD   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, keeper
+XPS6   GO    RUNB   NS4   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ in series with XPS4
+XNS5   GO    RUNB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ reset, not timed
 XPH    HOLD  GO     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives about 5 um of hold gates
-XNH    HOLD  GO     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ drives about 5 um of hold gates
+XNH    HOLD  GO     VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ HOLD about 90 ps after GO at ss
 
 * chain hold, end-of-cycle state
 * Every A is low and every modulus signal active, so the first cycle after
@@ -210,10 +248,10 @@ XPB2   DIV8  Q3B    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   a
 XNB2   DIV8  Q3B    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ drives one logic input and its wire
 
 * estimated wire loads
-CwCK   CK   VSS 2f   $ CK to the first cell, the retiming flop and the tap gate
+CwCK   CK   VSS 2f   $ CK to the first cell, the two flops and the tap gate
 CwDIV  DIV  VSS 5f   $ DIV to the pfd
 CwDIV8 DIV8 VSS 5f   $ DIV8 to the logic
 CwHOLD HOLD VSS 3f   $ HOLD across the chain
-CwREFD REFD VSS 2f   $ REFD to the arming flop
+CwREFD REFD VSS 2f   $ REFD to the arming gates
 
 .ends divider

@@ -22,15 +22,15 @@ Xrst     BOTHBD EN VSS VSS VDD VDD RSTB        sky130_fd_sc_hd__and2_1 $ minimum
 * UPZ = UP_ONLY and UP delayed by one replica stage. The replica is driven by
 * UP, which stays high until the reset, so that its output always swings in
 * full. Driven by UP_ONLY it swallowed short pulses, and the zone read 1.5
-* stages. The three buffers on the direct side stand for the replica's driver
-* and squaring inverter less the and2b, which puts the zone at one stage at
-* the typical corner.
+* stages. The two buffers on the direct side stand for the replica's driver
+* and squaring inverter less the and2b. The count is set on the cells as
+* drawn, because their junctions and wiring slow a buf_1 by more than the
+* replica side's buf_4 and inv_2.
 Xupdrv   UP VSS VSS VDD VDD DZU_IN             sky130_fd_sc_hd__buf_4 $ x4 for the replica stage's 20 fF gate, a 60 ps edge
 Xupsq    DZU_OUT VSS VSS VDD VDD UPLATE        sky130_fd_sc_hd__inv_2 $ x2 squares the slow stage edge sooner
 Xuponly  DN UP VSS VSS VDD VDD UPONLY          sky130_fd_sc_hd__and2b_1 $ minimum size
-Xupnear1 UPONLY VSS VSS VDD VDD UPNEAR1        sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
-Xupnear2 UPNEAR1 VSS VSS VDD VDD UPNEAR2       sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
-Xupnear3 UPNEAR2 VSS VSS VDD VDD UPEARLY       sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xupnear1 UPONLY VSS VSS VDD VDD UPNEAR         sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xupnear2 UPNEAR VSS VSS VDD VDD UPEARLY        sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
 Xupgate  UPEARLY UPLATE VSS VSS VDD VDD UPZB   sky130_fd_sc_hd__nand2_2 $ x2 for a clean pulse from a short overlap
 Xupout   UPZB VSS VSS VDD VDD UPZ              sky130_fd_sc_hd__inv_2 $ drives the pump gate and the logic's synchroniser
 
@@ -40,9 +40,8 @@ Xupout   UPZB VSS VSS VDD VDD UPZ              sky130_fd_sc_hd__inv_2 $ drives t
 Xdndrv   DN VSS VSS VDD VDD DZD_IN             sky130_fd_sc_hd__buf_4 $ x4 for the replica stage's 20 fF gate, a 60 ps edge
 Xdnsq    DZD_OUT VSS VSS VDD VDD DNLATE        sky130_fd_sc_hd__inv_2 $ x2 squares the slow stage edge sooner
 Xdnonly  UP DN VSS VSS VDD VDD DNONLY          sky130_fd_sc_hd__and2b_1 $ minimum size
-Xdnnear1 DNONLY VSS VSS VDD VDD DNNEAR1        sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
-Xdnnear2 DNNEAR1 VSS VSS VDD VDD DNNEAR2       sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
-Xdnnear3 DNNEAR2 VSS VSS VDD VDD DNEARLY       sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xdnnear1 DNONLY VSS VSS VDD VDD DNNEAR         sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
+Xdnnear2 DNNEAR VSS VSS VDD VDD DNEARLY        sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
 Xdngate  DNEARLY DNLATE VSS VSS VDD VDD DNZB   sky130_fd_sc_hd__nand2_2 $ x2 for a clean pulse from a short overlap
 Xdnout   DNZB VSS VSS VDD VDD DNZ              sky130_fd_sc_hd__inv_2 $ drives the pump gate and the logic's synchroniser
 

@@ -48,21 +48,25 @@ Cw5 PMPB VSS 3f                                                         $ estima
 * -----------------------------------------------------------------------------
 * REFD, sampling edge through the divider's retiming path
 * -----------------------------------------------------------------------------
-* INV1, INV2 and the flops are copies of the divider's, so REFD sees the same
-* delay from the sampling instant as DIV sees from the ring's edge. The copy
-* of INV1 takes the aperture from APB, one gate ahead of SMP, because in lock
-* the ring crosses VREF about the follower's and the hold's lag before SMP
-* falls. Taken from D6 or from a lightly loaded copy of XA1, REFD came
-* 114 ps and 48 ps early at tt.
-XP1 CKBR APB  VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of divider INV1
-XN1 CKBR APB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of divider INV1
+* INV1, INV2, the retiming flop and the clock loads are copies of the
+* divider's, so REFD sees the same delay from the aperture's end as DIV sees
+* from the ring's edge. In lock the ring crosses VREF about the follower's
+* and the hold's lag (about 110 ps at tt) before SMP falls, so the copy of
+* INV1 takes the aperture's end from XAR, a copy of XA1 that drives nothing
+* else and rises well ahead of the loaded APB. With the cells as drawn, APB
+* put the lock point 75 ps towards the dead zone's down edge and D6 100 ps
+* towards its up edge (whole top, tt).
+XAR REFS D7 VSS VSS VDD VDD APBR sky130_fd_sc_hd__nand2_1 $ copy of XA1, loaded by the copy of INV1 alone
+XP1 CKBR APBR VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of divider INV1
+XN1 CKBR APBR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of divider INV1
 XP2 CKR  CKBR VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of divider INV2
 XN2 CKR  CKBR VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of divider INV2
 XPL CKL  CKR  VDD VDD sky130_fd_pr__pfet_01v8 w=6.34 l=0.15 ad=1.84 as=1.84 pd=13.3 ps=13.3 $ copy of the divider's clock gates, cell 0 and the tap gate
 XNL CKL  CKR  VSS VSS sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.36 as=1.36 pd=9.94 ps=9.94 $ copy of the divider's clock gates, cell 0 and the tap gate
+CwA APBR VSS 1f                                                                             $ estimated wire load, XAR to the copy of INV1
 CwR CKR  VSS 2f                                                                             $ estimated wire load, as the divider's CK
 XF1 CKR VDD REFS VSS VSS VDD VDD REFD sky130_fd_sc_hd__dfrtp_1 $ copy of the retiming flop, cleared while REFS is low
-XF2 CKR VSS VDD VSS VSS VDD VDD GOR sky130_fd_sc_hd__dfrtp_1 $ copy of the release flop's clock load, held at 0
+XF2 CKR VSS VSS VDD VDD GOR sky130_fd_sc_hd__inv_1 $ copy of the release flop's clock gates, within 1 ps on CKR's rise
 Cw6 REFD VSS 5f                                                         $ estimated wire load, REFD to the pfd
 
 .ends pulser

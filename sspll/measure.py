@@ -165,11 +165,12 @@ def lock_figures(t, ref, ring, *, ref_level, ring_level, n_div, f_ref,
 # Edge skew
 # =============================================================================
 
-def edge_skew_ps(t, a, b, level, last=10):
-    """Mean of b's nearest rising crossing minus a's rising crossing over
-    a's last `last` rising edges, in ps.
+def edge_skews_ps(t, a, b, level, last=10):
+    """b's nearest rising crossing minus a's rising crossing at each of a's
+    last `last` rising edges, in ps.
 
-    A crossing of b counts only within half of a's median period.
+    A crossing of b counts only within half of a's median period. The skews
+    are unwrapped, and their mean lies within half a period of zero.
     """
     t, a, b = _samples(t, a, b)
     last = _count(last)
@@ -181,10 +182,36 @@ def edge_skew_ps(t, a, b, level, last=10):
             f"least {last + 2} for last = {last}")
     period = float(np.median(np.diff(a_edges[-1 - last:])))
     b_edges = crossings(t, b, level, "rise")
-    skews = _nearest(a_edges[-last:], b_edges, period, "second signal")
+    skews = np.unwrap(_nearest(a_edges[-last:], b_edges, period, "second signal"),
+                      period=period)
+    # one shift of whole periods for all, so that their mean lies within
+    # half a period of zero
+    skews += _wrap(skews.mean(), period) - skews.mean()
+    return skews * PICOSECONDS
 
-    skew = _wrap(np.unwrap(skews, period=period).mean(), period)
-    return float(skew * PICOSECONDS)
+
+def edge_skew_ps(t, a, b, level, last=10):
+    """Mean of edge_skews_ps over a's last `last` rising edges, in ps."""
+    return float(np.mean(edge_skews_ps(t, a, b, level, last)))
+
+
+# =============================================================================
+# Dead zone against the lock point
+# =============================================================================
+
+def zone_margin_ps(up_edge_ps, down_edge_ps, skews_ps):
+    """Distance from the REFD-to-DIV skew (DIV less REFD, positive when REFD
+    leads) to the nearer dead-zone edge, the worst over the skews given, in
+    ps. The up edge is REFD's lead at which UPZ starts, the down edge DIV's
+    lead at which DNZ starts; a negative margin lies outside the zone."""
+    up = _finite(up_edge_ps, "up edge")
+    down = _finite(down_edge_ps, "down edge")
+    if up <= 0 or down <= 0:
+        raise ValueError(f"zone edges {up} and {down} ps must both be positive")
+    skews = np.atleast_1d(np.asarray(skews_ps, dtype=float))
+    if skews.size == 0 or not np.all(np.isfinite(skews)):
+        raise ValueError("the skews must be finite and at least one")
+    return float(np.min(np.minimum(up - skews, down + skews)))
 
 
 # =============================================================================

@@ -219,9 +219,11 @@ class Detector:
         self.memory = float(detector["memory"])
         if not 0.0 <= self.memory < 1.0:
             raise ValueError(f"detector memory {self.memory} is outside 0 to 1")
+        # the first pulse from idle can carry the switches' injection alone,
+        # of the other sign where the ring's charge is small (ss, -40 C)
         self.first_share = float(detector["first_share"])
-        if not 0.0 <= self.first_share <= 1.5:
-            raise ValueError(f"first pulse's share {self.first_share} is outside 0 to 1.5")
+        if not -1.0 <= self.first_share <= 1.5:
+            raise ValueError(f"first pulse's share {self.first_share} is outside -1 to 1.5")
 
     def charge_at(self, error_s, period_s, units):
         """The charge scales with the trim units and, because the pump pulse

@@ -355,6 +355,18 @@ def test_settled_charges_refuse_garbled_input():
         detector.settled_charges(np.append(charges, np.nan), 0.4)
 
 
+@pytest.mark.parametrize("shares", [[-0.22, 0.2], [0.2, -0.22]])
+def test_small_signal_share_small_negative_mean_is_none(shares):
+    assert detector.small_signal_share(shares) == 0.0
+
+
+@pytest.mark.parametrize("shares", [[-0.4, 0.2], [0.2, -0.4]])
+def test_small_signal_share_large_negative_mean_stays(shares):
+    assert detector.small_signal_share(shares) == pytest.approx(-0.1)
+    with pytest.raises(ValueError, match="memory share"):
+        detector.settled_charges([1.0, 2.0, 3.0], detector.small_signal_share(shares))
+
+
 def test_small_signal_share_is_the_mean_of_finite_shares():
     assert detector.small_signal_share([0.6, 0.2]) == pytest.approx(0.4)
     assert detector.small_signal_share([0.2, 0.6]) == pytest.approx(0.4)

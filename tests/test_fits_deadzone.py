@@ -184,3 +184,4 @@ def test_deck_refuses_bad_band_and_level():
         deadzone.deck_text(16, 0.5, VDD, cycles)
     with pytest.raises(ValueError):
         deadzone.deck_text(8, 1.5, VDD, cycles)
+

@@ -11,7 +11,8 @@ import pytest
 
 from sspll.measure import (division_ratio, first_sampling_error_ps, pulse_count,
                            ring_frequency_hz, step_error_pct,
-                           average_power_mw, crossings, edge_skew_ps,
+                           average_power_mw, crossings, edge_skew_ps, edge_skews_ps,
+                           zone_margin_ps,
                            lock_figures)
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -365,6 +366,50 @@ def test_edge_skew_too_short_or_lost_raises():
         edge_skew_ps(t, a, np.where(t > 8 * NS, 0.0, b), LEVEL)
     with pytest.raises(ValueError, match="lengths differ"):
         edge_skew_ps(t, a, b[1:], LEVEL)
+
+
+def test_edge_skews_each_edge_in_order():
+    window = np.array([-40.0, -20.0, 0.0, 25.0, 60.0, 30.0, -10.0, 5.0, 15.0, 45.0])
+    skews = np.concatenate(([300.0, 300.0], window)) * PS
+    t, (a, b) = skew_record(skews)
+    assert edge_skews_ps(t, a, b, LEVEL) == pytest.approx(window, abs=1e-6)
+    assert edge_skews_ps(t, b, a, LEVEL) == pytest.approx(-window, abs=1e-6)
+
+
+# =============================================================================
+# Dead zone against the lock point
+# =============================================================================
+
+def test_zone_margin_known_answers():
+    # zone from -90 ps (DIV leads) to +150 ps (REFD leads)
+    assert zone_margin_ps(150.0, 90.0, 0.0) == pytest.approx(90.0)
+    assert zone_margin_ps(150.0, 90.0, -50.0) == pytest.approx(40.0)
+    assert zone_margin_ps(150.0, 90.0, 100.0) == pytest.approx(50.0)
+    assert zone_margin_ps(150.0, 90.0, -120.0) == pytest.approx(-30.0)
+
+
+def test_zone_margin_sign_of_the_skew():
+    # a lock point 60 ps to REFD's side nears the up edge, not the down one
+    assert zone_margin_ps(100.0, 200.0, 60.0) == pytest.approx(40.0)
+    assert zone_margin_ps(100.0, 200.0, -60.0) == pytest.approx(40.0 + 100.0)
+    assert zone_margin_ps(200.0, 100.0, -60.0) == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("skews", [[-80.0, 10.0, 20.0], [20.0, 10.0, -80.0]])
+def test_zone_margin_worst_skew_in_either_order(skews):
+    assert zone_margin_ps(150.0, 100.0, skews) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("up, down, skews", [
+    (150.0, 100.0, []),
+    (150.0, 100.0, [float("nan")]),
+    (float("nan"), 100.0, 0.0),
+    (0.0, 100.0, 0.0),
+    (150.0, -10.0, 0.0),
+])
+def test_zone_margin_refuses_bad_input(up, down, skews):
+    with pytest.raises(ValueError):
+        zone_margin_ps(up, down, skews)
 
 
 # =============================================================================

@@ -240,6 +240,15 @@ def test_model_memory_delivers_a_share_late():
     with pytest.raises(ValueError, match="memory"):
         Loop(params, vctrl=0.9)
     params["detector"]["memory"] = 0.4
-    params["detector"]["first_share"] = -0.1
+    params["detector"]["first_share"] = -1.1
     with pytest.raises(ValueError, match="first pulse"):
         Loop(params, vctrl=0.9)
+
+
+def test_model_first_pulse_of_the_other_sign():
+    params = nominal_params()
+    params["detector"]["first_share"] = -0.3
+    first = Loop(params, vctrl=0.9, phase_error_s=100e-12).step(LOCKED)
+    settled = Loop(nominal_params(), vctrl=0.9, phase_error_s=100e-12).step(LOCKED)
+    assert settled.charge_c != 0
+    assert first.charge_c == pytest.approx(-0.3 * settled.charge_c, rel=1e-9, abs=0)

@@ -26,7 +26,10 @@ EDGE_PS = 40.0
 HIGH_NS = 1.2
 SHORT_NS = 2.5
 LONG_NS = 20.0
-SWEEP_PS = tuple(range(100, 301, 25))
+# Longer steps let the kit cells' small internal nodes ring into false
+# pulses (1 ns steps gave a 125 ps UPZ at 62 ps of skew at tt)
+MAX_STEP_PS = 40.0
+SWEEP_PS = tuple(range(40, 301, 20))
 REPEAT = 2
 CHARGE_PS = (350.0, 550.0)
 TABLE = "deadzone_waves.txt"
@@ -141,7 +144,7 @@ VDIVS DIVSRC 0 {pwl(cycles, vdd, False)}
 set num_threads=1
 {band_control}
 alter rstop = 1
-tran 10p {stop:.5e} 0 1n
+tran 10p {stop:.5e} 0 {MAX_STEP_PS:g}p
 set wr_singlescale
 set wr_vecnames
 wrdata {TABLE} {' '.join(VECTORS)} v(dzu_in) v(dzu_out)

@@ -40,6 +40,7 @@ MAX_STEP = 1e-9
 # memory.
 MEMORY_JUMPS = (-8, 4)
 MIN_JUMP_CHARGE = 0.5e-15
+MEMORY_RESOLUTION = 0.05    # a mean share this far below zero is read as none
 SMOOTHING = 0.01          # weight of the settled curve's second difference
 
 
@@ -165,15 +166,17 @@ def control_lines(stop: float, saved: list) -> list:
 
 
 # RING's other taps: the output buffer with the ADC's clock load and a copy of
-# the divider's first inverter. REFD's loads: the clock pins of the divider's
-# arming flop and the helper detector's flop, held in reset.
+# the divider's first inverter. REFD's loads: the helper detector's flop,
+# held in reset, and a copy of the gates of the divider's arming latch.
 CURVE_TAPS = [
     "Xclkbuf  VDD 0 RING CLK_OUT clkbuf",
     "Cload    CLK_OUT 0 100f",
     "XPI1     CKB RING VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
     "XNI1     CKB RING 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
     "XRL1     REFD 0 0 0 0 VDD VDD REFQ1 sky130_fd_sc_hd__dfrtp_1",
-    "XRL2     REFD 0 0 0 0 VDD VDD REFQ2 sky130_fd_sc_hd__dfrtp_1",
+    "XRL2     REFL REFD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+    "XRL3     REFL REFD 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
+    "CwRL     REFD 0 2f",
 ]
 
 
@@ -412,12 +415,19 @@ def cycle_charge(data: dict, cycle: int) -> float:
 
 def small_signal_share(shares) -> float:
     """The memory share the loop sees: the mean of the jumps' shares, which
-    differ with the jump's direction."""
+    differ with the jump's direction. A mean within MEMORY_RESOLUTION below
+    zero is no memory; one further below is returned as it is, for the
+    model to refuse."""
     shares = np.asarray(shares, dtype=float)
     finite = shares[np.isfinite(shares)]
     if finite.size == 0:
         raise ValueError("no finite memory share")
-    return float(np.mean(finite))
+    share = float(np.mean(finite))
+    # the jumps' shares scatter about a small mean where the ring's charge is
+    # small (ss, -40 C), and a memory cannot give charge of the other sign
+    if -MEMORY_RESOLUTION <= share < 0:
+        return 0.0
+    return share
 
 
 # -----------------------------------------------------------------------------

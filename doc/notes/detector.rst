@@ -60,7 +60,8 @@ The block's parts are listed below.
      - four of the ring's replica stages (pulser)
    * - REFD
      - copies of the divider's INV1, INV2, clock gates, retiming flop and
-       release flop's clock input, driven from APB (pulser)
+       release flop's clock input, driven from XAR, a lightly loaded copy
+       of the aperture gate XA1 (pulser)
 
 2. Ports
 ========
@@ -584,8 +585,9 @@ the lock offset moved to -58 to -89 ps, and REFD from APB gives -22, -42
 and -31 ps at tt, ss and ff, and -57 ps at ff, 125 C and 1.71 V
 (``fin4_refd_*``), outside +-50 ps at that crossing. REFD from D6 gave
 +114 ps at tt (``fin2_refd_tt``), and from a lightly loaded copy of XA1,
-+48 ps (``fin3_refd_tt``), so APB was kept. Open. A copy of XA1 carrying
-part of APB's load should centre the skew; it is not tried.
++48 ps (``fin3_refd_tt``), so APB was kept. The copy of XA1 is now in use
+(section 5.24), and XF2 is an ``inv_1``, whose gate loads CKR as the
+divider's present release flop loads CK ("Feedback divider", section 3).
 
 5.22 Up and down charge at 1.71 V and -40 C
 -------------------------------------------
@@ -604,3 +606,18 @@ operating point, which had not finished when the bench's 30 minutes ran
 out. That deck's operating point found no solution without the source
 stepping of 5.18, because the ring's replica resistor overflows under
 dynamic gmin stepping. The skew there is not read. Open.
+
+5.24 REFD late with the cells as drawn
+--------------------------------------
+With the kit cells extracted from the kit's layouts, REFD from APB put the
+lock point 70 to 107 ps towards the dead zone's down edge in the fits at
+tt, ss, ff and ff, 125 C, 1.71 V (loop and gain design runs of 2026-12-23
+on the earlier pulser), and an open-loop run of the whole top at tt put DIV 37 ps after
+REFD plus the ring edge's offset from the sampling instant, which at the
+curve's lock offset of -111 ps is 74 ps of DIV's lead. The loaded APB rises
+slowly through the kit's ``nand2_1``. The copy of INV1 now takes the
+aperture's end from XAR, a copy of XA1 that drives it alone, which moved
+REFD 88 ps earlier in the same whole-top run; from D6 it moved 165 ps.
+The fits then put the lock point -16 to +31 ps from the zone's centre over
+the corners and crossings ("Loop model and bench", section 3.15).
+

@@ -22,8 +22,8 @@ through the flop's hold time after A0 switches.
 
 In lock P is 4 (N = 20), the tap is off and only the chain, the gate, the
 retiming flop and the input stage switch. A reset from the logic (RSTB,
-active low) holds the chain and clears DIV, and its release is retimed by
-REFD and then by CK, so that the first DIV edge falls on the ring edge
+active low) holds the chain and clears DIV, and its release is armed by
+REFD and retimed by CK, so that the first DIV edge falls on the ring edge
 nearest the next REFD (section 3).
 
 2. Ports
@@ -52,7 +52,7 @@ The ports are listed below.
      - active-low reset from the logic, asynchronous to REFD
    * - ``REFD``
      - in
-     - the pulser's retimed sampling edge; its first rising edge after RSTB rises starts the count
+     - the pulser's retimed sampling edge; its first rising edge after a low level with RSTB high starts the count
    * - ``DIV``
      - out
      - CK / N, retimed by CK, high for one ring cycle; drives the pfd's flip-flop
@@ -73,29 +73,58 @@ high and their output stages float, so minimum-size devices set their
 outputs with no contention. A1 is held low, so EARLY stays low and the hold
 gives no DIV edge.
 
-The release passes through two flip-flops. ``Xarm`` (CLK = REFD, D = VDD)
-sets RUN on the first REFD edge after RSTB rises, and ``Xgo`` (CLK = CK)
-passes RUN to GO on the next CK edge. GO releases the chain and the
-retiming flop's reset. It rises in the CK-high half, while cell 0's latch is
-opaque, so XA0 is released for a whole CK-low half and the first A0 edge is
-a full one.
+The release path is drawn at transistor level, as the chain is. Its nodes
+are listed below.
 
-REFD is retimed in the pulser from the copy of a CK edge (edge j). GO rises
-after edge j + 1, so cell 0 first counts at edge j + 2, and the first chain
-cycle from the end-of-cycle state ends N − 2 edges later. The first DIV edge
-therefore comes from CK edge j + N, N ring cycles after the edge from which
-REFD was retimed, as every later DIV edge does from the REFD before it. In
-lock it lands 33 to 55 ps ahead of the next REFD edge at every N from 18
-to 22, and every later period is N (section 5). Besides the pfd's flop,
-REFD carries the divider's REFD wire and the CLK input of ``Xarm``, which
-DIV does not.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
 
-RUN reaches ``Xgo`` 209 ps or more ahead of edge j + 1 at N = 22 over the
-corners and crossings, and further ahead at lower N. A REFD edge at an
-arbitrary phase of the ring, as at a handover out of lock, moves the start
-by at most one ring cycle when RUN arrives within the recovery time of
-``Xgo``. One synchroniser stage resolves a metastable RUN within the CK-high
-half; the event occurs once at each handover.
+   * - Node
+     - Function
+   * - ``ARM``, ``ARMB``
+     - arming latch, cleared while RSTB is low and set once REFD is low with RSTB high
+   * - ``SETB``
+     - NAND of REFD and ARM, about 75 ps after REFD's rising edge at ss
+   * - ``RUN``, ``RUNB``
+     - latch set by SETB and cleared by RSTB; RUNB low holds GO's pull-up open, RUNB high pulls GO low
+   * - ``XS``, ``YS``
+     - latch node and precharged node of the release flop, a TSPC flop on SETB like those of the cells
+   * - ``GO``
+     - release flop output, set on the first CK edge after SETB falls and then held by a keeper; releases the chain and the retiming flop's reset
+   * - ``HOLD``
+     - GO inverted; holds the chain, and once GO is set stops YS and turns the keeper on
+
+RSTB is asynchronous to REFD and can rise while REFD is high. The arming
+latch ignores that edge, and the count starts from the
+next one. RUNB cuts GO's pull-up before it pulls GO low, so the reset meets
+no contention. Once GO is set it is static, and YS no longer switches.
+
+REFD is retimed in the pulser from the copy of a CK edge (edge j). XS must
+rise before edge j + 1, and at ss and N = 22 REFD leaves about 270 ps for
+this, so SETB drives the release flop directly and the RUN latch only holds
+GO. GO rises 96 to 164 ps after edge j + 1, in the CK-high half while cell
+0's latch is opaque, so XA0 is released for a whole CK-low half and the
+first A0 edge is a full one. Cell 0 first counts at edge j + 2, and the
+first chain cycle from the end-of-cycle state ends N − 2 edges later. The
+first DIV edge therefore comes from CK edge j + N, N ring cycles after the
+edge from which REFD was retimed, as every later DIV edge does from the REFD
+before it. In lock it lands 40 to 66 ps ahead of the next REFD edge at
+every N from 18 to 22, and every later period is N (section 5).
+
+XS rises 109 ps or more ahead of edge j + 1 at N = 22 over the corners and
+crossings, and further ahead at lower N. A REFD edge at an arbitrary phase
+of the ring, as at a handover out of lock, can set XS within the flop's
+setup time. GO may then rise late or on the next edge, which moves the start
+by one ring cycle, once at each handover. Such an edge was not simulated.
+
+Besides the pfd's flop, REFD carries the divider's REFD wire and the ARM
+and SETB gates (2.1 µm of gate), which DIV does not. The gates are small
+and have weak pull-ups for this reason. At ss, −40 °C and N = 20 the
+divider's load moves the skew by 48 ps (−66 ps against −17 ps with REFD
+passed to the divider through an ideal buffer), and the earlier arming flop
+moved it by 42 ps (debug runs in ``build/divrel/exp/``, ``sc_new`` and
+``sc_old`` with their ``_ideal`` twins).
 
 4. Changes from the first cut
 =============================
@@ -113,28 +142,30 @@ The changes are listed below.
    * - cell with active-high modulus
      - A is inverted by a NOR2 with HOLD, and the latch node XA is a port
    * - divider
-     - ``Xarm``, ``Xgo`` (``dfrtp_1``), a HOLD inverter and seven hold devices
+     - arming gates, RUN latch and TSPC release flop (section 3), a HOLD inverter and seven hold devices
    * - retiming flop
      - D is EARLY from ``Xearly`` (``and3b_1`` on A0, A1 and M2) instead of M1, and RESET_B is GO instead of VDD; the cell and its clock are unchanged
    * - clock load on CK
-     - gains the CLK input of ``Xgo`` (pfet_01v8_hvt 0.64/0.15, nfet_01v8 0.42/0.15); the cell-0 clock devices, the tap gate and INV1, INV2 are unchanged
+     - gains the release flop's clock gates (pfet 1/0.15 and 0.64/0.15, nfet 1/0.15); the cell-0 clock devices, the tap gate and INV1, INV2 are unchanged
 
 The pulser's copy of the clock load (pfet 6.34, nfet 4.68 and the retiming
-flop's copy) matches CK again once it carries a second ``dfrtp_1`` with its
-CLK on the copy of CK (CKR), D low, RESET_B high and Q open, standing for
-``Xgo``. The retiming change adds nothing to CK, because ``Xearly`` hangs on
-A0, A1 and M2. The release bench carries this copy (section 6).
+flop's copy) matches CK again once it carries an ``inv_1`` on the copy of CK
+(CKR, instance XF2), standing for the release flop's clock gates. The
+inverter's gates are smaller, but its output swings, which the flop's clock
+drains do not. On the rising edge it delays INV2 within 1 ps of an exact
+copy of the flop at every corner and crossing (debug decks
+``build/divrel/ck_*.sp``). The retiming change adds nothing to CK,
+because ``Xearly`` hangs on A0, A1 and M2. The release bench carries this
+copy (section 6).
 
 5. Results
 ==========
 
-Every figure below is from ``signoff sim build/divider2/dev.toml BENCH
---corner NAME --samples 0``, with ``--at`` for the crossings, on schematics
-with estimated wire loads and no mismatch, run on 2026-12-20. That
-configuration adds the counting bench to the project's own. Each run has its
-own folder under ``build/divider2/``, named in the tables. The ring and the
-sampler were being changed by their own work during these runs, so the band
-frequencies are those of the run named.
+Every figure below is from ``signoff sim signoff/sspll.toml BENCH --corner
+NAME --samples 0``, with ``--at`` for the crossings, run on 2026-12-23 with
+every kit cell simulated from its extracted layout, estimated wire loads
+elsewhere and no mismatch. Each run has its own folder under
+``build/divider3/``, named in the tables.
 
 The release bench drives the divider at N·50 MHz from a 200 Ω stand-in, with
 REFD from a copy of the pulser's retiming path clocked by the same input, so
@@ -142,52 +173,60 @@ that REFD rises one CK-to-DIV delay after a ring edge, as in lock. Its
 figures are given in the table below. The skew is the first DIV edge less
 the next REFD edge, which comes N ring cycles after the first. The two
 periods after the first DIV edge were N at every N and corner. The margin
-is the time from RUN to the CK edge that passes it to GO.
+is the time from XS rising to CK edge j + 1, and GO's delay is counted from
+that edge.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 16 16 14 10 10
+   :widths: 24 14 16 12 12 10 10
 
    * - Corner
      - Skew, ps, N = 18 to 22
      - Skew, ring cycles
      - Margin, ps, least
+     - GO's delay, ps
      - CPU, s
      - Run
    * - tt, 27 °C, 1.80 V
-     - −39 to −36
-     - −0.042 to −0.032
-     - 427
-     - 275
-     - r02
-   * - ss, 125 °C, 1.71 V
      - −46 to −45
-     - −0.050 to −0.040
-     - 226
-     - 163
-     - r03
+     - −0.050 to −0.041
+     - 362
+     - 123 to 124
+     - 180
+     - r11
+   * - ss, 125 °C, 1.71 V
+     - −56 to −55
+     - −0.061 to −0.050
+     - 145
+     - 150 to 159
+     - 177
+     - r12
    * - ff, −40 °C, 1.89 V
-     - −36 to −33
-     - −0.039 to −0.030
-     - 541
-     - 269
-     - r04
+     - −42 to −40
+     - −0.045 to −0.036
+     - 402
+     - 96
+     - 186
+     - r13
    * - ss, −40 °C, 1.71 V
-     - −55 to −54
-     - −0.059 to −0.049
-     - 209
-     - 326
-     - r05
+     - −66 to −64
+     - −0.070 to −0.059
+     - 110
+     - 151 to 164
+     - 179
+     - r14
    * - ff, 125 °C, 1.71 V
-     - −38 to −37
-     - −0.040 to −0.033
-     - 469
-     - 261
-     - r06
+     - −45
+     - −0.049 to −0.040
+     - 407
+     - 116 to 117
+     - 148
+     - r15
 
 The counting bench drives the divider from the ring with its loads. Its
 figures are given in the table below. Every DIV ratio (N = 18, 20, 22) and
-both DIV8 ratios were exact in every run listed.
+both DIV8 ratios were exact in every run listed. The bench was not run at
+ss, 125 °C, 1.71 V.
 
 .. list-table::
    :header-rows: 1
@@ -201,59 +240,54 @@ both DIV8 ratios were exact in every run listed.
      - CPU, s
      - Run
    * - tt, 27 °C, 1.80 V
-     - 0.518
-     - 1.725
+     - 0.517
+     - 1.721
      - 0
-     - −0.34, 0.13
-     - 165
-     - r19
-   * - ss, 125 °C, 1.71 V
-     - 0.355
-     - 1.247
-     - 0
-     - −0.34, 0.17
-     - 188
-     - r10
-   * - ff, −40 °C, 1.89 V
-     - 0.805
-     - 2.516
-     - 0
-     - −0.31, 0.16
-     - 216
-     - r09
+     - −0.26, 0.39
+     - 119
+     - r20
    * - ss, −40 °C, 1.71 V
      - 0.309
-     - 1.185
+     - 1.183
      - 0
-     - −0.35, 0.15
-     - 190
-     - r11
+     - −0.28, 0.43
+     - 134
+     - r17
    * - ff, 125 °C, 1.71 V
-     - 0.764
-     - 2.160
+     - 0.763
+     - 2.155
      - 0
-     - −0.27, 0.21
-     - 162
-     - r12
+     - −0.16, 0.48
+     - 125
+     - r18
+   * - ff, −40 °C, 1.89 V
+     - 0.801
+     - 2.487
+     - 0
+     - −0.22, 0.42
+     - 180
+     - r22
    * - tt, −40 °C, 1.80 V
      - 0.493
-     - 1.705
+     - 1.703
      - 0
-     - −0.35, 0.12
-     - 194
-     - r13
+     - −0.27, 0.39
+     - 130
+     - r19
    * - tt, 125 °C, 1.71 V
      - 0.513
-     - 1.630
+     - 1.626
      - 0
-     - −0.32, 0.16
-     - 173
-     - r13
+     - −0.23, 0.43
+     - 116
+     - r19
 
 ``release_cycles`` is the first DIV edge's delay after REFD, less 16, in
-ring cycles, with REFD at an arbitrary phase of the ring. Run r13, started
+ring cycles, with REFD at an arbitrary phase of the ring. Run r19, started
 at tt without ``--at``, ran the temperatures and supply of the project's two
-divider rows at tt, which the last two lines list.
+divider rows at tt, which the last two lines list. Run r20 was started with
+``--at temp=27`` and r22 with ``--at temp=-40``, and each also ran its
+corner at 1.71 V, which is not listed.
 
 The divider bench drives the divider from a 200 Ω stand-in with real edges.
 Its figures are given in the table below. N = 18, 20 and 22 divided exactly
@@ -261,7 +295,8 @@ at 1 GHz, N = 19 at 0.5 GHz, and DIV8 by 8, in every run listed. The top
 frequency is the highest sweep point at which N = 19 and DIV8 both counted
 exactly; the margin is that frequency over band 0's frequency at the same
 corner in the counting bench. ``power_mw`` is the supply power at N = 20
-and 1 GHz with the tap off, over two chain cycles.
+and 1 GHz with the tap off, over two chain cycles. The bench was not run at
+ss or at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -276,45 +311,31 @@ and 1 GHz with the tap off, over two chain cycles.
      - CPU, s
      - Run
    * - tt, 27 °C, 1.80 V
-     - 3.12
-     - 81%
-     - 389
-     - 1.00
-     - 0.248
-     - 418
+     - 2.04
+     - 19%
+     - 547
+     - 1.03
+     - 0.270
+     - 154
      - r16
-   * - ss, 125 °C, 1.71 V
-     - 2.3
-     - 84%
-     - 513
-     - 1.01
-     - 0.230
-     - 305
-     - r15
    * - ff, −40 °C, 1.89 V
-     - 4.21
-     - 67%
-     - 306
-     - 0.99
-     - 0.268
-     - 261
-     - r17
-   * - ss, −40 °C, 1.71 V
-     - 2.3
-     - 94%
-     - 539
+     - 2.9
+     - 17%
+     - 419
      - 1.01
-     - 0.213
-     - 220
-     - r18
-   * - ff, 125 °C, 1.71 V
-     - 3.2
-     - 48%
-     - 352
-     - 1.00
-     - 0.241
-     - 378
-     - r14
+     - 0.293
+     - 195
+     - r21
+
+With the kit's schematic cells the same bench reached 3.12 GHz at tt and
+4.21 GHz at ff, with ``ck_to_div_ps`` of 389 and 306 ps. The extracted
+``and3b_1`` and ``dfrtp_1`` of the retiming path now set the top frequency.
+At 2.4 GHz and tt the retiming flop gave no DIV edge behind either release
+path, the present one or the pair of ``dfrtp_1`` it replaced (debug decks
+``build/divrel/fast_new.sp`` and ``fast_old.sp``). At tt the first sweep
+point, 2.4 GHz, failed and the next, 2.04 GHz, passed, and at ff 2.9 GHz
+passed and 3.34 GHz failed, so each top frequency is a lower bound within
+one sweep step.
 
 6. Benches
 ==========
@@ -329,14 +350,21 @@ The benches are listed below.
      - What it runs
      - Prints
    * - ``divider``
-     - divider alone from a 200 Ω stand-in, N = 18, 20, 22 at 1 GHz, N = 19 at 0.5 GHz, and a frequency sweep from the corner's top frequency
-     - ``div_n18`` to ``div_n22``, ``div8_ratio_1g``, ``fmax_ghz``, ``power_mw``, ``ck_to_div_ps``, ``div_high_cycles``
+     - deck run as a command bench: divider alone from a 200 Ω stand-in, N = 18, 20, 22 at 1 GHz, N = 19 at 0.5 GHz, and a frequency sweep from the corner's top frequency
+     - ``div_n18`` to ``div_n22``, ``div8_ratio_1g``, ``fmax_ghz``, ``power_mw``, ``ck_to_div_ps``, ``div_high_cycles``, ``divider_cpu_s``
    * - ``divfast``
-     - divider alone from a 200 Ω stand-in at N·50 MHz for N = 18 to 22, each a release by REFD from a copy of the pulser's retiming path, with the pulser's copy of the clock load and a second ``dfrtp_1`` standing for ``Xgo``
-     - ``release_skew_ps_nN``, ``release_skew_cycles_nN``, ``release_ratio_nN``, ``release_margin_ps_nN``
+     - deck run as a command bench: divider alone from a 200 Ω stand-in at N·50 MHz for N = 18 to 22, each a release by REFD from a copy of the pulser's retiming path, with the pulser's copy of the clock load and an ``inv_1`` standing for the release flop's clock gates
+     - ``release_skew_ps_nN``, ``release_skew_cycles_nN``, ``release_ratio_nN``, ``release_margin_ps_nN``, ``release_go_ps_nN``, ``divfast_cpu_s``
    * - ``divcount``
      - command bench: the ring with sampler, refbuf and clkbuf at band 15 and 0.3 VDD and at band 0 and 0.7 VDD; one release by REFD at N = 16, then N = 22, 20 and 18, each set in the middle of a chain cycle; DIV loaded by a ``dfrtp_1`` clock input as in the pfd, DIV8 by one as in the logic's counter
      - ``ring_ghz_bB``, ``div_ratio_bB_nN``, ``div8_ratio_bB``, ``release_cycles_bB``, ``count_errors``, ``divcount_cpu_s``
+
+The divider and release benches are plain decks that ``benches/deck.py``
+runs as command benches, so that the kit cells inside the divider are
+simulated extracted as well. In the release bench ARM clears the REFD copy
+until 300 ps after the ring's falling crossing ahead of the chosen edge,
+while the copy's clock is low (section 7.10). Its margin is negative when
+XS rose after edge j + 1.
 
 The counting bench keeps only the pump's bias diode (pfet 8/1 with its
 0.45 pF), which biases the sampler's follower. The pump hangs on the
@@ -435,14 +463,15 @@ runs were therefore lower bounds. The window was widened by five cycles for
 runs ``build/divider/r08`` and ``r17``, and the first DIV edge now comes
 one cycle sooner (section 7.7).
 
-At ss, 125 °C the first failing point of the present divider bench (2.6 GHz,
-run r15) is a real miscount. A long record at that point (run r22) shows
-every DIV period at 27 ring cycles for N = 19, with M1 at the same period,
-while EARLY reaches the retiming flop 249 ps ahead of its clock edge, so the
-chain and not the retiming sets the top frequency there. Two earlier
-records failed: run r20 lost its data file to a name that ngspice read as a
-variable, and in run r21 RSTB rose after REFD's clock edge, so the release
-waited for the next REFD edge.
+At ss, 125 °C the first failing point of the divider bench with the kit's
+schematic cells (2.6 GHz, run ``build/divider2/r15``) was a real miscount.
+A long record at that point (run ``build/divider2/r22``) showed every DIV
+period at 27 ring cycles for N = 19, with M1 at the same period, while
+EARLY reached the retiming flop 249 ps ahead of its clock edge, so the chain
+and not the retiming set the top frequency there. Two earlier records
+failed: run ``build/divider2/r20`` lost its data file to a name that ngspice
+read as a variable, and in run ``build/divider2/r21`` RSTB rose after REFD's
+clock edge, so the release waited for the next REFD edge.
 
 7.7 First DIV edge one ring cycle late
 --------------------------------------
@@ -464,10 +493,12 @@ chain cycle by one depends on P.
 The retiming flop now takes EARLY, one CK cycle ahead of M1, so every DIV
 edge, the first included, comes one ring cycle sooner and every period is
 unchanged. EARLY is low in the held state, which made the ``dfrtn_1`` on M1
-unnecessary, and it was removed. The release bench then gave the figures of
-section 5 (runs r02 to r06).
+unnecessary, and it was removed. With the kit's schematic cells the release
+bench then put the first DIV edge 33 to 55 ps ahead of the next REFD edge
+(runs ``build/divider2/r02`` to ``r06``).
 
-The first run of the rewritten release bench (run r01 at tt) stopped with
+The first run of the rewritten release bench (run ``build/divider2/r01`` at
+tt) stopped with
 ngspice errors, because the vectors set before each ``tran`` are not seen
 from the new plot that it makes. They are now carried as variables.
 
@@ -491,14 +522,43 @@ under ``build/divider2/``.
    frequencies (0.4998 and 1.6687 GHz) agreed with attempt 1 to four
    digits and ``release_cycles`` to 0.001 cycle, so the pump was left out.
 3. The record was cut to 82 ring cycles a band, ending about two cycles
-   after the last DIV edge expected with 2% drift, and the runs of section 5
-   (r09 to r13 and r19) cost 162 to 216 CPU-s.
+   after the last DIV edge expected with 2% drift, and the counting runs of
+   2026-12-20 (r09 to r13 and r19) cost 162 to 216 CPU-s.
 
 7.9 Runs stopped by a duplicate bench name
 ------------------------------------------
-Runs r12 to r18 of the first queue stopped at once with a ``signoff``
-error, because the project's configuration had gained the counting bench
+Runs ``build/divider2/r12`` to ``r18`` of the first queue stopped at once
+with a ``signoff`` error, because the project's configuration had gained the counting bench
 while the working configuration still declared its own. The working
 configuration now takes the counting bench from the project's, and the runs
-were repeated under the same names. The project's configuration no longer
-lists ``divfast``, so the working configuration declares it.
+were repeated under the same names. The project's configuration did not
+list ``divfast`` then, so the working configuration declared it.
+
+7.10 Release one ring cycle late with the extracted cells
+---------------------------------------------------------
+With the kit's cells simulated from their layouts, a ``dfrtp_1`` takes
+about 570 ps from clock to Q into DIV's load at ss, 125 °C, 1.71 V (debug
+run ``build/divrel/exp/ss_v3``). The release passed two of them after REFD:
+``Xarm`` (CLK = REFD) set RUN, and ``Xgo`` (CLK = CK) passed RUN to GO 559
+to 563 ps after its edge, in the CK-low half. At ss RUN reached ``Xgo``
+52 to 248 ps after edge j + 1 (N = 18 to 22), and at ss, −40 °C 89 to 281 ps
+after it. The first DIV edge came 0.94 to 0.95 and 0.93 to 0.94 ring cycles
+after the next REFD edge (runs ``build/divider3/r06`` and ``r09``), while
+tt, ff and ff at 125 °C released on time (runs ``r05``, ``r07`` and
+``r10``). The loop bench at ss showed the result, with the helper firing
+(``fll_pulses`` = 6, run ``build/loop1-ss_125c_1v71``).
+
+The two flops were replaced by the arming gates, the RUN latch and the TSPC
+release flop of section 3. The first DIV edge then landed 40 to 66 ps ahead
+of the next REFD edge at every N, corner and crossing, with XS 109 ps or
+more ahead of edge j + 1, and the release bench cost 148 to 186 CPU-s a run
+instead of 229 to 248 (runs ``build/divider3/r11`` to ``r15``).
+
+The release bench had also released its REFD copy while that flop's clock
+was still high. At ss the flop then passed its held master to REFD when ARM
+rose, so that REFD followed ARM rather than a clock edge, which gave a skew
+of 0.64 ring cycles at N = 20 (run ``build/divider3/r02``, one of runs
+``r01`` to ``r04`` on that bench). ARM now rises while the copy's clock is
+low (section 6), from run ``r05`` on. Run ``r08`` stopped at N = 22 because
+the late third DIV edge fell past the record, which now runs two cycles
+longer, and was repeated as ``r09``.

@@ -15,8 +15,10 @@ DN_ONLY open a pulse to the pump only when the lead exceeds one replica ring
 stage, which the loop holds at T_vco/6. The replica stage is driven by the
 flip-flop output (UP or DN), which stays high until the reset, so that the
 stage's output always makes a full swing. Its squared output is ANDed with
-UP_ONLY delayed by three ``buf_1``, which stand for the replica's driver and
-squaring inverter. The pump has 56 output units of 10 uA from IB_FLL, with
+UP_ONLY delayed by two ``buf_1``, which stand for the replica's driver and
+squaring inverter. The count is set with the kit cells as drawn (extracted
+from the kit's layouts with their junctions and wiring), which slow a
+``buf_1`` by more than the replica side's ``buf_4`` and ``inv_2``. The pump has 56 output units of 10 uA from IB_FLL, with
 the switches at the mirror sources. The up switch is 0.35 um long, because a
 0.15 um PMOS with its gate at VDD leaks about 40 nA/um at 125 C and that
 leakage flows on into VCTRL.
@@ -55,7 +57,8 @@ corners of passives against transistors (``ss_125c_1v71_rlo``: ss, 1.71 V,
 high). The crossings are ``ss_125c_1v71 --at temp=-40`` and
 ``ff_n40c_1v89 --at temp=125 --at vdd=1.71``, and ff at 125 C and 1.89 V is
 ``ff_n40c_1v89 --at temp=125``. Every block is a schematic with estimated
-wire loads. The ring, sampler, pump and bias were being changed at the same
+wire loads; the dead-zone runs of section 3.4 are later ones, with the kit
+cells extracted from the kit's layouts. The ring, sampler, pump and bias were being changed at the same
 time by their own work, so figures that depend on the ring (zone, stage)
 belong to the ring netlist of the run's time.
 
@@ -342,7 +345,9 @@ IB_FLL comes from the bias block and spans 7.3 to 15.3 uA over these runs.
 The table below gives the zone edges in REFD-to-DIV skew, at which UPZ or
 DNZ first carries a pulse wider than 20 ps (area over VDD), against one
 stage of the running ring (T_vco/6) and the replica's own delay, from the
-``deadzone`` bench.
+``deadzone`` bench (``signoff sim signoff/sspll.toml deadzone`` with
+``--samples 0`` on 2026-12-23, kit cells extracted). The passives against
+transistors and ff at 125 C and 1.89 V were not rerun on this netlist.
 
 .. list-table::
    :header-rows: 1
@@ -357,77 +362,50 @@ stage of the running ring (T_vco/6) and the replica's own delay, from the
      - Ratios
      - CPU s
    * - tt_27c_1v80
-     - 8
-     - 0.964
-     - 172.9
-     - 218.4
-     - 190.9
-     - 210.6
-     - 1.10, 1.22
-     - 120.1
+     - 7
+     - 1.006
+     - 165.7
+     - 158.6
+     - 143.2
+     - 146.9
+     - 0.86, 0.89
+     - 132.0
    * - ss_125c_1v71
-     - 4
-     - 0.928
-     - 179.6
-     - 241.1
-     - 182.0
-     - 182.4
-     - 1.01, 1.02
-     - 120.8
+     - 3
+     - 0.945
+     - 176.4
+     - 191.9
+     - 146.9
+     - 148.5
+     - 0.83, 0.84
+     - 131.2
    * - ff_n40c_1v89
-     - 14
-     - 1.000
-     - 166.7
-     - 199.4
-     - 213.5
-     - 217.1
-     - 1.28, 1.30
-     - 157.6
-   * - ff_n40c_1v89 at 125 C
      - 13
-     - 1.073
-     - 155.4
-     - 224.1
-     - 206.2
-     - 213.9
-     - 1.33, 1.38
-     - 81.7
+     - 1.024
+     - 162.7
+     - 145.9
+     - 150.4
+     - 147.9
+     - 0.92, 0.91
+     - 140.3
    * - ff_n40c_1v89 at 125 C, 1.71 V
-     - 13
-     - 1.013
-     - 164.6
-     - 220.4
-     - 192.7
-     - 201.4
-     - 1.17, 1.22
-     - 79.8
+     - 12
+     - 1.003
+     - 166.2
+     - 175.3
+     - 165.5
+     - 167.1
+     - 1.00, 1.01
+     - 131.5
    * - ss_125c_1v71 at -40 C
      - 1
-     - 1.003
-     - 166.1
-     - 179.6
-     - 207.0
-     - 210.5
-     - 1.25, 1.27
-     - 91.9
-   * - ss_125c_1v71_rlo
-     - 9
-     - 1.020
-     - 163.5
-     - 199.5
-     - 117.6
-     - 123.8
-     - 0.72, 0.76
-     - 78.9
-   * - ff_125c_1v71_rhi
-     - 8
-     - 0.849
-     - 196.4
-     - 269.6
-     - 258.9
-     - 259.9
-     - 1.32, 1.32
-     - 87.0
+     - 0.994
+     - 167.6
+     - 152.2
+     - 127.0
+     - 128.0
+     - 0.76, 0.76
+     - 137.6
 
 The same runs give the helper pump's charge per cycle as a line against the
 UPZ or DNZ width (current and fixed charge a pulse) and the leakage at
@@ -443,53 +421,42 @@ UPZ or DNZ width (current and fixed charge a pulse) and the leakage at
      - Down fixed, fC
      - Leakage, nA
    * - tt_27c_1v80
-     - 590
-     - 48.5
-     - 605
-     - -19.9
+     - 550
+     - 53.5
+     - 534
+     - -41.7
      - 0.01
    * - ss_125c_1v71
-     - 696
-     - -5.0
-     - 682
-     - 13.1
-     - 1.50
+     - 605
+     - 17.6
+     - 617
+     - 0.8
+     - 1.61
    * - ff_n40c_1v89
-     - 515
-     - 73.9
-     - 556
-     - -47.8
+     - 540
+     - 64.1
+     - 508
+     - -62.3
      - 0.01
-   * - ff_n40c_1v89 at 125 C
-     - 862
-     - 42.9
-     - 854
-     - -36.1
-     - 0.47
    * - ff_n40c_1v89 at 125 C, 1.71 V
-     - 734
-     - 46.4
-     - 753
-     - -35.1
-     - 0.47
+     - 762
+     - 43.6
+     - 779
+     - -33.2
+     - 0.59
    * - ss_125c_1v71 at -40 C
-     - 434
-     - 27.6
-     - 411
-     - -21.5
+     - 419
+     - 22.0
+     - 386
+     - -27.3
      - 0.01
-   * - ss_125c_1v71_rlo
-     - 845
-     - 1.5
-     - 827
-     - -14.6
-     - 1.49
-   * - ff_125c_1v71_rhi
-     - 1173
-     - -126.7
-     - 1004
-     - 111.4
-     - 0.54
+
+The model, gain and loop benches measure the same zone at the lock band and
+VCTRL, and print how far the lock point's REFD-to-DIV skew lies inside the
+nearer edge (``zone_margin_ps``, rows ``zone_margin``,
+``zone_margin_slow_cold`` and ``zone_margin_fast_hot``, at least the 70 ps
+of SSPLL architecture, section 5). The figures are in "Loop model and bench",
+section 3.15.
 
 3.5 Bank drivers
 ----------------
@@ -796,14 +763,12 @@ VCTRL, and this vcmon puts 713 fF (712 to 731 fF) on VC1.
        ``tests/test_fits_deadzone.py``
 
 ``measure`` runs two ngspice processes: one deck with a ring period run,
-then REFD-to-DIV cycles with the ring stopped (nine skews each way in 2.5 ns
-cycles, and two skews each way in 20 ns cycles, each repeated so that the
-measured cycle carries the tails of the one before), and the small leakage
-deck. At a given band it took 60.4 CPU-seconds at tt_27c_1v80 (band 8, user
-and system time of the Python process and its ngspice children, on
-2026-12-20, after the period run's step was raised to 40 ps). The bench's
-own band search adds two period runs, which the ``deadzone_cpu_s`` figures
-of section 3.4 include (79 to 158 s, with a 20 ps period step).
+then REFD-to-DIV cycles with the ring stopped (fourteen skews each way from
+40 to 300 ps in 2.5 ns cycles, and two skews each way in 20 ns cycles, each
+repeated so that the measured cycle carries the tails of the one before),
+and the small leakage deck. The skew cycles hold the time step to 40 ps
+(section 5.11). The bench with its band search took 131 to 140 CPU-s at the
+points of section 3.4.
 
 5. Changes and failures
 =======================
@@ -852,13 +817,8 @@ run with ``deadzone`` at tt.
    gate delays do not follow the replica's slow edge at the slow bands of
    ff at -40 C.
 
-The zone edges of section 3.4 are those of the last design, on the ring
-netlist as it stood for those runs. In those runs the replica stage's own
-delay (DZU_IN to DZU_OUT at mid-swing, driven by the pfd's ``buf_4``) was
-1.08 to 1.44 times T_vco/6 of the running ring, and the zone lay within
-0.59 to 1.17 of that delay. Much of the error against T_vco/6 is
-therefore the replica's, which belongs to the ring. The inner margin (at least 70 ps)
-and the outer edge (at most 232 ps) are left to the loop model.
+The design of these attempts had three buffers, which section 5.11 cut to
+two once the kit cells were simulated as drawn.
 
 5.5 Slow ramp snapped at half swing
 -----------------------------------
@@ -923,6 +883,32 @@ VHI and VLO showed 1 ns glitches and repeated edges on the ramps (15 at ss,
 0.1 ns steps (tt) showed none. The ``vcmon`` bench uses Gear integration and
 prints ``ramp_edges`` so that a repeat shows.
 
+5.11 Zone halved and lock point on its edge with the cells as drawn
+------------------------------------------------------------------
+
+The kit cells had been simulated from the kit's schematic netlists, which
+carry no junction areas or cell wiring. With the cells extracted from the
+kit's layouts the ``deadzone`` bench at tt put the edges at 89 and 90 ps
+(0.54 of T_vco/6), and the fits' lock point lay 70 ps towards the down
+edge, 21 ps inside it (design runs of 2026-12-23, gain bench at tt on the
+earlier pfd and pulser). The direct side's ``and2b_1`` and three ``buf_1``
+slow by more than the replica side's ``buf_4`` and ``inv_2``, and each
+extracted ``buf_1`` costs 68 to 96 ps over the corners and crossings.
+
+The bench itself first read 44 ps at tt, because its 1 ns time step let the
+extracted cells' internal nodes ring: a 125 ps UPZ pulse came at 62 ps of
+skew and none at 81 ps. Steps of 100, 50, 40 and 20 ps put the tt edge at
+106, 102, 88 and 89 ps, so the skew cycles are held to 40 ps, and the sweep
+starts at 40 ps so that a narrow zone is measured and not refused.
+
+The direct side was tried with none to three ``buf_1`` at the three corners
+and both crossings (deadzone fit on the extracted cells, 2026-12-23). One
+gave 1.24 to 1.50 of T_vco/6, two 0.76 to 1.00, and two ``inv_1`` or two
+``inv_2`` in place of one ``buf_1`` read as one ``buf_1``. Two buffers are
+kept. The lock point is centred by the pulser's REFD path ("Sub-sampling
+detector, third cut", section 5.24), and the fits' margin is 95 to 153 ps
+("Loop model and bench", section 3.15).
+
 6. Proposed bench entries
 =========================
 
@@ -966,14 +952,15 @@ The entries below run the benches of this note. None is in
 
 The items below are not met or not run.
 
-- The dead zone's half-width is outside +/-20% of T_vco/6 at the slow and
-  fast corners (section 3.4).
+- The dead zone's half-width is 0.76 of T_vco/6 at ss, -40 C, outside
+  +/-20% (section 3.4); the corners and the fast and hot crossing lie
+  within 0.83 to 1.01.
 - The slow-mode slew rule of the second review's case 2.1 is later work.
   The slow slew is printed but not set from the ring's peak df/dV_gate.
 - The window comparators were not run with mismatch, so their input
   offset against the 25 mV at 3 sigma of SSPLL architecture, section 3 is
   not known, for the native low pair in particular.
-- The fit takes 60.4 CPU-seconds at a given band at tt, at the limit of 60,
-  and the bench with its band search 79 to 158 s.
-- The bench's band search assumes a 6% band step and ended at 0.85 GHz at
-  ``ff_125c_1v71_rhi``; the zone there is judged against that band's stage.
+- The bench with its band search takes 131 to 140 CPU-s, over the 60 of
+  the fit's budget, because the skew cycles are held to a 40 ps step.
+- The passives against transistors and ff at 125 C and 1.89 V were not
+  rerun with the extracted cells.

@@ -152,10 +152,6 @@ CI's.
      - 498, 274, 843, 389
      - 624, 380, 1099, 513
      - 408, 206, 682, 306
-   * - REFD to DIV in lock, ps
-     - −39.2
-     - −79.7
-     - −52.7
    * - window thresholds, V; decision delay, ns
      - 0.5405, 1.2605; 0.57
      - 0.5135, 1.1975; 0.83
@@ -591,14 +587,83 @@ level is now kept within the two runs, and the ten cycles start 20 ps
 ahead of the settling run's lock point, since the transistors lock 20 to
 50 ps later than it.
 
+3.15 Lock point inside the dead zone
+-----------------------------------
+The fits give the lock point's REFD-to-DIV skew (DIV less REFD) from the
+sampling, REFD and divider delays and the detector curve's lock offset, and
+the dead zone's edges at the lock band and VCTRL. The loop bench reads the
+skew again in each of the ten transistor cycles. Each bench prints the
+distance to the nearer edge as ``zone_margin_ps``, at least 70 ps by SSPLL
+architecture, section 5. The table below gives the figures with the kit
+cells extracted (design runs of 2026-12-23: loop bench at the corners, gain
+bench at the crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 18 20 18
+
+   * - Point
+     - Zone edges, up and down, ps
+     - Fits' skew, ps
+     - Ten cycles' skews, ps
+     - Margin, fits and ten cycles, ps
+   * - tt_27c_1v80
+     - 137.9, 145.6
+     - −8.6
+     - +0.1 to +34.8
+     - 137.0; 103.1
+   * - ss_125c_1v71
+     - 143.7, 145.3
+     - −38.6
+     - −6.1 to +44.4
+     - 106.8; 99.3
+   * - ff_n40c_1v89
+     - 151.2, 150.9
+     - −29.4
+     - −28.2 to +6.8
+     - 121.5; 122.8
+   * - ss, −40 °C, 1.71 V
+     - 126.1, 127.2
+     - +3.4
+     - not run
+     - 122.6
+   * - ff, 125 °C, 1.71 V
+     - 164.6, 166.3
+     - −32.3
+     - not run
+     - 134.0
+
+No helper pulse came in the settling runs or in the ten cycles at any
+corner. In the ten cycles the skew moves up by 35 to 51 ps as the
+transistor loop pulls the edge later than the settling run's lock point,
+the gap of section 4. On the earlier pfd and pulser the same fits gave a
+margin of 20.8 ps at tt, with a zone of 87.7 and 91.2 ps and the lock point
+70.4 ps to DIV's side (gain bench at tt, 2026-12-23).
+
+3.16 Pump memory and first pulse at ss, -40 C with the cells as drawn
+--------------------------------------------------------------------
+With the kit cells extracted from the kit's layouts, the gain bench at
+ss, -40 C, 1.71 V stopped at the detector fit: the two jumps gave memory
+shares of -0.22 and +0.38 (mean -0.0003), and the first pulse from idle
+carried -0.57 fC against 1.84 fC settled (share -0.31), where the plain
+cells had given 0.320 and 0.216 (design runs of 2026-12-23). The ring's
+charge is the smallest of every point there, and the first pulse carries
+mostly the switches' injection. A mean share within 0.05 below zero is now
+read as no memory (``benches/fits/detector.py``), and the model takes a
+first-pulse share from -1 to 1.5. The bench then ran through, at 0.89 to
+0.96 MHz and 61.3 to 62.5°, where the plain cells had given 1.31 to
+1.43 MHz and 64.0 to 64.5°, because the detector's slope there fell from
+23.9 to 16.1 µC/s (the bandwidth row was already missed; section 4). At
+ff, 125 °C, 1.71 V the gain bench gave 2.22 to 2.44 MHz and 63.1 to 63.4°.
+
 4. Open items
 =============
 
 - The comparison misses at every corner (section 2), and the detector
   bench, the settling run and the ten transistor cycles hold three
   different lock points.
-- At ss, −40 °C, 1.71 V the bandwidth is 1.31 to 1.43 MHz, under its row;
-  the trim sees K_vco only.
+- At ss, −40 °C, 1.71 V the bandwidth is 0.89 to 0.96 MHz with the kit
+  cells extracted (section 3.16), under its row; the trim sees K_vco only.
 - The plates' level is read from 16 ns of drift in each of two set-up
   runs (3.14); the design gives an off plate no defined level.
 - The memory share is read from two large jumps, not near lock.

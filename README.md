@@ -19,7 +19,7 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit 28a7468 with an empty HOME, on 2026-12-21, whose `signoff run` verdicts are given in section 5. Transistor figures are from the sampler's extracted layout (capacitance only) and the other blocks' schematics with estimated wire loads. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
+The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit 28a7468 with an empty HOME, on 2026-12-21, whose `signoff run` verdicts are given in section 5. Transistor figures are from the sampler's extracted layout (capacitance only) and the other blocks' schematics with estimated wire loads. Since the CI run of 28a7468 the benches simulate the kit's standard cells from their extracted layouts too (junction areas and cell wiring, capacitance only); the rows of the helper's silence and the lock point's margin below come from the design runs of 2026-12-23 on those netlists, and the other figures from that CI run on the kit's schematic cell netlists. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Figures | From | Run |
 |---|---|---|---|---|
@@ -62,14 +62,15 @@ The project's own rows in `signoff/sspll.toml` are listed below.
 | freq_low_fast_hot, freq_high_fast_hot, band_overlap_fast_hot | the same at ff, 125 °C, 1.89 V | 0.826, 2.327, 5.81 | CI |
 | kvco_spread | ≤ 10% | tt 2.54, ss 3.54, ff 1.83 | CI |
 | divider_count_slow_cold, divider_count_fast_hot | 0 miscounts at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V | 0, 0 | CI |
-| fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | CI |
-| bandwidth_slow_cold, phase_margin_slow_cold | 2 to 5 MHz, ≥ 50° at ss, −40 °C, 1.71 V | pending: 1.31 to 1.43 MHz; 64.0 to 64.5° | CI |
-| bandwidth_fast_hot, phase_margin_fast_hot | the same at ff, 125 °C, 1.71 V | 2.47 to 2.73 MHz, 62.7 to 62.8° | CI |
+| fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | loop bench, design runs of 2026-12-23 |
+| zone_margin, zone_margin_slow_cold, zone_margin_fast_hot | ≥ 70 ps from the lock point's REFD-to-DIV skew to the nearer dead-zone edge | fits tt 137.0, ss 106.8, ff 121.5, ss −40 °C 122.6, ff 125 °C 1.71 V 134.0; ten transistor cycles tt 103.1, ss 99.3, ff 122.8 | loop bench at the corners, gain bench at the crossings, design runs of 2026-12-23 |
+| bandwidth_slow_cold, phase_margin_slow_cold | 2 to 5 MHz, ≥ 50° at ss, −40 °C, 1.71 V | pending: 0.89 to 0.96 MHz; 61.3 to 62.5° | gain bench, design run of 2026-12-23 |
+| bandwidth_fast_hot, phase_margin_fast_hot | the same at ff, 125 °C, 1.71 V | 2.22 to 2.44 MHz, 63.1 to 63.4° | gain bench, design run of 2026-12-23 |
 | loop_bandwidth_gain | 2 to 5 MHz at tt, gain bench | 2.53 to 2.80 MHz | CI |
 
 The model takes its filter from an AC run of the whole top at the lock VCTRL, which with the window comparators on VC1 reads within 0.9 to 1.7% of the filter alone at the crossover, and its bandwidth and margin from the sampled loop (the pump's charge once a reference period), which reads 7 to 9% below the bandwidth and 4 to 6° above the margin of the plan's hold's lag at these corners. Its constants (presets, window thresholds, the sampling, pulse, REFD and divider delays, the pump's memory and its first pulse from idle) are measured at the corner. With it the trim constant `TRIM_GAIN` is 51. At the crossings the model gives 1.31 to 1.43 MHz at ss, −40 °C, 1.71 V, under the row, because the detector's gain there is the lowest and the trim sees K_vco only, and 2.47 to 2.73 MHz at ff, 125 °C, 1.71 V. The model is described in `doc/notes/model.rst`.
 
-The whole transistor loop from a 130 ps error takes about 50 CPU-minutes a corner to settle, past the 30 minutes where the specification lets two runs serve in its place, so the loop bench makes those two runs and each figure names its run. The settling run keeps every block as transistors except the oscillator and the divider (an XSPICE oscillator at the ring bench's f(VCTRL) shaped to the ring node's own swing, digital delays for the replica stages, and a counting divider at the transistor divider's measured delay), with the time step held to 5 ps across each aperture. It pulls in from the start error, settles, and then takes a 25 ps reference step. The lock rows come from its last 10 cycles before the step, and are met at every corner. The model, started from the run's own state (edge offset, VCTRL, VC1 and the pump's first pulse from idle) at the first sampling instant and again at the step, is compared on the edge's cycle-by-cycle increments. The comparison now fails a model whose detector slope is off by 30% (27 to 28% in `tests/test_loop.py`), and it misses at every corner: near lock the settling run's detector has 0.5 to 0.7 of the detector bench's slope and holds its zero 3 to 10 ps later, so the row stays pending. Ten reference cycles of the whole transistor loop, started 20 ps ahead of the settling run's lock point, count 20 in every DIV period at every corner, fire no helper pulse, and step VCTRL up as the sampled edge comes later (9.0, 6.5 and 8.6 µV a ps at tt, ss and ff); they give the power. The transistor ring holds its edge 20 to 50 ps later than the settling run, for a reason not found, and is on the pending list.
+The whole transistor loop from a 130 ps error takes about 50 CPU-minutes a corner to settle, past the 30 minutes where the specification lets two runs serve in its place, so the loop bench makes those two runs and each figure names its run. The settling run keeps every block as transistors except the oscillator and the divider (an XSPICE oscillator at the ring bench's f(VCTRL) shaped to the ring node's own swing, digital delays for the replica stages, and a counting divider at the transistor divider's measured delay), with the time step held to 5 ps across each aperture. It pulls in from the start error, settles, and then takes a 25 ps reference step. The lock rows come from its last 10 cycles before the step, and are met at every corner. The model, started from the run's own state (edge offset, VCTRL, VC1 and the pump's first pulse from idle) at the first sampling instant and again at the step, is compared on the edge's cycle-by-cycle increments. The comparison now fails a model whose detector slope is off by 30% (27 to 28% in `tests/test_loop.py`), and it misses at every corner: near lock the settling run's detector has 0.5 to 0.7 of the detector bench's slope and holds its zero 3 to 10 ps later, so the row stays pending. Ten reference cycles of the whole transistor loop, started 20 ps ahead of the settling run's lock point, count 20 in every DIV period at every corner, fire no helper pulse, and step VCTRL up as the sampled edge comes later (8.1, 6.4 and 7.7 µV a ps at tt, ss and ff, design runs of 2026-12-23); they give the power and the REFD-to-DIV skew in each cycle, which stays 99 to 123 ps inside the dead zone's nearer edge. The transistor ring holds its edge 20 to 50 ps later than the settling run, for a reason not found, and is on the pending list.
 
 The reference spur is met with 20 dB to spare at the nominal slow corner, where the sampler's phase kick sets most of it, and the run without the window comparators gives −54.99 dBc (`make spur-novcmon`, design run of 2026-12-21). In the three mismatch samples the pump's output units leave a charge of about +6, −36 and +11 fC a cycle at every phase, so the detector has no lock point there. This is a finding on the pump, recorded in `doc/notes/spur.rst`, section 4.2, and on the pending list.
 
@@ -93,12 +94,12 @@ The leaf blocks follow SSPLL architecture, section 3. Each block's sizes and the
 | ring | VDD VSS VCTRL G0..G14 RING DZU_IN DZU_OUT DZD_IN DZD_OUT TP_IN TP_OUT | three starved stages of six cells, high_po resistors beside the starve devices for the fixed current, native V-to-I into a flipped-voltage-follower summing node, 15 MIM bank units a cell from 3.2 fF graded by 7.5%, replica stages for the dead zone and the pump pulse |
 | bankdrv | VDD VSS IB_BANK T0..T14 SLOW G0..G14 | one slice a unit, fast drivers that hold every gate at rest, 12.5 nA slow legs only while a unit moves |
 | refbuf | VDD VSS REF REFS VREF | four-inverter buffer, VREF from a self-biased copy of the divider's input inverter |
-| pulser | VDD VSS REFS TP_IN TP_OUT SMP SMPB PMP PMPB REFD | 250 ps aperture, pump pulse timed by the replica stages, REFD through copies of the divider's input, clock load and retiming flop and of the sampler's lag |
+| pulser | VDD VSS REFS TP_IN TP_OUT SMP SMPB PMP PMPB REFD | 250 ps aperture, pump pulse timed by the replica stages, REFD from a lightly loaded copy of the aperture gate, which leads the sampling instant by about the sampler's lag, through copies of the divider's input, clock loads and retiming flop |
 | sampler | VDD VSS RING SMP SMPB VREF TAIL DP DN IB_SSPD | drawn: native follower on the ring node, 4 µm LVT switch onto 9.3 to 10.0 fF of hold (extracted) with no MIM, matched reference side, LVT PMOS pair, 35 fF MIM on the sinks' bias |
 | pump | VDD VSS IB_SSPD TAIL DP DN PMP PMPB EN TRIM0..TRIM5 VCTRL | folded transconductor, tail from its own constant-gm core, 0 to 63 output units in binary-weighted groups |
 | filter | VCTRL VC1 VSS | 18.7 kΩ high_po in four segments, 24 pF and 0.7 pF MIM |
-| divider | VDD VSS RING P0..P3 CNT_EN RSTB REFD DIV DIV8 | input inverters, four TSPC ÷2/3 cells, reset released on REFD, first DIV on the ring edge nearest the next REFD, retiming flop, gated ÷8 tap |
-| pfd | VDD VSS REFD DIV EN DZU_IN DZU_OUT DZD_IN DZD_OUT UPZ DNZ | two flops with delayed reset, UP-only and DN-only outputs gated by the replica stages |
+| divider | VDD VSS RING P0..P3 CNT_EN RSTB REFD DIV DIV8 | input inverters, four TSPC ÷2/3 cells, reset released on REFD through a static arming latch and a TSPC release flop, first DIV on the ring edge nearest the next REFD, retiming flop, gated ÷8 tap |
+| pfd | VDD VSS REFD DIV EN DZU_IN DZU_OUT DZD_IN DZD_OUT UPZ DNZ | two flops with delayed reset, UP-only and DN-only outputs, delayed by two buffers, gated by the replica stages |
 | dzpump | VDD VSS IB_FLL UPZ DNZ EN VCTRL | helper pump sized at the highest trim, leakage onto VCTRL under 2 nA at 125 °C |
 | bias | VDD VSS EN IB_SSPD IB_FLL IB_BANK | beta multiplier on the filter's resistor type, start-up, 10 µA sinks |
 | vcmon | VDD VSS REFS VCTRL VC1 PRE_EN PRE_MID PRE_LO PRE_HI VHI VLO | two StrongARM comparators on VC1 (LVT pair for the high threshold, native pair for the low), 620 Ω preset ladder driving VC1 and, through narrow gates, VCTRL |
@@ -108,14 +109,14 @@ The logic is in `rtl/` (`sspll_ctrl.sv` with its trim rule, synchronisers and pa
 
 ## 5 Verification
 
-The benches that rows read are listed below. Each is a command bench that works only through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes only in `$SIGNOFF_DIR`, runs one ngspice thread at a time and prints its CPU seconds. In `signoff/sspll.toml` the sampler has its `layout` key, so every bench simulates its extracted netlist.
+The benches that rows read are listed below. Each is a command bench that works only through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes only in `$SIGNOFF_DIR`, runs one ngspice thread at a time and prints its CPU seconds. In `signoff/sspll.toml` the sampler has its `layout` key, so every bench simulates its extracted netlist, and each kit standard cell has one too (the kit's own layout), so every bench that lists it simulates it extracted; `tests/test_kit_cells.py` checks that each bench lists the kit cells its blocks and decks use, and `sspll/ngspice.py` refuses a bench netlist whose kit cells carry no junction areas.
 
 | Bench | What it runs | Prints | CPU a run (CI) |
 |---|---|---|---|
 | ring | ring with sampler, refbuf, clkbuf and copies of the divider's input on its nodes, 16 bands at 0.3, 0.5 and 0.7·VDD in one ngspice process with `alter` | low_ghz, high_ghz, overlap_pct, local K_vco of every band, kvco_spread_pct, ring_cpu_s | 38 to 62 s |
-| model | the whole top's impedance at VCTRL, ring, detector curve, timing, divider, window comparator, preset and dead-zone fits at the corner, cocotb cold starts at N = 18, 20, 22 with the RTL, sampled loop gain at six states, ISF and `.noise` jitter estimate | bandwidth_mhz, phase_margin_deg, crossover_mhz, jitter_ps, snr_penalty_db, cold_lock_us, model_cpu_s | 327 to 405 s |
-| gain | the model bench without the jitter estimate, for the crossings' rows and the filter fault | bandwidth_mhz, phase_margin_deg, crossover_mhz, cold_lock_us, gain_cpu_s | 230 to 271 s |
-| loop | the model's fits and cold start; two transistor set-up runs with the off units' plates at two levels; the settling run (behavioural oscillator and divider) at N = 20 from a 127 to 141 ps error for 1.2 times the model's settling and 11 more cycles, then a 25 ps reference step and 16 cycles, compared with the model; ten cycles of the whole transistor loop from the corrected preset | from the settling run: start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, sampling_error_ps, vctrl_start_v, step_error_pct (pull-in and step); from the ten cycles: division ratios, fll_pulses, power_mw, refd_div_skew_ps; loop_cpu_s | 1344 to 1733 s |
+| model | the whole top's impedance at VCTRL, ring, detector curve, timing, divider, window comparator, preset and dead-zone fits at the corner, cocotb cold starts at N = 18, 20, 22 with the RTL, sampled loop gain at six states, ISF and `.noise` jitter estimate | bandwidth_mhz, phase_margin_deg, crossover_mhz, zone_margin_ps, jitter_ps, snr_penalty_db, cold_lock_us, model_cpu_s | 327 to 405 s |
+| gain | the model bench without the jitter estimate, for the crossings' rows and the filter fault | bandwidth_mhz, phase_margin_deg, crossover_mhz, zone_margin_ps, cold_lock_us, gain_cpu_s | 230 to 271 s |
+| loop | the model's fits and cold start; two transistor set-up runs with the off units' plates at two levels; the settling run (behavioural oscillator and divider) at N = 20 from a 127 to 141 ps error for 1.2 times the model's settling and 11 more cycles, then a 25 ps reference step and 16 cycles, compared with the model; ten cycles of the whole transistor loop from the corrected preset | from the settling run: start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, sampling_error_ps, vctrl_start_v, step_error_pct (pull-in and step); from the ten cycles: division ratios, fll_pulses, power_mw, refd_div_skew_ps; zone_margin_ps from the fits and from each of the ten cycles' skews; loop_cpu_s | 1344 to 1733 s |
 | spur | at ss: the ring's lock band and K_vco; a run of the whole ring with and without one aperture for the sampler's phase kick; the sampler and pump bench with pulser, filter, vcmon and dzpump, RING driven by one ring stage at the ring's period and edge rate, searched to the detector's lock point, and two reference periods of VCTRL (rectangular window, 25 MHz bins) | ref_spur_dbc, its ripple and kick shares, kvco_mhz_v, kick_mrad, spur_cpu_s | 94 s |
 | logic | Icarus reset test, Yosys synthesis and the cocotb cases around the model, no corner | failures, unknown_outputs, logic_cells, logic_cpu_s | 22 s |
 | divcount | divider driven by the ring at its slowest and fastest bands, every N and the ÷8 tap | count_errors, divcount_cpu_s | 81 to 84 s |
