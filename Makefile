@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT      := tt_27c_1v80
 FIGURES := doc/figures
 
-.PHONY: test pytest signoff loop loop-whole noise ring spur-novcmon isf-check review pending clean \
+.PHONY: test pytest signoff loop loop-whole helper noise ring spur-novcmon isf-check review pending clean \
         gds layout-plot
 
 # -----------------------------------------------------------------------------
@@ -78,6 +78,10 @@ loop-whole: $(SETUP) gds
 	$(PYTHON) tools/plot_lock.py \
 	  build/signoff/sspll.sim.loopwhole/spec/loopwhole/$(TT)/loop/loop.txt \
 	  build/loop_whole_$(TT).png
+
+# The helper's release and FLL states from +/-450 ps, at a corner (CORNER=NAME)
+helper: $(SETUP) gds
+	$(SIGNOFF) sim signoff/sspll.toml helper --corner $(or $(CORNER),$(TT)) --samples 0
 
 noise: $(SETUP) gds
 	$(SIGNOFF) sim signoff/sspll.toml model --corner $(TT) --samples 0

@@ -114,7 +114,7 @@ def aperture_source(ref_edge: float, stop: float, sample_delay: float, step: tup
 def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
               ref_edge: float, pumps: bool, stop: float, data: Path,
               settle: Path = None, plate: float = None, step: tuple = None,
-              sample_delay: float = None, vectors: list = ()) -> str:
+              sample_delay: float = None, vectors: list = (), sspd: bool = None) -> str:
     """The top with its logic inputs as static levels through 1 kOhm, REF
     through 50 Ohm with 50 ps edges, and the ADC's 100 fF clock load. With
     `settle`, the settling run's top from that file, whose ring and divider
@@ -122,9 +122,11 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
     is the off units' plate level (PLATE_LEVEL unless given), `step` a
     reference step (reference_source), and with `sample_delay`, REF's edge to
     the sampling instant, the time step is held across each aperture;
-    `vectors` are written beside VECTORS."""
+    `vectors` are written beside VECTORS. With `sspd` False the SSPD pump
+    stays off while the divider and helper start as with `pumps`."""
     levels = {"BIAS_EN": True, "PRE_EN": False, "PRE_MID": False, "PRE_LO": False,
-              "PRE_HI": False, "CNT_EN": False, "SLOW": False, "SSPD_EN": pumps}
+              "PRE_HI": False, "CNT_EN": False, "SLOW": False,
+              "SSPD_EN": pumps if sspd is None else pumps and sspd}
     levels.update({f"T{k}": k < band for k in range(15)})
     levels.update({f"TRIM{k}": bool(units >> k & 1) for k in range(6)})
     levels.update({f"P{k}": bool((N_DIV - 16) >> k & 1) for k in range(4)})

@@ -91,6 +91,10 @@ because at ss, −40 °C the equal bank units stop the ring and a crash is no
 catch. The loop bench is over its 25 CPU-minutes at tt and ff: its settling
 run carries a 16-cycle reference step and a 5 ps step across each aperture,
 and its ten transistor cycles take about a third of it. The model bench is
-over its 6 CPU-minutes at ff. Both are on the pending list. The ramp bench
+over its 6 CPU-minutes at ff. Both are on the pending list. The helper bench, which
+the architecture's table does not list, runs at tt alone: its two
+40-cycle release runs of the whole transistor top took about 1900 CPU-s
+each in the design runs of 2026-12-23, and the other corners and crossings
+are design runs. The ramp bench
 (6 CPU-minutes a corner) and the flow (10) are not built yet; with them the
 total stays near 165 CPU-minutes at this run's rates.

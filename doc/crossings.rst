@@ -202,8 +202,11 @@ gate at rest within 0.009 mV of its rail.
      - 41.6, 43.6
 
 The rule ratio is the helper current over what the rule of SSPLL
-architecture, section 5, needs. The net leakage onto VCTRL stays within
-1.6 nA and the helper current meets its rule at every crossing. At least
+architecture, section 5, needs. These runs are of the earlier 56-unit
+helper pump, with which the net leakage onto VCTRL stayed within 1.6 nA
+and the helper current met its rule at every crossing. The ten-unit pump
+meets 0.19 to 0.40 of the rule ("Helper loop, bank drivers and
+control-voltage side", section 3.3). At least
 one edge of the dead zone lies outside its tolerance at every crossing,
 and the presets at ss, −40 °C are too slow (section 6).
 

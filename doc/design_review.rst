@@ -5,12 +5,12 @@ Design review of the SSPLL
 The SSPLL locks a three-stage current-starved ring to a 50 MHz reference
 through a sub-sampling phase detector, and a frequency-locked helper with a
 dead zone timed by replica ring stages pulls the ring into the detector's
-capture range and then stays silent. Its plan was reviewed before design
+capture range and stays silent in lock. Its plan was reviewed before design
 (findings DR1 to DR14, fixed in revision 2 of the SSPLL architecture), a
 second review added four cases (R2.1 to R2.4), the first cut was reviewed
 block by block (R1 to R13), and revision 3 was reviewed for faults between
 its parts (P1 to P5), the second cut (S1 to S9) and revision 4 (Q1 to
-Q5). The project's own runs added the findings D1 to D4.
+Q5). The project's own runs added the findings D1 to D5.
 The failing cases are those of "Design review of the SSPLL plan", sections
 1 and 3 to 6. For each finding the tables give the fix as
 built in the second cut of the core, the run or test that covers it with its
@@ -375,17 +375,19 @@ cut's figure.
    * - DR3
      - The FLL current was sized at the wrong point.
      - serious
-     - dzpump has 56 output units of 10 µA from IB_FLL. The rule of SSPLL
-       architecture, section 5, with the SSPD pump's largest average
-       current taken as 1 µA, needs 339 µA.
-     - The pfd bench of the helper runs gives I_FLL of 527 µA (tt), 533 µA
-       (ss) and 540 µA (ff), and 354 µA (ss, −40 °C) to 789 µA (ff, 125 °C)
-       over all its points, a rule ratio of 1.05 to 2.33. The pump bench of
-       the detector runs gives a largest average SSPD pump current of 0.49
-       to 0.60 µA at 63 units.
-     - Partly met. The rule holds at every point. The model case at
-       N = 22, zone +20%, offset −50 ps and duty 45%, started on the
-       neighbouring edge, is not built.
+     - dzpump has 10 output units of 10 µA from IB_FLL, sized by the helper
+       loop's own gain (D5). The rule of SSPLL architecture, section 5,
+       with the SSPD pump's largest average current taken as 1 µA, needs
+       339 µA.
+     - The pfd bench (2026-12-23) gives I_FLL of 94 µA (tt), 95 µA (ss),
+       96 µA (ff), 63 µA (ss, −40 °C) and 136 µA (ff, 125 °C, 1.71 V), a
+       rule ratio of 0.19 to 0.40. The pump bench of the detector runs
+       gives a largest average SSPD pump current of 0.49 to 0.60 µA at
+       63 units.
+     - Open. The rule is not met, because a current that meets it throws
+       the edge across the zone at each pulse (D5). Four pulses within 64
+       cycles still drop the SSPD pump. The model case at N = 22 is not
+       built.
    * - DR4
      - The band search could end one band off and then hang.
      - serious
@@ -1110,3 +1112,10 @@ The project's own findings are listed below.
      - Extracted cells in every bench, two ``buf_1``, REFD from a copy of
        XA1, TSPC release.
      - Fixed.
+   * - D5
+     - Released outside its zone, the 550 µA helper pump threw the edge
+       across it at every pulse.
+     - serious
+     - Ten pump units (about 100 µA).
+     - Partly fixed: no overshoot, but edge pulses persist (pending
+       ``fll_handover``).

@@ -9,45 +9,49 @@
 * -----------------------------------------------------------------------------
 Xupnand UPZ EN VSS VSS VDD VDD UPX     sky130_fd_sc_hd__nand2_2   $ one small stage on UPZ, so that a 40 ps pulse passes
 Xupinv1 UPX VSS VSS VDD VDD UPA        sky130_fd_sc_hd__clkinv_4  $ taper
-Xupinv2 UPA VSS VSS VDD VDD UPB        sky130_fd_sc_hd__clkinv_16 $ 0.2 pF of up switch gates in 50 ps
+Xupinv2 UPA VSS VSS VDD VDD UPB        sky130_fd_sc_hd__clkinv_8  $ 40 fF of up switch gates in 40 ps
 Xdnnand DNZ EN VSS VSS VDD VDD DNX     sky130_fd_sc_hd__nand2_2   $ one small stage on DNZ, so that a 40 ps pulse passes
-Xdninv  DNX VSS VSS VDD VDD DNG        sky130_fd_sc_hd__clkinv_8  $ 80 fF of down switch gates
+Xdninv  DNX VSS VSS VDD VDD DNG        sky130_fd_sc_hd__clkinv_4  $ 15 fF of down switch gates
 
 * -----------------------------------------------------------------------------
 * Reference branches
 * -----------------------------------------------------------------------------
 * Each reference device sits behind an always-on copy of one output switch
 * unit, so that the mirrors see the same source drop as the outputs.
-XPrefsw PS     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.07 l=0.35 ad=0.31 as=0.31 pd=2.76 ps=2.76 $ 1/56 of the up switch
+XPrefsw PS     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.35 ad=0.30 as=0.30 pd=2.72 ps=2.72 $ 1/10 of the up switch
 XPdiode IB_FLL IB_FLL PS  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 10 uA unit, Vsd,sat near 0.2 V for 1.2 V output
-XPcpysw PC     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.07 l=0.35 ad=0.31 as=0.31 pd=2.76 ps=2.76 $ 1/56 of the up switch
+XPcpysw PC     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.35 ad=0.30 as=0.30 pd=2.72 ps=2.72 $ 1/10 of the up switch
 XPcopy  NB     IB_FLL PC  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one unit, 10 uA into the NMOS diode
 XNdiode NB     NB     NS  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 10 uA unit, Vds,sat well under 0.5 V
 XNrefsw NS     VDD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one down switch unit
 
 * bias decoupling
-* The output gates carry about 0.4 pF each, and the source nodes swing by
-* 0.6 V at every pulse; 2.4 pF keeps the kick on the bias gates near 10%.
+* The output gates carry about 70 fF each, and the source nodes swing by
+* 0.6 V at every pulse; 2.4 pF keeps the kick on the bias gates near 2%.
 XCpbias IB_FLL VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gate kick
 XCnbias NB     VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gate kick
 
 * -----------------------------------------------------------------------------
-* Output branches, 56 units
+* Output branches, 10 units
 * -----------------------------------------------------------------------------
-* The switches sit at the mirror sources, so their gate charge never reaches
-* VCTRL. The up switch is 0.35 um long because a 0.15 um PMOS leaks about
-* 40 nA/um at 125 C with its gate at VDD, and an idle switch's leakage flows
-* on into VCTRL.
-XPsw    XP     UPB    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 m=40 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 60 um, 80 mV at 560 uA, 3 pA/um off at 125 C
-XPout   VCTRL  IB_FLL XP  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  m=56 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 56 units, 350 uA from the 7.3 uA of IB_FLL at ss, -40 C
-XNout   VCTRL  NB     XN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  m=56 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 56 units, 350 uA from the 7.3 uA of IB_FLL at ss, -40 C
-XNsw    XN     DNG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=56 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 56 units, 50 mV at 560 uA, 0.1 nA/um off at 125 C
+* Each picosecond of pulse moves the ring's edge by K_vco * I * R / f_vco
+* through the filter's resistor, and a pulse also carries the charge of the
+* mirror sources, which collapse while the switches are open. Ten units keep
+* that gain near 0.5 at every corner, so that a pulse corrects less than the
+* error that opened it. The switches sit at the mirror sources, so their
+* gate charge never reaches VCTRL. The up switch is 0.35 um long because a
+* 0.15 um PMOS leaks about 40 nA/um at 125 C with its gate at VDD, and an
+* idle switch's leakage flows on into VCTRL.
+XPsw    XP     UPB    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 m=7  mult=7  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 10.5 um, 80 mV at 100 uA
+XPout   VCTRL  IB_FLL XP  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  m=10 mult=10 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 10 units, 63 uA from the 7.3 uA of IB_FLL at ss, -40 C
+XNout   VCTRL  NB     XN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  m=10 mult=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 10 units, 63 uA from the 7.3 uA of IB_FLL at ss, -40 C
+XNsw    XN     DNG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=10 mult=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 6 um, 50 mV at 100 uA
 
 * estimated wire loads
-Cw1 UPB   VSS 10f $ gate to 40 switch units
-Cw2 DNG   VSS 6f  $ gate to 56 switch units
-Cw3 VCTRL VSS 3f  $ output to the filter
-Cw4 XP    VSS 8f  $ source rail of 56 units
-Cw5 XN    VSS 6f  $ source rail of 56 units
+Cw1 UPB   VSS 4f $ gate to 7 switch units
+Cw2 DNG   VSS 3f $ gate to 10 switch units
+Cw3 VCTRL VSS 3f $ output to the filter
+Cw4 XP    VSS 3f $ source rail of 10 units
+Cw5 XN    VSS 2f $ source rail of 10 units
 
 .ends dzpump

@@ -215,6 +215,52 @@ def zone_margin_ps(up_edge_ps, down_edge_ps, skews_ps):
 
 
 # =============================================================================
+# Helper cycles
+# =============================================================================
+
+def helper_cycles(t, refd, div, upz, dnz, vdd, *, t_after=0.0):
+    """Each whole reference cycle after t_after, one a REFD rising edge: DIV's
+    nearest rising crossing less REFD (within half a cycle), and the UPZ and
+    DNZ widths as their area over VDD from half a cycle before that REFD to
+    half a cycle after, in ps. The last REFD, whose window the record does
+    not hold, is left out."""
+    t, refd, div, upz, dnz = _samples(t, refd, div, upz, dnz)
+    vdd = _finite(vdd, "VDD")
+    if vdd <= 0:
+        raise ValueError(f"VDD {vdd} must be positive")
+    edges = crossings(t, refd, vdd / 2, "rise")
+    edges = edges[edges > _finite(t_after, "t_after")]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} REFD edges after {t_after:.6e} s, need at least 3")
+    period = float(np.median(np.diff(edges)))
+    edges = edges[(edges - period / 2 >= t[0]) & (edges + period / 2 <= t[-1])]
+    if edges.size == 0:
+        raise ValueError("no REFD edge has a whole cycle in the record")
+    skews = _nearest(edges, crossings(t, div, vdd / 2, "rise"), period, "DIV")
+    widths = []
+    for signal in (upz, dnz):
+        area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (signal[1:] + signal[:-1]) / 2)))
+        widths.append(np.diff(np.interp(np.concatenate((edges - period / 2,
+                                                        edges[-1:] + period / 2)), t, area))
+                      / vdd)
+    return {"refd_s": edges, "skews_ps": skews * PICOSECONDS,
+            "upz_ps": widths[0] * PICOSECONDS, "dnz_ps": widths[1] * PICOSECONDS}
+
+
+def longest_quiet_run(pulses):
+    """Longest run of consecutive cycles without a pulse, from one flag a
+    cycle."""
+    flags = np.asarray(pulses)
+    if flags.ndim != 1 or flags.size == 0 or flags.dtype != bool:
+        raise ValueError("pulses must be a non-empty one-dimensional array of flags")
+    best = run = 0
+    for flag in flags:
+        run = 0 if flag else run + 1
+        best = max(best, run)
+    return best
+
+
+# =============================================================================
 # Supply power
 # =============================================================================
 

@@ -9,11 +9,13 @@ of the two pumps. The sub-sampling detector delivers the measured charge
 Q(e) of its whole-period curve, where e is the ring's rising VREF crossing
 minus the sampling instant. The helper's tri-state detector compares REFD
 with DIV, and its dead zone lets through only the part of an UP or DN pulse
-that outlasts the zone. Slips, false locks and helper pulses therefore come
-out of the model by themselves.
+that outlasts the zone, at its measured current and with its measured
+fixed charge a pulse (helper keys fixed_up_c and fixed_down_c, signed, into
+VCTRL; none where absent). Slips, false locks and helper pulses therefore
+come out of the model by themselves.
 
 Parameters are a dictionary, kept as JSON (see `nominal_params` for every
-key). Times are in seconds, charges in coulombs, voltages in volts.
+other key). Times are in seconds, charges in coulombs, voltages in volts.
 """
 
 import copy
@@ -128,6 +130,9 @@ def check_params(params, where="parameters"):
     filt = params["filter"]
     if min(filt["r_ohm"], filt["c1_f"], filt["c2_f"]) <= 0:
         raise ValueError(f"{where}: filter values must be positive")
+    for key in ("fixed_up_c", "fixed_down_c"):
+        if key in params["helper"] and not math.isfinite(float(params["helper"][key])):
+            raise ValueError(f"{where}: helper.{key} must be finite")
     delay = float(params["monitor"]["delay_s"])
     if not 0 <= delay < 1 / float(params["f_ref_hz"]):
         raise ValueError(f"{where}: the window comparators' delay of {delay:.3e} s must lie "
@@ -587,6 +592,17 @@ class Loop:
             start = self.pfd_since + self._zone_width(self.pfd)
             if t >= start:
                 self.pulse_open = start
+                if ctl.bias_en and ctl.fll_en:
+                    self._fixed_charge(self.pfd)
+
+    def _fixed_charge(self, sign):
+        """The helper pump's charge a pulse beyond its current's, which the
+        mirror sources give up while the switches are open: into C2 at once."""
+        key = "fixed_up_c" if sign > 0 else "fixed_down_c"
+        charge = float(self.helper.get(key, 0.0))
+        if charge:
+            self.charge += charge
+            self.difference += charge / self.c2
 
     def _close_pulse(self, t, state, upz, dnz):
         if self.pulse_open is not None and t is not None:
@@ -611,3 +627,4 @@ class Loop:
             v1 = self._voltages()[1]
             self.window = (v1 > float(monitor["hi_v"]), v1 < float(monitor["lo_v"]))
         return self.window
+

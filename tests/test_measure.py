@@ -12,7 +12,7 @@ import pytest
 from sspll.measure import (division_ratio, first_sampling_error_ps, pulse_count,
                            ring_frequency_hz, step_error_pct,
                            average_power_mw, crossings, edge_skew_ps, edge_skews_ps,
-                           zone_margin_ps,
+                           zone_margin_ps, helper_cycles, longest_quiet_run,
                            lock_figures)
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -671,3 +671,58 @@ def test_ring_frequency_refuses_a_short_record():
         ring_frequency_hz(t, ring, ring_level=LEVEL, t_start=25 * NS)
     with pytest.raises(ValueError):
         ring_frequency_hz(t, ring[:-3], ring_level=LEVEL, t_start=8 * NS)
+
+
+# -----------------------------------------------------------------------------
+# Helper cycles
+# -----------------------------------------------------------------------------
+def helper_waves(skew, up_width, down_width, cycles=5, t_ref=20 * NS):
+    """REFD every t_ref from 5 ns, DIV `skew` after it, and one UPZ and one
+    DNZ pulse of the given widths in each cycle, around REFD."""
+    t = np.arange(0.0, (cycles + 1) * t_ref, 1 * PS)
+    phase = (t - 5 * NS) % t_ref
+    refd = np.where((t >= 5 * NS) & (phase < t_ref / 2), VDD, 0.0)
+    div = np.where((t >= 5 * NS + skew) & ((t - 5 * NS - skew) % t_ref < t_ref / 2), VDD, 0.0)
+    upz = np.where((t >= 5 * NS) & (phase < up_width), VDD, 0.0)
+    dnz = np.where((t >= 5 * NS) & ((t - 5 * NS + 1 * NS) % t_ref < down_width), VDD, 0.0)
+    return t, refd, div, upz, dnz
+
+
+@pytest.mark.parametrize("skew", [300 * PS, -450 * PS])
+def test_helper_cycles_known_answer(skew):
+    t, refd, div, upz, dnz = helper_waves(skew, 150 * PS, 40 * PS)
+    found = helper_cycles(t, refd, div, upz, dnz, VDD, t_after=1 * NS)
+    assert found["skews_ps"] == pytest.approx(skew / PS, abs=1.5)
+    assert found["upz_ps"] == pytest.approx(150.0, abs=1.5)
+    assert found["dnz_ps"] == pytest.approx(40.0, abs=1.5)
+    assert found["refd_s"].size >= 3
+
+
+def test_helper_cycles_tell_up_from_down():
+    t, refd, div, upz, dnz = helper_waves(200 * PS, 0.0, 120 * PS)
+    found = helper_cycles(t, refd, div, upz, dnz, VDD, t_after=1 * NS)
+    assert np.all(found["upz_ps"] < 1.0)
+    assert found["dnz_ps"] == pytest.approx(120.0, abs=1.5)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "few"])
+def test_helper_cycles_reject_bad_input(damage):
+    t, refd, div, upz, dnz = helper_waves(300 * PS, 150 * PS, 0.0)
+    if damage == "nan":
+        upz = upz.copy()
+        upz[100] = np.nan
+    elif damage == "short":
+        div = div[:-1]
+    with pytest.raises(ValueError):
+        helper_cycles(t, refd, div, upz, dnz, VDD,
+                      t_after=90 * NS if damage == "few" else 1 * NS)
+
+
+def test_longest_quiet_run():
+    assert longest_quiet_run(np.array([True, False, False, True, False])) == 2
+    assert longest_quiet_run(np.array([False, False, False, True, False])) == 3
+    assert longest_quiet_run(np.array([True, True])) == 0
+    with pytest.raises(ValueError):
+        longest_quiet_run(np.array([1, 0]))
+    with pytest.raises(ValueError):
+        longest_quiet_run(np.array([], dtype=bool))

@@ -161,6 +161,29 @@ def test_helper_pulls_frequency_error(vctrl, helper):
     assert after < before
 
 
+@pytest.mark.parametrize("vctrl, helper, key, sign",
+                         [(0.75, "upz", "fixed_up_c", 1), (1.05, "dnz", "fixed_down_c", -1)])
+def test_helper_fixed_charge_adds_once_a_pulse(vctrl, helper, key, sign):
+    # the same cycles with and without 20 fC a pulse differ by 20 fC a pulse
+    charges = []
+    for fixed in (0.0, sign * 20e-15):
+        params = nominal_params()
+        params["helper"][key] = fixed
+        loop = Loop(params, vctrl=vctrl, phase_error_s=0.0)
+        ctl = Controls(sspd_en=False, fll_en=True, trim=24)
+        pulses = sum(len(getattr(loop.step(ctl), helper)) for _ in range(2))
+        charges.append(loop.charge)
+    assert pulses >= 1
+    assert charges[1] - charges[0] == pytest.approx(sign * 20e-15 * pulses, rel=1e-6)
+
+
+def test_helper_fixed_charge_must_be_finite():
+    params = nominal_params()
+    params["helper"]["fixed_up_c"] = float("nan")
+    with pytest.raises(ValueError, match="fixed_up_c"):
+        check_params(params)
+
+
 def test_divider_release_lands_on_next_refd():
     loop = Loop(nominal_params(), vctrl=0.9, divider_running=False)
     held = loop.step(Controls(div_rstb=False))

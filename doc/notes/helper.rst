@@ -18,10 +18,19 @@ stage's output always makes a full swing. Its squared output is ANDed with
 UP_ONLY delayed by two ``buf_1``, which stand for the replica's driver and
 squaring inverter. The count is set with the kit cells as drawn (extracted
 from the kit's layouts with their junctions and wiring), which slow a
-``buf_1`` by more than the replica side's ``buf_4`` and ``inv_2``. The pump has 56 output units of 10 uA from IB_FLL, with
-the switches at the mirror sources. The up switch is 0.35 um long, because a
-0.15 um PMOS with its gate at VDD leaks about 40 nA/um at 125 C and that
-leakage flows on into VCTRL.
+``buf_1`` by more than the replica side's ``buf_4`` and ``inv_2``.
+
+The pump has 10 output units of 10 uA from IB_FLL, with the switches at the
+mirror sources. Its size is set by the helper loop's gain a reference
+cycle. A pulse's current flows through the filter's resistor, so each
+picosecond of UPZ or DNZ moves the ring's edge by K_vco * I * R / f_vco,
+about 0.4 to 0.55 ps at the corners and crossings. Each pulse also carries
+the charge that the mirror sources give up while the switches are open
+(8 to 17 fC, section 3.4), about 40 to 80 ps of edge. A pulse therefore
+corrects less than the error that opened it, and the edge comes to rest
+inside the zone instead of being thrown across it. The up switch is
+0.35 um long, because a 0.15 um PMOS with its gate at VDD leaks about
+40 nA/um at 125 C and that leakage flows on into VCTRL.
 
 Each bank driver slews its gate through 12.5 nA mirror legs into 0.8 pF in
 slow mode. Two level detectors on the gate, both built on NMOS thresholds
@@ -247,12 +256,17 @@ With the RC isolation the same presets took up to 106.6 ns (90.1 and
 3.3 Helper pump current
 -----------------------
 
-The table below gives the pump's DC currents from the ``pfd`` bench. The
-rule of SSPLL architecture, section 5, needs I_FLL of at least
+The table below gives the pump's DC currents from the ``pfd`` bench
+(``signoff sim signoff/sspll.toml pfd --corner NAME --samples 0`` on
+2026-12-23, ten output units, kit cells extracted). The rule of SSPLL
+architecture, section 5, needs I_FLL of at least
 3 x 1 uA x 20 ns / (409 - 232) ps = 339 uA with the estimate of 1 uA for
 the SSPD pump's largest average current. The bench takes that estimate as
-``.param sspd_max_ua``, so the ratio can be redone with the measured value.
-IB_FLL comes from the bias block and spans 7.3 to 15.3 uA over these runs.
+``.param sspd_max_ua``, so the ratio can be redone with the measured value
+(0.49 to 0.60 uA, which would double the ratios below). The pump is sized
+instead by the helper loop's own gain (section 1), so the rule is not met
+(section 7). The passives against transistors and ff at 125 C and 1.89 V
+were not run on this netlist.
 
 .. list-table::
    :header-rows: 1
@@ -268,76 +282,49 @@ IB_FLL comes from the bias block and spans 7.3 to 15.3 uA over these runs.
      - CPU s
    * - tt_27c_1v80
      - 10.32
-     - 549
-     - 560
-     - -2.03
+     - 97.9
+     - 100.0
+     - -2.08
      - 5.8
-     - 527
-     - 1.56
-     - 1.3
+     - 94.2
+     - 0.28
+     - 0.7
    * - ss_125c_1v71
      - 10.34
-     - 559
-     - 560
-     - -0.26
+     - 99.7
+     - 100.0
+     - -0.28
      - 4.8
-     - 533
-     - 1.57
-     - 1.0
+     - 95.2
+     - 0.28
+     - 0.9
    * - ff_n40c_1v89
      - 10.80
-     - 565
-     - 588
-     - -3.98
+     - 100.8
+     - 105.0
+     - -4.05
      - 6.9
-     - 540
-     - 1.59
-     - 1.1
-   * - ff_n40c_1v89 at 125 C
-     - 15.12
-     - 819
-     - 846
-     - -3.23
-     - 5.0
-     - 789
-     - 2.33
-     - 1.2
+     - 96.4
+     - 0.28
+     - 2.8
    * - ff_n40c_1v89 at 125 C, 1.71 V
      - 14.71
-     - 786
-     - 800
-     - -1.68
+     - 140.3
+     - 142.8
+     - -1.78
      - 4.9
-     - 760
-     - 2.24
-     - 1.3
+     - 135.6
+     - 0.40
+     - 0.7
    * - ss_125c_1v71 at -40 C
      - 7.32
-     - 379
-     - 380
-     - -0.13
+     - 67.7
+     - 67.9
+     - -0.16
      - 6.7
-     - 354
-     - 1.05
+     - 63.3
+     - 0.19
      - 1.3
-   * - ss_125c_1v71_rlo
-     - 15.34
-     - 821
-     - 813
-     - 0.91
-     - 4.4
-     - 777
-     - 2.29
-     - 1.3
-   * - ff_125c_1v71_rhi
-     - 9.96
-     - 537
-     - 553
-     - -2.94
-     - 5.3
-     - 517
-     - 1.53
-     - 1.2
 
 3.4 Dead zone
 -------------
@@ -346,8 +333,9 @@ The table below gives the zone edges in REFD-to-DIV skew, at which UPZ or
 DNZ first carries a pulse wider than 20 ps (area over VDD), against one
 stage of the running ring (T_vco/6) and the replica's own delay, from the
 ``deadzone`` bench (``signoff sim signoff/sspll.toml deadzone`` with
-``--samples 0`` on 2026-12-23, kit cells extracted). The passives against
-transistors and ff at 125 C and 1.89 V were not rerun on this netlist.
+``--samples 0`` on 2026-12-23, kit cells extracted, ten-unit pump). The
+passives against transistors and ff at 125 C and 1.89 V were not rerun on
+this netlist.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +357,7 @@ transistors and ff at 125 C and 1.89 V were not rerun on this netlist.
      - 143.2
      - 146.9
      - 0.86, 0.89
-     - 132.0
+     - 123.6
    * - ss_125c_1v71
      - 3
      - 0.945
@@ -378,7 +366,7 @@ transistors and ff at 125 C and 1.89 V were not rerun on this netlist.
      - 146.9
      - 148.5
      - 0.83, 0.84
-     - 131.2
+     - 100.0
    * - ff_n40c_1v89
      - 13
      - 1.024
@@ -387,7 +375,7 @@ transistors and ff at 125 C and 1.89 V were not rerun on this netlist.
      - 150.4
      - 147.9
      - 0.92, 0.91
-     - 140.3
+     - 124.4
    * - ff_n40c_1v89 at 125 C, 1.71 V
      - 12
      - 1.003
@@ -396,7 +384,7 @@ transistors and ff at 125 C and 1.89 V were not rerun on this netlist.
      - 165.5
      - 167.1
      - 1.00, 1.01
-     - 131.5
+     - 118.2
    * - ss_125c_1v71 at -40 C
      - 1
      - 0.994
@@ -405,11 +393,11 @@ transistors and ff at 125 C and 1.89 V were not rerun on this netlist.
      - 127.0
      - 128.0
      - 0.76, 0.76
-     - 137.6
+     - 113.2
 
 The same runs give the helper pump's charge per cycle as a line against the
-UPZ or DNZ width (current and fixed charge a pulse) and the leakage at
-0.5 VDD.
+UPZ or DNZ width (current and fixed charge a pulse, signed into VCTRL) and
+the net leakage onto VCTRL at 0.5 VDD. The model takes both charges.
 
 .. list-table::
    :header-rows: 1
@@ -421,35 +409,35 @@ UPZ or DNZ width (current and fixed charge a pulse) and the leakage at
      - Down fixed, fC
      - Leakage, nA
    * - tt_27c_1v80
-     - 550
-     - 53.5
-     - 534
-     - -41.7
-     - 0.01
+     - 97.9
+     - 16.6
+     - 99.3
+     - -10.3
+     - 0.00
    * - ss_125c_1v71
-     - 605
-     - 17.6
-     - 617
-     - 0.8
-     - 1.61
+     - 104.9
+     - 13.1
+     - 100.8
+     - -9.4
+     - 1.05
    * - ff_n40c_1v89
-     - 540
-     - 64.1
-     - 508
-     - -62.3
-     - 0.01
+     - 99.8
+     - 17.4
+     - 102.2
+     - -10.3
+     - 0.00
    * - ff_n40c_1v89 at 125 C, 1.71 V
-     - 762
-     - 43.6
-     - 779
-     - -33.2
-     - 0.59
+     - 141.8
+     - 15.3
+     - 142.9
+     - -9.2
+     - 0.86
    * - ss_125c_1v71 at -40 C
-     - 419
-     - 22.0
-     - 386
-     - -27.3
-     - 0.01
+     - 73.8
+     - 11.3
+     - 68.0
+     - -8.0
+     - 0.00
 
 The model, gain and loop benches measure the same zone at the lock band and
 VCTRL, and print how far the lock point's REFD-to-DIV skew lies inside the
@@ -740,6 +728,91 @@ VCTRL, and this vcmon puts 713 fF (712 to 731 fF) on VC1.
      - none
      - 
 
+3.7 Release and FLL states
+--------------------------
+
+The ``helper`` bench (``benches/helper.py``) runs the logic's release and
+FLL states on the whole top with every block on transistors, the kit cells
+extracted and the SSPD pump off, at N = 20 on the band nearest 1.0 GHz.
+VCTRL and VC1 start at the whole top's own 1.0 GHz voltage from the loop
+bench's two set-up runs. The divider is released by the first REFD and the
+helper armed a cycle later, and REF is placed so that the first DIV lands a
+chosen skew from REFD (set from one short calibration release). A pulse is
+an UPZ or DNZ area over VDD of at least 20 ps in a cycle, as for the zone
+edges. The table below gives the longest run of cycles with no pulse in
+the 40 helper cycles after the release (``quiet_run``, row
+``fll_handover``, at least the 32 after which the logic hands over), and
+the cycles that carried a pulse, from design runs of 2026-12-23
+(``signoff sim`` with a configuration that adds one bench a start, 1820 to
+1910 CPU-s a start at tt beside about 400 for the ring and set-up runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First DIV, ps
+     - Pulses in 40 cycles
+     - Longest quiet run
+   * - tt_27c_1v80
+     - +450.3
+     - 7
+     - 33
+   * - tt_27c_1v80
+     - -451.1
+     - 31
+     - 8
+   * - tt_27c_1v80
+     - +294.2
+     - 11
+     - 29
+   * - tt_27c_1v80
+     - -302.6
+     - 28
+     - 10
+   * - ss_125c_1v71
+     - +449.7
+     - 3
+     - 37
+   * - ff_n40c_1v89
+     - -450.2
+     - 20
+     - 12
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - +448.2
+     - 17
+     - 23
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - -450.5
+     - 27
+     - 13
+   * - ss_125c_1v71 at -40 C
+     - SSCOLD_P
+     - 
+     - 
+   * - ss_125c_1v71 at -40 C
+     - SSCOLD_M
+     - 
+     - 
+
+The starts at -450 ps at ss and +450 ps at ff did not run: the first
+version of the bench aimed them one ring period off (-553 and +549 ps) and
+stopped, which the check release of the bench's present version retries
+100 ps nearer the zone.
+
+With the 56-unit pump at tt, the same start at +450.9 ps fell into a
+four-cycle limit cycle (DIV less REFD about +480, -160, -520 and +190 ps,
+UPZ up to 453 ps and DNZ up to 490 ps in every period) with a pulse in each
+of its 14 cycles (quiet run 0, 1184 CPU-s).
+
+With ten units the first pulses correct less than the error: from +450 ps
+the skew went +312, +146 and +76 ps, from -450 ps -311, -128 and -50 ps,
+with no pulse on the other side. The charge of that correction leaves the
+ring off frequency, so the edge then drifts across the zone (7 to 25 ps a
+cycle at tt). At the far edge the pump gives no charge for UPZ or DNZ
+pulses narrower than about 110 to 130 ps (section 5.12), so the edge
+stays there with a pulse in most cycles, each pulse that does pass moving
+it back by 40 to 60 ps.
+
 4. Fit for the loop model
 =========================
 
@@ -767,7 +840,7 @@ then REFD-to-DIV cycles with the ring stopped (fourteen skews each way from
 40 to 300 ps in 2.5 ns cycles, and two skews each way in 20 ns cycles, each
 repeated so that the measured cycle carries the tails of the one before),
 and the small leakage deck. The skew cycles hold the time step to 40 ps
-(section 5.11). The bench with its band search took 131 to 140 CPU-s at the
+(section 5.11). The bench with its band search took 100 to 124 CPU-s at the
 points of section 3.4.
 
 5. Changes and failures
@@ -787,7 +860,8 @@ every preset NMOS sat at zero gate drive.
 --------------------------------------------
 
 With 40 units (400 uA nominal) the ``pfd`` bench gave 253 uA at ss, -40 C,
-because IB_FLL falls to 7.3 uA there. The pump has 56 units.
+because IB_FLL falls to 7.3 uA there. The pump then had 56 units, which
+section 5.12 cut to ten.
 
 5.3 Short up pulses swallowed by the pump
 -----------------------------------------
@@ -795,7 +869,8 @@ because IB_FLL falls to 7.3 uA there. The pump has 56 units.
 With ``and2_2`` and ``clkinv_8`` driving 0.3 pF of up switch gates, a
 170 ps UPZ pulse gave no charge (``deadzone`` at tt). The switch gate only
 reached 0.56 V. The drive became ``nand2_2``, ``clkinv_4`` and
-``clkinv_16``, and the up switch 60 um wide.
+``clkinv_16``, and the up switch 60 um wide. Section 5.12 cut both to a
+tenth.
 
 5.4 Dead zone 1.3 to 1.5 stages
 -------------------------------
@@ -909,11 +984,40 @@ kept. The lock point is centred by the pulser's REFD path ("Sub-sampling
 detector, third cut", section 5.24), and the fits' margin is 95 to 153 ps
 ("Loop model and bench", section 3.15).
 
-6. Proposed bench entries
-=========================
+5.12 Helper limit cycle after a release outside the zone
+--------------------------------------------------------
 
-The entries below run the benches of this note. None is in
-``signoff/sspll.toml``.
+With 56 units (about 550 uA, 42 to 64 fC a pulse beyond the current's) a
+helper pulse moved the ring's edge by about 2.6 times its width through
+the filter's resistor, and its fixed charge alone by about 250 ps. From a
+release with the first DIV outside the zone the helper threw the edge
+across the whole zone at each pulse and held a limit cycle (section 3.7).
+The loop bench's runs all start inside the zone, so none had shown it.
+The pump became ten units, which gives about 0.5 ps of edge a ps of pulse
+and 8 to 17 fC a pulse (sections 1 and 3.4). The rule of SSPLL
+architecture, section 5, is then met by 0.19 to 0.40 (section 3.3).
+
+The ten-unit pump still gives no charge for pulses near the zone's edge.
+In the deadzone bench's skew cycles at tt its up charge was 0 for UPZ
+areas up to 116 ps and 17 fC at 134 ps, and its down charge 0 up to 73 ps
+and -11 fC at 107 ps. The pulses there are runts (UPZ peaks of 1.0 to
+1.6 V), which the three gates of the switch drive do not pass. Three
+drives were tried on that deck (design runs of 2026-12-23, tt): lighter
+gates (``nand2_1``, ``inv_2``, ``clkinv_4``), whose up charge began only
+at 141 ps; DNZ straight onto the down switch gates behind an enable foot,
+with one ``nand2_2`` or one ``inv_2`` on the up side, which moved the down
+threshold to about 62 ps but left the up side at 110 to 134 ps; and a
+hand-sized inverter tripping near 0.6 V on the up side, which passed from
+87 ps with 15 to 50 fC a pulse. None passes the pulses of 20 to 80 ps that
+the row counts, and none was taken into the design. The helper therefore
+does not yet hand over from every release (row ``fll_handover``, pending).
+
+6. Bench entries
+================
+
+The entries below run the benches of this note. They are in
+``signoff/sspll.toml``, with the cell lists that name the kit cells each
+one simulates; only ``helper`` has a row.
 
 .. code-block:: toml
 
@@ -931,6 +1035,12 @@ The entries below run the benches of this note. None is in
    name    = "deadzone"
    command = "python3 benches/fits/deadzone.py"
    cell    = ["bias", "ring", "pfd", "dzpump", "filter", "vcmon"]
+
+   [[bench]]
+   name    = "helper"
+   command = "python3 benches/helper.py"
+   cell    = ["ring", "bankdrv", "refbuf", "pulser", "sampler", "pump", "filter",
+              "divider", "pfd", "dzpump", "bias", "vcmon", "clkbuf"]
 
    [[bench]]
    name    = "bankdrv"
@@ -960,7 +1070,15 @@ The items below are not met or not run.
 - The window comparators were not run with mismatch, so their input
   offset against the 25 mV at 3 sigma of SSPLL architecture, section 3 is
   not known, for the native low pair in particular.
-- The bench with its band search takes 131 to 140 CPU-s, over the 60 of
+- The bench with its band search takes 100 to 124 CPU-s, over the 60 of
   the fit's budget, because the skew cycles are held to a 40 ps step.
+- The helper does not hand over from every release: at the zone's edge the
+  pump gives no charge for pulses narrower than about 110 to 130 ps, while
+  the row counts pulses from 20 ps (sections 3.7 and 5.12).
+- The helper current meets 0.19 to 0.40 of the rule of SSPLL architecture,
+  section 5 (section 3.3).
+- The release runs are in CI at tt alone, because each start takes about
+  1900 CPU-s; the other corners and crossings are design runs
+  (section 3.7).
 - The passives against transistors and ff at 125 C and 1.89 V were not
   rerun with the extracted cells.

@@ -10,7 +10,11 @@ at a time. The ring's phase is integrated from its measured tuning
 f(band, VCTRL), the filter is updated exactly for the two pumps' currents,
 the sub-sampling detector delivers the measured charge Q(e) of its
 whole-period curve, and the helper's detector lets through the part of an
-UP or DN pulse that outlasts the measured dead zone. The pump's memory is
+UP or DN pulse that outlasts the measured dead zone, at the pump's measured
+current and with its measured fixed charge a pulse. The model's helper
+does not hold the pump's threshold for short pulses ("Helper loop, bank
+drivers and control-voltage side", section 5.12), so its helper acts on
+pulses that the transistor pump ignores. The pump's memory is
 modelled as
 
     Q_k = (1 − a) Q(e_k) + a Q(e_(k−1))
@@ -60,8 +64,9 @@ in one ngspice thread each. The fits are listed below.
      - ``benches/fits/presets.py``: the settle bench's deck, the levels and
        the time constant that takes the slowest step to 1 mV in the time
        measured
-   * - dead zone, helper current, leakage
-     - ``benches/fits/deadzone.py`` with the ring's replica stages
+   * - dead zone, helper current and fixed charge a pulse, leakage
+     - ``benches/fits/deadzone.py`` with the ring's replica stages; the
+       model adds each pulse's fixed charge to C2 as the pulse opens
    * - noise
      - ``benches/fits/noise.py`` (model bench only), see the jitter notes
 

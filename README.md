@@ -1,6 +1,6 @@
 # asaro-sampler
 
-asaro-sampler is the sampling-clock PLL of a 1 GS/s 6-bit ADC on SKY130, at 1.8 V ±5% from −40 to 125 °C. A three-stage current-starved ring with a 16-band MIM bank is locked to a 50 MHz reference by a sub-sampling phase detector: the ring's own edge is sampled at each reference edge, so the divider is outside the locked path. A frequency-locked helper with a dead zone timed by replica ring stages pulls the ring into the detector's capture range and then stays silent. The control logic `sspll_ctrl` starts the loop, searches the band, calibrates the detector's gain, hands over to the detector and moves bands as the temperature drifts. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and an edge-by-edge model fitted at each corner from the block benches and from an AC run of the whole top judges the loop's bandwidth, margin, jitter and cold start through its sampled loop gain. The sampler, which sets the loop's sampling instant, is drawn in Magic from the kit's device generators, and every bench simulates its extracted netlist. The temperature ramp, the logic's OpenROAD flow and the datasheet are later work.
+asaro-sampler is the sampling-clock PLL of a 1 GS/s 6-bit ADC on SKY130, at 1.8 V ±5% from −40 to 125 °C. A three-stage current-starved ring with a 16-band MIM bank is locked to a 50 MHz reference by a sub-sampling phase detector: the ring's own edge is sampled at each reference edge, so the divider is outside the locked path. A frequency-locked helper with a dead zone timed by replica ring stages pulls the ring into the detector's capture range and stays silent in lock; released outside its zone it corrects without overshoot but does not yet go quiet at every phase (pending `fll_handover`). The control logic `sspll_ctrl` starts the loop, searches the band, calibrates the detector's gain, hands over to the detector and moves bands as the temperature drifts. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and an edge-by-edge model fitted at each corner from the block benches and from an AC run of the whole top judges the loop's bandwidth, margin, jitter and cold start through its sampled loop gain. The sampler, which sets the loop's sampling instant, is drawn in Magic from the kit's device generators, and every bench simulates its extracted netlist. The temperature ramp, the logic's OpenROAD flow and the datasheet are later work.
 
 ## 1 Block diagram
 
@@ -64,6 +64,7 @@ The project's own rows in `signoff/sspll.toml` are listed below.
 | divider_count_slow_cold, divider_count_fast_hot | 0 miscounts at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V | 0, 0 | CI |
 | fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | loop bench, design runs of 2026-12-23 |
 | zone_margin, zone_margin_slow_cold, zone_margin_fast_hot | ≥ 70 ps from the lock point's REFD-to-DIV skew to the nearer dead-zone edge | fits tt 137.0, ss 106.8, ff 121.5, ss −40 °C 122.6, ff 125 °C 1.71 V 134.0; ten transistor cycles tt 103.1, ss 99.3, ff 122.8 | loop bench at the corners, gain bench at the crossings, design runs of 2026-12-23 |
+| fll_handover | ≥ 32 cycles with no dead-zone pulse in the 40 helper cycles after a release with the first DIV ±450 ps from REFD, SSPD pump off | pending: tt 33 (+450 ps) and 8 (−450 ps) | helper bench, design runs of 2026-12-23 |
 | bandwidth_slow_cold, phase_margin_slow_cold | 2 to 5 MHz, ≥ 50° at ss, −40 °C, 1.71 V | pending: 0.89 to 0.96 MHz; 61.3 to 62.5° | gain bench, design run of 2026-12-23 |
 | bandwidth_fast_hot, phase_margin_fast_hot | the same at ff, 125 °C, 1.71 V | 2.22 to 2.44 MHz, 63.1 to 63.4° | gain bench, design run of 2026-12-23 |
 | loop_bandwidth_gain | 2 to 5 MHz at tt, gain bench | 2.53 to 2.80 MHz | CI |
@@ -100,7 +101,7 @@ The leaf blocks follow SSPLL architecture, section 3. Each block's sizes and the
 | filter | VCTRL VC1 VSS | 18.7 kΩ high_po in four segments, 24 pF and 0.7 pF MIM |
 | divider | VDD VSS RING P0..P3 CNT_EN RSTB REFD DIV DIV8 | input inverters, four TSPC ÷2/3 cells, reset released on REFD through a static arming latch and a TSPC release flop, first DIV on the ring edge nearest the next REFD, retiming flop, gated ÷8 tap |
 | pfd | VDD VSS REFD DIV EN DZU_IN DZU_OUT DZD_IN DZD_OUT UPZ DNZ | two flops with delayed reset, UP-only and DN-only outputs, delayed by two buffers, gated by the replica stages |
-| dzpump | VDD VSS IB_FLL UPZ DNZ EN VCTRL | helper pump sized at the highest trim, leakage onto VCTRL under 2 nA at 125 °C |
+| dzpump | VDD VSS IB_FLL UPZ DNZ EN VCTRL | ten 10 µA units (about 100 µA, 8 to 17 fC a pulse besides), so that a pulse moves the edge by about half its width; leakage onto VCTRL under 2 nA at 125 °C |
 | bias | VDD VSS EN IB_SSPD IB_FLL IB_BANK | beta multiplier on the filter's resistor type, start-up, 10 µA sinks |
 | vcmon | VDD VSS REFS VCTRL VC1 PRE_EN PRE_MID PRE_LO PRE_HI VHI VLO | two StrongARM comparators on VC1 (LVT pair for the high threshold, native pair for the low), 620 Ω preset ladder driving VC1 and, through narrow gates, VCTRL |
 | clkbuf | VDD VSS RING CLK_OUT | four tapered inverters into 100 fF |
@@ -118,6 +119,7 @@ The benches that rows read are listed below. Each is a command bench that works 
 | gain | the model bench without the jitter estimate, for the crossings' rows and the filter fault | bandwidth_mhz, phase_margin_deg, crossover_mhz, zone_margin_ps, cold_lock_us, gain_cpu_s | 230 to 271 s |
 | loop | the model's fits and cold start; two transistor set-up runs with the off units' plates at two levels; the settling run (behavioural oscillator and divider) at N = 20 from a 127 to 141 ps error for 1.2 times the model's settling and 11 more cycles, then a 25 ps reference step and 16 cycles, compared with the model; ten cycles of the whole transistor loop from the corrected preset | from the settling run: start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, sampling_error_ps, vctrl_start_v, step_error_pct (pull-in and step); from the ten cycles: division ratios, fll_pulses, power_mw, refd_div_skew_ps; zone_margin_ps from the fits and from each of the ten cycles' skews; loop_cpu_s | 1344 to 1733 s |
 | spur | at ss: the ring's lock band and K_vco; a run of the whole ring with and without one aperture for the sampler's phase kick; the sampler and pump bench with pulser, filter, vcmon and dzpump, RING driven by one ring stage at the ring's period and edge rate, searched to the detector's lock point, and two reference periods of VCTRL (rectangular window, 25 MHz bins) | ref_spur_dbc, its ripple and kick shares, kvco_mhz_v, kick_mrad, spur_cpu_s | 94 s |
+| helper | the whole top on transistors in the logic's release and FLL states at N = 20, SSPD pump off: ring fit for the band, the loop bench's two set-up runs for the 1.0 GHz VCTRL, one calibration release, then 40 helper cycles from a release with the first DIV at +450 and at −450 ps from REFD | start_skew_ps, quiet_run, helper_cpu_s | about 4000 s at tt (design runs) |
 | logic | Icarus reset test, Yosys synthesis and the cocotb cases around the model, no corner | failures, unknown_outputs, logic_cells, logic_cpu_s | 22 s |
 | divcount | divider driven by the ring at its slowest and fastest bands, every N and the ÷8 tap | count_errors, divcount_cpu_s | 81 to 84 s |
 | sampler (`signoff/sampler.toml`) | the extracted sampler alone, its input stepped by 100 mV in mid-aperture through a ring stage's 2.7 kΩ, its pair loaded by the pump | tau_ps (rising and falling), hold_ff, sampler_cpu_s | 6 to 9 s |
