@@ -92,9 +92,21 @@ catch. The loop bench is over its 25 CPU-minutes at tt and ff: its settling
 run carries a 16-cycle reference step and a 5 ps step across each aperture,
 and its ten transistor cycles take about a third of it. The model bench is
 over its 6 CPU-minutes at ff. Both are on the pending list. The helper bench, which
-the architecture's table does not list, runs at tt alone: its two
+the architecture's table does not list, runs at tt alone (4908 CPU-s in
+the CI run of commit db46396): its two
 40-cycle release runs of the whole transistor top took about 1900 CPU-s
 each in the design runs of 2026-12-23, and the other corners and crossings
 are design runs. The ramp bench
 (6 CPU-minutes a corner) and the flow (10) are not built yet; with them the
 total stays near 165 CPU-minutes at this run's rates.
+
+The CI run of commit db46396 (``bash .ci/run`` on a clean clone with an
+empty HOME, 2026-12-23) shared its machine with design runs and printed
+``CI CPU: 334.4 CPU-minutes`` in 108 minutes of wall time. Its benches
+printed 323.7 CPU-minutes (``tools/cpu_table.py``): loop 8257 CPU-s, helper
+4908, model 2350, gain 2039, ring 1253, divcount 393, spur 142 and logic
+79. The model and loop benches took about twice their CPU of the run of
+section 1 at the same inputs, so part of the excess is the shared
+machine's; the total is over the budget in either case and is on the
+pending list (``ci_cpu``).
+

@@ -728,6 +728,10 @@ VCTRL, and this vcmon puts 713 fF (712 to 731 fF) on VC1.
      - none
      - 
 
+These runs were of the 56-unit helper pump. The ten-unit pump has a
+tenth to a fifth of its output devices' junctions on VCTRL, and the AC run
+was not repeated with it.
+
 3.7 Release and FLL states
 --------------------------
 
@@ -786,18 +790,16 @@ the cycles that carried a pulse, from design runs of 2026-12-23
      - 27
      - 13
    * - ss_125c_1v71 at -40 C
-     - SSCOLD_P
-     - 
-     - 
-   * - ss_125c_1v71 at -40 C
-     - SSCOLD_M
-     - 
-     - 
+     - +453.0
+     - 9
+     - 27
 
 The starts at -450 ps at ss and +450 ps at ff did not run: the first
-version of the bench aimed them one ring period off (-553 and +549 ps) and
+version of the bench aimed them one ring period off (+549 and -553 ps) and
 stopped, which the check release of the bench's present version retries
-100 ps nearer the zone.
+100 ps nearer the zone. At ss, -40 C that check found no early start: aimed
+at -450 and -350 ps, the first DIV came +541.8 and +640.6 ps after REFD,
+and the bench stopped.
 
 With the 56-unit pump at tt, the same start at +450.9 ps fell into a
 four-cycle limit cycle (DIV less REFD about +480, -160, -520 and +190 ps,

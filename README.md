@@ -19,7 +19,7 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit 28a7468 with an empty HOME, on 2026-12-21, whose `signoff run` verdicts are given in section 5. Transistor figures are from the sampler's extracted layout (capacitance only) and the other blocks' schematics with estimated wire loads. Since the CI run of 28a7468 the benches simulate the kit's standard cells from their extracted layouts too (junction areas and cell wiring, capacitance only); the rows of the helper's silence and the lock point's margin below come from the design runs of 2026-12-23 on those netlists, and the other figures from that CI run on the kit's schematic cell netlists. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
+The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit 28a7468 with an empty HOME, on 2026-12-21, whose `signoff run` verdicts are given in section 5. Transistor figures are from the sampler's extracted layout (capacitance only) and the other blocks' schematics with estimated wire loads. Since the CI run of 28a7468 the benches simulate the kit's standard cells from their extracted layouts too (junction areas and cell wiring, capacitance only); the rows of the helper's silence, the lock point's margin and the helper's handover below come from the CI run of commit db46396 and the design runs of 2026-12-23 on those netlists, and the other figures from that CI run on the kit's schematic cell netlists. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Figures | From | Run |
 |---|---|---|---|---|
@@ -62,9 +62,9 @@ The project's own rows in `signoff/sspll.toml` are listed below.
 | freq_low_fast_hot, freq_high_fast_hot, band_overlap_fast_hot | the same at ff, 125 °C, 1.89 V | 0.826, 2.327, 5.81 | CI |
 | kvco_spread | ≤ 10% | tt 2.54, ss 3.54, ff 1.83 | CI |
 | divider_count_slow_cold, divider_count_fast_hot | 0 miscounts at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V | 0, 0 | CI |
-| fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | loop bench, design runs of 2026-12-23 |
-| zone_margin, zone_margin_slow_cold, zone_margin_fast_hot | ≥ 70 ps from the lock point's REFD-to-DIV skew to the nearer dead-zone edge | fits tt 137.0, ss 106.8, ff 121.5, ss −40 °C 122.6, ff 125 °C 1.71 V 134.0; ten transistor cycles tt 103.1, ss 99.3, ff 122.8 | loop bench at the corners, gain bench at the crossings, design runs of 2026-12-23 |
-| fll_handover | ≥ 32 cycles with no dead-zone pulse in the 40 helper cycles after a release with the first DIV ±450 ps from REFD, SSPD pump off | pending: tt 33 (+450 ps) and 8 (−450 ps) | helper bench, design runs of 2026-12-23 |
+| fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | loop bench, CI run of commit db46396 (ten-unit helper pump) |
+| zone_margin, zone_margin_slow_cold, zone_margin_fast_hot | ≥ 70 ps from the lock point's REFD-to-DIV skew to the nearer dead-zone edge | fits tt 137.0, ss 106.8, ff 121.6, ss −40 °C 122.6, ff 125 °C 1.71 V 134.0; ten transistor cycles tt 103.8, ss 99.6, ff 123.8 | loop bench at the corners, gain bench at the crossings, CI run of commit db46396 |
+| fll_handover | ≥ 32 cycles with no dead-zone pulse in the 40 helper cycles after a release with the first DIV ±450 ps from REFD, SSPD pump off | pending: tt 33 (+450 ps) and 8 (−450 ps) | helper bench, design runs of 2026-12-23 and CI run of commit db46396 |
 | bandwidth_slow_cold, phase_margin_slow_cold | 2 to 5 MHz, ≥ 50° at ss, −40 °C, 1.71 V | pending: 0.89 to 0.96 MHz; 61.3 to 62.5° | gain bench, design run of 2026-12-23 |
 | bandwidth_fast_hot, phase_margin_fast_hot | the same at ff, 125 °C, 1.71 V | 2.22 to 2.44 MHz, 63.1 to 63.4° | gain bench, design run of 2026-12-23 |
 | loop_bandwidth_gain | 2 to 5 MHz at tt, gain bench | 2.53 to 2.80 MHz | CI |
