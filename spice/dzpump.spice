@@ -42,10 +42,10 @@ XCnbias NB     VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gat
 * gate charge never reaches VCTRL. The up switch is 0.35 um long because a
 * 0.15 um PMOS leaks about 40 nA/um at 125 C with its gate at VDD, and an
 * idle switch's leakage flows on into VCTRL.
-XPsw    XP     UPB    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 m=7  mult=7  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 10.5 um, 80 mV at 100 uA
+XPsw    XP     UPB    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 m=7  mult=7  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 10.5 um, 80 mV at 100 uA, 3 pA/um off at 125 C
 XPout   VCTRL  IB_FLL XP  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  m=10 mult=10 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 10 units, 63 uA from the 7.3 uA of IB_FLL at ss, -40 C
 XNout   VCTRL  NB     XN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  m=10 mult=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 10 units, 63 uA from the 7.3 uA of IB_FLL at ss, -40 C
-XNsw    XN     DNG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=10 mult=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 6 um, 50 mV at 100 uA
+XNsw    XN     DNG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=10 mult=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 6 um, 50 mV at 100 uA, 0.1 nA/um off at 125 C
 
 * estimated wire loads
 Cw1 UPB   VSS 4f $ gate to 7 switch units

@@ -24,9 +24,12 @@ The pump has 10 output units of 10 uA from IB_FLL, with the switches at the
 mirror sources. Its size is set by the helper loop's gain a reference
 cycle. A pulse's current flows through the filter's resistor, so each
 picosecond of UPZ or DNZ moves the ring's edge by K_vco * I * R / f_vco,
-about 0.4 to 0.55 ps at the corners and crossings. Each pulse also carries
-the charge that the mirror sources give up while the switches are open
-(8 to 17 fC, section 3.4), about 40 to 80 ps of edge. A pulse therefore
+estimated at 0.4 to 0.55 ps at the corners and crossings from the ring's
+K_vco at its lock point, the filter's R and the currents of section 3.3.
+Each pulse also carries the charge that the mirror sources give up while
+the switches are open (8 to 17 fC, section 3.4), estimated the same way at
+40 to 80 ps of edge. In the release runs at tt a 130 ps UPZ moved the edge
+by about 56 ps over two cycles (section 3.7). A pulse therefore
 corrects less than the error that opened it, and the edge comes to rest
 inside the zone instead of being thrown across it. The up switch is
 0.35 um long, because a 0.15 um PMOS with its gate at VDD leaks about
