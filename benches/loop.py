@@ -170,7 +170,9 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
         # XSPICE would lower the truncation tolerance from 7 to 1 for the whole
         # deck; the transistor runs' step control is kept
         control.append("set xtrtol=7")
-    lines += control + ["set wr_singlescale", "set wr_vecnames", f"tran 20p {stop:.6e}",
+    # only the written vectors are kept, so that a long run's memory stays small
+    lines += control + [f"save {' '.join([VECTORS, *vectors])}",
+                        "set wr_singlescale", "set wr_vecnames", f"tran 20p {stop:.6e}",
                         f"wrdata {data} {' '.join([VECTORS, *vectors])}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

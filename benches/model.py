@@ -147,6 +147,7 @@ def fit(work: Path, vdd: float) -> dict:
                   min_pulse_s=threshold,
                   current_a=(zone.up_current_ua + zone.down_current_ua) / 2 * 1e-6,
                   fixed_up_c=zone.up_fixed_fc * 1e-15, fixed_down_c=zone.down_fixed_fc * 1e-15,
+                  least_up_c=zone.up_least_fc * 1e-15, least_down_c=zone.down_least_fc * 1e-15,
                   period_s=zone_period)
     helper["refd_delay_s"] = curve["refd_delay_s"]
     helper["div_delay_s"] = divider_fit.measure(work, vdd, period)
@@ -158,7 +159,8 @@ def fit(work: Path, vdd: float) -> dict:
           f"DNZ from {zone.down_edge_ps:.1f} ps of DIV's, T_vco/6 {zone.stage_ps:.1f} ps; "
           f"the fits' lock point lies {margin:.1f} ps inside the nearer edge")
     print(f"helper pump: {zone.up_current_ua:.1f} uA up with {zone.up_fixed_fc:+.1f} fC a pulse, "
-          f"{zone.down_current_ua:.1f} uA down with {zone.down_fixed_fc:+.1f} fC a pulse")
+          f"{zone.down_current_ua:.1f} uA down with {zone.down_fixed_fc:+.1f} fC a pulse; "
+          f"least charge a pulse {zone.up_least_fc:+.1f} and {zone.down_least_fc:+.1f} fC")
     print(f"zone_up_ps = {zone.up_edge_ps:.2f}")
     print(f"zone_down_ps = {zone.down_edge_ps:.2f}")
     print(f"lock_skew_ps = {skew * 1e12:.2f}")

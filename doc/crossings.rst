@@ -204,8 +204,8 @@ gate at rest within 0.009 mV of its rail.
 The rule ratio is the helper current over what the rule of SSPLL
 architecture, section 5, needs. These runs are of the earlier 56-unit
 helper pump, with which the net leakage onto VCTRL stayed within 1.6 nA
-and the helper current met its rule at every crossing. The ten-unit pump
-meets 0.19 to 0.40 of the rule ("Helper loop, bank drivers and
+and the helper current met its rule at every crossing. The five-unit pump
+meets 0.09 to 0.20 of the rule ("Helper loop, bank drivers and
 control-voltage side", section 3.3). At least
 one edge of the dead zone lies outside its tolerance at every crossing,
 and the presets at ss, −40 °C are too slow (section 6).
@@ -385,10 +385,11 @@ The cases below are open or were not run.
        reference cycles. The first cut's ladder took 130 ns
        (``settleold_ssm40``).
    * - Dead-zone width
-     - Open. With the kit cells extracted, 0.76 of T_vco/6 at ss, −40 °C
-       and 1.00 at ff, 125 °C, 1.71 V ("Helper loop, bank drivers and
-       control-voltage side", section 3.4), against ±20%. The other points
-       of section 2.4 were not rerun.
+     - Open. With the kit cells extracted and the latched outputs, 1.15 and
+       1.20 of T_vco/6 at ss, −40 °C and 1.09 at ff, 125 °C, 1.71 V
+       ("Helper loop, bank drivers and control-voltage side", section 3.4),
+       against ±20% on a 10 ps grid. The other points of section 2.4 were
+       not rerun.
    * - Lock of the whole loop
      - Open. Neither run met every lock row (section 5).
    * - Ring with mismatch

@@ -346,16 +346,18 @@ cut's figure.
        set on the kit cells as drawn (D4). The
        logic drops the SSPD pump after four dead-zone pulses within
        64 cycles.
-     - With the kit cells extracted, the deadzone bench puts the zone
-       edges at 0.76 (ss, −40 °C) to 1.01 (ff, 125 °C, 1.71 V) of T_vco/6
-       ("Helper loop, bank drivers and control-voltage side", section 3.4).
+     - With the kit cells extracted and the latched outputs, the deadzone
+       bench puts the zone edges at 0.93 (ff) to 1.20 (ss, −40 °C) of
+       T_vco/6 on a 10 ps grid ("Helper loop, bank drivers and
+       control-voltage side", section 3.4).
        The model, gain and loop benches print the lock point's margin
        inside the zone (rows ``zone_margin``, ``zone_margin_slow_cold``,
        ``zone_margin_fast_hot``) and the loop bench ``fll_pulses``
        ("Loop model and bench", section 3.15). In the logic run
        ``drift_band_move``, ``loss_of_lock`` and ``short_pulses`` pass.
-     - Open. The zone is outside ±20% of T_vco/6 (SSPLL architecture,
-       section 5) at ss, −40 °C. The outer edge is not printed.
+     - Open. The down edge at ss, −40 °C sits at the +20% of SSPLL
+       architecture, section 5, within the sweep's grid. The outer edge is
+       not printed.
    * - DR2
      - The lock point offset was unbounded.
      - serious
@@ -375,13 +377,13 @@ cut's figure.
    * - DR3
      - The FLL current was sized at the wrong point.
      - serious
-     - dzpump has 10 output units of 10 µA from IB_FLL, sized by the helper
-       loop's own gain (D5). The rule of SSPLL architecture, section 5,
-       with the SSPD pump's largest average current taken as 1 µA, needs
-       339 µA.
-     - The pfd bench (2026-12-23) gives I_FLL of 94 µA (tt), 95 µA (ss),
-       96 µA (ff), 63 µA (ss, −40 °C) and 136 µA (ff, 125 °C, 1.71 V), a
-       rule ratio of 0.19 to 0.40. The pump bench of the detector runs
+     - dzpump has 5 output units of 10 µA from IB_FLL, sized by the charge
+       of the smallest whole helper pulse (D5). The rule of SSPLL
+       architecture, section 5, with the SSPD pump's largest average
+       current taken as 1 µA, needs 339 µA.
+     - The pfd bench (2026-12-24) gives I_FLL of 47 µA (tt), 48 µA (ss),
+       49 µA (ff), 32 µA (ss, −40 °C) and 68 µA (ff, 125 °C, 1.71 V), a
+       rule ratio of 0.09 to 0.20. The pump bench of the detector runs
        gives a largest average SSPD pump current of 0.49 to 0.60 µA at
        63 units.
      - Open. The rule is not met, because a current that meets it throws
@@ -1113,9 +1115,9 @@ The project's own findings are listed below.
        XA1, TSPC release.
      - Fixed.
    * - D5
-     - Released outside its zone, the 550 µA helper pump threw the edge
-       across it at every pulse.
+     - Released outside its zone, the helper threw the edge across it at
+       every pulse; at its edge, runts were counted but carried no charge.
      - serious
-     - Ten pump units (about 100 µA).
-     - Partly fixed: no overshoot, but edge pulses persist (pending
+     - Latched dead-zone outputs, whole pulses only; five pump units.
+     - Partly fixed: hands over at seven of eight starts run (pending
        ``fll_handover``).

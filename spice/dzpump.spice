@@ -7,11 +7,11 @@
 * -----------------------------------------------------------------------------
 * Switch drive
 * -----------------------------------------------------------------------------
-Xupnand UPZ EN VSS VSS VDD VDD UPX     sky130_fd_sc_hd__nand2_2   $ one small stage on UPZ, so that a 40 ps pulse passes
+Xupnand UPZ EN VSS VSS VDD VDD UPX     sky130_fd_sc_hd__nand2_2   $ one small stage on UPZ, a light load for the pfd
 Xupinv1 UPX VSS VSS VDD VDD UPA        sky130_fd_sc_hd__clkinv_4  $ taper
-Xupinv2 UPA VSS VSS VDD VDD UPB        sky130_fd_sc_hd__clkinv_8  $ 40 fF of up switch gates in 40 ps
-Xdnnand DNZ EN VSS VSS VDD VDD DNX     sky130_fd_sc_hd__nand2_2   $ one small stage on DNZ, so that a 40 ps pulse passes
-Xdninv  DNX VSS VSS VDD VDD DNG        sky130_fd_sc_hd__clkinv_4  $ 15 fF of down switch gates
+Xupinv2 UPA VSS VSS VDD VDD UPB        sky130_fd_sc_hd__clkinv_8  $ about 20 fF of up switch gates, a fast edge
+Xdnnand DNZ EN VSS VSS VDD VDD DNX     sky130_fd_sc_hd__nand2_2   $ one small stage on DNZ, a light load for the pfd
+Xdninv  DNX VSS VSS VDD VDD DNG        sky130_fd_sc_hd__clkinv_4  $ about 6 fF of down switch gates
 
 * -----------------------------------------------------------------------------
 * Reference branches
@@ -32,26 +32,28 @@ XCpbias IB_FLL VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gat
 XCnbias NB     VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gate kick
 
 * -----------------------------------------------------------------------------
-* Output branches, 10 units
+* Output branches, 5 units
 * -----------------------------------------------------------------------------
-* Each picosecond of pulse moves the ring's edge by K_vco * I * R / f_vco
-* through the filter's resistor, and a pulse also carries the charge of the
-* mirror sources, which collapse while the switches are open. Ten units keep
-* that gain near 0.5 at every corner, so that a pulse corrects less than the
-* error that opened it. The switches sit at the mirror sources, so their
-* gate charge never reaches VCTRL. The up switch is 0.35 um long because a
-* 0.15 um PMOS leaks about 40 nA/um at 125 C with its gate at VDD, and an
-* idle switch's leakage flows on into VCTRL.
-XPsw    XP     UPB    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 m=7  mult=7  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 10.5 um, 80 mV at 100 uA, 3 pA/um off at 125 C
-XPout   VCTRL  IB_FLL XP  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  m=10 mult=10 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 10 units, 63 uA from the 7.3 uA of IB_FLL at ss, -40 C
-XNout   VCTRL  NB     XN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  m=10 mult=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 10 units, 63 uA from the 7.3 uA of IB_FLL at ss, -40 C
-XNsw    XN     DNG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=10 mult=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 6 um, 50 mV at 100 uA, 0.1 nA/um off at 125 C
+* The pfd's latch makes every UPZ or DNZ pulse whole, about 230 to 440 ps at
+* the least, so the pump always passes it, and its charge is that pulse's
+* current plus what the mirror sources give up while the switches are open.
+* That charge flows through the filter's resistor and moves the ring's edge;
+* five units keep the least pulse's charge near 20 fC, so that a pulse from
+* the zone's edge moves the edge inside the zone and not across it. The
+* switches sit at the mirror sources, so their gate charge never reaches
+* VCTRL. The up switch is 0.35 um long because a 0.15 um PMOS leaks about
+* 40 nA/um at 125 C with its gate at VDD, and an idle switch's leakage flows
+* on into VCTRL.
+XPsw    XP     UPB    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 m=4  mult=4  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 um, about 80 mV at 50 uA, 3 pA/um off at 125 C
+XPout   VCTRL  IB_FLL XP  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  m=5  mult=5  ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 5 units, about 32 uA from the 7.3 uA of IB_FLL at ss, -40 C
+XNout   VCTRL  NB     XN  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  m=5  mult=5  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 5 units, about 32 uA from the 7.3 uA of IB_FLL at ss, -40 C
+XNsw    XN     DNG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=5  mult=5  ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 3 um, about 50 mV at 50 uA, 0.1 nA/um off at 125 C
 
 * estimated wire loads
-Cw1 UPB   VSS 4f $ gate to 7 switch units
-Cw2 DNG   VSS 3f $ gate to 10 switch units
+Cw1 UPB   VSS 4f $ gate to 4 switch units
+Cw2 DNG   VSS 3f $ gate to 5 switch units
 Cw3 VCTRL VSS 3f $ output to the filter
-Cw4 XP    VSS 3f $ source rail of 10 units
-Cw5 XN    VSS 2f $ source rail of 10 units
+Cw4 XP    VSS 3f $ source rail of 5 units
+Cw5 XN    VSS 2f $ source rail of 5 units
 
 .ends dzpump

@@ -31,8 +31,19 @@ Xupsq    DZU_OUT VSS VSS VDD VDD UPLATE        sky130_fd_sc_hd__inv_2 $ x2 squar
 Xuponly  DN UP VSS VSS VDD VDD UPONLY          sky130_fd_sc_hd__and2b_1 $ minimum size
 Xupnear1 UPONLY VSS VSS VDD VDD UPNEAR         sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
 Xupnear2 UPNEAR VSS VSS VDD VDD UPEARLY        sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
-Xupgate  UPEARLY UPLATE VSS VSS VDD VDD UPZB   sky130_fd_sc_hd__nand2_2 $ x2 for a clean pulse from a short overlap
-Xupout   UPZB VSS VSS VDD VDD UPZ              sky130_fd_sc_hd__inv_2 $ drives the pump gate and the logic's synchroniser
+Xupgate  UPEARLY UPLATE VSS VSS VDD VDD UPZB   sky130_fd_sc_hd__nand2_2 $ x2 for a deep dip from a short overlap
+
+* The gate's output sets a latch, so that UPZ is a whole pulse or none: a
+* short overlap left the gate's own output a runt that the logic could count
+* and the pump did not pass. The latch clears once UPNEAR has fallen and its
+* own output, delayed by a buffer, has risen, so every pulse is at least the
+* latch's set and clear time wide and its charge is always delivered.
+Xupeb    UPNEAR VSS VSS VDD VDD UPEB           sky130_fd_sc_hd__inv_2 $ clear request, from the earlier tap of the direct side
+Xuprb    UPEB UPQD VSS VSS VDD VDD UPRB        sky130_fd_sc_hd__nand2_1 $ clear only after the latch has set
+Xupq     UPZB UPQB VSS VSS VDD VDD UPQ         sky130_fd_sc_hd__nand2_1 $ latch, set side, minimum size for a light node
+Xupqb    UPRB UPQ VSS VSS VDD VDD UPQB         sky130_fd_sc_hd__nand2_1 $ latch, clear side
+Xupqd    UPQ VSS VSS VDD VDD UPQD              sky130_fd_sc_hd__buf_1 $ holds the clear off until the latch has resolved
+Xupout   UPQ VSS VSS VDD VDD UPZ               sky130_fd_sc_hd__buf_4 $ drives the pump gate and the logic's synchroniser
 
 * -----------------------------------------------------------------------------
 * Dead zone, down
@@ -42,8 +53,13 @@ Xdnsq    DZD_OUT VSS VSS VDD VDD DNLATE        sky130_fd_sc_hd__inv_2 $ x2 squar
 Xdnonly  UP DN VSS VSS VDD VDD DNONLY          sky130_fd_sc_hd__and2b_1 $ minimum size
 Xdnnear1 DNONLY VSS VSS VDD VDD DNNEAR         sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
 Xdnnear2 DNNEAR VSS VSS VDD VDD DNEARLY        sky130_fd_sc_hd__buf_1 $ minimum size, matching delay
-Xdngate  DNEARLY DNLATE VSS VSS VDD VDD DNZB   sky130_fd_sc_hd__nand2_2 $ x2 for a clean pulse from a short overlap
-Xdnout   DNZB VSS VSS VDD VDD DNZ              sky130_fd_sc_hd__inv_2 $ drives the pump gate and the logic's synchroniser
+Xdngate  DNEARLY DNLATE VSS VSS VDD VDD DNZB   sky130_fd_sc_hd__nand2_2 $ x2 for a deep dip from a short overlap
+Xdneb    DNNEAR VSS VSS VDD VDD DNEB           sky130_fd_sc_hd__inv_2 $ clear request, from the earlier tap of the direct side
+Xdnrb    DNEB DNQD VSS VSS VDD VDD DNRB        sky130_fd_sc_hd__nand2_1 $ clear only after the latch has set
+Xdnq     DNZB DNQB VSS VSS VDD VDD DNQ         sky130_fd_sc_hd__nand2_1 $ latch, set side, minimum size for a light node
+Xdnqb    DNRB DNQ VSS VSS VDD VDD DNQB         sky130_fd_sc_hd__nand2_1 $ latch, clear side
+Xdnqd    DNQ VSS VSS VDD VDD DNQD              sky130_fd_sc_hd__buf_1 $ holds the clear off until the latch has resolved
+Xdnout   DNQ VSS VSS VDD VDD DNZ               sky130_fd_sc_hd__buf_4 $ drives the pump gate and the logic's synchroniser
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads

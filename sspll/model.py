@@ -11,8 +11,10 @@ minus the sampling instant. The helper's tri-state detector compares REFD
 with DIV, and its dead zone lets through only the part of an UP or DN pulse
 that outlasts the zone, at its measured current and with its measured
 fixed charge a pulse (helper keys fixed_up_c and fixed_down_c, signed, into
-VCTRL; none where absent). Slips, false locks and helper pulses therefore
-come out of the model by themselves.
+VCTRL; none where absent). The detector's latch makes every pulse whole, so
+a pulse that closes early still delivers the least charge measured for one
+(least_up_c and least_down_c, signed; none where absent). Slips, false locks
+and helper pulses therefore come out of the model by themselves.
 
 Parameters are a dictionary, kept as JSON (see `nominal_params` for every
 other key). Times are in seconds, charges in coulombs, voltages in volts.
@@ -130,7 +132,7 @@ def check_params(params, where="parameters"):
     filt = params["filter"]
     if min(filt["r_ohm"], filt["c1_f"], filt["c2_f"]) <= 0:
         raise ValueError(f"{where}: filter values must be positive")
-    for key in ("fixed_up_c", "fixed_down_c"):
+    for key in ("fixed_up_c", "fixed_down_c", "least_up_c", "least_down_c"):
         if key in params["helper"] and not math.isfinite(float(params["helper"][key])):
             raise ValueError(f"{where}: helper.{key} must be finite")
     delay = float(params["monitor"]["delay_s"])
@@ -379,6 +381,7 @@ class Loop:
         self.pfd = 0                   # +1 UP, -1 DN
         self.pfd_since = 0.0
         self.pulse_open = None         # start of an UPZ or DNZ pulse in flight
+        self.pulse_fed = False         # that pulse opened with the helper pump armed
         self.div_running = divider_running
         self.release_armed = False
         self.next_div = None
@@ -592,23 +595,39 @@ class Loop:
             start = self.pfd_since + self._zone_width(self.pfd)
             if t >= start:
                 self.pulse_open = start
-                if ctl.bias_en and ctl.fll_en:
+                self.pulse_fed = ctl.bias_en and ctl.fll_en
+                if self.pulse_fed:
                     self._fixed_charge(self.pfd)
 
     def _fixed_charge(self, sign):
         """The helper pump's charge a pulse beyond its current's, which the
         mirror sources give up while the switches are open: into C2 at once."""
         key = "fixed_up_c" if sign > 0 else "fixed_down_c"
-        charge = float(self.helper.get(key, 0.0))
+        self._inject(float(self.helper.get(key, 0.0)))
+
+    def _inject(self, charge):
         if charge:
             self.charge += charge
             self.difference += charge / self.c2
+
+    def _least_charge(self, t):
+        """Tops a pulse that closes early up to the least charge of a whole
+        pulse, into C2 at once."""
+        sign = self.pfd
+        least = float(self.helper.get("least_up_c" if sign > 0 else "least_down_c", 0.0))
+        fixed = float(self.helper.get("fixed_up_c" if sign > 0 else "fixed_down_c", 0.0))
+        delivered = fixed + sign * float(self.helper["current_a"]) * (t - self.pulse_open)
+        if sign * least > sign * delivered:
+            self._inject(least - delivered)
 
     def _close_pulse(self, t, state, upz, dnz):
         if self.pulse_open is not None and t is not None:
             if t - self.pulse_open >= float(self.helper["min_pulse_s"]):
                 (upz if self.pfd > 0 else dnz).append((self.pulse_open, t))
+            if self.pulse_fed:
+                self._least_charge(t)
         self.pulse_open = None
+        self.pulse_fed = False
         self.pfd = state
 
     def _helper_current(self, t, ctl, pumps):

@@ -110,6 +110,9 @@ def test_fit_recovers_unequal_zones_and_currents():
     assert result["down_current_ua"] == pytest.approx(300.0, rel=0.02)
     assert result["up_fixed_fc"] == pytest.approx(40.0, abs=2.0)
     assert result["down_fixed_fc"] == pytest.approx(-20.0, abs=2.0)
+    # the smallest counted pulses: 22.5 ps up at 190 ps, 27.5 ps down at 220 ps
+    assert result["up_least_fc"] == pytest.approx(500e-6 * 22.5e-12 * 1e15 + 40.0, abs=1.0)
+    assert result["down_least_fc"] == pytest.approx(-(300e-6 * 27.5e-12 * 1e15 + 20.0), abs=1.0)
     assert result["stage_ps"] == pytest.approx(1000.0)
     assert result["replica_ps"] == pytest.approx(150.0, abs=3.0)
     assert result["wrong_side_ps"] == 0
@@ -136,6 +139,27 @@ def test_skew_off_schedule_fails():
              for k, (start, length, skew, measured) in enumerate(cycles)]
     with pytest.raises(ValueError, match="scheduled"):
         deadzone.zone_from(waves, moved, VDD, 1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_least_charge_takes_the_smallest_whole_pulse(sign):
+    # the 25 ps partial bump carries no charge and is no whole pulse
+    widths = [0.0, 10.0, 25.0, 300.0, 40.0]
+    charges = [sign * q for q in (0.0, 3.0, 0.0, 24.0, 40.0)]
+    whole = [False, False, False, True, True]
+    assert deadzone.least_charge(widths, charges, whole) == pytest.approx(sign * 24.0)
+    assert deadzone.least_charge(widths[::-1], charges[::-1], whole[::-1]) == pytest.approx(sign * 24.0)
+
+
+@pytest.mark.parametrize("widths, charges, whole", [
+    ([0.0, 10.0], [0.0, 5.0], [False, True]),          # no pulse reaches the threshold
+    ([30.0, 40.0], [20.0, 30.0], [False, False]),      # none is whole
+    ([30.0, 40.0], [20.0, float("nan")], [True, True]),  # garbled charge
+    ([30.0, 40.0], [20.0], [True, True]),              # lengths differ
+])
+def test_least_charge_refuses(widths, charges, whole):
+    with pytest.raises(ValueError):
+        deadzone.least_charge(widths, charges, whole)
 
 
 def test_charge_line_known_answer_and_refusal():

@@ -177,6 +177,35 @@ def test_helper_fixed_charge_adds_once_a_pulse(vctrl, helper, key, sign):
     assert charges[1] - charges[0] == pytest.approx(sign * 20e-15 * pulses, rel=1e-6)
 
 
+@pytest.mark.parametrize("vctrl, helper, key, sign",
+                         [(0.75, "upz", "least_up_c", 1), (1.05, "dnz", "least_down_c", -1)])
+def test_helper_least_charge_tops_up_only_a_short_pulse(vctrl, helper, key, sign):
+    # a whole pulse delivers at least its least charge, and a larger one its own
+    def first_pulse(least):
+        """Charge into the filter over the cycle of the first pulse."""
+        params = nominal_params()
+        params["leak_a"] = 0.0
+        params["helper"][key] = least
+        loop = Loop(params, vctrl=vctrl, phase_error_s=0.0)
+        ctl = Controls(sspd_en=False, fll_en=True, trim=24)
+        for _ in range(8):
+            before = loop.charge
+            if getattr(loop.step(ctl), helper):
+                return loop.charge - before
+        raise AssertionError("no helper pulse in eight cycles")
+    own = first_pulse(0.0)
+    assert math.copysign(1, own) == sign
+    assert first_pulse(sign * 1e-12) == pytest.approx(sign * 1e-12, rel=1e-9)
+    assert first_pulse(own / 2) == pytest.approx(own, rel=1e-9)
+
+
+def test_helper_least_charge_must_be_finite():
+    params = nominal_params()
+    params["helper"]["least_down_c"] = float("inf")
+    with pytest.raises(ValueError, match="least_down_c"):
+        check_params(params)
+
+
 def test_helper_fixed_charge_must_be_finite():
     params = nominal_params()
     params["helper"]["fixed_up_c"] = float("nan")

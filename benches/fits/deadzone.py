@@ -22,14 +22,18 @@ from sspll import ngspice  # noqa: E402
 from sspll.waves import read_wrdata  # noqa: E402
 
 THRESHOLD_PS = 20.0
+WHOLE = 0.9                 # share of VDD that a whole pulse reaches
 EDGE_PS = 40.0
 HIGH_NS = 1.2
-SHORT_NS = 2.5
+# A sweep cycle holds the whole pulse: at ss, 125 C the latched UPZ ends
+# about 2.1 ns after the cycle's start, past the 2.5 ns that cycles were
+SHORT_NS = 4.0
 LONG_NS = 20.0
 # Longer steps let the kit cells' small internal nodes ring into false
 # pulses (1 ns steps gave a 125 ps UPZ at 62 ps of skew at tt)
 MAX_STEP_PS = 40.0
-SWEEP_PS = tuple(range(40, 301, 20))
+# The latched pulses start whole, so the edge is found to the grid; 10 ps
+SWEEP_PS = tuple(range(40, 301, 10))
 REPEAT = 2
 CHARGE_PS = (350.0, 550.0)
 TABLE = "deadzone_waves.txt"
@@ -48,6 +52,8 @@ class Zone:
     up_fixed_fc: float
     down_current_ua: float
     down_fixed_fc: float
+    up_least_fc: float
+    down_least_fc: float
     wrong_side_ps: float
     leak_pump_na: float
     leak_vctrl_na: float
@@ -172,7 +178,8 @@ def crossings(time, wave, level, rising):
 
 def cycle_figures(waves, cycles, vdd):
     """Per cycle: measured skew (ps, REFD's lead at the detector), UPZ and DNZ
-    widths (ps, area over VDD) and the charge into the filter (fC)."""
+    widths (ps, area over VDD), the charge into the filter (fC) and UPZ's and
+    DNZ's peaks (V)."""
     time = waves["time"]
     refd = crossings(time, waves["v(refd)"], vdd / 2, True)
     div = crossings(time, waves["v(div)"], vdd / 2, True)
@@ -198,7 +205,8 @@ def cycle_figures(waves, cycles, vdd):
         if abs(skew - nominal) > EDGE_PS:
             raise ValueError(f"cycle at {start * 1e9:.1f} ns: skew {skew:.1f} ps "
                              f"against {nominal:.1f} ps scheduled")
-        rows.append((skew, upz, dnz, charge))
+        rows.append((skew, upz, dnz, charge, np.max(waves["v(upz)"][inside]),
+                     np.max(waves["v(dnz)"][inside])))
     return np.array(rows)
 
 
@@ -227,7 +235,8 @@ def zone_edge(skews, widths, threshold=THRESHOLD_PS):
 
 def charge_line(widths, charges):
     """Least-squares Q = I*w + Q0 over the long cycles of one direction:
-    (current in uA, fixed charge in fC). Widths in ps, charges in fC."""
+    (current in uA, fixed charge in fC). Widths in ps, charges in fC; w is
+    the lead beyond the zone's opening, as the model's helper counts it."""
     widths = np.asarray(widths, float)
     charges = np.asarray(charges, float)
     if widths.size < 2 or widths.size != charges.size:
@@ -238,19 +247,41 @@ def charge_line(widths, charges):
     return slope * 1e3, intercept
 
 
+def least_charge(widths, charges, whole, threshold=THRESHOLD_PS):
+    """The charge of the smallest whole pulse in one direction's sweep (fC,
+    signed): the least charge among the cycles whose pulse reaches the
+    threshold and swings to WHOLE of VDD. A latch that starts to set and
+    clears again near the zone's edge leaves a partial bump, which carries
+    no charge."""
+    widths = np.asarray(widths, float)
+    charges = np.asarray(charges, float)
+    whole = np.asarray(whole, bool)
+    if not widths.size == charges.size == whole.size or not np.all(np.isfinite(charges)):
+        raise ValueError("a least charge needs a finite charge and a peak for every pulse")
+    counted = charges[(widths >= threshold) & whole]
+    if counted.size == 0:
+        raise ValueError("no whole pulse in the sweep reaches the threshold")
+    return float(counted[np.argmin(np.abs(counted))])
+
+
 def zone_from(waves, cycles, vdd, period_s):
     rows = cycle_figures(waves, cycles, vdd)
-    skew, upz, dnz, charge = rows.T
+    skew, upz, dnz, charge, up_peak, down_peak = rows.T
     n = len(SWEEP_PS)
     up, down, longs = slice(0, n), slice(n, 2 * n), slice(2 * n, None)
     up_edge = zone_edge(skew[up], upz[up])
     down_edge = zone_edge(-skew[down], dnz[down])
     wrong = max(np.max(dnz[up]), np.max(upz[down]))
 
-    long_skew, long_up, long_dn, long_q = skew[longs], upz[longs], dnz[longs], charge[longs]
+    # the zone opens where a pulse reaches the threshold, as in the model
+    long_skew, long_q = skew[longs], charge[longs]
     lead, lag = long_skew > 1, long_skew < -1
-    up_current, up_fixed = charge_line(long_up[lead], long_q[lead])
-    down_current, down_fixed = charge_line(long_dn[lag], -long_q[lag])
+    opening = THRESHOLD_PS
+    up_current, up_fixed = charge_line(long_skew[lead] - up_edge + opening, long_q[lead])
+    down_current, down_fixed = charge_line(-long_skew[lag] - down_edge + opening,
+                                           -long_q[lag])
+    up_least = least_charge(upz[up], charge[up], up_peak[up] >= WHOLE * vdd)
+    down_least = least_charge(dnz[down], charge[down], down_peak[down] >= WHOLE * vdd)
 
     time = waves["time"]
     first = slice(np.searchsorted(time, cycles[n - 1][0]), None)
@@ -263,6 +294,7 @@ def zone_from(waves, cycles, vdd, period_s):
                 ring_ghz=1e-9 / period_s,
                 up_current_ua=up_current, up_fixed_fc=up_fixed,
                 down_current_ua=down_current, down_fixed_fc=-down_fixed,
+                up_least_fc=up_least, down_least_fc=down_least,
                 wrong_side_ps=wrong)
 
 
@@ -346,6 +378,8 @@ def main() -> int:
     print(f"q_up_fixed_fc = {zone.up_fixed_fc:.1f}")
     print(f"q_dn_ua = {zone.down_current_ua:.1f}")
     print(f"q_dn_fixed_fc = {zone.down_fixed_fc:.1f}")
+    print(f"q_up_least_fc = {zone.up_least_fc:.1f}")
+    print(f"q_dn_least_fc = {zone.down_least_fc:.1f}")
     print(f"leak_dzpump_na = {zone.leak_pump_na:.3f}")
     print(f"leak_vcmon_vctrl_na = {zone.leak_vctrl_na:.3f}")
     print(f"leak_vcmon_vc1_na = {zone.leak_vc1_na:.3f}")

@@ -20,20 +20,27 @@ squaring inverter. The count is set with the kit cells as drawn (extracted
 from the kit's layouts with their junctions and wiring), which slow a
 ``buf_1`` by more than the replica side's ``buf_4`` and ``inv_2``.
 
-The pump has 10 output units of 10 uA from IB_FLL, with the switches at the
-mirror sources. Its size is set by the helper loop's gain a reference
-cycle. A pulse's current flows through the filter's resistor, so each
-picosecond of UPZ or DNZ moves the ring's edge by K_vco * I * R / f_vco,
-estimated at 0.4 to 0.55 ps at the corners and crossings from the ring's
-K_vco at its lock point, the filter's R and the currents of section 3.3.
-Each pulse also carries the charge that the mirror sources give up while
-the switches are open (8 to 17 fC, section 3.4), estimated the same way at
-40 to 80 ps of edge. In the release runs at tt a 130 ps UPZ moved the edge
-by about 56 ps over two cycles (section 3.7). A pulse therefore
-corrects less than the error that opened it, and the edge comes to rest
-inside the zone instead of being thrown across it. The up switch is
-0.35 um long, because a 0.15 um PMOS with its gate at VDD leaks about
-40 nA/um at 125 C and that leakage flows on into VCTRL.
+The gate's output sets a latch of three ``nand2_1`` and a ``buf_1``, which
+clears once the direct side's first buffer has fallen and the latch's own
+output, delayed by the buffer, has risen. UPZ and DNZ, buffered by a
+``buf_4`` to the pump and the logic, are therefore whole pulses or none,
+at least the latch's set and clear time wide (about 300 ps at tt, 240 ps at
+ff and 420 ps at ss, section 3.4). A lead just past the zone's edge thus
+gives either nothing or a pulse that the pump passes, and no runt that the
+logic's synchroniser could count while the pump gives no charge
+(section 5.12).
+
+The pump has 5 output units of 10 uA from IB_FLL, with the switches at the
+mirror sources. Its size is set by the charge of the smallest whole pulse.
+That charge flows through the filter's resistor and moves the ring's edge,
+and the integrating capacitor keeps T_ref / (R C1), about 4%, of that move
+as a drift of the edge in every later reference cycle. Five units give 17
+to 28 fC for the smallest pulse at the corners and crossings (section 3.4),
+so that a pulse from the zone's edge moves the edge back inside the zone
+rather than across it, and each such pulse takes a part of the drift away
+until the edge stays inside the zone. The up switch is 0.35 um long,
+because a 0.15 um PMOS with its gate at VDD leaks about 40 nA/um at 125 C
+and that leakage flows on into VCTRL.
 
 Each bank driver slews its gate through 12.5 nA mirror legs into 0.8 pF in
 slow mode. Two level detectors on the gate, both built on NMOS thresholds
@@ -69,10 +76,13 @@ corners of passives against transistors (``ss_125c_1v71_rlo``: ss, 1.71 V,
 high). The crossings are ``ss_125c_1v71 --at temp=-40`` and
 ``ff_n40c_1v89 --at temp=125 --at vdd=1.71``, and ff at 125 C and 1.89 V is
 ``ff_n40c_1v89 --at temp=125``. Every block is a schematic with estimated
-wire loads; the dead-zone runs of section 3.4 are later ones, with the kit
-cells extracted from the kit's layouts. The ring, sampler, pump and bias were being changed at the same
-time by their own work, so figures that depend on the ring (zone, stage)
-belong to the ring netlist of the run's time.
+wire loads. The leakage, pfd and dead-zone runs of sections 3.1, 3.3 and
+3.4 and the release runs of section 3.7 are later ones (2026-12-24), on the
+present pfd and dzpump with the kit cells extracted from the kit's layouts;
+the other sections keep the runs of 2026-12-20. The ring, sampler, pump and
+bias were being changed at the same time by their own work, so figures that
+depend on the ring (zone, stage) belong to the ring netlist of the run's
+time.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +104,10 @@ belong to the ring netlist of the run's time.
    * - ``deadzone``
      - ``benches/fits/deadzone.py``: ring, bias, pfd, dzpump, filter, the
        band nearest 1.0 GHz at 0.5 VDD, REFD-to-DIV skews through kit
-       buffers
-     - zone edges, T_vco/6, replica delay, pump charge line, leakage
+       buffers, 40 to 300 ps in 10 ps steps of 4 ns each, then whole
+       reference periods at 350 and 550 ps
+     - zone edges, T_vco/6, replica delay, pump charge line, least charge
+       of a whole pulse, leakage
    * - ``bankdrv``
      - bias and bankdrv into the ring's own bank gates, ring held stopped,
        400 us with fast and slow moves
@@ -117,8 +129,10 @@ belong to the ring netlist of the run's time.
 ----------------------
 
 The table below gives the idle leakage in nA, positive into the filter,
-from the ``leakage`` bench. The limit of SSPLL architecture, section 3, is
-30 nA at 125 C.
+from the ``leakage`` bench (``signoff sim signoff/sspll.toml leakage
+--corner NAME --samples 0`` on 2026-12-24, five-unit pump, kit cells
+extracted). The limit of SSPLL architecture, section 3, is 30 nA at 125 C.
+The passives against transistors were not rerun on this netlist.
 
 .. list-table::
    :header-rows: 1
@@ -132,69 +146,45 @@ from the ``leakage`` bench. The limit of SSPLL architecture, section 3, is
      - vcmon on VC1, 0.3 / 0.7 VDD
      - CPU s
    * - tt_27c_1v80
-     - 0.09
-     - 0.01
-     - -0.09
-     - 0.05 / -0.05
-     - 0.01 / -0.01
-     - 0.03 / -0.03
-     - 3.3
-   * - ss_125c_1v71
-     - 1.60
-     - 1.50
-     - 1.40
-     - 0.75 / 0.62
-     - -0.11 / -0.12
-     - 0.96 / 0.90
-     - 3.3
-   * - ff_n40c_1v89
-     - 0.09
-     - 0.01
-     - -0.08
-     - 0.05 / -0.04
-     - 0.01 / -0.01
-     - 0.03 / -0.03
-     - 7.5
-   * - ff_n40c_1v89 at 125 C
-     - 0.63
-     - 0.46
+     - 0.04
+     - 0.00
      - -0.04
-     - -0.22 / -0.43
-     - -0.11 / -0.17
-     - 0.97 / 0.56
-     - 3.6
-   * - ff_n40c_1v89 at 125 C, 1.71 V
-     - 0.71
-     - 0.47
-     - -0.58
-     - -0.14 / -0.42
-     - -0.11 / -0.25
-     - 0.96 / 0.08
-     - 3.6
-   * - ss_125c_1v71 at -40 C
-     - 0.08
-     - 0.01
-     - -0.07
-     - 0.05 / -0.04
+     - 0.00 / -0.00
      - 0.00 / -0.00
      - 0.03 / -0.03
-     - 3.4
-   * - ss_125c_1v71_rlo
-     - 1.60
-     - 1.49
-     - 1.38
-     - 0.75 / 0.61
-     - -0.11 / -0.12
+     - 1.2
+   * - ss_125c_1v71
+     - 1.03
+     - 0.99
+     - 0.96
+     - 0.07 / 0.06
+     - -0.00 / -0.01
      - 0.96 / 0.90
-     - 3.5
-   * - ff_125c_1v71_rhi
-     - 0.71
-     - 0.54
-     - -0.50
-     - -0.14 / -0.34
-     - -0.11 / -0.25
-     - 0.96 / 0.09
-     - 3.2
+     - 1.3
+   * - ff_n40c_1v89
+     - 0.04
+     - 0.00
+     - -0.04
+     - 0.00 / -0.00
+     - 0.00 / -0.00
+     - 0.03 / -0.03
+     - 2.0
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - 0.95
+     - 0.90
+     - 0.03
+     - -0.01 / -0.03
+     - -0.00 / -0.02
+     - 0.96 / 0.08
+     - 1.4
+   * - ss_125c_1v71 at -40 C
+     - 0.04
+     - 0.00
+     - -0.04
+     - 0.00 / -0.00
+     - 0.00 / -0.00
+     - 0.03 / -0.03
+     - 1.2
 
 3.2 Preset settling
 -------------------
@@ -261,15 +251,15 @@ With the RC isolation the same presets took up to 106.6 ns (90.1 and
 
 The table below gives the pump's DC currents from the ``pfd`` bench
 (``signoff sim signoff/sspll.toml pfd --corner NAME --samples 0`` on
-2026-12-23, ten output units, kit cells extracted). The rule of SSPLL
+2026-12-24, five output units, kit cells extracted). The rule of SSPLL
 architecture, section 5, needs I_FLL of at least
 3 x 1 uA x 20 ns / (409 - 232) ps = 339 uA with the estimate of 1 uA for
 the SSPD pump's largest average current. The bench takes that estimate as
 ``.param sspd_max_ua``, so the ratio can be redone with the measured value
 (0.49 to 0.60 uA, which would double the ratios below). The pump is sized
-instead by the helper loop's own gain (section 1), so the rule is not met
-(section 7). The passives against transistors and ff at 125 C and 1.89 V
-were not run on this netlist.
+instead by the charge of its smallest pulse (section 1), so the rule is not
+met (section 7). The passives against transistors and ff at 125 C and
+1.89 V were not run on this netlist.
 
 .. list-table::
    :header-rows: 1
@@ -285,49 +275,49 @@ were not run on this netlist.
      - CPU s
    * - tt_27c_1v80
      - 10.32
-     - 97.9
-     - 100.0
-     - -2.08
+     - 52.0
+     - 50.0
+     - 3.87
      - 5.8
-     - 94.2
-     - 0.28
-     - 0.7
+     - 47.1
+     - 0.14
+     - 0.6
    * - ss_125c_1v71
      - 10.34
-     - 99.7
-     - 100.0
-     - -0.28
+     - 53.1
+     - 50.0
+     - 5.91
      - 4.8
-     - 95.2
-     - 0.28
-     - 0.9
+     - 47.6
+     - 0.14
+     - 0.6
    * - ff_n40c_1v89
      - 10.80
-     - 100.8
-     - 105.0
-     - -4.05
+     - 53.3
+     - 52.5
+     - 1.61
      - 6.9
-     - 96.4
-     - 0.28
-     - 2.8
+     - 48.9
+     - 0.14
+     - 0.5
    * - ff_n40c_1v89 at 125 C, 1.71 V
      - 14.71
-     - 140.3
-     - 142.8
-     - -1.78
+     - 74.9
+     - 71.4
+     - 4.79
      - 4.9
-     - 135.6
-     - 0.40
+     - 67.9
+     - 0.20
      - 0.7
    * - ss_125c_1v71 at -40 C
      - 7.32
-     - 67.7
-     - 67.9
-     - -0.16
+     - 36.0
+     - 33.9
+     - 5.79
      - 6.7
-     - 63.3
-     - 0.19
-     - 1.3
+     - 31.6
+     - 0.09
+     - 0.8
 
 3.4 Dead zone
 -------------
@@ -336,9 +326,10 @@ The table below gives the zone edges in REFD-to-DIV skew, at which UPZ or
 DNZ first carries a pulse wider than 20 ps (area over VDD), against one
 stage of the running ring (T_vco/6) and the replica's own delay, from the
 ``deadzone`` bench (``signoff sim signoff/sspll.toml deadzone`` with
-``--samples 0`` on 2026-12-23, kit cells extracted, ten-unit pump). The
-passives against transistors and ff at 125 C and 1.89 V were not rerun on
-this netlist.
+``--samples 0`` on 2026-12-24, kit cells extracted, latched pfd and
+five-unit pump). The sweep's 10 ps grid sets the edges to within 10 ps,
+because a latched pulse starts whole. The passives against transistors and
+ff at 125 C and 1.89 V were not rerun on this netlist.
 
 .. list-table::
    :header-rows: 1
@@ -356,90 +347,110 @@ this netlist.
      - 7
      - 1.006
      - 165.7
-     - 158.6
-     - 143.2
-     - 146.9
-     - 0.86, 0.89
-     - 123.6
+     - 158.5
+     - 161.2
+     - 161.2
+     - 0.97, 0.97
+     - 58.7
    * - ss_125c_1v71
      - 3
      - 0.945
      - 176.4
-     - 191.9
-     - 146.9
-     - 148.5
-     - 0.83, 0.84
-     - 100.0
+     - 191.8
+     - 177.0
+     - 180.7
+     - 1.00, 1.02
+     - 58.5
    * - ff_n40c_1v89
      - 13
      - 1.024
      - 162.7
-     - 145.9
-     - 150.4
-     - 147.9
-     - 0.92, 0.91
-     - 124.4
+     - 145.8
+     - 151.1
+     - 160.9
+     - 0.93, 0.99
+     - 65.7
    * - ff_n40c_1v89 at 125 C, 1.71 V
      - 12
      - 1.003
      - 166.2
-     - 175.3
-     - 165.5
-     - 167.1
-     - 1.00, 1.01
-     - 118.2
+     - 175.1
+     - 180.6
+     - 180.7
+     - 1.09, 1.09
+     - 59.6
    * - ss_125c_1v71 at -40 C
      - 1
      - 0.994
      - 167.6
-     - 152.2
-     - 127.0
-     - 128.0
-     - 0.76, 0.76
-     - 113.2
+     - 152.0
+     - 192.8
+     - 201.0
+     - 1.15, 1.20
+     - 64.6
 
 The same runs give the helper pump's charge per cycle as a line against the
-UPZ or DNZ width (current and fixed charge a pulse, signed into VCTRL) and
-the net leakage onto VCTRL at 0.5 VDD. The model takes both charges.
+lead beyond the zone's opening (the edge less the 20 ps threshold, as the
+model counts it), that is its current and its charge at the opening, both
+signed into VCTRL, the least charge of a whole pulse in the sweep (one that
+reaches 20 ps and swings to 90% of VDD), and the net leakage onto VCTRL at
+0.5 VDD. The model takes all three charges. The whole pulses near the edge
+were 300 to 310 ps wide at tt, 230 to 250 ps at ff, 290 to 300 ps at ff,
+125 C, 1.71 V and 410 to 440 ps at ss and at ss, -40 C (areas over VDD);
+one sweep point at ss and one at ss, -40 C lay in the latch's
+decision window and gave a partial bump with no charge (29 ps of area and
+a 0.41 V peak, 83 ps and 0.88 V).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Up, uA
-     - Up fixed, fC
+     - Up at opening, fC
+     - Up least, fC
      - Down, uA
-     - Down fixed, fC
+     - Down at opening, fC
+     - Down least, fC
      - Leakage, nA
    * - tt_27c_1v80
-     - 97.9
-     - 16.6
-     - 99.3
-     - -10.3
+     - 54.9
+     - 17.2
+     - 23.0
+     - 49.8
+     - -12.6
+     - -19.0
      - 0.00
    * - ss_125c_1v71
-     - 104.9
-     - 13.1
-     - 100.8
-     - -9.4
-     - 1.05
+     - 50.3
+     - 22.8
+     - 27.6
+     - 45.4
+     - -18.5
+     - -23.9
+     - 1.00
    * - ff_n40c_1v89
-     - 99.8
-     - 17.4
-     - 102.2
-     - -10.3
+     - 56.7
+     - 13.5
+     - 20.1
+     - 53.5
+     - -10.0
+     - -16.5
      - 0.00
    * - ff_n40c_1v89 at 125 C, 1.71 V
-     - 141.8
-     - 15.3
-     - 142.9
-     - -9.2
-     - 0.86
+     - 76.5
+     - 20.4
+     - 28.2
+     - 73.6
+     - -15.6
+     - -24.6
+     - 0.90
    * - ss_125c_1v71 at -40 C
-     - 73.8
-     - 11.3
-     - 68.0
-     - -8.0
+     - 28.4
+     - 19.0
+     - 19.5
+     - 24.8
+     - -15.3
+     - -16.7
      - 0.00
 
 The model, gain and loop benches measure the same zone at the lock band and
@@ -731,9 +742,9 @@ VCTRL, and this vcmon puts 713 fF (712 to 731 fF) on VC1.
      - none
      - 
 
-These runs were of the 56-unit helper pump. The ten-unit pump has a
-tenth to a fifth of its output devices' junctions on VCTRL, and the AC run
-was not repeated with it.
+These runs were of the 56-unit helper pump. The five-unit pump has about
+a tenth of its output devices' junctions on VCTRL, and the AC run was not
+repeated with it.
 
 3.7 Release and FLL states
 --------------------------
@@ -746,77 +757,90 @@ bench's two set-up runs. The divider is released by the first REFD and the
 helper armed a cycle later, and REF is placed so that the first DIV lands a
 chosen skew from REFD (set from one short calibration release). A pulse is
 an UPZ or DNZ area over VDD of at least 20 ps in a cycle, as for the zone
-edges. The table below gives the longest run of cycles with no pulse in
-the 40 helper cycles after the release (``quiet_run``, row
-``fll_handover``, at least the 32 after which the logic hands over), and
-the cycles that carried a pulse, from design runs of 2026-12-23
-(``signoff sim`` with a configuration that adds one bench a start, 1820 to
-1910 CPU-s a start at tt beside about 400 for the ring and set-up runs).
+edges. In CI the bench runs 40 helper cycles a start at tt, and the row
+``fll_handover`` takes the longest quiet run in them (at least the 32 after
+which the logic hands over). The table below is from design runs of
+2026-12-24 of 100 helper cycles a start (``signoff sim`` with a
+configuration that adds one bench a start with ``--cycles 100``, 3100 to
+3640 CPU-s a start with the ring and set-up runs). It gives the cycles that
+carried a pulse, the longest quiet run in the first 40, and the cycle at
+which the 32nd quiet cycle in a row came, where the logic hands over
+(within the FLL step's 200 cycles of SSPLL architecture, section 2).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - First DIV, ps
-     - Pulses in 40 cycles
-     - Longest quiet run
+     - Cycles with a pulse
+     - Quiet run in 40
+     - Handover cycle
    * - tt_27c_1v80
-     - +450.3
-     - 7
-     - 33
-   * - tt_27c_1v80
-     - -451.1
-     - 31
-     - 8
-   * - tt_27c_1v80
-     - +294.2
-     - 11
-     - 29
-   * - tt_27c_1v80
-     - -302.6
-     - 28
-     - 10
-   * - ss_125c_1v71
-     - +449.7
-     - 3
+     - +451.0
+     - 0-2, 48, 93
      - 37
+     - 34
+   * - tt_27c_1v80
+     - -450.5
+     - 0-2, 14, 19, 26, 35, 47, 64, 87
+     - 11
+     - none
+   * - ss_125c_1v71
+     - +449.6
+     - 0-2
+     - 37
+     - 34
    * - ff_n40c_1v89
-     - -450.2
-     - 20
-     - 12
-   * - ff_n40c_1v89 at 125 C, 1.71 V
-     - +448.2
+     - -450.0
+     - 0-3, 14, 18, 24, 33, 48
+     - 10
+     - 80
+   * - ff_n40c_1v89
+     - +350.3
+     - 0-2, 20, 27, 38
      - 17
-     - 23
+     - 70
    * - ff_n40c_1v89 at 125 C, 1.71 V
      - -450.5
-     - 27
-     - 13
+     - 0-2, 18, 23, 31, 46
+     - 15
+     - 78
+   * - ff_n40c_1v89 at 125 C, 1.71 V
+     - +448.1
+     - 0-2, 27, 36, 54, 55
+     - 24
+     - 87
    * - ss_125c_1v71 at -40 C
      - +453.0
-     - 9
-     - 27
+     - 0-2, 36, 49, 61, 74, 87
+     - 33
+     - 34
 
-The starts at -450 ps at ss and +450 ps at ff did not run: the first
-version of the bench aimed them one ring period off (+549 and -553 ps) and
-stopped, which the check release of the bench's present version retries
-100 ps nearer the zone. At ss, -40 C that check found no early start: aimed
-at -450 and -350 ps, the first DIV came +541.8 and +640.6 ps after REFD,
-and the bench stopped.
+At ss the start at -450 ps was not placed: aimed at -450 and -350 ps, the
+first DIV came +549.0 and +650.6 ps after REFD, one ring period off, and
+the bench stopped. At ff the start at +450 ps was placed at +350 ps by the
+bench's retry.
 
-With the 56-unit pump at tt, the same start at +450.9 ps fell into a
-four-cycle limit cycle (DIV less REFD about +480, -160, -520 and +190 ps,
-UPZ up to 453 ps and DNZ up to 490 ps in every period) with a pulse in each
-of its 14 cycles (quiet run 0, 1184 CPU-s).
+Every run corrects in three or four pulses, each less than the error (from
++451 ps at tt the edge went +365, +243 and +117 ps), with no pulse on the
+other side. The charge of that correction leaves the ring off
+frequency, and the edge drifts across the zone. At its far edge each
+pulse moves the edge 35 to 110 ps back inside the zone and takes part of the
+drift away, so the gaps between pulses grow (at ff, -450 ps: 10, 3, 5, 8
+and 14 cycles) until a quiet run of 32 comes, 34 to 87 cycles after the
+release. At tt from -450 ps the gaps grew from 4 to 22 cycles by cycle 100
+without reaching 32: between pulses VCTRL stayed within 0.1 mV while the
+edge kept drifting later, so the ring slowed at a fixed VCTRL, as the off
+bank units' floating plates would (pending ``bank_plate_drift``); the
+cause was not isolated. At ss,
+-40 C the helper handed over at cycle 34, after which VCTRL fell back to
+0.926 V after each pulse, so a pulse every 12 or 13 cycles followed; what
+pulls VCTRL back there with the SSPD pump off was not found.
 
-With ten units the first pulses correct less than the error: from +450 ps
-the skew went +312, +146 and +76 ps, from -450 ps -311, -128 and -50 ps,
-with no pulse on the other side. The charge of that correction leaves the
-ring off frequency, so the edge then drifts across the zone (7 to 25 ps a
-cycle at tt). At the far edge the pump gives no charge for UPZ or DNZ
-pulses narrower than about 110 to 130 ps (section 5.12), so the edge
-stays there with a pulse in most cycles, each pulse that does pass moving
-it back by 40 to 60 ps.
+With the 56-unit pump at tt (design run of 2026-12-23), a start at
++450.9 ps fell into a four-cycle limit cycle with a pulse in each of its 14
+cycles; with the ten-unit pump and no latch, runts at the far edge kept a
+pulse in most cycles (quiet runs of 8 to 37 in 40 cycles, section 5.12).
 
 4. Fit for the loop model
 =========================
@@ -998,24 +1022,37 @@ the filter's resistor, and its fixed charge alone by about 250 ps. From a
 release with the first DIV outside the zone the helper threw the edge
 across the whole zone at each pulse and held a limit cycle (section 3.7).
 The loop bench's runs all start inside the zone, so none had shown it.
-The pump became ten units, which gives about 0.5 ps of edge a ps of pulse
-and 8 to 17 fC a pulse (sections 1 and 3.4). The rule of SSPLL
-architecture, section 5, is then met by 0.19 to 0.40 (section 3.3).
+The pump became ten units, about 0.5 ps of edge a ps of pulse and 8 to
+17 fC a pulse beyond the current's (deadzone bench, 2026-12-23), and the
+first pulses then corrected less than the error.
 
-The ten-unit pump still gives no charge for pulses near the zone's edge.
-In the deadzone bench's skew cycles at tt its up charge was 0 for UPZ
-areas up to 116 ps and 17 fC at 134 ps, and its down charge 0 up to 73 ps
-and -11 fC at 107 ps. The pulses there are runts (UPZ peaks of 1.0 to
-1.6 V), which the three gates of the switch drive do not pass. Three
-drives were tried on that deck (design runs of 2026-12-23, tt): lighter
-gates (``nand2_1``, ``inv_2``, ``clkinv_4``), whose up charge began only
-at 141 ps; DNZ straight onto the down switch gates behind an enable foot,
-with one ``nand2_2`` or one ``inv_2`` on the up side, which moved the down
-threshold to about 62 ps but left the up side at 110 to 134 ps; and a
-hand-sized inverter tripping near 0.6 V on the up side, which passed from
-87 ps with 15 to 50 fC a pulse. None passes the pulses of 20 to 80 ps that
-the row counts, and none was taken into the design. The helper therefore
-does not yet hand over from every release (row ``fll_handover``, pending).
+The ten-unit pump still gave no charge for pulses near the zone's edge.
+In the deadzone bench's sweep at tt its up charge was 0 for UPZ areas up to
+101 ps and 14 fC at 126 ps, and its down charge 0 up to 71 ps and -5 fC at
+97 ps. The zone gate's own output was a runt there (UPZ peaks of 0.3 to
+1.6 V): the kit cells' 80 to 100 ps edges leave a short overlap a partial
+swing, and the pump's three gates do not pass pulses under about 110 ps.
+The logic's synchroniser could count such a pulse while the pump gave no
+charge, so at the far edge the helper fired in most cycles without moving
+the edge. Three switch drives were tried on the deadzone deck (lighter
+gates; DNZ straight onto the down switch gates behind an enable foot; a
+hand-sized inverter tripping near 0.6 V on the up side); the best passed
+from 87 ps, and none was taken.
+
+The fix is in the detector: a latch on the zone gate's output that clears
+only after it has set, so that a pulse is whole or absent (section 1).
+Three latches were tried on the deadzone deck at tt (design runs of
+2026-12-24): set and cleared by ``nand2_2`` on the loaded UPZ node, which
+left runts (the node was too slow to regenerate); cleared one or two
+``buf_1`` after the direct side, which left a runt with one buffer and
+27 to 46 fC a pulse with two; and the present one, whose clear waits for
+its own delayed output. Two ``inv_2`` in parallel on UPZ without a latch
+still gave no charge below 101 ps. With the latch the smallest pulse
+carried 43 fC at ten units, so the pump became five units (17 to 28 fC,
+section 3.4). The deadzone bench's sweep cycles grew from 2.5 to 4 ns,
+because at ss, 125 C the latched pulse ends about 2.1 ns into the cycle,
+and its grid from 20 to 10 ps, because a whole pulse gives the edge only
+to the grid.
 
 6. Bench entries
 ================
@@ -1067,23 +1104,25 @@ one simulates; only ``helper`` has a row.
 
 The items below are not met or not run.
 
-- The dead zone's half-width is 0.76 of T_vco/6 at ss, -40 C, outside
-  +/-20% (section 3.4); the corners and the fast and hot crossing lie
-  within 0.83 to 1.01.
+- The dead zone's down edge is 1.20 of T_vco/6 at ss, -40 C, at the +20%
+  limit within the sweep's 10 ps grid (section 3.4); the corners and the
+  fast and hot crossing lie within 0.93 to 1.09.
 - The slow-mode slew rule of the second review's case 2.1 is later work.
   The slow slew is printed but not set from the ring's peak df/dV_gate.
 - The window comparators were not run with mismatch, so their input
   offset against the 25 mV at 3 sigma of SSPLL architecture, section 3 is
   not known, for the native low pair in particular.
-- The bench with its band search takes 100 to 124 CPU-s, over the 60 of
-  the fit's budget, because the skew cycles are held to a 40 ps step.
-- The helper does not hand over from every release: at the zone's edge the
-  pump gives no charge for pulses narrower than about 110 to 130 ps, while
-  the row counts pulses from 20 ps (sections 3.7 and 5.12).
-- The helper current meets 0.19 to 0.40 of the rule of SSPLL architecture,
+- The bench with its band search takes 59 to 66 CPU-s, about the 60 of
+  the fit's budget, with the skew cycles held to a 40 ps step.
+- The helper does not hand over from every release within 40 cycles
+  (row ``fll_handover``), and at tt from -450 ps not within 100, because the
+  ring slows at a fixed VCTRL between pulses (section 3.7). At ss, -40 C
+  VCTRL falls back after each pulse with the SSPD pump off, for a reason
+  not found. The start at -450 ps at ss was not placed.
+- The helper current meets 0.09 to 0.20 of the rule of SSPLL architecture,
   section 5 (section 3.3).
-- The release runs are in CI at tt alone, because each start takes about
-  1900 CPU-s; the other corners and crossings are design runs
-  (section 3.7).
+- The release runs are in CI at tt alone, 40 cycles a start, because each
+  start takes about 1200 CPU-s; the other corners and crossings and the
+  100-cycle runs are design runs (section 3.7).
 - The passives against transistors and ff at 125 C and 1.89 V were not
   rerun with the extracted cells.

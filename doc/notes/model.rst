@@ -11,10 +11,10 @@ f(band, VCTRL), the filter is updated exactly for the two pumps' currents,
 the sub-sampling detector delivers the measured charge Q(e) of its
 whole-period curve, and the helper's detector lets through the part of an
 UP or DN pulse that outlasts the measured dead zone, at the pump's measured
-current and with its measured fixed charge a pulse. The model's helper
-does not hold the pump's threshold for short pulses ("Helper loop, bank
-drivers and control-voltage side", section 5.12), so its helper acts on
-pulses that the transistor pump ignores. The pump's memory is
+current and with its measured fixed charge a pulse. The detector's latch
+makes every pulse whole ("Helper loop, bank drivers and control-voltage
+side", section 1), so a pulse that closes early still delivers the least
+charge that the dead-zone fit measures for a whole pulse. The pump's memory is
 modelled as
 
     Q_k = (1 − a) Q(e_k) + a Q(e_(k−1))
@@ -64,9 +64,11 @@ in one ngspice thread each. The fits are listed below.
      - ``benches/fits/presets.py``: the settle bench's deck, the levels and
        the time constant that takes the slowest step to 1 mV in the time
        measured
-   * - dead zone, helper current and fixed charge a pulse, leakage
-     - ``benches/fits/deadzone.py`` with the ring's replica stages; the
-       model adds each pulse's fixed charge to C2 as the pulse opens
+   * - dead zone, helper current, fixed and least charge a pulse, leakage
+     - ``benches/fits/deadzone.py`` with the ring's replica stages, the
+       charge line against the lead beyond the zone's opening; the model
+       adds each pulse's fixed charge to C2 as the pulse opens and tops a
+       short pulse up to the least charge as it closes
    * - noise
      - ``benches/fits/noise.py`` (model bench only), see the jitter notes
 

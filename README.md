@@ -1,6 +1,6 @@
 # asaro-sampler
 
-asaro-sampler is the sampling-clock PLL of a 1 GS/s 6-bit ADC on SKY130, at 1.8 V ±5% from −40 to 125 °C. A three-stage current-starved ring with a 16-band MIM bank is locked to a 50 MHz reference by a sub-sampling phase detector: the ring's own edge is sampled at each reference edge, so the divider is outside the locked path. A frequency-locked helper with a dead zone timed by replica ring stages pulls the ring into the detector's capture range and stays silent in lock; released outside its zone it corrects without overshoot but does not yet go quiet at every phase (pending `fll_handover`). The control logic `sspll_ctrl` starts the loop, searches the band, calibrates the detector's gain, hands over to the detector and moves bands as the temperature drifts. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and an edge-by-edge model fitted at each corner from the block benches and from an AC run of the whole top judges the loop's bandwidth, margin, jitter and cold start through its sampled loop gain. The sampler, which sets the loop's sampling instant, is drawn in Magic from the kit's device generators, and every bench simulates its extracted netlist. The temperature ramp, the logic's OpenROAD flow and the datasheet are later work.
+asaro-sampler is the sampling-clock PLL of a 1 GS/s 6-bit ADC on SKY130, at 1.8 V ±5% from −40 to 125 °C. A three-stage current-starved ring with a 16-band MIM bank is locked to a 50 MHz reference by a sub-sampling phase detector: the ring's own edge is sampled at each reference edge, so the divider is outside the locked path. A frequency-locked helper with a dead zone timed by replica ring stages pulls the ring into the detector's capture range and stays silent in lock; its latched outputs make every dead-zone pulse whole, and released outside its zone it corrects without overshoot and hands over at seven of eight starts run, not always within the 40 cycles that its row allows (pending `fll_handover`). The control logic `sspll_ctrl` starts the loop, searches the band, calibrates the detector's gain, hands over to the detector and moves bands as the temperature drifts. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and an edge-by-edge model fitted at each corner from the block benches and from an AC run of the whole top judges the loop's bandwidth, margin, jitter and cold start through its sampled loop gain. The sampler, which sets the loop's sampling instant, is drawn in Magic from the kit's device generators, and every bench simulates its extracted netlist. The temperature ramp, the logic's OpenROAD flow and the datasheet are later work.
 
 ## 1 Block diagram
 
@@ -19,7 +19,7 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit 28a7468 with an empty HOME, on 2026-12-21, whose `signoff run` verdicts are given in section 5. Transistor figures are from the sampler's extracted layout (capacitance only) and the other blocks' schematics with estimated wire loads. Since the CI run of 28a7468 the benches simulate the kit's standard cells from their extracted layouts too (junction areas and cell wiring, capacitance only); the rows of the helper's silence, the lock point's margin and the helper's handover below come from the CI run of commit db46396 and the design runs of 2026-12-23 on those netlists, and the other figures from that CI run on the kit's schematic cell netlists. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
+The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit 28a7468 with an empty HOME, on 2026-12-21, whose `signoff run` verdicts are given in section 5. Transistor figures are from the sampler's extracted layout (capacitance only) and the other blocks' schematics with estimated wire loads. Since the CI run of 28a7468 the benches simulate the kit's standard cells from their extracted layouts too (junction areas and cell wiring, capacitance only); the rows of the helper's silence and the lock point's margin below come from the CI run of commit db46396 on those netlists (the ten-unit helper pump without the pfd's latch), the helper's handover from design runs of 2026-12-24 on the present netlists, and the other figures from that CI run on the kit's schematic cell netlists. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Figures | From | Run |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The project's own rows in `signoff/sspll.toml` are listed below.
 | divider_count_slow_cold, divider_count_fast_hot | 0 miscounts at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V | 0, 0 | CI |
 | fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | loop bench, CI run of commit db46396 (ten-unit helper pump) |
 | zone_margin, zone_margin_slow_cold, zone_margin_fast_hot | ≥ 70 ps from the lock point's REFD-to-DIV skew to the nearer dead-zone edge | fits tt 137.0, ss 106.8, ff 121.6, ss −40 °C 122.6, ff 125 °C 1.71 V 134.0; ten transistor cycles tt 103.8, ss 99.6, ff 123.8 | loop bench at the corners, gain bench at the crossings, CI run of commit db46396 |
-| fll_handover | ≥ 32 cycles with no dead-zone pulse in the 40 helper cycles after a release with the first DIV ±450 ps from REFD, SSPD pump off | pending: tt 33 (+450 ps) and 8 (−450 ps) | helper bench, design runs of 2026-12-23 and CI run of commit db46396 |
+| fll_handover | ≥ 32 cycles with no dead-zone pulse in the 40 helper cycles after a release with the first DIV ±450 ps from REFD, SSPD pump off | pending: tt 37 (+451 ps) and 11 (−451 ps); in 100 cycles the logic would hand over 34 to 87 cycles after the release at seven of eight starts at tt, ss, ff and both crossings | helper bench, design runs of 2026-12-24 (latched pfd, five-unit pump) |
 | bandwidth_slow_cold, phase_margin_slow_cold | 2 to 5 MHz, ≥ 50° at ss, −40 °C, 1.71 V | pending: 0.89 to 0.96 MHz; 61.3 to 62.5° | gain bench, design run of 2026-12-23 |
 | bandwidth_fast_hot, phase_margin_fast_hot | the same at ff, 125 °C, 1.71 V | 2.22 to 2.44 MHz, 63.1 to 63.4° | gain bench, design run of 2026-12-23 |
 | loop_bandwidth_gain | 2 to 5 MHz at tt, gain bench | 2.53 to 2.80 MHz | CI |
@@ -100,8 +100,8 @@ The leaf blocks follow SSPLL architecture, section 3. Each block's sizes and the
 | pump | VDD VSS IB_SSPD TAIL DP DN PMP PMPB EN TRIM0..TRIM5 VCTRL | folded transconductor, tail from its own constant-gm core, 0 to 63 output units in binary-weighted groups |
 | filter | VCTRL VC1 VSS | 18.7 kΩ high_po in four segments, 24 pF and 0.7 pF MIM |
 | divider | VDD VSS RING P0..P3 CNT_EN RSTB REFD DIV DIV8 | input inverters, four TSPC ÷2/3 cells, reset released on REFD through a static arming latch and a TSPC release flop, first DIV on the ring edge nearest the next REFD, retiming flop, gated ÷8 tap |
-| pfd | VDD VSS REFD DIV EN DZU_IN DZU_OUT DZD_IN DZD_OUT UPZ DNZ | two flops with delayed reset, UP-only and DN-only outputs, delayed by two buffers, gated by the replica stages |
-| dzpump | VDD VSS IB_FLL UPZ DNZ EN VCTRL | ten 10 µA units (about 100 µA, 8 to 17 fC a pulse besides), so that a pulse moves the edge by about half its width; leakage onto VCTRL under 2 nA at 125 °C |
+| pfd | VDD VSS REFD DIV EN DZU_IN DZU_OUT DZD_IN DZD_OUT UPZ DNZ | two flops with delayed reset, UP-only and DN-only outputs, delayed by two buffers, gated by the replica stages; each gate sets a latch that clears only after it has set, so UPZ and DNZ are whole pulses or none |
+| dzpump | VDD VSS IB_FLL UPZ DNZ EN VCTRL | five 10 µA units (about 50 µA); every pulse is whole through the pfd's latch and carries 17 to 28 fC at the least, so that a pulse from the zone's edge moves the edge back inside the zone; leakage onto VCTRL under 0.1 nA at 125 °C |
 | bias | VDD VSS EN IB_SSPD IB_FLL IB_BANK | beta multiplier on the filter's resistor type, start-up, 10 µA sinks |
 | vcmon | VDD VSS REFS VCTRL VC1 PRE_EN PRE_MID PRE_LO PRE_HI VHI VLO | two StrongARM comparators on VC1 (LVT pair for the high threshold, native pair for the low), 620 Ω preset ladder driving VC1 and, through narrow gates, VCTRL |
 | clkbuf | VDD VSS RING CLK_OUT | four tapered inverters into 100 fF |
