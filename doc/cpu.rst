@@ -15,8 +15,8 @@ printed under a signoff folder, every sample and fault included.
 =======
 
 The table below sums the CPU that each bench printed in the CI run of
-commit 28a7468 (``bash .ci/run`` on a clean clone with an empty HOME,
-2026-12-21), from ``python3 tools/cpu_table.py build/signoff/sspll`` and
+commit e3f0f9a (``bash .ci/run`` on a clean clone with an empty HOME,
+2026-12-24), from ``python3 tools/cpu_table.py build/signoff/sspll`` and
 ``build/signoff/sampler``.
 
 .. list-table::
@@ -31,54 +31,59 @@ commit 28a7468 (``bash .ci/run`` on a clean clone with an empty HOME,
    * - loop
      - tt, ss, ff
      - 3
-     - 1344 to 1733
-     - 4656
+     - 1072 to 1235
+     - 3391
+   * - helper
+     - tt, two 40-cycle release runs
+     - 1
+     - 2804
+     - 2804
    * - model
      - tt, ss, ff
      - 3
-     - 327 to 405
-     - 1065
+     - 266 to 338
+     - 879
    * - gain
      - tt; ss at −40 °C; ff at 125 °C and 1.71 V; the filter fault at tt
      - 4
-     - 230 to 271
-     - 985
+     - 207 to 220
+     - 830
    * - ring
      - tt, ss, ff; five mismatch samples at tt; ss at −40 °C; ff at 125 °C
        and 1.89 V; the ring fault at tt, ss and ff
      - 13
-     - 38 to 62
-     - 594
+     - 28 to 45
+     - 478
    * - divcount
      - ss at −40 °C; ff at 125 °C and 1.71 V
      - 2
-     - 81 to 84
-     - 165
+     - 49 to 65
+     - 114
    * - spur
      - ss (the three mismatch samples stop before they print their CPU,
        because they find no lock point)
      - 1
-     - 94
-     - 94
+     - 50
+     - 50
    * - logic
      - once, and the logic fault
      - 2
-     - 22 to 25
-     - 47
+     - 13 to 14
+     - 28
    * - sampler
      - tt, ss, ff on the extracted layout
      - 3
-     - 6 to 9
-     - 21
+     - 6
+     - 19
    * - all benches
      -
-     - 31
+     - 32
      -
-     - 7627 (127.1 CPU-minutes)
+     - 8593 (143.2 CPU-minutes)
 
-``.ci/run`` printed ``CI CPU: 132.6 CPU-minutes (130.7 user, 1.9 system)``
+``.ci/run`` printed ``CI CPU: 147.3 CPU-minutes (145.9 user, 1.4 system)``
 for the whole run, pytest, the GDS, DRC, LVS, extraction and the three
-unprinted spur samples included, in 36 minutes of wall time on 8 cores.
+unprinted spur samples included, in 56 minutes of wall time on 8 cores.
 
 2. Budget
 =========
@@ -88,25 +93,15 @@ gain bench carries the bandwidth and margin rows at the two crossings, and
 the filter fault reruns it at tt alone, where it reran the model bench at
 three corners. The ring fault stays on the ring bench at three corners,
 because at ss, −40 °C the equal bank units stop the ring and a crash is no
-catch. The loop bench is over its 25 CPU-minutes at tt and ff: its settling
-run carries a 16-cycle reference step and a 5 ps step across each aperture,
-and its ten transistor cycles take about a third of it. The model bench is
-over its 6 CPU-minutes at ff. Both are on the pending list. The helper bench, which
-the architecture's table does not list, runs at tt alone (4908 CPU-s in
-the CI run of commit db46396): its two
-40-cycle release runs of the whole transistor top took about 1900 CPU-s
-each in the design runs of 2026-12-23, and the other corners and crossings
-are design runs. The ramp bench
+catch. The loop bench's transistor runs keep only the vectors they write;
+with every node saved a 120-cycle release run of the whole top held about
+3.5 GB after a third of its time, and the loop bench took 1344 to 1733
+CPU-s a corner in the CI run of commit 28a7468 against 1072 to 1235 now
+(how much of that the saving gave was not measured apart). The loop bench
+is now within its 25 CPU-minutes at every corner, and the model bench
+within its 6. The helper bench, which the architecture's table
+does not list, runs at tt alone, and its two 40-cycle release runs are
+most of its time; the other corners and crossings and the 100-cycle runs
+are design runs (3100 to 3640 CPU-s a start, 2026-12-24). The ramp bench
 (6 CPU-minutes a corner) and the flow (10) are not built yet; with them the
-total stays near 165 CPU-minutes at this run's rates.
-
-The CI run of commit db46396 (``bash .ci/run`` on a clean clone with an
-empty HOME, 2026-12-23) shared its machine with design runs and printed
-``CI CPU: 334.4 CPU-minutes`` in 108 minutes of wall time. Its benches
-printed 323.7 CPU-minutes (``tools/cpu_table.py``): loop 8257 CPU-s, helper
-4908, model 2350, gain 2039, ring 1253, divcount 393, spur 142 and logic
-79. The model and loop benches took about twice their CPU of the run of
-section 1 at the same inputs, so part of the excess is the shared
-machine's; the total is over the budget in either case and is on the
-pending list (``ci_cpu``).
-
+total stays near 175 CPU-minutes at this run's rates.

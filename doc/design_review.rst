@@ -1059,11 +1059,11 @@ calibration that is not built yet.
        reruns it at tt alone instead of the model bench at three corners;
        ``.ci/run`` prints CI's CPU total; "CPU of CI" keeps the measured
        table.
-     - CI run of commit 28a7468: ``CI CPU: 132.6 CPU-minutes`` in 36
-       minutes on 8 cores, the benches 127.1 of them ("CPU of CI").
-     - Met for CI's total. The model bench is over its 6 CPU-minutes at ff
-       and the loop bench over its 25 at tt and ff (pending items
-       ``model_cpu`` and ``loop_cpu``).
+     - CI run of commit e3f0f9a: ``CI CPU: 147.3 CPU-minutes`` in 56
+       minutes on 8 cores, the benches 143.2 of them; the loop bench 1072
+       to 1235 CPU-s and the model bench 266 to 338 CPU-s a corner ("CPU
+       of CI").
+     - Met for CI's total and for the model and loop benches' minutes.
 
 8. Findings of this design
 ==========================

@@ -602,8 +602,8 @@ the dead zone's edges at the lock band and VCTRL. The loop bench reads the
 skew again in each of the ten transistor cycles. Each bench prints the
 distance to the nearer edge as ``zone_margin_ps``, at least 70 ps by SSPLL
 architecture, section 5. The table below gives the figures with the kit
-cells extracted (design runs of 2026-12-23: loop bench at the corners, gain
-bench at the crossings).
+cells extracted, the latched pfd and the five-unit helper pump (CI run of
+commit e3f0f9a: loop bench at the corners, gain bench at the crossings).
 
 .. list-table::
    :header-rows: 1
@@ -615,33 +615,33 @@ bench at the crossings).
      - Ten cycles' skews, ps
      - Margin, fits and ten cycles, ps
    * - tt_27c_1v80
-     - 137.9, 145.6
+     - 161.2, 161.2
      - −8.6
-     - +0.1 to +34.8
-     - 137.0; 103.1
+     - +0.7 to +34.1
+     - 152.6; 127.1
    * - ss_125c_1v71
-     - 143.7, 145.3
+     - 171.1, 180.7
      - −38.6
-     - −6.1 to +44.4
-     - 106.8; 99.3
+     - −5.1 to +44.0
+     - 142.1; 127.0
    * - ff_n40c_1v89
-     - 151.2, 150.9
+     - 151.1, 160.9
      - −29.4
-     - −28.2 to +6.8
-     - 121.5; 122.8
+     - −26.2 to +7.6
+     - 131.5; 134.8
    * - ss, −40 °C, 1.71 V
-     - 126.1, 127.2
+     - 200.9, 201.0
      - +3.4
      - not run
-     - 122.6
+     - 197.5
    * - ff, 125 °C, 1.71 V
-     - 164.6, 166.3
+     - 171.4, 180.7
      - −32.3
      - not run
-     - 134.0
+     - 148.4
 
 No helper pulse came in the settling runs or in the ten cycles at any
-corner. In the ten cycles the skew moves up by 35 to 51 ps as the
+corner. In the ten cycles the skew moves up by 34 to 49 ps as the
 transistor loop pulls the edge later than the settling run's lock point,
 the gap of section 4. On the earlier pfd and pulser the same fits gave a
 margin of 20.8 ps at tt, with a zone of 87.7 and 91.2 ps and the lock point

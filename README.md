@@ -19,7 +19,7 @@ The top `spice/sspll.spice` instantiates the thirteen leaf blocks and holds no s
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit 28a7468 with an empty HOME, on 2026-12-21, whose `signoff run` verdicts are given in section 5. Transistor figures are from the sampler's extracted layout (capacitance only) and the other blocks' schematics with estimated wire loads. Since the CI run of 28a7468 the benches simulate the kit's standard cells from their extracted layouts too (junction areas and cell wiring, capacitance only); the rows of the helper's silence and the lock point's margin below come from the CI run of commit db46396 on those netlists (the ten-unit helper pump without the pfd's latch), the helper's handover from design runs of 2026-12-24 on the present netlists, and the other figures from that CI run on the kit's schematic cell netlists. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
+The table below gives every row of the specification with its limit, its figures at the corners it is judged at, where they come from and the run that made them. "CI" is `bash .ci/run` on a clean clone of commit 28a7468 with an empty HOME, on 2026-12-21, whose `signoff run` verdicts are given in section 5. Transistor figures are from the sampler's extracted layout (capacitance only) and the other blocks' schematics with estimated wire loads. Since the CI run of 28a7468 the benches simulate the kit's standard cells from their extracted layouts too (junction areas and cell wiring, capacitance only); the rows of the helper's silence, the lock point's margin and the helper's handover below come from the CI run of commit e3f0f9a on those netlists (latched pfd, five-unit helper pump) and the design runs of 2026-12-24, and the other figures from that CI run on the kit's schematic cell netlists. Corners are tt (tt_27c_1v80), ss (ss_125c_1v71) and ff (ff_n40c_1v89). A row marked pending is on `signoff/pending` with its reason.
 
 | Row | Limit | Figures | From | Run |
 |---|---|---|---|---|
@@ -62,9 +62,9 @@ The project's own rows in `signoff/sspll.toml` are listed below.
 | freq_low_fast_hot, freq_high_fast_hot, band_overlap_fast_hot | the same at ff, 125 °C, 1.89 V | 0.826, 2.327, 5.81 | CI |
 | kvco_spread | ≤ 10% | tt 2.54, ss 3.54, ff 1.83 | CI |
 | divider_count_slow_cold, divider_count_fast_hot | 0 miscounts at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V | 0, 0 | CI |
-| fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | loop bench, CI run of commit db46396 (ten-unit helper pump) |
-| zone_margin, zone_margin_slow_cold, zone_margin_fast_hot | ≥ 70 ps from the lock point's REFD-to-DIV skew to the nearer dead-zone edge | fits tt 137.0, ss 106.8, ff 121.6, ss −40 °C 122.6, ff 125 °C 1.71 V 134.0; ten transistor cycles tt 103.8, ss 99.6, ff 123.8 | loop bench at the corners, gain bench at the crossings, CI run of commit db46396 |
-| fll_handover | ≥ 32 cycles with no dead-zone pulse in the 40 helper cycles after a release with the first DIV ±450 ps from REFD, SSPD pump off | pending: tt 37 (+451 ps) and 11 (−451 ps); in 100 cycles the logic would hand over 34 to 87 cycles after the release at seven of eight starts at tt, ss, ff and both crossings | helper bench, design runs of 2026-12-24 (latched pfd, five-unit pump) |
+| fll_silent | 0 dead-zone pulses in the last 10 cycles | tt 0, ss 0, ff 0 in the settling run and in the ten transistor cycles | loop bench, CI run of commit e3f0f9a |
+| zone_margin, zone_margin_slow_cold, zone_margin_fast_hot | ≥ 70 ps from the lock point's REFD-to-DIV skew to the nearer dead-zone edge | fits tt 152.6, ss 142.1, ff 131.5, ss −40 °C 197.5, ff 125 °C 1.71 V 148.4; ten transistor cycles tt 127.1, ss 127.0, ff 134.8 | loop bench at the corners, gain bench at the crossings, CI run of commit e3f0f9a |
+| fll_handover | ≥ 32 cycles with no dead-zone pulse in the 40 helper cycles after a release with the first DIV ±450 ps from REFD, SSPD pump off | pending: tt 37 (+451 ps) and 11 (−451 ps); in 100 cycles the logic would hand over 34 to 87 cycles after the release at seven of eight starts at tt, ss, ff and both crossings | helper bench, CI run of commit e3f0f9a at tt, 100-cycle design runs of 2026-12-24 |
 | bandwidth_slow_cold, phase_margin_slow_cold | 2 to 5 MHz, ≥ 50° at ss, −40 °C, 1.71 V | pending: 0.89 to 0.96 MHz; 61.3 to 62.5° | gain bench, design run of 2026-12-23 |
 | bandwidth_fast_hot, phase_margin_fast_hot | the same at ff, 125 °C, 1.71 V | 2.22 to 2.44 MHz, 63.1 to 63.4° | gain bench, design run of 2026-12-23 |
 | loop_bandwidth_gain | 2 to 5 MHz at tt, gain bench | 2.53 to 2.80 MHz | CI |
@@ -115,16 +115,16 @@ The benches that rows read are listed below. Each is a command bench that works 
 | Bench | What it runs | Prints | CPU a run (CI) |
 |---|---|---|---|
 | ring | ring with sampler, refbuf, clkbuf and copies of the divider's input on its nodes, 16 bands at 0.3, 0.5 and 0.7·VDD in one ngspice process with `alter` | low_ghz, high_ghz, overlap_pct, local K_vco of every band, kvco_spread_pct, ring_cpu_s | 38 to 62 s |
-| model | the whole top's impedance at VCTRL, ring, detector curve, timing, divider, window comparator, preset and dead-zone fits at the corner, cocotb cold starts at N = 18, 20, 22 with the RTL, sampled loop gain at six states, ISF and `.noise` jitter estimate | bandwidth_mhz, phase_margin_deg, crossover_mhz, zone_margin_ps, jitter_ps, snr_penalty_db, cold_lock_us, model_cpu_s | 327 to 405 s |
-| gain | the model bench without the jitter estimate, for the crossings' rows and the filter fault | bandwidth_mhz, phase_margin_deg, crossover_mhz, zone_margin_ps, cold_lock_us, gain_cpu_s | 230 to 271 s |
-| loop | the model's fits and cold start; two transistor set-up runs with the off units' plates at two levels; the settling run (behavioural oscillator and divider) at N = 20 from a 127 to 141 ps error for 1.2 times the model's settling and 11 more cycles, then a 25 ps reference step and 16 cycles, compared with the model; ten cycles of the whole transistor loop from the corrected preset | from the settling run: start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, sampling_error_ps, vctrl_start_v, step_error_pct (pull-in and step); from the ten cycles: division ratios, fll_pulses, power_mw, refd_div_skew_ps; zone_margin_ps from the fits and from each of the ten cycles' skews; loop_cpu_s | 1344 to 1733 s |
+| model | the whole top's impedance at VCTRL, ring, detector curve, timing, divider, window comparator, preset and dead-zone fits at the corner, cocotb cold starts at N = 18, 20, 22 with the RTL, sampled loop gain at six states, ISF and `.noise` jitter estimate | bandwidth_mhz, phase_margin_deg, crossover_mhz, zone_margin_ps, jitter_ps, snr_penalty_db, cold_lock_us, model_cpu_s | 266 to 338 s |
+| gain | the model bench without the jitter estimate, for the crossings' rows and the filter fault | bandwidth_mhz, phase_margin_deg, crossover_mhz, zone_margin_ps, cold_lock_us, gain_cpu_s | 207 to 220 s |
+| loop | the model's fits and cold start; two transistor set-up runs with the off units' plates at two levels; the settling run (behavioural oscillator and divider) at N = 20 from a 127 to 141 ps error for 1.2 times the model's settling and 11 more cycles, then a 25 ps reference step and 16 cycles, compared with the model; ten cycles of the whole transistor loop from the corrected preset | from the settling run: start_error_ps, lock_freq_ppm, lock_wander_ps, fll_pulses, sampling_error_ps, vctrl_start_v, step_error_pct (pull-in and step); from the ten cycles: division ratios, fll_pulses, power_mw, refd_div_skew_ps; zone_margin_ps from the fits and from each of the ten cycles' skews; loop_cpu_s | 1072 to 1235 s |
 | spur | at ss: the ring's lock band and K_vco; a run of the whole ring with and without one aperture for the sampler's phase kick; the sampler and pump bench with pulser, filter, vcmon and dzpump, RING driven by one ring stage at the ring's period and edge rate, searched to the detector's lock point, and two reference periods of VCTRL (rectangular window, 25 MHz bins) | ref_spur_dbc, its ripple and kick shares, kvco_mhz_v, kick_mrad, spur_cpu_s | 94 s |
-| helper | the whole top on transistors in the logic's release and FLL states at N = 20, SSPD pump off: ring fit for the band, the loop bench's two set-up runs for the 1.0 GHz VCTRL, one calibration release, then 40 helper cycles from a release with the first DIV at +450 and at −450 ps from REFD | start_skew_ps, quiet_run, helper_cpu_s | about 4000 s at tt (design runs) |
+| helper | the whole top on transistors in the logic's release and FLL states at N = 20, SSPD pump off: ring fit for the band, the loop bench's two set-up runs for the 1.0 GHz VCTRL, one calibration release, then 40 helper cycles from a release with the first DIV at +450 and at −450 ps from REFD | start_skew_ps, quiet_run, helper_cpu_s | 2804 s at tt |
 | logic | Icarus reset test, Yosys synthesis and the cocotb cases around the model, no corner | failures, unknown_outputs, logic_cells, logic_cpu_s | 22 s |
 | divcount | divider driven by the ring at its slowest and fastest bands, every N and the ÷8 tap | count_errors, divcount_cpu_s | 81 to 84 s |
 | sampler (`signoff/sampler.toml`) | the extracted sampler alone, its input stepped by 100 mV in mid-aperture through a ring stage's 2.7 kΩ, its pair loaded by the pump | tau_ps (rising and falling), hold_ff, sampler_cpu_s | 6 to 9 s |
 
-The CI run of commit 28a7468 passed all 512 pytest tests. `signoff run signoff/sampler.toml` ended with SIGNOFF PASS: DRC, LVS, extraction, `sampler_tau` at the three corners and the layout fault. `signoff run signoff/sspll.toml` ended with SIGNOFF OPEN: lock passed, spec passed 33 of 40 items with every failing item on `signoff/pending`, and all three faults were caught. `.ci/run` printed `CI CPU: 132.6 CPU-minutes (130.7 user, 1.9 system)`, within the 200 of SSPLL architecture, section 10, in 36 minutes on 8 cores; the benches' own figures sum to 127.1 CPU-minutes (`doc/cpu.rst`). That run's `.ci/run` then ended with status 2, because an edit had cut the line that set the status it returns, and the next commit mends the script. The loop bench is over its 25 CPU-minutes at tt and ff and the model bench over its 6 at ff, and both are on the pending list.
+The CI run of commit e3f0f9a (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-24) passed all 589 pytest tests. `signoff run signoff/sampler.toml` ended with SIGNOFF PASS: DRC, LVS, extraction, `sampler_tau` at the three corners and the layout fault. `signoff run signoff/sspll.toml` ended with SIGNOFF OPEN: lock passed, spec passed 36 of 44 items with every failing item on `signoff/pending`, and all three faults were caught. `.ci/run` printed `CI CPU: 147.3 CPU-minutes (145.9 user, 1.4 system)`, within the 200 of SSPLL architecture, section 10, in 56 minutes on 8 cores; the benches' own figures sum to 142.9 CPU-minutes (`doc/cpu.rst`). The CPU column of the bench table is from that run; the loop bench's transistor runs now keep only the vectors they write, and the loop and model benches are within their 25 and 6 CPU-minutes a corner of SSPLL architecture, section 10 (1235 and 338 CPU-s at ff, their worst). The row figures not named as that run's come from the CI run of commit 28a7468 (512 tests, 132.6 CPU-minutes).
 
 The block and review benches (detector, pump, refd, sampler, deadzone, leakage, pfd, bankdrv, vcmon, settle, noise, bankgate, divider, divfast, bias, clkbuf, spurnovcmon) are in `signoff/sspll.toml` with no row reading them, and `make review` runs the quick ones at one corner. Their figures, with the runs that made them, are in the block notes in `doc/notes/`.
 
