@@ -171,9 +171,10 @@ def loop_deck(title: str, vdd: float, band: int, vctrl: float, units: int,
         # deck; the transistor runs' step control is kept
         control.append("set xtrtol=7")
     # only the written vectors are kept, so that a long run's memory stays small
-    lines += control + [f"save {' '.join([VECTORS, *vectors])}",
-                        "set wr_singlescale", "set wr_vecnames", f"tran 20p {stop:.6e}",
-                        f"wrdata {data} {' '.join([VECTORS, *vectors])}", "rusage all", ".endc", ".end"]
+    written = " ".join([VECTORS, *vectors])
+    lines += control + [f"save {written}", "set wr_singlescale", "set wr_vecnames",
+                        f"tran 20p {stop:.6e}", f"wrdata {data} {written}", "rusage all",
+                        ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

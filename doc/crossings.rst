@@ -205,7 +205,7 @@ The rule ratio is the helper current over what the rule of SSPLL
 architecture, section 5, needs. These runs are of the earlier 56-unit
 helper pump, with which the net leakage onto VCTRL stayed within 1.6 nA
 and the helper current met its rule at every crossing. The five-unit pump
-meets 0.09 to 0.20 of the rule ("Helper loop, bank drivers and
+meets 0.09 to 0.21 of the rule ("Helper loop, bank drivers and
 control-voltage side", section 3.3). At least
 one edge of the dead zone lies outside its tolerance at every crossing,
 and the presets at ss, −40 °C are too slow (section 6).
@@ -388,8 +388,8 @@ The cases below are open or were not run.
      - Open. With the kit cells extracted and the latched outputs, 1.15 and
        1.20 of T_vco/6 at ss, −40 °C and 1.09 at ff, 125 °C, 1.71 V
        ("Helper loop, bank drivers and control-voltage side", section 3.4),
-       against ±20% on a 10 ps grid. The other points of section 2.4 were
-       not rerun.
+       against ±20% on a 10 ps grid; 0.99 at ff, 125 °C, 1.89 V and 1.00 to
+       1.15 with the passives against transistors.
    * - Lock of the whole loop
      - Open. Neither run met every lock row (section 5).
    * - Ring with mismatch

@@ -348,7 +348,8 @@ cut's figure.
        64 cycles.
      - With the kit cells extracted and the latched outputs, the deadzone
        bench puts the zone edges at 0.93 (ff) to 1.20 (ss, −40 °C) of
-       T_vco/6 on a 10 ps grid ("Helper loop, bank drivers and
+       T_vco/6 on a 10 ps grid, 0.99 to 1.15 at ff, 125 °C, 1.89 V and the
+       passives against transistors ("Helper loop, bank drivers and
        control-voltage side", section 3.4).
        The model, gain and loop benches print the lock point's margin
        inside the zone (rows ``zone_margin``, ``zone_margin_slow_cold``,
@@ -382,8 +383,9 @@ cut's figure.
        architecture, section 5, with the SSPD pump's largest average
        current taken as 1 µA, needs 339 µA.
      - The pfd bench (2026-12-24) gives I_FLL of 47 µA (tt), 48 µA (ss),
-       49 µA (ff), 32 µA (ss, −40 °C) and 68 µA (ff, 125 °C, 1.71 V), a
-       rule ratio of 0.09 to 0.20. The pump bench of the detector runs
+       49 µA (ff), 32 µA (ss, −40 °C), 68 µA (ff, 125 °C, 1.71 V) and 34 to
+       72 µA at ff, 125 °C, 1.89 V and the passives against transistors, a
+       rule ratio of 0.09 to 0.21. The pump bench of the detector runs
        gives a largest average SSPD pump current of 0.49 to 0.60 µA at
        63 units.
      - Open. The rule is not met, because a current that meets it throws

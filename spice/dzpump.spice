@@ -16,18 +16,18 @@ Xdninv  DNX VSS VSS VDD VDD DNG        sky130_fd_sc_hd__clkinv_4  $ about 6 fF o
 * -----------------------------------------------------------------------------
 * Reference branches
 * -----------------------------------------------------------------------------
-* Each reference device sits behind an always-on copy of one output switch
-* unit, so that the mirrors see the same source drop as the outputs.
-XPrefsw PS     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.35 ad=0.30 as=0.30 pd=2.72 ps=2.72 $ 1/10 of the up switch
+* Each reference device sits behind an always-on switch of about one output
+* unit's share, so that the mirrors see nearly the outputs' source drop.
+XPrefsw PS     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.35 ad=0.30 as=0.30 pd=2.72 ps=2.72 $ near one unit's 1.2 um share of the up switch
 XPdiode IB_FLL IB_FLL PS  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 10 uA unit, Vsd,sat near 0.2 V for 1.2 V output
-XPcpysw PC     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.35 ad=0.30 as=0.30 pd=2.72 ps=2.72 $ 1/10 of the up switch
+XPcpysw PC     VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.35 ad=0.30 as=0.30 pd=2.72 ps=2.72 $ near one unit's 1.2 um share of the up switch
 XPcopy  NB     IB_FLL PC  VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.3  ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one unit, 10 uA into the NMOS diode
 XNdiode NB     NB     NS  VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 10 uA unit, Vds,sat well under 0.5 V
 XNrefsw NS     VDD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one down switch unit
 
 * bias decoupling
-* The output gates carry about 70 fF each, and the source nodes swing by
-* 0.6 V at every pulse; 2.4 pF keeps the kick on the bias gates near 2%.
+* The output gates carry about 35 fF each, and the source nodes swing by
+* 0.6 V at every pulse; 2.4 pF keeps the kick on the bias gates near 1%.
 XCpbias IB_FLL VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gate kick
 XCnbias NB     VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gate kick
 
@@ -38,7 +38,7 @@ XCnbias NB     VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against the gat
 * the least, so the pump always passes it, and its charge is that pulse's
 * current plus what the mirror sources give up while the switches are open.
 * That charge flows through the filter's resistor and moves the ring's edge;
-* five units keep the least pulse's charge near 20 fC, so that a pulse from
+* five units keep the least pulse's charge at 11 to 33 fC, so that a pulse from
 * the zone's edge moves the edge inside the zone and not across it. The
 * switches sit at the mirror sources, so their gate charge never reaches
 * VCTRL. The up switch is 0.35 um long because a 0.15 um PMOS leaks about

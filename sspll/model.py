@@ -599,11 +599,15 @@ class Loop:
                 if self.pulse_fed:
                     self._fixed_charge(self.pfd)
 
+    def _side_charge(self, name, sign):
+        """The helper key name_up_c or name_down_c for a pulse's sign, 0 where
+        absent."""
+        return float(self.helper.get(f"{name}_{'up' if sign > 0 else 'down'}_c", 0.0))
+
     def _fixed_charge(self, sign):
         """The helper pump's charge a pulse beyond its current's, which the
         mirror sources give up while the switches are open: into C2 at once."""
-        key = "fixed_up_c" if sign > 0 else "fixed_down_c"
-        self._inject(float(self.helper.get(key, 0.0)))
+        self._inject(self._side_charge("fixed", sign))
 
     def _inject(self, charge):
         if charge:
@@ -614,9 +618,9 @@ class Loop:
         """Tops a pulse that closes early up to the least charge of a whole
         pulse, into C2 at once."""
         sign = self.pfd
-        least = float(self.helper.get("least_up_c" if sign > 0 else "least_down_c", 0.0))
-        fixed = float(self.helper.get("fixed_up_c" if sign > 0 else "fixed_down_c", 0.0))
-        delivered = fixed + sign * float(self.helper["current_a"]) * (t - self.pulse_open)
+        least = self._side_charge("least", sign)
+        delivered = (self._side_charge("fixed", sign)
+                     + sign * float(self.helper["current_a"]) * (t - self.pulse_open))
         if sign * least > sign * delivered:
             self._inject(least - delivered)
 

@@ -34,8 +34,8 @@ The pump has 5 output units of 10 uA from IB_FLL, with the switches at the
 mirror sources. Its size is set by the charge of the smallest whole pulse.
 That charge flows through the filter's resistor and moves the ring's edge,
 and the integrating capacitor keeps T_ref / (R C1), about 4%, of that move
-as a drift of the edge in every later reference cycle. Five units give 17
-to 28 fC for the smallest pulse at the corners and crossings (section 3.4),
+as a drift of the edge in every later reference cycle. Five units give 11
+to 33 fC for the smallest pulse at the corners and crossings (section 3.4),
 so that a pulse from the zone's edge moves the edge back inside the zone
 rather than across it, and each such pulse takes a part of the drift away
 until the edge stays inside the zone. The up switch is 0.35 um long,
@@ -132,7 +132,11 @@ The table below gives the idle leakage in nA, positive into the filter,
 from the ``leakage`` bench (``signoff sim signoff/sspll.toml leakage
 --corner NAME --samples 0`` on 2026-12-24, five-unit pump, kit cells
 extracted). The limit of SSPLL architecture, section 3, is 30 nA at 125 C.
-The passives against transistors were not rerun on this netlist.
+The passives-against-transistors corners are ``ss_125c_1v71_rlo`` (ss,
+125 C, 1.71 V, res and cap low), ``ff_125c_1v71_rhi`` (ff, 125 C, 1.71 V,
+res and cap high) and ``ff_n40c_1v89_rchigh`` (ff, -40 C, 1.89 V, res and
+cap high), in a configuration that includes ``signoff/sspll.toml`` and adds
+them.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +189,38 @@ The passives against transistors were not rerun on this netlist.
      - 0.00 / -0.00
      - 0.03 / -0.03
      - 1.2
+   * - ff_n40c_1v89 at 125 C, 1.89 V
+     - 0.95
+     - 0.90
+     - 0.52
+     - -0.01 / -0.03
+     - -0.00 / -0.01
+     - 0.97 / 0.56
+     - 1.6
+   * - ss_125c_1v71_rlo
+     - 1.03
+     - 0.99
+     - 0.95
+     - 0.07 / 0.06
+     - -0.00 / -0.01
+     - 0.96 / 0.90
+     - 1.6
+   * - ff_125c_1v71_rhi
+     - 0.95
+     - 0.91
+     - 0.04
+     - -0.01 / -0.02
+     - -0.00 / -0.02
+     - 0.96 / 0.09
+     - 1.2
+   * - ff_n40c_1v89_rchigh
+     - 0.04
+     - 0.00
+     - -0.04
+     - 0.00 / -0.00
+     - 0.00 / -0.00
+     - 0.03 / -0.03
+     - 2.4
 
 3.2 Preset settling
 -------------------
@@ -258,8 +294,8 @@ the SSPD pump's largest average current. The bench takes that estimate as
 ``.param sspd_max_ua``, so the ratio can be redone with the measured value
 (0.49 to 0.60 uA, which would double the ratios below). The pump is sized
 instead by the charge of its smallest pulse (section 1), so the rule is not
-met (section 7). The passives against transistors and ff at 125 C and
-1.89 V were not run on this netlist.
+met (section 7). The passives-against-transistors corners are those of
+section 3.1.
 
 .. list-table::
    :header-rows: 1
@@ -318,6 +354,42 @@ met (section 7). The passives against transistors and ff at 125 C and
      - 31.6
      - 0.09
      - 0.8
+   * - ff_n40c_1v89 at 125 C, 1.89 V
+     - 15.12
+     - 77.7
+     - 75.5
+     - 2.84
+     - 5.0
+     - 71.7
+     - 0.21
+     - 0.7
+   * - ss_125c_1v71_rlo
+     - 15.34
+     - 78.6
+     - 72.6
+     - 7.99
+     - 4.4
+     - 69.4
+     - 0.20
+     - 0.8
+   * - ff_125c_1v71_rhi
+     - 9.96
+     - 50.7
+     - 49.4
+     - 2.66
+     - 5.3
+     - 46.8
+     - 0.14
+     - 0.6
+   * - ff_n40c_1v89_rchigh
+     - 7.45
+     - 36.5
+     - 36.7
+     - -0.62
+     - 7.8
+     - 33.8
+     - 0.10
+     - 0.8
 
 3.4 Dead zone
 -------------
@@ -328,8 +400,8 @@ stage of the running ring (T_vco/6) and the replica's own delay, from the
 ``deadzone`` bench (``signoff sim signoff/sspll.toml deadzone`` with
 ``--samples 0`` on 2026-12-24, kit cells extracted, latched pfd and
 five-unit pump). The sweep's 10 ps grid sets the edges to within 10 ps,
-because a latched pulse starts whole. The passives against transistors and
-ff at 125 C and 1.89 V were not rerun on this netlist.
+because a latched pulse starts whole. The passives-against-transistors
+corners are those of section 3.1.
 
 .. list-table::
    :header-rows: 1
@@ -388,6 +460,42 @@ ff at 125 C and 1.89 V were not rerun on this netlist.
      - 201.0
      - 1.15, 1.20
      - 64.6
+   * - ff_n40c_1v89 at 125 C, 1.89 V
+     - 13
+     - 1.026
+     - 162.5
+     - 173.4
+     - 160.9
+     - 160.9
+     - 0.99, 0.99
+     - 65.5
+   * - ss_125c_1v71_rlo
+     - 8
+     - 0.979
+     - 170.2
+     - 174.1
+     - 170.8
+     - 180.7
+     - 1.00, 1.06
+     - 81.6
+   * - ff_125c_1v71_rhi
+     - 6
+     - 1.001
+     - 166.5
+     - 191.8
+     - 190.7
+     - 190.8
+     - 1.15, 1.15
+     - 60.9
+   * - ff_n40c_1v89_rchigh
+     - 7
+     - 1.005
+     - 165.9
+     - 159.4
+     - 170.9
+     - 171.0
+     - 1.03, 1.03
+     - 92.9
 
 The same runs give the helper pump's charge per cycle as a line against the
 lead beyond the zone's opening (the edge less the 20 ps threshold, as the
@@ -451,6 +559,38 @@ a 0.41 V peak, 83 ps and 0.88 V).
      - 24.8
      - -15.3
      - -16.7
+     - 0.00
+   * - ff_n40c_1v89 at 125 C, 1.89 V
+     - 79.4
+     - 20.1
+     - 27.6
+     - 73.6
+     - -15.1
+     - -22.3
+     - 0.90
+   * - ss_125c_1v71_rlo
+     - 72.8
+     - 27.8
+     - 31.0
+     - 64.2
+     - -24.9
+     - -32.5
+     - 0.99
+   * - ff_125c_1v71_rhi
+     - 53.8
+     - 17.4
+     - 22.3
+     - 49.4
+     - -12.5
+     - -16.5
+     - 0.91
+   * - ff_n40c_1v89_rchigh
+     - 33.6
+     - 14.6
+     - 16.2
+     - 29.6
+     - -10.4
+     - -10.7
      - 0.00
 
 The model, gain and loop benches measure the same zone at the lock band and
@@ -1048,7 +1188,7 @@ left runts (the node was too slow to regenerate); cleared one or two
 27 to 46 fC a pulse with two; and the present one, whose clear waits for
 its own delayed output. Two ``inv_2`` in parallel on UPZ without a latch
 still gave no charge below 101 ps. With the latch the smallest pulse
-carried 43 fC at ten units, so the pump became five units (17 to 28 fC,
+carried 43 fC at ten units, so the pump became five units (11 to 33 fC,
 section 3.4). The deadzone bench's sweep cycles grew from 2.5 to 4 ns,
 because at ss, 125 C the latched pulse ends about 2.1 ns into the cycle,
 and its grid from 20 to 10 ps, because a whole pulse gives the edge only
@@ -1105,8 +1245,9 @@ one simulates; only ``helper`` has a row.
 The items below are not met or not run.
 
 - The dead zone's down edge is 1.20 of T_vco/6 at ss, -40 C, at the +20%
-  limit within the sweep's 10 ps grid (section 3.4); the corners and the
-  fast and hot crossing lie within 0.93 to 1.09.
+  limit within the sweep's 10 ps grid (section 3.4); the corners, the
+  other crossings and the passives against transistors lie within 0.93
+  to 1.15.
 - The slow-mode slew rule of the second review's case 2.1 is later work.
   The slow slew is printed but not set from the ring's peak df/dV_gate.
 - The window comparators were not run with mismatch, so their input
@@ -1119,10 +1260,11 @@ The items below are not met or not run.
   ring slows at a fixed VCTRL between pulses (section 3.7). At ss, -40 C
   VCTRL falls back after each pulse with the SSPD pump off, for a reason
   not found. The start at -450 ps at ss was not placed.
-- The helper current meets 0.09 to 0.20 of the rule of SSPLL architecture,
+- The helper current meets 0.09 to 0.21 of the rule of SSPLL architecture,
   section 5 (section 3.3).
 - The release runs are in CI at tt alone, 40 cycles a start, because each
   start takes about 1200 CPU-s; the other corners and crossings and the
   100-cycle runs are design runs (section 3.7).
-- The passives against transistors and ff at 125 C and 1.89 V were not
-  rerun with the extracted cells.
+- The helper bench's release runs were not run with the passives against
+  transistors or at ff, 125 C, 1.89 V; the leakage, pfd and deadzone
+  benches were (sections 3.1, 3.3 and 3.4).

@@ -101,7 +101,7 @@ The leaf blocks follow SSPLL architecture, section 3. Each block's sizes and the
 | filter | VCTRL VC1 VSS | 18.7 kΩ high_po in four segments, 24 pF and 0.7 pF MIM |
 | divider | VDD VSS RING P0..P3 CNT_EN RSTB REFD DIV DIV8 | input inverters, four TSPC ÷2/3 cells, reset released on REFD through a static arming latch and a TSPC release flop, first DIV on the ring edge nearest the next REFD, retiming flop, gated ÷8 tap |
 | pfd | VDD VSS REFD DIV EN DZU_IN DZU_OUT DZD_IN DZD_OUT UPZ DNZ | two flops with delayed reset, UP-only and DN-only outputs, delayed by two buffers, gated by the replica stages; each gate sets a latch that clears only after it has set, so UPZ and DNZ are whole pulses or none |
-| dzpump | VDD VSS IB_FLL UPZ DNZ EN VCTRL | five 10 µA units (about 50 µA); every pulse is whole through the pfd's latch and carries 17 to 28 fC at the least, so that a pulse from the zone's edge moves the edge back inside the zone; leakage onto VCTRL under 0.1 nA at 125 °C |
+| dzpump | VDD VSS IB_FLL UPZ DNZ EN VCTRL | five 10 µA units (about 50 µA); every pulse is whole through the pfd's latch and carries 11 to 33 fC at the least, so that a pulse from the zone's edge moves the edge back inside the zone; leakage onto VCTRL under 0.1 nA at 125 °C |
 | bias | VDD VSS EN IB_SSPD IB_FLL IB_BANK | beta multiplier on the filter's resistor type, start-up, 10 µA sinks |
 | vcmon | VDD VSS REFS VCTRL VC1 PRE_EN PRE_MID PRE_LO PRE_HI VHI VLO | two StrongARM comparators on VC1 (LVT pair for the high threshold, native pair for the low), 620 Ω preset ladder driving VC1 and, through narrow gates, VCTRL |
 | clkbuf | VDD VSS RING CLK_OUT | four tapered inverters into 100 fF |
